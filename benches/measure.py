@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------------
+# measure.py  Pawref figures from the benches' data files
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+
+TARGET_V = 1.200
+BAND = 0.01
+
+# Least supply current of a running reference, the startup row's core bound
+RUNNING_A = 12e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+
+def read_columns(path, vectors):
+    """Read an ngspice wrdata file holding `vectors` scale/value pairs."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                rows.append([float(field) for field in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number row")
+    if not rows:
+        raise MeasureError(f"{path}: empty")
+    widths = {len(row) for row in rows}
+    if widths != {2 * vectors}:
+        raise MeasureError(f"{path}: expected {2 * vectors} columns, got {sorted(widths)}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    scale = data[:, 0]
+    return scale, [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def read_code(path):
+    with open(path) as handle:
+        text = handle.read().split()
+    if len(text) != 1:
+        raise MeasureError(f"{path}: expected one code")
+    return int(float(text[0]))
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+def check_codes(codes, vrefs):
+    if len(codes) != 16 or not np.allclose(codes, np.arange(16)):
+        raise MeasureError("trim sweep must hold codes 0 to 15 in order")
+    if np.any(np.abs(np.asarray(vrefs)) < 0.1):
+        raise MeasureError("trim sweep holds a dead output")
+
+
+def choose_code(vrefs, target=TARGET_V):
+    """Code nearest the target; the lower code wins a tie, as in the decks."""
+    errors = np.abs(np.asarray(vrefs) - target)
+    return int(np.argmin(errors))
+
+
+def code_ideal(vrefs, target=TARGET_V):
+    """Interpolated code for the target, extrapolated past the ends, never clipped."""
+    vrefs = np.asarray(vrefs, dtype=float)
+    slopes = np.diff(vrefs)
+    if np.any(slopes <= 0):
+        raise MeasureError("trim sweep is not monotonic")
+    if target <= vrefs[0]:
+        low = 0
+    elif target >= vrefs[-1]:
+        low = len(vrefs) - 2
+    else:
+        low = int(np.searchsorted(vrefs, target)) - 1
+    return low + (target - vrefs[low]) / slopes[low]
+
+
+def steps_mv(vrefs):
+    """Largest and smallest change between adjacent codes, signed, in mV."""
+    steps = np.diff(np.asarray(vrefs, dtype=float)) * 1e3
+    return float(np.max(np.abs(steps))), float(np.min(steps))
+
+
+# ----------------------------------------------------------------------------
+# Temperature, supply rejection, noise and loop
+# ----------------------------------------------------------------------------
+
+def box_ppm(temps, vrefs):
+    temps = np.asarray(temps, dtype=float)
+    vrefs = np.asarray(vrefs, dtype=float)
+    span = temps.max() - temps.min()
+    if span < 100:
+        raise MeasureError("temperature sweep spans under 100 C")
+    average = 0.5 * (vrefs.max() + vrefs.min())
+    return (vrefs.max() - vrefs.min()) / (average * span) * 1e6
+
+
+def log_interp(freqs, values, at):
+    freqs = np.asarray(freqs, dtype=float)
+    if at < freqs.min() or at > freqs.max():
+        raise MeasureError(f"{at} Hz lies outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(freqs), np.asarray(values, dtype=float)))
+
+
+def rejection_db(freqs, gains, at):
+    """Supply rejection in dB from |vref/vdd|, interpolated in dB over log f."""
+    gains = np.asarray(gains, dtype=float)
+    if np.any(gains <= 0):
+        raise MeasureError("supply gain must be a positive magnitude")
+    return -log_interp(freqs, 20 * np.log10(gains), at)
+
+
+def loop_margins(freqs, real, imag):
+    """Phase margin (deg), unity-gain frequency (Hz) and gain margin (dB) of T."""
+    freqs = np.asarray(freqs, dtype=float)
+    loop = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if gain_db[0] <= 0:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    if phase[0] < -90 or phase[0] > 90:
+        raise MeasureError("loop gain starts with the wrong sign")
+    below = np.nonzero(gain_db <= 0)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to unity")
+    upper = below[0]
+    lower = upper - 1
+    share = gain_db[lower] / (gain_db[lower] - gain_db[upper])
+    log_ugf = math.log10(freqs[lower]) + share * (math.log10(freqs[upper]) - math.log10(freqs[lower]))
+    phase_ugf = phase[lower] + share * (phase[upper] - phase[lower])
+    crossing = np.nonzero(phase <= -180)[0]
+    if len(crossing) == 0:
+        margin_db = -float(gain_db[-1])
+    else:
+        upper = crossing[0]
+        lower = upper - 1
+        share = (phase[lower] + 180) / (phase[lower] - phase[upper])
+        margin_db = -float(gain_db[lower] + share * (gain_db[upper] - gain_db[lower]))
+    return 180.0 + float(phase_ugf), 10 ** log_ugf, margin_db
+
+
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+def settle_us(times, values, ramp_end, dc_value, band=BAND):
+    """Time after ramp_end until the output stays within band of dc_value."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if dc_value <= 0:
+        raise MeasureError("DC output must be positive")
+    if times[-1] <= ramp_end:
+        raise MeasureError("run ends before the ramp does")
+    after = times >= ramp_end
+    outside = np.abs(values - dc_value) > band * dc_value
+    last = np.nonzero(outside & after)[0]
+    if len(last) == 0:
+        return 0.0
+    index = last[-1]
+    if index == len(times) - 1:
+        return (times[-1] - ramp_end) * 1e6
+    # interpolate the last entry into the band
+    error_out = abs(values[index] - dc_value) - band * dc_value
+    error_in = abs(values[index + 1] - dc_value) - band * dc_value
+    share = error_out / (error_out - error_in)
+    entry = times[index] + share * (times[index + 1] - times[index])
+    return max(0.0, (entry - ramp_end) * 1e6)
+
+
+def window_mean(times, values, start, stop):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise MeasureError("averaging window lies outside the run")
+    grid = np.linspace(start, stop, 201)
+    return float(np.mean(np.interp(grid, times, values)))
+
+
+def worse(values, target):
+    """The value farthest from target; the first wins a tie."""
+    values = list(values)
+    distances = [abs(value - target) for value in values]
+    return values[distances.index(max(distances))]
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def search(folder):
+    codes, (vrefs,) = read_columns(os.path.join(folder, "search.txt"), 1)
+    check_codes(codes, vrefs)
+    code = choose_code(vrefs)
+    used = read_code(os.path.join(folder, "code.txt"))
+    if used != code:
+        raise MeasureError(f"deck used code {used}, the search gives {code}")
+    return code, vrefs
+
+
+def bench_trim(folder):
+    code, vrefs = search(folder)
+    codes, (corner,) = read_columns(os.path.join(folder, "corner.txt"), 1)
+    check_codes(codes, corner)
+    step_max, step_min = steps_mv(corner)
+    return {
+        "vref_v": float(vrefs[code]),
+        "code": code,
+        "code_ideal": code_ideal(vrefs),
+        "vref_untrimmed_v": float(vrefs[8]),
+        "step_max_mv": step_max,
+        "step_min_mv": step_min,
+    }
+
+
+def bench_tc(folder):
+    search(folder)
+    temps, (vrefs,) = read_columns(os.path.join(folder, "tc.txt"), 1)
+    return {
+        "box_ppm": box_ppm(temps, vrefs),
+        "vref_min_v": float(np.min(vrefs)),
+        "vref_max_v": float(np.max(vrefs)),
+    }
+
+
+def bench_noise(folder):
+    search(folder)
+    freqs, (density,) = read_columns(os.path.join(folder, "noise.txt"), 1)
+    return {"vn_1k_nv": log_interp(freqs, density, 1e3) * 1e9}
+
+
+def bench_psrr(folder):
+    search(folder)
+    freqs, (gain,) = read_columns(os.path.join(folder, "psrr.txt"), 1)
+    return {
+        "psrr_10k_db": rejection_db(freqs, gain, 1e4),
+        "psrr_dc_db": rejection_db(freqs, gain, freqs.min()),
+    }
+
+
+def bench_loop(folder):
+    search(folder)
+    freqs, (real, imag) = read_columns(os.path.join(folder, "loop.txt"), 2)
+    margin, ugf, gain_margin = loop_margins(freqs, real, imag)
+    return {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
+
+
+def ramp_run(folder, name, ramp_end, dc_value):
+    times, (vref,) = read_columns(os.path.join(folder, name), 1)
+    return settle_us(times, vref, ramp_end, dc_value), float(vref[-1])
+
+
+def bench_ramp(folder):
+    search(folder)
+    _, (dc_value, dc_current) = read_columns(os.path.join(folder, "dc.txt"), 2)
+    if dc_current[0] < RUNNING_A:
+        raise MeasureError(f"DC state draws {dc_current[0] * 1e6:.3g} uA, so the core is not running")
+    fast, fast_final = ramp_run(folder, "ramp_10us.txt", 10e-6, float(dc_value[0]))
+    slow, slow_final = ramp_run(folder, "ramp_1ms.txt", 1e-3, float(dc_value[0]))
+    return {
+        "settle_10us_us": fast,
+        "settle_1ms_us": slow,
+        "vref_final_v": worse([fast_final, slow_final], TARGET_V),
+    }
+
+
+def supply_currents(folder, name):
+    times, (core, start) = read_columns(os.path.join(folder, name), 2)
+    stop = times[-1]
+    return (window_mean(times, core, stop - 10e-6, stop) * 1e6,
+            window_mean(times, start, stop - 10e-6, stop) * 1e6)
+
+
+def bench_startup(folder):
+    fast_core, fast_idle = supply_currents(folder, "startup_10us.txt")
+    slow_core, slow_idle = supply_currents(folder, "startup_1ms.txt")
+    return {"core_ua": min(fast_core, slow_core), "idle_ua": max(fast_idle, slow_idle)}
+
+
+def bench_supply(folder):
+    times, (current,) = read_columns(os.path.join(folder, "supply.txt"), 1)
+    stop = times[-1]
+    return {"idd_ua": window_mean(times, current, stop - 10e-6, stop) * 1e6}
+
+
+BENCHES = {
+    "trim": bench_trim,
+    "tc": bench_tc,
+    "noise": bench_noise,
+    "psrr": bench_psrr,
+    "loop": bench_loop,
+    "ramp": bench_ramp,
+    "startup": bench_startup,
+    "supply": bench_supply,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

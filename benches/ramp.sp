@@ -1,0 +1,29 @@
+* ramp  Pawref power-up settling
+* ----------------------------------------------------------------------------
+* ramp.sp  Pawref power-up settling
+* ----------------------------------------------------------------------------
+
+.include spice/pawref.spice
+.include benches/stimulus.inc
+
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Cload vref 0 10p
+
+.control
+set num_threads=1
+save v(vref) v(vdd) v(vdd_src) v(tprobe) i(vsupply)
+source benches/search.ngs
+
+* settling band from the operating state at the corner
+op
+let idd = -i(vsupply)
+wrdata dc.txt v(vref) idd
+
+tran 0.1u 110u 0 0.2u
+wrdata ramp_10us.txt v(vref)
+
+alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
+tran 1u 1.1m 0 2u
+wrdata ramp_1ms.txt v(vref)
+.endc
+.end

@@ -1,0 +1,28 @@
+* startup  Pawref core and start-up currents at power-up
+* ----------------------------------------------------------------------------
+* startup.sp  Pawref core and start-up currents at power-up
+* ----------------------------------------------------------------------------
+
+.include spice/pawref.spice
+.include benches/stimulus.inc
+
+* own ammeters in the core and start-up supplies
+Xdut vdd_core vdd_start vdd vdd 0 vref trim3 trim2 trim1 trim0 fb fb pawref_blocks
+Vcore vdd vdd_core 0
+Vstart vdd vdd_start 0
+Cload vref 0 10p
+
+.control
+set num_threads=1
+save v(vref) v(vdd) v(vdd_src) i(vcore) i(vstart)
+tran 0.1u 110u 0 0.2u
+wrdata startup_10us.txt i(vcore) i(vstart)
+
+op
+let probe_vdd = v(vdd_src)
+set corner_vdd = "$&probe_vdd"
+alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
+tran 1u 1.1m 0 2u
+wrdata startup_1ms.txt i(vcore) i(vstart)
+.endc
+.end

@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------------------
+* stimulus.inc  Supply, trim pins and probes shared by the decks
+* ----------------------------------------------------------------------------
+
+* supply through a low but real source impedance
+Vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
+Rsupply vdd_src vdd 1
+
+* trim code as one swept source, decoded into VDD-domain pin levels
+Vcode code 0 dc 8
+Btrim0 trim0_src 0 V=v(vdd)*(v(code)-2*floor(v(code)/2+1e-6))
+Btrim1 trim1_src 0 V=v(vdd)*(floor(v(code)/2+1e-6)-2*floor(v(code)/4+1e-6))
+Btrim2 trim2_src 0 V=v(vdd)*(floor(v(code)/4+1e-6)-2*floor(v(code)/8+1e-6))
+Btrim3 trim3_src 0 V=v(vdd)*floor(v(code)/8+1e-6)
+Rtrim0 trim0_src trim0 10k
+Rtrim1 trim1_src trim1 10k
+Rtrim2 trim2_src trim2 10k
+Rtrim3 trim3_src trim3 10k
+
+* die temperature, read back by the trim search
+Btemper tprobe 0 V=temper

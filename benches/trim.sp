@@ -1,0 +1,21 @@
+* trim  Pawref trim search and code sweep
+* ----------------------------------------------------------------------------
+* trim.sp  Pawref trim search and code sweep
+* ----------------------------------------------------------------------------
+
+.include spice/pawref.spice
+.include benches/stimulus.inc
+
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Cload vref 0 10p
+
+.control
+set num_threads=1
+save v(vref) v(vdd) v(vdd_src) v(tprobe)
+source benches/search.ngs
+
+* steps at the corner conditions
+dc vcode 0 15 1
+wrdata corner.txt v(vref)
+.endc
+.end

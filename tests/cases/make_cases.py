@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# make_cases.py  Writes the measurement test cases in tests/cases
+# ----------------------------------------------------------------------------
+#
+# The folders beside this script are its output; rerun it after a change.
+
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+def write(folder, name, scale, *vectors):
+    path = os.path.join(HERE, folder)
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, name), "w") as handle:
+        for index, point in enumerate(scale):
+            fields = []
+            for vector in vectors:
+                fields += [f"{point:.10e}", f"{vector[index]:.10e}"]
+            handle.write(" ".join(fields) + "\n")
+
+
+def write_code(folder, code):
+    with open(os.path.join(HERE, folder, "code.txt"), "w") as handle:
+        handle.write(f"{code}\n")
+
+
+codes = np.arange(16)
+
+# 4 mV steps with 1.200 V at code 7.25
+trim_27 = 1.200 + 0.004 * (codes - 7.25)
+trim_corner = 1.200 + 0.005 * (codes - 7.25)
+write("trim_good", "search.txt", codes, trim_27)
+write("trim_good", "corner.txt", codes, trim_corner)
+write_code("trim_good", 7)
+
+# deck chose another code than the search gives
+write("trim_wrong_code", "search.txt", codes, trim_27)
+write("trim_wrong_code", "corner.txt", codes, trim_corner)
+write_code("trim_wrong_code", 8)
+
+# garbled row
+os.makedirs(os.path.join(HERE, "trim_garbled"), exist_ok=True)
+with open(os.path.join(HERE, "trim_garbled", "search.txt"), "w") as handle:
+    handle.write("0 1.17\n1 nan\n2 x\n")
+write_code("trim_garbled", 7)
+
+# parabola over temperature, 1.2 V at 42.5 C down by 6.806 mV at both ends
+temps = np.arange(-40, 126, 5.0)
+write("tc_parabola", "search.txt", codes, trim_27)
+write_code("tc_parabola", 7)
+write("tc_parabola", "tc.txt", temps, 1.2 - 1e-6 * (temps - 42.5) ** 2)
+
+# single-pole supply gain, 1e-3 at DC and corner at 1 kHz
+freqs = np.logspace(0, 6, 121)
+write("psrr_pole", "search.txt", codes, trim_27)
+write_code("psrr_pole", 7)
+write("psrr_pole", "psrr.txt", freqs, 1e-3 / np.sqrt(1 + (freqs / 1e3) ** 2))
+
+# noise density 100 nV/rtHz white plus 1/f corner at 100 Hz
+freqs = np.logspace(1, 5, 81)
+write("noise_flicker", "search.txt", codes, trim_27)
+write_code("noise_flicker", 7)
+write("noise_flicker", "noise.txt", freqs, 100e-9 * np.sqrt(1 + 100 / freqs))
+
+# two-pole loop, 1000 at DC, poles at 1 kHz and 2 MHz
+freqs = np.logspace(1, 8, 141)
+loop = 1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / 2e6))
+write("loop_two_pole", "search.txt", codes, trim_27)
+write_code("loop_two_pole", 7)
+write("loop_two_pole", "loop.txt", freqs, loop.real, loop.imag)
+
+# first-order power-up to 1.2 V, tau 5 us, after ramps of 10 us and 1 ms
+for folder, late in (("ramp_settles", 0.0), ("ramp_never", 0.05)):
+    write(folder, "search.txt", codes, trim_27)
+    write_code(folder, 7)
+    write(folder, "dc.txt", [0.0], [1.2], [30e-6])
+    times = np.linspace(0, 110e-6, 1101)
+    vref = np.where(times < 10e-6, 0.0, 1.2 * (1 - np.exp(-(times - 10e-6) / 5e-6)))
+    write(folder, "ramp_10us.txt", times, vref)
+    times = np.linspace(0, 1.1e-3, 1101)
+    vref = np.where(times < 1e-3, 0.0, 1.2 * (1 - np.exp(-(times - 1e-3) / 5e-6)) - late)
+    write(folder, "ramp_1ms.txt", times, vref)
+
+# dead reference at DC
+write("ramp_dead", "search.txt", codes, trim_27)
+write_code("ramp_dead", 7)
+write("ramp_dead", "dc.txt", [0.0], [1.2], [0.2e-6])
+
+# supply currents, 24 uA and 30 uA core, 0.2 and 0.4 uA start-up
+times = np.linspace(0, 110e-6, 111)
+write("startup_currents", "startup_10us.txt", times, np.full(111, 24e-6), np.full(111, 0.2e-6))
+times = np.linspace(0, 1.1e-3, 111)
+write("startup_currents", "startup_1ms.txt", times, np.full(111, 30e-6), np.full(111, 0.4e-6))
+times = np.linspace(0, 110e-6, 111)
+write("startup_swapped", "startup_10us.txt", times, np.full(111, 30e-6), np.full(111, 0.4e-6))
+times = np.linspace(0, 1.1e-3, 111)
+write("startup_swapped", "startup_1ms.txt", times, np.full(111, 24e-6), np.full(111, 0.2e-6))
+times = np.linspace(0, 210e-6, 211)
+write("supply_ramp", "supply.txt", times, np.where(times < 195e-6, 80e-6, 45e-6))

@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  Known answers for the bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+SCRIPT = os.path.join(HERE, "..", "benches", "measure.py")
+
+
+def run(bench, case):
+    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
+    result = subprocess.run([sys.executable, SCRIPT, bench], env=environment,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+def test_trim_figures():
+    code, figures = run("trim", "trim_good")
+    assert code == 0
+    assert figures["code"] == 7
+    assert figures["vref_v"] == pytest.approx(1.199, abs=1e-6)
+    assert figures["code_ideal"] == pytest.approx(7.25, abs=1e-6)
+    assert figures["vref_untrimmed_v"] == pytest.approx(1.203, abs=1e-6)
+    assert figures["step_max_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["step_min_mv"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_trim_deck_code_must_agree():
+    code, figures = run("trim", "trim_wrong_code")
+    assert code != 0 and not figures
+
+
+def test_trim_garbled_fails():
+    code, figures = run("trim", "trim_garbled")
+    assert code != 0 and not figures
+
+
+def test_trim_missing_fails():
+    code, figures = run("trim", "no_such_case")
+    assert code != 0 and not figures
+
+
+def test_choose_code_tie_and_order():
+    assert measure.choose_code([1.19, 1.21, 1.25]) == 0
+    assert measure.choose_code([1.25, 1.21, 1.199]) == 2
+    assert measure.choose_code([1.199, 1.21, 1.25]) == 0
+
+
+def test_code_ideal_extrapolates():
+    vrefs = 1.100 + 0.004 * np.arange(16)
+    assert measure.code_ideal(vrefs) == pytest.approx(25.0)
+    vrefs = 1.300 + 0.004 * np.arange(16)
+    assert measure.code_ideal(vrefs) == pytest.approx(-25.0)
+
+
+def test_code_ideal_refuses_a_falling_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.code_ideal(1.23 - 0.004 * np.arange(16))
+
+
+def test_steps_signed():
+    step_max, step_min = measure.steps_mv([1.0, 1.004, 1.002, 1.008])
+    assert step_max == pytest.approx(6.0)
+    assert step_min == pytest.approx(-2.0)
+
+
+# ----------------------------------------------------------------------------
+# Temperature, supply rejection, noise and loop
+# ----------------------------------------------------------------------------
+
+def test_tc_box():
+    code, figures = run("tc", "tc_parabola")
+    assert code == 0
+    # the 5 C grid misses the 42.5 C peak by 2.5 C
+    top = 1.2 - 6.25e-6
+    bottom = 1.2 - 6.80625e-3
+    assert figures["vref_max_v"] == pytest.approx(top, abs=1e-7)
+    assert figures["vref_min_v"] == pytest.approx(bottom, abs=1e-7)
+    expected = (top - bottom) / ((top + bottom) / 2 * 165) * 1e6
+    assert figures["box_ppm"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_tc_needs_the_full_range():
+    with pytest.raises(measure.MeasureError):
+        measure.box_ppm([0, 27, 85], [1.2, 1.2, 1.2])
+
+
+def test_psrr_single_pole():
+    code, figures = run("psrr", "psrr_pole")
+    assert code == 0
+    assert figures["psrr_dc_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["psrr_10k_db"] == pytest.approx(60 + 10 * math.log10(101), abs=0.05)
+
+
+def test_noise_spot():
+    code, figures = run("noise", "noise_flicker")
+    assert code == 0
+    assert figures["vn_1k_nv"] == pytest.approx(100 * math.sqrt(1.1), rel=1e-3)
+
+
+def test_loop_two_pole():
+    code, figures = run("loop", "loop_two_pole")
+    assert code == 0
+    assert figures["ugf_hz"] == pytest.approx(0.9102e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(65.59, abs=0.3)
+    assert figures["gm_db"] == pytest.approx(74.0, abs=0.5)
+
+
+def test_loop_with_wrong_sign_fails():
+    freqs = np.logspace(1, 8, 141)
+    loop = -1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / 2e6))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(freqs, loop.real, loop.imag)
+
+
+def test_loop_three_pole_gain_margin():
+    freqs = np.logspace(1, 8, 1401)
+    loop = 1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / 1e6) ** 2)
+    margin, ugf, gain_margin = measure.loop_margins(freqs, loop.real, loop.imag)
+    # phase reaches -180 where the two 1 MHz poles give 90 degrees, at 1 MHz
+    assert gain_margin == pytest.approx(-20 * math.log10(1000 / (1000 * 2)), abs=0.1)
+    assert margin < 45
+
+
+# ----------------------------------------------------------------------------
+# Power-up
+# ----------------------------------------------------------------------------
+
+def test_ramp_settles():
+    code, figures = run("ramp", "ramp_settles")
+    assert code == 0
+    assert figures["settle_10us_us"] == pytest.approx(5 * math.log(100), abs=0.2)
+    assert figures["settle_1ms_us"] == pytest.approx(5 * math.log(100), abs=1.5)
+    assert figures["vref_final_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_ramp_never_settles_prints_run_length():
+    code, figures = run("ramp", "ramp_never")
+    assert code == 0
+    assert figures["settle_1ms_us"] == pytest.approx(100.0, abs=0.01)
+    assert figures["vref_final_v"] == pytest.approx(1.15, abs=1e-4)
+
+
+def test_ramp_dead_core_fails():
+    code, figures = run("ramp", "ramp_dead")
+    assert code != 0 and not figures
+
+
+def test_worse_in_both_orders():
+    assert measure.worse([1.19, 1.205], 1.2) == 1.19
+    assert measure.worse([1.205, 1.19], 1.2) == 1.19
+
+
+def test_startup_picks_in_both_orders():
+    for case in ("startup_currents", "startup_swapped"):
+        code, figures = run("startup", case)
+        assert code == 0
+        assert figures["core_ua"] == pytest.approx(24.0, rel=1e-6)
+        assert figures["idle_ua"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_supply_takes_the_end():
+    code, figures = run("supply", "supply_ramp")
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx(45.0, rel=1e-6)
+
+
+def test_settle_rises_from_below():
+    times = np.linspace(0, 20e-6, 2001)
+    values = np.where(times < 10e-6, 0.0, 1.2 - 0.1 * np.exp(-(times - 10e-6) / 1e-6))
+    # 0.1 e^-t/tau = 0.012 at t = ln(8.33) us
+    assert measure.settle_us(times, values, 10e-6, 1.2) == pytest.approx(math.log(0.1 / 0.012), abs=0.02)
