@@ -1,0 +1,37 @@
+* pawref  Pawref top level
+* ----------------------------------------------------------------------------
+* pawref.spice  Pawref top level, hand-written over the leaf cells
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Blocks, with a supply pin each and the buffer loop open
+* ----------------------------------------------------------------------------
+
+.subckt pawref_blocks vdd_core vdd_start vdd_trim vdd_buffer VSS VREF
++ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn
+
+xcore vdd_core VSS pg pc ng
++ tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
++ pawref_core
+
+xstartup vdd_start VSS pg pawref_startup
+
+xtrim vdd_trim VSS
++ tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
++ TRIM[3] TRIM[2] TRIM[1] TRIM[0] vtrim pawref_trim
+
+xbuffer vdd_buffer VSS pg pc vtrim inn fb VREF pawref_buffer
+
+* routes from the core to the buffer and start-up, about 150 um each
+xwire_pg pg VSS cparasitic C=15f
+xwire_pc pc VSS cparasitic C=15f
+xwire_vtrim vtrim VSS cparasitic C=10f
+.ends
+
+* ----------------------------------------------------------------------------
+* Pawref
+* ----------------------------------------------------------------------------
+
+.subckt pawref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0]
+xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb pawref_blocks
+.ends
