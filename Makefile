@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist typical test clean
+.PHONY: all netlist nodeset typical test clean
 
 all: netlist typical
 
@@ -25,8 +25,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	    --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
+# the main job: trimmed output, chosen code and noise at typical
 typical: netlist
-	python3 scripts/typical.py $(CONFIG)
+	signoff sim $(CONFIG) trim --corner typical | tee build/typical_trim.txt
+	signoff sim $(CONFIG) noise --corner typical | tee build/typical_noise.txt
+	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
 
 test: netlist
 	python3 -m pytest -q tests
@@ -38,3 +41,7 @@ test: netlist
 
 clean:
 	rm -rf build
+
+# DC starting state from a typical power-up
+nodeset: netlist
+	python3 benches/make_nodeset.py

@@ -123,6 +123,21 @@ def rejection_db(freqs, gains, at):
     return -log_interp(freqs, 20 * np.log10(gains), at)
 
 
+def double_injection(voltage_ratio, forward_current):
+    """Loop gain from a voltage and a current injection at one break.
+
+    voltage_ratio is -v(return)/v(forward) with the series source driven;
+    forward_current is the share of a unit injected current that enters the
+    forward side.
+    """
+    voltage_ratio = np.asarray(voltage_ratio)
+    forward_current = np.asarray(forward_current)
+    if np.any(forward_current == 0):
+        raise MeasureError("no injected current enters the forward side")
+    current_ratio = (1 - forward_current) / forward_current
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
 def loop_margins(freqs, real, imag):
     """Phase margin (deg), unity-gain frequency (Hz) and gain margin (dB) of T."""
     freqs = np.asarray(freqs, dtype=float)
@@ -252,8 +267,12 @@ def bench_psrr(folder):
 
 def bench_loop(folder):
     search(folder)
-    freqs, (real, imag) = read_columns(os.path.join(folder, "loop.txt"), 2)
-    margin, ugf, gain_margin = loop_margins(freqs, real, imag)
+    freqs, (real, imag) = read_columns(os.path.join(folder, "loop_voltage.txt"), 2)
+    current_freqs, (current_real, current_imag) = read_columns(os.path.join(folder, "loop_current.txt"), 2)
+    if len(current_freqs) != len(freqs) or not np.allclose(current_freqs, freqs):
+        raise MeasureError("the two injections were swept over different frequencies")
+    loop = double_injection(real + 1j * imag, current_real + 1j * current_imag)
+    margin, ugf, gain_margin = loop_margins(freqs, loop.real, loop.imag)
     return {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
 
 

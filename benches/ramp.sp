@@ -5,13 +5,14 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
+.include benches/nodeset.inc
 
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(vdd_src) v(tprobe) i(vsupply)
+save v(vref) v(vdd) v(vdd_src) i(vsupply)
 source benches/search.ngs
 
 * settling band from the operating state at the corner

@@ -18,9 +18,7 @@ save v(vref) v(vdd) v(vdd_src) i(vcore) i(vstart)
 tran 0.1u 110u 0 0.2u
 wrdata startup_10us.txt i(vcore) i(vstart)
 
-op
-let probe_vdd = v(vdd_src)
-set corner_vdd = "$&probe_vdd"
+set corner_vdd = "$&corner_vdd"
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
 tran 1u 1.1m 0 2u
 wrdata startup_1ms.txt i(vcore) i(vstart)

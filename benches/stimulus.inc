@@ -17,5 +17,5 @@ Rtrim1 trim1_src trim1 10k
 Rtrim2 trim2_src trim2 10k
 Rtrim3 trim3_src trim3 10k
 
-* die temperature, read back by the trim search
-Btemper tprobe 0 V=temper
+* corner supply, read back by the trim search
+.csparam corner_vdd = {vdd}

@@ -5,17 +5,18 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
+.include benches/nodeset.inc
 
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(vdd) v(vdd_src) v(tprobe)
+save v(vref) v(vdd) v(vdd_src)
 source benches/search.ngs
 
 * steps at the corner conditions
-dc vcode 0 15 1
-wrdata corner.txt v(vref)
+set sweep_file = corner.txt
+source benches/sweep.ngs
 .endc
 .end
