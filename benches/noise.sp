@@ -14,11 +14,15 @@ Cload vref 0 10p
 set num_threads=1
 save v(vref) v(vdd) v(vdd_src)
 source benches/search.ngs
+
+* The noise operating point fails to converge when the input source has no
+* AC value. The analysis leaves the integrated plot current, with the
+* spectral densities in the plot before it.
+alter vsupply ac=1
 noise v(vref) vsupply dec 20 10 100k
-setplot noise2
 let vn_uvrms = onoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
-setplot noise1
+setplot previous
 wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -12,6 +12,9 @@ Vcore vdd vdd_core 0
 Vstart vdd vdd_start 0
 Cload vref 0 10p
 
+* the kit's MOS models stop a power-up with 'timestep too small' otherwise
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(vref) v(vdd) v(vdd_src) i(vcore) i(vstart)

@@ -19,3 +19,13 @@ Rtrim3 trim3_src trim3 10k
 
 * corner supply, read back by the trim search
 .csparam corner_vdd = {vdd}
+
+* Newton from the nodesets needs more than the default 100 steps on some
+* trim codes, and a failed step would fall back on gmin stepping from zero.
+.option itl1=500
+
+* The rppd model's thermal node hangs on picosiemens and leaves the matrix
+* near singular at the slow corner. A 100 GOhm shunt on every node lets each
+* operating point converge directly, and moves the output by +0.7 mV at
+* typical (1e10 moved it by 7 mV, 1e12 still failed).
+.option rshunt=1e11

@@ -9,6 +9,9 @@
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
+* the kit's MOS models stop a power-up with 'timestep too small' otherwise
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(vref) v(vdd) i(vsupply)

@@ -190,3 +190,17 @@ def test_settle_rises_from_below():
     values = np.where(times < 10e-6, 0.0, 1.2 - 0.1 * np.exp(-(times - 10e-6) / 1e-6))
     # 0.1 e^-t/tau = 0.012 at t = ln(8.33) us
     assert measure.settle_us(times, values, 10e-6, 1.2) == pytest.approx(math.log(0.1 / 0.012), abs=0.02)
+
+
+def test_loop_loaded_break():
+    # the bare two-pole loop, found again through a heavily loaded break
+    code, figures = run("loop", "loop_loaded")
+    assert code == 0
+    assert figures["ugf_hz"] == pytest.approx(0.9102e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(65.59, abs=0.3)
+
+
+def test_double_injection_ideal_break():
+    loop = np.array([100.0 + 0j, -3 + 4j])
+    forward = np.full(2, 1e-12 + 0j)
+    assert np.allclose(measure.double_injection(loop, forward), loop, rtol=1e-6)

@@ -65,12 +65,20 @@ write("noise_flicker", "search.txt", codes, trim_27)
 write_code("noise_flicker", 7)
 write("noise_flicker", "noise.txt", freqs, 100e-9 * np.sqrt(1 + 100 / freqs))
 
-# two-pole loop, 1000 at DC, poles at 1 kHz and 2 MHz
+# two-pole loop, 1000 at DC, poles at 1 kHz and 2 MHz, seen through a break
+# whose return side has Zo = 65 kOhm against a forward side of 1 nF; the
+# injections give T0 + a and (1 + T0)/a with a = Zo/Zi, and T = T0/(1 + a)
 freqs = np.logspace(1, 8, 141)
-loop = 1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / 2e6))
-write("loop_two_pole", "search.txt", codes, trim_27)
-write_code("loop_two_pole", 7)
-write("loop_two_pole", "loop.txt", freqs, loop.real, loop.imag)
+bare = 1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / 2e6))
+for folder, capacitance in (("loop_two_pole", 0.0), ("loop_loaded", 1e-9)):
+    ratio = 65e3 * 2j * np.pi * freqs * capacitance
+    loop = bare * (1 + ratio)
+    voltage_ratio = loop + ratio
+    forward = 1 / (1 + (1 + loop) / np.where(ratio == 0, 1e-30, ratio))
+    write(folder, "search.txt", codes, trim_27)
+    write_code(folder, 7)
+    write(folder, "loop_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
+    write(folder, "loop_current.txt", freqs, forward.real, forward.imag)
 
 # first-order power-up to 1.2 V, tau 5 us, after ramps of 10 us and 1 ms
 for folder, late in (("ramp_settles", 0.0), ("ramp_never", 0.05)):
