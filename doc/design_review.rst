@@ -1,0 +1,142 @@
+=====================
+Pawref design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before the first schematic by reviewers who had only the
+specification and the plan, and a second time later by reading. Each finding
+below is kept with its failing case, its severity, the fix and the run that
+covers it. Runs named ``signoff run`` are the whole configuration
+``signoff/pawref.toml`` on the schematic netlists; runs named ``signoff sim``
+are one bench at one corner.
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The npn13G2 SiGe base puts the flat point of VBE3 plus PTAT at
+       1.044 V, so m k near 8 gives 1.157 V (trim reaches 1.187 V) and m k
+       of 8.8 gives about 450 ppm/C.
+     - serious
+     - Core flat near 1.0435 V and a buffer gain of 23/20 from matched rppd
+       units. With nine Q3 devices the flat m k is 6.8 to 7.0, not 5.85.
+     - ``tc`` at all three corners (``tc_box``), ``trim`` at typical
+       (``vref_typical``), ``ramp`` at every corner (``vref_corners``), in
+       ``signoff run``
+   * - One Q1 against eight Q2 units with a 10% IS sigma per instance gives
+       24 mV of untrimmed sigma, so about 6 of 30 samples saturate the trim.
+     - serious
+     - Q1, Q2 and Q3 as 9, 72 and 9 separate instances.
+     - ``trim`` at typical with 30 samples (``vref_trimmed``,
+       ``trim_range``) in ``signoff run``
+   * - MN2's drain follows VDD while MN1's stays at VGS1, so drain-induced
+       barrier lowering limits supply rejection to about 30 dB.
+     - serious
+     - NMOS cascodes with gates on ``ng``, eight times the pair's width at
+       minimum length, and a 1.05 pF neutralising capacitor from MP1's drain
+       to MN2's drain.
+     - ``psrr`` at all three corners in ``signoff run``, and MN1/MN2 VDS at
+       each corner in the design notes
+   * - A release sensed on ``ng`` leaves picoamperes in the core, which then
+       climbs for milliseconds.
+     - serious
+     - Release on a quarter-size PMOS copy of the core current against an
+       always-on sink, at 0.04 to 0.27 of the running current.
+     - ``startup`` and ``ramp`` at every corner in ``signoff run``, and the
+       core current at release in the design notes
+   * - A band taken around the last sample passes a dead core, and one final
+       value from the 1 ms ramp hides a failed 10 us ramp.
+     - serious
+     - Band around the corner's DC output found from the running state, the
+       run's length printed when the band is never entered, and the worse of
+       both ramps.
+     - planted fault ``startup_gate_before_inverter`` (fails ``startup`` in
+       ``signoff run``), and ``ramp`` on the same patched copy at slow_cold
+       (see section 3)
+   * - The core's white noise reaches the output twice through the core
+       PMOS, 186 nV/rtHz and not 140.
+     - minor
+     - Pair at 1200 um2 and mirror at 320 um2 each, sized from the
+       per-device shares.
+     - ``noise`` at every corner in ``signoff run``
+   * - gm1 of about 108 uS with 15 pF gives 1.27 MHz, so the margin rests
+       on gm2.
+     - minor
+     - Cc of 21.6 pF in four cmim units, a 12 kOhm nulling resistor and a
+       3.9 pF capacitor across the top divider units.
+     - ``loop`` at every corner in ``signoff run``
+   * - With I Rb of 0.25 V the PMOS mirror sits in triode.
+     - minor
+     - Rb of 100 units, 0.36 V at 27 C, which keeps 0.41 V on the mirror
+       at slow_cold and margin on MP2C at fast_hot.
+     - operating point at slow_cold in the design notes
+   * - ΔVBE is NF(T) VT ln 8, 1.8% high at 27 C and 3.3% at 125 C.
+     - minor
+     - The model takes ΔVBE(T) from simulation.
+     - not built yet (``model`` in ``signoff/pending``)
+   * - The plan's VBE of 0.95 V at slow_cold is about 0.80 V.
+     - minor
+     - Node table replaced by the first operating point.
+     - operating point at slow_cold in the design notes
+
+2. Cases from the second review
+===============================
+
+The second review worked three cases through the plan. Each held for the plan
+and is entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the sink's gate on VDD, fast MOS, wcs resistors, -40 C and
+       3.6 V give a sink of 0.185 uA against a copy of 0.181 uA, so the
+       pull-down never releases and the supply rejection falls to 14 dB.
+     - serious
+     - The copy is a quarter of the core unit and the sink a stack of 48
+       long devices, 0.39 uA at that crossing against a copy of 1.4 uA, so
+       release comes at 0.27 of the running current there and at 0.07 at
+       fast_hot.
+     - ``startup`` and ``psrr`` at the crossing, run once outside CI
+       (design notes, section 6); not yet a row of the configuration
+       (``pawref:spec:startup_crossing`` in ``signoff/pending``)
+   * - Temperature coefficient, noise and supply rejection are signed off
+       on the schematic, while the specification asks for the extracted
+       core. 2 pF more on ``pg`` than estimated costs 2 dB of rejection at
+       10 kHz unseen.
+     - serious
+     - A configuration of kind analog for the drawn core, with DRC and LVS,
+       and ``tc``, ``noise`` and ``psrr`` on its extracted netlist at every
+       corner.
+     - not built yet (``drawn_core`` in ``signoff/pending``)
+   * - A trim that saturates at a process corner passes every row, because
+       only typical checks the trimmed output and the code is chosen at the
+       corner's supply.
+     - serious
+     - Every bench chooses its code at 27 C and 3.3 V for its own process,
+       and the trimmed output must lie within 1.196 to 1.204 V at every
+       corner.
+     - own row ``vref_trimmed_corners`` (``trim`` at every corner) in
+       ``signoff run``
+
+3. Planted fault
+================
+
+The fault ``startup_gate_before_inverter`` gates the start-up pull-down from
+``sense``, the inverter's input, instead of ``kick``, its output. It is a patch
+applied by ``signoff run`` to a copy of the project and must fail the
+``startup`` row. The ``ramp`` bench was run once by hand on the same patched
+copy at slow_cold, and its ``settle_10us`` figure fails too (design notes,
+section 6).
