@@ -14,6 +14,9 @@ BAND = 0.01
 # Least supply current of a running reference, the startup row's core bound
 RUNNING_A = 12e-6
 
+# A running reference lies within this of 1.200 V at any code and corner
+RUNNING_BAND_V = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -215,6 +218,23 @@ def worse(values, target):
 # Benches
 # ----------------------------------------------------------------------------
 
+def read_state(path):
+    """Output at the corner's operating point, which must be the running one."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        text = handle.read().split()
+    try:
+        value = float(text[0]) if len(text) == 1 else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: expected one output voltage")
+    if abs(value - TARGET_V) > RUNNING_BAND_V:
+        raise MeasureError(f"operating point at the corner gives {value:.4g} V, not the running state")
+    return value
+
+
 def search(folder):
     codes, (vrefs,) = read_columns(os.path.join(folder, "search.txt"), 1)
     check_codes(codes, vrefs)
@@ -222,6 +242,7 @@ def search(folder):
     used = read_code(os.path.join(folder, "code.txt"))
     if used != code:
         raise MeasureError(f"deck used code {used}, the search gives {code}")
+    read_state(os.path.join(folder, "state.txt"))
     return code, vrefs
 
 

@@ -204,3 +204,14 @@ def test_double_injection_ideal_break():
     loop = np.array([100.0 + 0j, -3 + 4j])
     forward = np.full(2, 1e-12 + 0j)
     assert np.allclose(measure.double_injection(loop, forward), loop, rtol=1e-6)
+
+
+def test_dead_corner_state_fails():
+    # a dead core rejects the supply perfectly, so it must not pass
+    code, figures = run("psrr", "psrr_dead_state")
+    assert code != 0 and not figures
+
+
+def test_missing_state_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_state(str(tmp_path / "state.txt"))

@@ -22,9 +22,11 @@ def write(folder, name, scale, *vectors):
             handle.write(" ".join(fields) + "\n")
 
 
-def write_code(folder, code):
+def write_code(folder, code, state=1.1995):
     with open(os.path.join(HERE, folder, "code.txt"), "w") as handle:
         handle.write(f"{code}\n")
+    with open(os.path.join(HERE, folder, "state.txt"), "w") as handle:
+        handle.write(f"{state}\n")
 
 
 codes = np.arange(16)
@@ -52,6 +54,12 @@ temps = np.arange(-40, 126, 5.0)
 write("tc_parabola", "search.txt", codes, trim_27)
 write_code("tc_parabola", 7)
 write("tc_parabola", "tc.txt", temps, 1.2 - 1e-6 * (temps - 42.5) ** 2)
+
+# a dead operating point at the corner under a good search
+write("psrr_dead_state", "search.txt", codes, trim_27)
+write_code("psrr_dead_state", 7, state=-0.007)
+freqs = np.logspace(0, 6, 121)
+write("psrr_dead_state", "psrr.txt", freqs, np.full(121, 1e-8))
 
 # single-pole supply gain, 1e-3 at DC and corner at 1 kHz
 freqs = np.logspace(0, 6, 121)
