@@ -10,8 +10,10 @@
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
-* the kit's MOS models stop a power-up with 'timestep too small' otherwise
-.option method=gear reltol=1e-4
+* The kit's models stop a cold power-up near zero current with 'timestep too
+* small' otherwise. The 10 pA current tolerance is far below the 0.2 uA that
+* the start-up draws.
+.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
 .control
 set num_threads=1
@@ -23,11 +25,13 @@ op
 let idd = -i(vsupply)
 wrdata dc.txt v(vref) idd
 
-tran 0.1u 110u 0 0.2u
+* Both ramps start from a discharged circuit (uic), so the nodesets that the
+* DC analyses need do not steer the power-up.
+tran 0.1u 110u 0 0.2u uic
 wrdata ramp_10us.txt v(vref)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
-tran 1u 1.1m 0 2u
+tran 1u 1.1m 0 2u uic
 wrdata ramp_1ms.txt v(vref)
 .endc
 .end

@@ -12,8 +12,10 @@ Vcore vdd vdd_core 0
 Vstart vdd vdd_start 0
 Cload vref 0 10p
 
-* the kit's MOS models stop a power-up with 'timestep too small' otherwise
-.option method=gear reltol=1e-4
+* The kit's models stop a cold power-up near zero current with 'timestep too
+* small' otherwise. The 10 pA current tolerance is far below the 0.2 uA that
+* the start-up draws.
+.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
 .control
 set num_threads=1

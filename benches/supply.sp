@@ -9,8 +9,10 @@
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
-* the kit's MOS models stop a power-up with 'timestep too small' otherwise
-.option method=gear reltol=1e-4
+* The kit's models stop a cold power-up near zero current with 'timestep too
+* small' otherwise. The 10 pA current tolerance is far below the 0.2 uA that
+* the start-up draws.
+.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
 .control
 set num_threads=1

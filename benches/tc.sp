@@ -14,7 +14,14 @@ Cload vref 0 10p
 set num_threads=1
 save v(vref) v(vdd) v(vdd_src)
 source benches/search.ngs
-dc temp -40 125 5
+
+* The sweep starts at the corner's own end of the range, where the nodesets
+* hold, and steps away from it.
+if $corner_temp > 30
+  dc temp 125 -40 -5
+else
+  dc temp -40 125 5
+end
 wrdata tc.txt v(vref)
 .endc
 .end

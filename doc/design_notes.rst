@@ -256,7 +256,9 @@ The crossing of fast MOS, wcs passives, -40 C and 3.6 V was run once with a
 temporary fourth corner added to a copy of the configuration
 (``signoff sim signoff/pawref.toml startup --corner fast_cold``). The core
 draws 17.2 uA after both ramps and the start-up 0.39 uA, both within their
-rows. The ``psrr`` figure at that crossing is given in the README.
+rows, and ``psrr`` at the same crossing gives 55.2 dB at 10 kHz and 58.6 dB
+at DC (``signoff sim signoff/pawref.toml psrr --corner fast_cold``), against
+the 14 dB that the second review found for a start-up that never releases.
 
 The planted start-up fault was applied to a copy, and ``ramp`` was run there
 at slow_cold (``signoff sim signoff/pawref.toml ramp --corner slow_cold``).
