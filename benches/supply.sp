@@ -14,10 +14,11 @@ Cload vref 0 10p
 * the start-up draws.
 .option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
+* the power-up starts from a discharged circuit (uic)
 .control
 set num_threads=1
 save v(vref) v(vdd) i(vsupply)
-tran 0.1u 210u 0 0.5u
+tran 0.1u 210u 0 0.5u uic
 let idd = -i(vsupply)
 wrdata supply.txt idd
 .endc

@@ -45,12 +45,47 @@ The pins are listed below.
 
 Every figure below is from the schematic netlists with estimated wire loads,
 made by `signoff run signoff/pawref.toml` (benches in `benches/`, netlists from
-`xschem/` through `make netlist`, top level `spice/pawref.spice`). No figure
-comes from a layout or from the model yet. The table lists every row of the
-limits file with its limit and its figure at each corner; a dash is a corner
-where the row is not specified.
+`xschem/` through `make netlist`, top level `spice/pawref.spice`), except the
+supply current, which is from `signoff sim signoff/pawref.toml supply --corner
+typical` after its bench was last changed, and the supply currents at the other
+corners, from the same command at those corners. No figure comes from a layout
+or from the model yet. The table lists every row of the limits file with its
+limit and its figure at each corner; a dash is a corner where the row is not
+specified.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| vref_typical | 1.196 to 1.204 V | 1.2004 V (code 7) | - | - | `trim` |
+| vref_trimmed | 1.196 to 1.204 V, 30 samples | 1.198 to 1.202 V | - | - | `trim` |
+| trim_range | code 0 to 15, mean ± 3 sigma | 0.99 to 13.76 | - | - | `trim` |
+| trim_step | 6 mV or less | 4.10 mV | 3.15 mV | 5.54 mV | `trim` |
+| vref_corners | 1.184 to 1.216 V | 1.2004 V | 1.1970 V | 1.1998 V | `ramp` |
+| tc_box | 60 ppm/C or less | 7.8 ppm/C | 10.1 ppm/C | 8.2 ppm/C | `tc` |
+| noise | 100 uVrms or less | 66.2 uVrms | 59.7 uVrms | 74.4 uVrms | `noise` |
+| noise_stretch (stretch) | 60 uVrms or less | 66.2 uVrms, missed | - | - | `noise` |
+| psrr | 40 dB or more at 10 kHz | 50.4 dB | 51.2 dB | 49.1 dB | `psrr` |
+| settle_10us | 50 us or less | 11.1 us | 14.8 us | 8.3 us | `ramp` |
+| settle_1ms | 50 us or less | 0 us | 0 us | 0 us | `ramp` |
+| startup | 12 uA or more | 24.4 uA | 17.2 uA | 35.8 uA | `startup` |
+| startup_current | 0.5 uA or less | 0.22 uA | 0.21 uA | 0.22 uA | `startup` |
+| phase_margin | 50 degrees or more | 76.5 deg | 76.4 deg | 73.5 deg | `loop` |
+| supply_current | 90 uA or less | 42.9 uA | - | - | `supply` |
+| model_agreement | 2 mV or less | not built | not built | not built | `model` |
+| tc_p95 (stretch) | 80 ppm/C or less | not built | not built | not built | `model` |
+| vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.2004 V | 1.1988 V | 1.2003 V | `trim` |
+
+Over the 30 fixed-seed mismatch samples at typical, the untrimmed output (code
+8) has a mean of 1.2027 V and a sigma of 8.76 mV, and the ideal code a mean of
+7.37 and a sigma of 2.13 codes. Other figures of the benches are listed below.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| chosen code at 27 C and 3.3 V | 7 | 5 | 8 |
+| noise density at 1 kHz | 352 nV/rtHz | 307 nV/rtHz | 413 nV/rtHz |
+| supply rejection at DC | 54.8 dB | 53.9 dB | 53.3 dB |
+| loop unity-gain frequency | 513 kHz | 434 kHz | 589 kHz |
+| loop gain margin | 50.1 dB | 51.4 dB | 49.2 dB |
+| supply current (`supply` bench) | 42.9 uA | 30.2 uA | 62.9 uA |
 
 The figures that are not met, and the parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints.
