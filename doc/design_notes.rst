@@ -252,17 +252,27 @@ which the ``ramp`` and ``startup`` benches show at every corner.
 5. Runs outside CI
 ==================
 
-The crossing of fast MOS, wcs passives, -40 C and 3.6 V was run once with a
-temporary fourth corner added to a copy of the configuration
-(``signoff sim signoff/pawref.toml startup --corner fast_cold``). The core
+The crossing of fast MOS, wcs passives, -40 C and 3.6 V was run with a
+temporary fourth corner, ``fast_cold``, added to a copy of the configuration
+(``signoff sim signoff/pawref.toml BENCH --corner fast_cold``). Before the last
+change of the transient tolerances, ``startup`` there gave a core
 draws 17.2 uA after both ramps and the start-up 0.39 uA, both within their
 rows, and ``psrr`` at the same crossing gives 55.2 dB at 10 kHz and 58.6 dB
 at DC (``signoff sim signoff/pawref.toml psrr --corner fast_cold``), against
 the 14 dB that the second review found for a start-up that never releases.
+With the present benches, ``tc`` gives 8.2 ppm/C, ``noise`` 59.3 uVrms,
+``loop`` 77.2 degrees and ``supply`` 30.6 uA there, all within their rows.
+Three benches do not yet run there. ``trim`` finds code 5 (1.1986 V at 27 C)
+but its sweep at -40 C gives a step of 34.7 mV and a negative one, so one code
+did not reach the running state. ``ramp`` and ``startup`` stop with 'timestep
+too small' in the kit's HBT model near zero current. The crossing therefore
+stays out of the configuration and is listed in ``signoff/pending``.
 
 The planted start-up fault was applied to a copy, and ``ramp`` was run there
-at slow_cold (``signoff sim signoff/pawref.toml ramp --corner slow_cold``).
-Its result is given in the README.
+at slow_cold (``signoff sim signoff/pawref.toml ramp --corner slow_cold``). No
+operating point reaches the running state, so the trim search fails and
+``settle_10us``, ``settle_1ms`` and ``vref_corners`` give no value, which fails
+each row.
 
 6. Design failures
 ==================
@@ -320,5 +330,32 @@ Each failure met so far is listed with its cause and fix.
 7. CPU time
 ===========
 
-The CPU time of each bench at typical, and the wall time of ``.ci/run``, are
-given in the README's results section.
+The CPU time of each bench at typical, one run with no mismatch, is listed
+below (``signoff sim signoff/pawref.toml BENCH --corner typical --samples 0``,
+user time of the command and its ngspice run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+   * - ``trim``
+     - 31.9 s
+   * - ``tc``
+     - 35.6 s
+   * - ``noise``
+     - 18.2 s
+   * - ``psrr``
+     - 17.5 s
+   * - ``loop``
+     - 18.6 s
+   * - ``ramp``
+     - 29.0 s
+   * - ``startup``
+     - 7.8 s
+   * - ``supply``
+     - 4.9 s
+
+The whole ``.ci/run`` on a clean clone took 217 s of wall time on 8 cores,
+with ``signoff run`` at 197 s for the rows (30 mismatch samples of ``trim``
+and every bench at three corners) and 8 s for the planted fault.

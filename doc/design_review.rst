@@ -60,7 +60,7 @@ The findings of the first review are listed in the table below.
        both ramps.
      - planted fault ``startup_gate_before_inverter`` (fails ``startup`` in
        ``signoff run``), and ``ramp`` on the same patched copy at slow_cold
-       (see section 3)
+       (section 3)
    * - The core's white noise reaches the output twice through the core
        PMOS, 186 nV/rtHz and not 140.
      - minor
@@ -110,8 +110,8 @@ and is entered below.
        release comes at 0.27 of the running current there and at 0.07 at
        fast_hot.
      - ``startup`` and ``psrr`` at the crossing, run once outside CI
-       (design notes, section 6); not yet a row of the configuration
-       (``pawref:spec:startup_crossing`` in ``signoff/pending``)
+       (design notes, section 5); not yet a corner of the configuration
+       (``crossing_corner`` in ``signoff/pending``)
    * - Temperature coefficient, noise and supply rejection are signed off
        on the schematic, while the specification asks for the extracted
        core. 2 pF more on ``pg`` than estimated costs 2 dB of rejection at
@@ -137,6 +137,7 @@ and is entered below.
 The fault ``startup_gate_before_inverter`` gates the start-up pull-down from
 ``sense``, the inverter's input, instead of ``kick``, its output. It is a patch
 applied by ``signoff run`` to a copy of the project and must fail the
-``startup`` row. The ``ramp`` bench was run once by hand on the same patched
-copy at slow_cold, and its ``settle_10us`` figure fails too (design notes,
-section 6).
+``startup`` row, which it does in ``signoff run``. The ``ramp`` bench was run
+once by hand on the same patched copy at slow_cold. No operating point reaches
+the running state there, so ``settle_10us`` gives no value and fails too
+(design notes, section 5).
