@@ -27,8 +27,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 # the main job: trimmed output, chosen code and noise at typical
 typical: netlist
-	signoff sim $(CONFIG) trim --corner typical | tee build/typical_trim.txt
-	signoff sim $(CONFIG) noise --corner typical | tee build/typical_noise.txt
+	signoff sim $(CONFIG) trim --corner typical --samples 0 | tee build/typical_trim.txt
+	signoff sim $(CONFIG) noise --corner typical --samples 0 | tee build/typical_noise.txt
 	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
 
 test: netlist
