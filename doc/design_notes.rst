@@ -111,7 +111,7 @@ The device margins that follow from these nodes are listed below.
 
 Every MOS is saturated at slow_cold. The tightest devices are the pair
 (0.122 V against about 0.1 V) and MP2C at fast_hot (0.375 V against a VDsat of
-0.286 V, from the core block bench). The cascodes' body effect takes most of
+0.286 V, from the core's block bench, which is not in the repository). The cascodes' body effect takes most of
 the pair's headroom, so the cascodes are eight times the pair's width at
 minimum length.
 
@@ -120,7 +120,8 @@ minimum length.
 
 The supply current is measured by the ``supply`` bench (whole circuit, after a
 10 us ramp, averaged over the last 10 us). The split by block comes from the
-block benches of each cell, run outside CI.
+block benches that were run while each cell was designed. Those decks are not
+kept in the repository, so their figures cannot be rerun from it.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +159,8 @@ The output noise at typical is 66.3 uVrms from 10 Hz to 100 kHz at code 7
 (``signoff sim signoff/pawref.toml noise --corner typical``), with
 352 nV/rtHz at 1 kHz. The per-device shares below come from ``.noise`` of each
 block bench at typical, summed from each device's own noise sources, because
-ngspice's per-device total is wrong for OSDI devices. The core's 56.8 uVrms at
+ngspice's per-device total is wrong for OSDI devices. These block benches are
+not kept in the repository either. The core's 56.8 uVrms at
 the tap becomes 65.3 uVrms at the output through the gain of 1.150, and the
 buffer with its divider adds 14.1 uVrms in quadrature.
 
