@@ -11,7 +11,9 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "pawref_buffer.sch")
-Z1, Z2 = 0.34, 0.38
+sys.path.insert(0, HERE)
+
+from sheet import junctions  # noqa: E402
 
 # sizes (um)
 PAIR    = dict(w=400, l=2, ng=16)
@@ -25,19 +27,6 @@ DIV     = dict(w=1, l=96)
 RZ      = dict(w=1, l=46)
 CC      = dict(w=60, l=60, count=4)
 CFF     = dict(w=51, l=51)
-
-
-def junction(w, l, ng):
-    wf = w / ng
-    if ng % 2:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return a, a, p, p
-    as_ = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    ad = wf * Z2 / 2 * ng
-    ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
-    pd = (wf + Z2) * ng
-    return ad, as_, pd, ps
 
 
 def num(x):
@@ -59,7 +48,7 @@ def label(x, y, net, right):
 
 def mos(kind, name, x, y, d, g, s, b, size, why):
     w, l, ng = size["w"], size["l"], size["ng"]
-    ad, as_, pd, ps = junction(w, l, ng)
+    ad, as_, pd, ps = junctions(w, ng)
     model = f"sg13_hv_{kind}"
     lines.append(
         f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={num(l)}u w={num(w)}u ng={ng} m=1 "

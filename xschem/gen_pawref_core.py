@@ -4,6 +4,11 @@
 # ----------------------------------------------------------------------------
 
 import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import sheet  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -38,21 +43,8 @@ WIRE_LOADS   = [("pg", 150e-15, "runs to the buffer and start-up"),
 # Kit junction formulas (sg13g2_moshv_mod.lib, z1 0.34u, z2 0.38u)
 # ----------------------------------------------------------------------------
 
-Z1, Z2 = 0.34e-6, 0.38e-6
-
-
 def junctions(w, ng):
-    finger = w / ng
-    if ng % 2:
-        area = finger * (Z1 + (ng - 1) / 2 * Z2)
-        perimeter = 2 * (finger * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return area, area, perimeter, perimeter
-    source_area = finger * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    drain_area = finger * Z2 / 2 * ng
-    source_perimeter = 2 * (finger * (2 + max(ng - 2, 0) / 2) + 2 * Z1
-                            + max(ng - 2, 0) / 2 * Z2)
-    drain_perimeter = (finger + Z2) * ng
-    return drain_area, source_area, drain_perimeter, source_perimeter
+    return sheet.junctions(w, ng, sheet.Z1 * 1e-6, sheet.Z2 * 1e-6)
 
 
 def eng(value):

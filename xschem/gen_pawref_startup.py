@@ -10,68 +10,20 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 
-Z1 = 0.34
-PR = "sg13g2_pr"
-SINK_COUNT = int(sys.argv[1]) if len(sys.argv) > 1 else 48
-PD_COUNT = int(sys.argv[2]) if len(sys.argv) > 2 else 16
-COPY_W = float(sys.argv[3]) if len(sys.argv) > 3 else 8.0
-CS_SIDE = sys.argv[4] if len(sys.argv) > 4 else "26"
-lines = []
-count = {"l": 0}
+from sheet import PR, Sheet  # noqa: E402
 
+# sizes: sink and pull-down stack lengths, copy width (um), hold-down side (um)
+SINK_COUNT = 48
+PD_COUNT = 16
+COPY_W = 8.0
+CS_SIDE = "26"
 
-def junction(w):
-    area = w * Z1
-    perim = 2 * (w + Z1)
-    return f"ad={area:.3g}p as={area:.3g}p pd={perim:.3g}u ps={perim:.3g}u"
+sheet = Sheet(note_x=90)
+lines = sheet.lines
+lab, mos, cpara, pin, title = sheet.lab, sheet.mos, sheet.cpara, sheet.pin, sheet.title
 
-
-def lab(x, y, net, right=True):
-    count["l"] += 1
-    flip = 1 if right else 0
-    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count['l']} sig_type=std_logic lab={net}}}")
-
-
-def mos(kind, name, x, y, w, l, drain, gate, source, bulk, note, ng=1):
-    fmt = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"'
-    lines.append(
-        f"C {{{PR}/sg13_hv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l}u w={w:g}u ng={ng} m=1 "
-        f"model=sg13_hv_{kind} spiceprefix=X\n{fmt}\n{junction(w)}}}")
-    top, bottom = (drain, source) if kind == "nmos" else (source, drain)
-    lab(x + 20, y - 30, top)
-    lab(x - 20, y, gate, right=False)
-    lab(x + 20, y + 30, bottom)
-    lab(x + 20, y, bulk)
-    lines.append(f"T {{{note}}} {x + 90} {y - 10} 0 0 0.2 0.2 {{}}")
-
-
-def cpara(name, x, y, net, value, note):
-    lines.append(f"C {{{PR}/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
-    lab(x, y - 30, net)
-    lab(x, y + 30, "vss")
-    lines.append(f"T {{{note}}} {x + 30} {y - 10} 0 0 0.2 0.2 {{}}")
-
-
-def pin(kind, name, x, y, net):
-    lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name={name} lab={net}}}")
-    lab(x, y, net)
-
-
-def title(text, x, y, size=0.5):
-    lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
-
-
-header = """v {xschem version=3.4.7 file_version=1.2
-* ----------------------------------------------------------------------------
-* pawref_startup.sch  core start-up on a copy of the core current
-* ----------------------------------------------------------------------------
-}
-G {}
-K {}
-V {}
-S {}
-E {}"""
 
 # ports
 title("Ports", -500, -460)
@@ -118,5 +70,4 @@ lines.append(f"T {{{CS_SIDE}u x {CS_SIDE}u, holds sense low while VDD ramps}} 59
 title("Estimated wire loads", 560, 120)
 cpara("C1", 560, 240, "pg", "20f", "route to the core")
 
-with open(os.path.join(HERE, "pawref_startup.sch"), "w") as handle:
-    handle.write(header + "\n" + "\n".join(lines) + "\n")
+sheet.write(os.path.join(HERE, "pawref_startup.sch"), "pawref_startup", "core start-up on a copy of the core current")

@@ -10,73 +10,14 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 
-Z1 = 0.34
-PR = "sg13g2_pr"
-lines = []
+from sheet import PR, Sheet  # noqa: E402
 
+sheet = Sheet(note_x=110)
+lines = sheet.lines
+lab, mos, cpara, pin, title = sheet.lab, sheet.mos, sheet.cpara, sheet.pin, sheet.title
 
-def junction(w):
-    area = w * Z1
-    perim = 2 * (w + Z1)
-    return f"ad={area:.3g}p as={area:.3g}p pd={perim:.3g}u ps={perim:.3g}u"
-
-
-def label(x, y, net, right, name):
-    flip = 1 if right else 0
-    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name={name} sig_type=std_logic lab={net}}}")
-
-
-count = {"l": 0}
-
-
-def lab(x, y, net, right=True):
-    count["l"] += 1
-    label(x, y, net, right, f"l{count['l']}")
-
-
-def mos(kind, name, x, y, w, l, drain, gate, source, bulk, note):
-    fmt = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"'
-    lines.append(
-        f"C {{{PR}/sg13_hv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l}u w={w}u ng=1 m=1 "
-        f"model=sg13_hv_{kind} spiceprefix=X\n{fmt}\n{junction(w)}}}")
-    if kind == "nmos":
-        top, bottom = drain, source
-    else:
-        top, bottom = source, drain
-    lab(x + 20, y - 30, top)
-    lab(x - 20, y, gate, right=False)
-    lab(x + 20, y + 30, bottom)
-    lab(x + 20, y, bulk)
-    lines.append(f"T {{{note}}} {x + 110} {y - 10} 0 0 0.2 0.2 {{}}")
-
-
-def cpara(name, x, y, net, value, note):
-    lines.append(f"C {{{PR}/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
-    lab(x, y - 30, net)
-    lab(x, y + 30, "vss")
-    lines.append(f"T {{{note}}} {x + 30} {y - 10} 0 0 0.2 0.2 {{}}")
-
-
-def pin(kind, name, x, y, net):
-    lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name={name} lab={net}}}")
-    lab(x, y, net)
-
-
-def title(text, x, y, size=0.5):
-    lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
-
-
-header = """v {xschem version=3.4.7 file_version=1.2
-* ----------------------------------------------------------------------------
-* pawref_trim.sch  16:1 tap selector for the trim code
-* ----------------------------------------------------------------------------
-}
-G {}
-K {}
-V {}
-S {}
-E {}"""
 
 # ports
 title("Ports", -900, -760)
@@ -121,5 +62,4 @@ cpara("C1", 1720, -420, "vtrim", "30f", "route to the buffer input")
 cpara("C2", 1720, -300, "trim_n0", "15f", "gate line along eight switches")
 cpara("C3", 1720, -180, "trim[0]", "15f", "gate line along eight switches")
 
-with open(os.path.join(HERE, "pawref_trim.sch"), "w") as handle:
-    handle.write(header + "\n" + "\n".join(lines) + "\n")
+sheet.write(os.path.join(HERE, "pawref_trim.sch"), "pawref_trim", "16:1 tap selector for the trim code")
