@@ -144,8 +144,8 @@ kept in the repository, so their figures cannot be rerun from it.
    * - start-up after release (``startup`` bench)
      - below 0.5 uA
      - 0.22 uA
-     - see section 5
-     - see section 5
+     - 0.21 uA
+     - 0.22 uA
    * - total (``supply`` bench)
      - 44.5 uA, limit 90 uA
      - 42.8 uA
