@@ -4,13 +4,13 @@
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Blocks, with a supply pin each and the buffer loop open
+* Blocks, with a supply pin each and the buffer and core loops open
 * ----------------------------------------------------------------------------
 
 .subckt pawref_blocks vdd_core vdd_start vdd_trim vdd_buffer VSS VREF
-+ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn
++ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn ng ngate
 
-xcore vdd_core VSS pg pc ng
+xcore vdd_core VSS pg pc ng ngate
 + tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
 + pawref_core
 
@@ -33,5 +33,5 @@ xwire_vtrim vtrim VSS cparasitic C=10f
 * ----------------------------------------------------------------------------
 
 .subckt pawref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0]
-xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb pawref_blocks
+xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb ng ng pawref_blocks
 .ends

@@ -146,7 +146,8 @@ text(-800, -1340, "--------------------------------------------------------\n"
 text(-800, -1210, "Written by gen_pawref_core.py, edit the script instead.", 0.25)
 for row, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"),
                                    ("iopin", "pg"), ("iopin", "pc"),
-                                   ("iopin", "ng"), ("opin", "tap[15:0]")]):
+                                   ("iopin", "ng"), ("iopin", "ngate"),
+                                   ("opin", "tap[15:0]")]):
     pin(kind, -760, -1150 + row * 40, net)
 
 # ----------------------------------------------------------------------------
@@ -172,14 +173,16 @@ text(-20, -760, "MPxC: cascode in own n-well, short L for low VSG\n"
 # ----------------------------------------------------------------------------
 
 y_nmos_cascode, y_pair = -600, -440
-mos("nmos", "MN1C", 0, y_nmos_cascode, NMOS_CASCODE, "ng", "ng", "d1", "vss")
-mos("nmos", "MN1", 0, y_pair, NMOS_PAIR, "d1", "ng", "q1", "vss")
-mos("nmos", "MN2C", 420, y_nmos_cascode, NMOS_CASCODE, "pc", "ng", "d2", "vss")
-mos("nmos", "MN2", 420, y_pair, NMOS_PAIR, "d2", "ng", "r2", "vss")
+mos("nmos", "MN1C", 0, y_nmos_cascode, NMOS_CASCODE, "ng", "ngate", "d1", "vss")
+mos("nmos", "MN1", 0, y_pair, NMOS_PAIR, "d1", "ngate", "q1", "vss")
+mos("nmos", "MN2C", 420, y_nmos_cascode, NMOS_CASCODE, "pc", "ngate", "d2", "vss")
+mos("nmos", "MN2", 420, y_pair, NMOS_PAIR, "d2", "ngate", "r2", "vss")
 
 text(-380, -660, "MNxC: 8x the pair width at minimum L,\n"
      "weak inversion and low VT, so the pair\n"
      "keeps VDS above 0.1 V against body effect")
+text(-380, -760, "ngate: every NMOS gate, tied to ng at the top level.\n"
+     "The core loop bench breaks the loop between the two")
 text(-380, -470, "MN1, MN2: 1200 um2, W/L 48, weak inversion.\n"
      "600 um2 met 1/f but left 69 uVrms at fast_hot")
 
