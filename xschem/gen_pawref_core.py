@@ -22,22 +22,15 @@ NMOS_CASCODE = dict(w=1920e-6, l=0.45e-6, ng=192)
 RES_W        = 4e-6
 RES_L        = 6.5e-6
 R_SERIES     = 15      # plus one parallel pair, so R is 15.5 units
-KR_BOTTOM    = 100     # tap[0] down to Q3
+KR_BOTTOM    = 99     # tap[0] down to Q3
 KR_STEPS     = 15      # one unit per tap step
 RB_UNITS     = 100
 NEUTRAL_SIDE = 26.5e-6
 
-Q1_COUNT     = 9
-Q2_COUNT     = 72
+Q1_COUNT     = 18
+Q2_COUNT     = 144
 Q3_COUNT     = 9
 
-WIRE_LOADS   = [("pg", 150e-15, "runs to the buffer and start-up"),
-                ("pc", 150e-15, "runs to the buffer"),
-                ("ng", 50e-15,  "spans the pair and cascodes"),
-                ("q1", 20e-15,  "Q1 group inside the array"),
-                ("q2", 80e-15,  "Q2 groups around the array"),
-                ("q3", 20e-15,  "Q3 group and ring"),
-                ("tap[15]", 30e-15, "kR row, top end")]
 
 # ----------------------------------------------------------------------------
 # Kit junction formulas (sg13g2_moshv_mod.lib, z1 0.34u, z2 0.38u)
@@ -106,13 +99,6 @@ def rppd(name, x, y, top, bottom):
                  f"spiceprefix=X b=0 m=1}}")
     label(x, y - 30, top)
     label(x, y + 30, bottom)
-
-
-def wire_load(name, x, y, net, value):
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} "
-                 f"model=cparasitic C={eng(value)} spiceprefix=X}}")
-    label(x, y - 30, net)
-    label(x, y + 30, "vss")
 
 
 def cmim(name, x, y, top, bottom, side):
@@ -226,24 +212,16 @@ def group(prefix, count, node, x0, y0, per_row=9):
 
 
 group("Q1", Q1_COUNT, "q1", -200, 300)
-text(-220, 220, "Q1: 9 unit devices, each instance has its own\n"
-     "10% IS mismatch draw, so never m > 1")
+text(-220, 220, "Q1: 18 unit devices, each instance has its own\n"
+     "10% IS mismatch draw, so never m > 1. 18 against 144\n"
+     "halves the DVBE spread of 9 against 72 in power")
 text(-220, 120, "Self-heating is off (selft=0) on every HBT: 0.5 uW per device\n"
      "heats it by about 5 mK, and the kit's thermal node returns NaN\n"
      "and stalls the operating point near zero current.")
 group("Q2", Q2_COUNT, "q2", -200, 620)
-text(-220, 540, "Q2: 72 unit devices, 8:1 against Q1 for DVBE = NF VT ln8")
-group("Q3", Q3_COUNT, "q3", -200, 1900)
-text(-220, 1820, "Q3: 9 unit devices, same density as Q1 for VBE3")
-
-# ----------------------------------------------------------------------------
-# Estimated wire loads
-# ----------------------------------------------------------------------------
-
-for index, (net, value, reason) in enumerate(WIRE_LOADS):
-    x = 500 + index * 180
-    wire_load(f"CW{index + 1}", x, -1300, net, value)
-    text(x - 20, -1230, f"{net}\n{reason}", 0.2)
+text(-220, 540, "Q2: 144 unit devices, 8:1 against Q1 for DVBE = NF VT ln8")
+group("Q3", Q3_COUNT, "q3", -200, 3000)
+text(-220, 2920, "Q3: 9 unit devices at twice the density of Q1")
 
 header = ("v {xschem version=3.4.7 file_version=1.2}\n"
           "G {}\nK {}\nV {}\nS {}\nE {}\n")
