@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist nodeset typical test clean
+.PHONY: all netlist nodeset typical test clean margins
 
 all: netlist typical
 
@@ -45,3 +45,7 @@ clean:
 # DC starting state from a typical power-up
 nodeset: netlist
 	python3 benches/make_nodeset.py
+
+# latch-up and wide-metal spacing margins of the drawn core, for the notes
+margins: build/layout/pawref_core.gds
+	python3 layout/margins.py $< pawref_core | tee build/margins.txt

@@ -297,6 +297,17 @@ def bench_loop(folder):
     return {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
 
 
+def bench_core(folder):
+    code, _ = search(folder)
+    temps, (tap,) = read_columns(os.path.join(folder, "core.txt"), 1)
+    return {
+        "box_ppm": box_ppm(temps, tap),
+        "vcore_min_v": float(np.min(tap)),
+        "vcore_max_v": float(np.max(tap)),
+        "tap": code,
+    }
+
+
 def ramp_run(folder, name, ramp_end, dc_value):
     times, (vref,) = read_columns(os.path.join(folder, name), 1)
     return settle_us(times, vref, ramp_end, dc_value), float(vref[-1])
@@ -338,6 +349,7 @@ def bench_supply(folder):
 BENCHES = {
     "trim": bench_trim,
     "tc": bench_tc,
+    "core": bench_core,
     "noise": bench_noise,
     "psrr": bench_psrr,
     "loop": bench_loop,

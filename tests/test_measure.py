@@ -85,6 +85,24 @@ def test_steps_signed():
 
 
 # ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+def test_core_tap_figures():
+    code, figures = run("core", "core_tap")
+    assert code == 0
+    assert figures["tap"] == 7
+    assert figures["box_ppm"] == pytest.approx(2e-3 / (1.039 * 165) * 1e6, rel=1e-6)
+    assert figures["vcore_max_v"] == pytest.approx(1.040, abs=1e-6)
+    assert figures["vcore_min_v"] == pytest.approx(1.038, abs=1e-6)
+
+
+def test_core_missing_fails():
+    code, figures = run("core", "tc_parabola")
+    assert code != 0 and not figures
+
+
+# ----------------------------------------------------------------------------
 # Temperature, supply rejection, noise and loop
 # ----------------------------------------------------------------------------
 

@@ -116,3 +116,8 @@ times = np.linspace(0, 1.1e-3, 111)
 write("startup_swapped", "startup_1ms.txt", times, np.full(111, 24e-6), np.full(111, 0.2e-6))
 times = np.linspace(0, 210e-6, 211)
 write("supply_ramp", "supply.txt", times, np.where(times < 195e-6, 80e-6, 45e-6))
+
+# core tap against temperature, a 2 mV parabola from 45 C down to -40 C
+write("core_tap", "search.txt", codes, trim_27)
+write_code("core_tap", 7)
+write("core_tap", "core.txt", temps, 1.04 - 2e-3 * ((temps - 45) / 85) ** 2)

@@ -1,0 +1,29 @@
+* core  Pawref core output against temperature
+* ----------------------------------------------------------------------------
+* core.sp  Pawref core output against temperature
+* ----------------------------------------------------------------------------
+
+.include spice/pawref.spice
+.include benches/stimulus.inc
+.include benches/nodeset.inc
+
+* The core drives the start-up, the trim tree and the buffer as in the
+* product, and the tap that the trim search selects is followed
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Cload vref 0 10p
+
+.control
+set num_threads=1
+save v(vref) v(vdd) v(vdd_src) v(xdut.xblocks.vtrim)
+source benches/search.ngs
+
+* The selected tap reaches the buffer through the trim tree, which carries
+* no DC current, so vtrim is the tap's own voltage.
+if $corner_temp > 30
+  dc temp 125 -40 -5
+else
+  dc temp -40 125 5
+end
+wrdata core.txt v(xdut.xblocks.vtrim)
+.endc
+.end
