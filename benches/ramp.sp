@@ -25,13 +25,15 @@ op
 let idd = -i(vsupply)
 wrdata dc.txt v(vref) idd
 
-* Both ramps start from a discharged circuit (uic), so the nodesets that the
-* DC analyses need do not steer the power-up.
-tran 0.1u 110u 0 0.2u uic
+* Both ramps start from the unpowered operating point: the supply's DC
+* value, which the initial operating point takes, is set to zero. A uic
+* start and steps above 0.5 us both stop the HBT model near zero current.
+alter vsupply dc=0
+tran 0.1u 110u 0 0.2u
 wrdata ramp_10us.txt v(vref)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
-tran 1u 1.1m 0 2u uic
+tran 1u 1.1m 0 0.5u
 wrdata ramp_1ms.txt v(vref)
 .endc
 .end

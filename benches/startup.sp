@@ -20,12 +20,17 @@ Cload vref 0 10p
 .control
 set num_threads=1
 save v(vref) v(vdd) v(vdd_src) i(vcore) i(vstart)
+
+* Both ramps start from the unpowered operating point: the supply's DC
+* value, which the initial operating point takes, is set to zero. Steps
+* above 0.5 us stop the HBT model near zero current.
+alter vsupply dc=0
 tran 0.1u 110u 0 0.2u
 wrdata startup_10us.txt i(vcore) i(vstart)
 
 set corner_vdd = "$&corner_vdd"
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
-tran 1u 1.1m 0 2u
+tran 1u 1.1m 0 0.5u
 wrdata startup_1ms.txt i(vcore) i(vstart)
 .endc
 .end

@@ -14,11 +14,13 @@ Cload vref 0 10p
 * the start-up draws.
 .option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
-* the power-up starts from a discharged circuit (uic)
+* The power-up starts from the unpowered operating point, because the
+* supply's DC value, which the initial operating point takes, is zero.
 .control
 set num_threads=1
 save v(vref) v(vdd) i(vsupply)
-tran 0.1u 210u 0 0.5u uic
+alter vsupply dc=0
+tran 0.1u 210u 0 0.2u
 let idd = -i(vsupply)
 wrdata supply.txt idd
 .endc
