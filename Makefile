@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist nodeset typical test clean margins
+.PHONY: all netlist nodeset typical test clean margins notes
 
 all: netlist typical
 
@@ -49,3 +49,16 @@ nodeset: netlist
 # latch-up and wide-metal spacing margins of the drawn core, for the notes
 margins: build/layout/pawref_core.gds
 	python3 layout/margins.py $< pawref_core | tee build/margins.txt
+
+# benches behind the design notes, on the schematic netlists because they
+# name devices; each bench keeps one run folder, so its corners run in turn
+NOTES        := margins blocks release shares
+NOTE_CORNERS := typical slow_cold fast_hot
+
+notes: $(NOTES:%=build/notes/%.txt)
+
+build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
+	@mkdir -p $(@D)
+	for corner in $(NOTE_CORNERS); do \
+	    signoff sim benches/notes.toml $* --corner $$corner --schematic || exit 1; \
+	done | tee $@

@@ -121,3 +121,23 @@ write("supply_ramp", "supply.txt", times, np.where(times < 195e-6, 80e-6, 45e-6)
 write("core_tap", "search.txt", codes, trim_27)
 write_code("core_tap", 7)
 write("core_tap", "core.txt", temps, 1.04 - 2e-3 * ((temps - 45) / 85) ** 2)
+
+# noise summary: MP2's own total (9 uV) is wrong and left out for its two
+# sources of 3 and 4 uV, and two R units of 2 uV form one group
+shares_lines = [
+    "onoise_total = 5.7445626465e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xmp2.nsg13_hv_pmos = 9.0e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xmp2.nsg13_hv_pmos_flicker = 3.0e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xmp2.nsg13_hv_pmos_idid = 4.0e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xr1.nr1 = 2.0e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xr1.nr1_body thermal noise = 2.0e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xr2.nr1 = 2.0e-06",
+    "onoise_total_n.xdut.xblocks.xcore.xr2.nr1_body thermal noise = 2.0e-06",
+]
+for folder, lines in (("shares_known", shares_lines),
+                      ("shares_reversed", shares_lines[:1] + shares_lines[:0:-1]),
+                      ("shares_garbled", shares_lines[:3] + ["onoise_total_x = nan"]),
+                      ("shares_short", ["onoise_total = 1e-05"] + shares_lines[1:])):
+    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    with open(os.path.join(HERE, folder, "devices.txt"), "w") as handle:
+        handle.write("inoise_total = 1.0e-01\n" + "\n".join(lines) + "\n")
