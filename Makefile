@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile  Pawref netlists, typical run and tests
+# Makefile  Pawref netlists, core layout, typical run and tests
 # ----------------------------------------------------------------------------
 
 SHELL      := /bin/bash
@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist nodeset typical test clean
+.PHONY: all netlist layout nodeset typical test clean
 
 all: netlist typical
 
@@ -25,13 +25,25 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	    --tcl 'set undo_type memory' -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
+# drawn core; Magic exits 0 after a script error, so the GDS is checked
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/pawref_core.gds
+
+build/layout/pawref_core.gds: layout/pawref_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/pawref_core.log 2>&1
+	@grep -q 'pawref_core bbox' build/layout/pawref_core.log && test -s $@ || \
+	    { grep -i 'error' build/layout/pawref_core.log | head; echo "layout failed"; rm -f $@; exit 1; }
+
 # the main job: trimmed output, chosen code and noise at typical
 typical: netlist
 	signoff sim $(CONFIG) trim --corner typical --samples 0 | tee build/typical_trim.txt
 	signoff sim $(CONFIG) noise --corner typical --samples 0 | tee build/typical_noise.txt
 	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
