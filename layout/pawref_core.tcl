@@ -593,25 +593,41 @@ nmos_block 0 0
 res_block 200 0
 bjt_block 345 0
 pmos_block 0 $channel_top
+ptap_ring 2.0 [expr {$channel_top - 1.0}] 158.0 [expr {$channel_top + 30.0}] 0.6
+stack 4.0 [expr {$channel_top - 0.7}] 1 4
+port_point vss 4.0 [expr {$channel_top - 0.7}]
 cap_block 158 $channel_top
 
 # ----------------------------------------------------------------------------
 # Channel: Metal3 tracks and Metal4 risers
 # ----------------------------------------------------------------------------
 
+# Ports run to the left edge for the level above; other tracks only span
+# their own risers, to keep wire load off the core nodes.
+set ports {vdd vss pg pc ng ngate}
+for {set i 15} {$i >= 0} {incr i -1} { lappend ports tap\[$i\] }
+
 set xmin 1e9
-set xmax -1e9
+set reach [dict create]
 foreach item $risers {
     lassign $item net x y
     set xmin [expr {min($xmin, $x)}]
-    set xmax [expr {max($xmax, $x)}]
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set reach $net [list $x $x]
+    }
 }
+set edge [expr {$xmin - 3.0}]
 set track_y [dict create]
 for {set i 0} {$i < [llength $tracks]} {incr i} {
     set net [lindex $tracks $i]
     set y [expr {$channel_bottom + 1.0 + $i * $track_pitch}]
     dict set track_y $net $y
-    rect m3 [expr {$xmin - 3.0}] [expr {$y - 0.35}] [expr {$xmax + 1.0}] [expr {$y + 0.35}]
+    lassign [dict get $reach $net] low high
+    if {[lsearch -exact $ports $net] >= 0} { set low $edge }
+    rect m3 [expr {$low - 0.5}] [expr {$y - 0.35}] [expr {$high + 0.5}] [expr {$y + 0.35}]
 }
 
 set spans {}
@@ -643,12 +659,10 @@ if {$clashes} { error "$clashes riser clashes" }
 # Port labels on the tracks
 # ----------------------------------------------------------------------------
 
-set ports {vdd vss pg pc ng ngate}
-for {set i 15} {$i >= 0} {incr i -1} { lappend ports tap\[$i\] }
 set index 1
 foreach net $ports {
     set y [dict get $track_y $net]
-    set x [expr {$xmin - 2.5}]
+    set x [expr {$edge - 0.2}]
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $net c metal3
     port make $index
