@@ -333,20 +333,28 @@ set term_offset 3.49
 
 proc res_x {x0 slot} { return [expr {$x0 + 4.0 + $::res_pitch * $slot}] }
 
-# Fills rows from row r0 with a string of units given as {a b} node pairs,
-# serpentine (even rows left to right).  Returns the next free row.
-proc res_string {units r0 {parallel_tail 0}} {
+# Fills the given rows with a string of units given as {a b} node pairs,
+# serpentine from left to right in its first row.  A row may start at an
+# offset, padded with dummies.  Turns between rows are kept for res_block.
+proc res_string {units rows {offset 0} {parallel_tail 0}} {
     set active [expr {$::res_slots - 2}]
-    set row $r0
+    set index 0
     set pos 0
     set count [llength $units]
     for {set k 0} {$k < $count} {incr k} {
-        if {$pos == $active} { incr row; set pos 0 }
+        if {$pos + $offset == $active} {
+            set next [lindex $rows [expr {$index + 1}]]
+            lappend ::res_turns [list [lindex $rows $index] $next $slot]
+            incr index
+            set pos 0
+        }
+        set row [lindex $rows $index]
+        set forward [expr {$index % 2 == 0}]
         lassign [lindex $units $k] a b
-        set slot [expr {$row % 2 == 0 ? 1 + $pos : $active - $pos}]
+        set slot [expr {$forward ? 1 + $offset + $pos : $active - $offset - $pos}]
         if {$parallel_tail && $k == $count - 1} {
             # last unit parallel to the one before: same orientation
-            lassign [dict get $::res_map $row,[expr {$row % 2 == 0 ? $slot - 1 : $slot + 1}]] top bottom
+            lassign [dict get $::res_map $row,[expr {$forward ? $slot - 1 : $slot + 1}]] top bottom
         } elseif {$pos % 2 == 0} {
             set top $a; set bottom $b
         } else {
@@ -355,11 +363,11 @@ proc res_string {units r0 {parallel_tail 0}} {
         dict set ::res_map $row,$slot [list $top $bottom]
         incr pos
     }
-    return [expr {$row + 1}]
 }
 
 proc res_block {x0 ytop} {
     set ::res_map [dict create]
+    set ::res_turns {}
     # kR: tap[15] down to tap[0], then 99 units to q3
     set units {}
     for {set i 15} {$i > 0} {incr i -1} {
@@ -368,19 +376,20 @@ proc res_block {x0 ytop} {
     lappend units {tap[0] k1}
     for {set i 1} {$i < 98} {incr i} { lappend units [list k$i k[expr {$i + 1}]] }
     lappend units {k98 q3}
-    set row [res_string $units 0]
+    res_string $units {0 1 2 4 5 6}
 
-    # R: 15 in series, then two in parallel
+    # R: 15 in series, then two in parallel, in the middle of the kR rows
     set units {{r2 rs1}}
     for {set i 1} {$i < 14} {incr i} { lappend units [list rs$i rs[expr {$i + 1}]] }
     lappend units {rs14 rp} {rp q2} {rp q2}
-    set row [res_string $units $row 1]
+    res_string $units {3} 1 1
 
     # Rb: pg to pc
     set units {{pg b1}}
     for {set i 1} {$i < 99} {incr i} { lappend units [list b$i b[expr {$i + 1}]] }
     lappend units {b99 pc}
-    set rows [res_string $units $row]
+    res_string $units {7 8 9 10 11}
+    set rows 12
 
     set global {pg pc r2 q2 q3}
     for {set i 0} {$i < 16} {incr i} { lappend global tap\[$i\] }
@@ -444,20 +453,17 @@ proc res_block {x0 ytop} {
                 }
             }
         }
-        # serpentine turn to the next row of the same string
-        if {$r + 1 < $rows} {
-            set s [expr {$r % 2 == 0 ? $::res_slots - 2 : 1}]
-            set here [lindex [dict get $::res_map $r,$s] 0]
-            set below [lindex [dict get $::res_map [expr {$r + 1}],$s] 0]
-            if {$here eq $below && $here ne "vss"} {
-                set jx [expr {[res_x $x0 $s] + 1.2}]
-                set y1 [expr {$cy + $::term_offset}]
-                set y2 [expr {$y1 - $::row_pitch}]
-                centred via1 $jx $y1 0.4 0.4
-                centred via1 $jx $y2 0.4 0.4
-                rect m2 [expr {$jx - 0.25}] $y2 [expr {$jx + 0.25}] $y1
-            }
-        }
+    }
+
+    # serpentine turns, on Metal2 over the units of the row end
+    foreach turn $::res_turns {
+        lassign $turn upper lower slot
+        set jx [expr {[res_x $x0 $slot] + 1.2}]
+        set y1 [expr {$ytop - 6.0 - $upper * $::row_pitch + $::term_offset}]
+        set y2 [expr {$ytop - 6.0 - $lower * $::row_pitch + $::term_offset}]
+        centred via1 $jx $y1 0.4 0.4
+        centred via1 $jx $y2 0.4 0.4
+        rect m2 [expr {$jx - 0.25}] $y2 [expr {$jx + 0.25}] $y1
     }
     set ybottom [expr {$ytop - 6.0 - ($rows - 1) * $::row_pitch - 6.0}]
     # substrate ring and rails
