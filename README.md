@@ -112,9 +112,11 @@ Two commands set up and run everything:
     make         # netlists, then trim and noise at typical
     make test    # own tests, then signoff run on every configuration in signoff/
 
-`make nodeset` rewrites `benches/nodeset.inc` after a change to a cell. The
+`make nodeset` rewrites `benches/nodeset.inc` after a change to a cell.
+`make layout` draws the core with Magic from `layout/pawref_core.tcl` into
+`build/layout/pawref_core.gds`, which `signoff/pawref_core.toml` checks. The
 project needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem,
-ngspice, Python 3 with numpy and pytest, and `signoff`, the project's sign-off
+ngspice, Magic, Python 3 with numpy and pytest, and `signoff`, the project's sign-off
 command. The last line of `signoff run` decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
