@@ -58,20 +58,15 @@ proc unit {device args} {
 }
 
 # ----------------------------------------------------------------------------
-# Ports, risers and EXTBlock hints
+# Ports and risers
 # ----------------------------------------------------------------------------
 
 # Every block leaves its nets as points on Metal4; a riser then runs
 # vertically from each point to its net's Metal3 track in the channel.
 set risers {}
-set extblock {}
 
 proc port_point {net x y} {
     lappend ::risers [list $net [snap $x] [snap $y]]
-}
-
-proc extblock_rect {x1 y1 x2 y2} {
-    lappend ::extblock [snap $x1] [snap $y1] [snap $x2] [snap $y2]
 }
 
 proc ptap_ring {x1 y1 x2 y2 width} {
@@ -113,6 +108,11 @@ set mirror_cell    [unit sg13_hv_pmos w 8  l 10   nf 14 m 1 guard 1 viasrc 0 via
 set pcascode_cell  [unit sg13_hv_pmos w 6  l 3    nf 4  m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set resistor_cell  [unit rppd w 4 l 6.5 m 1 nx 1 bar 0 guard 0 vias 0]
 set cap_cell       [unit cap_cmim w 26.5 l 26.5]
+
+# Magic writes rppd without EXTBlock; the unit cell carries it as a mask
+# hint over its poly, grown 0.18 um as Magic's own rule would.
+load $resistor_cell
+property MASKHINTS_EXTBLOCK "-2.18 -3.86 2.18 3.86"
 load pawref_core
 
 # ----------------------------------------------------------------------------
@@ -401,7 +401,6 @@ proc res_block {x0 ytop} {
     set seen {}
     for {set r 0} {$r < $rows} {incr r} {
         set cy [expr {$ytop - 6.0 - $r * $::row_pitch}]
-        extblock_rect [expr {$xl + 0.02}] [expr {$cy - 3.86}] [expr {$xr - 0.02}] [expr {$cy + 3.86}]
         for {set s 0} {$s < $::res_slots} {incr s} {
             set x [res_x $x0 $s]
             place $::resistor_cell $x $cy
@@ -589,20 +588,23 @@ proc bjt_block {x0 ytop} {
 # ----------------------------------------------------------------------------
 
 # Blocks below the channel hang from y = 0, blocks above stand on its top.
-set tracks {vdd vss pg pc ng ngate s1 s2 s3 d1 d2 q1 q2 q3 r2}
-for {set i 15} {$i >= 0} {incr i -1} { lappend tracks tap\[$i\] }
+# Nets of the lower blocks take the lower tracks, so risers from above and
+# from below that share an x never overlap.
+set tracks {}
+for {set i 0} {$i < 15} {incr i} { lappend tracks tap\[$i\] }
+lappend tracks q3 q2 r2 q1 vss pc pg tap\[15\] d1 d2 ng ngate s1 s2 s3 vdd
 set track_pitch 1.4
 set channel_bottom 3.0
 set channel_top [expr {$channel_bottom + [llength $tracks] * $track_pitch + 2.0}]
 
-nmos_block 0 0
-res_block 200 0
-bjt_block 345 0
 pmos_block 0 $channel_top
 ptap_ring 2.0 [expr {$channel_top - 1.0}] 158.0 [expr {$channel_top + 30.0}] 0.6
 stack 4.0 [expr {$channel_top - 0.7}] 1 4
 port_point vss 4.0 [expr {$channel_top - 0.7}]
 cap_block 158 $channel_top
+nmos_block 0 [expr {$channel_top + 103.0}]
+res_block 0 0
+bjt_block 150 0
 
 # ----------------------------------------------------------------------------
 # Channel: Metal3 tracks and Metal4 risers
@@ -679,7 +681,6 @@ foreach net $ports {
 # Output
 # ----------------------------------------------------------------------------
 
-property MASKHINTS_EXTBLOCK [join $extblock " "]
 select top cell
 puts "pawref_core bbox [box values]"
 file mkdir [file dirname $output]
