@@ -119,19 +119,17 @@ load pawref_core
 # MOS row: instances side by side, columns strapped to Metal2 lines
 # ----------------------------------------------------------------------------
 
-# Places one row of multi-finger units centred at y.  pattern lists, per
-# instance, its drain, source and gate-bar nets (device letter resolved by
-# the caller).  lines maps each net to its Metal2 line offset from the row
-# centre.  Even columns are sources, odd columns drains.
+# One row of multi-finger units centred at y.  pattern gives each instance
+# its drain and source net, lines each net's Metal2 line offset from the row
+# centre.  Even columns are sources, odd columns drains.  Every instance has
+# its own guard ring, so the outer fingers of A and B see the same edge.
 proc mos_row {cell nf width length pitch x0 y pattern lines gate_net bulk_net
               riser_side} {
     set finger [expr {$length + 0.38}]
     set half   [expr {$nf / 2.0 * $finger}]
     set left   $x0
-    set centres {}
     for {set i 0} {$i < [llength $pattern]} {incr i} {
         set cx [expr {$x0 + $pitch / 2.0 + $i * $pitch}]
-        lappend centres $cx
         place $cell $cx $y
         lassign [lindex $pattern $i] drain source
         for {set k 0} {$k <= $nf} {incr k} {
@@ -180,7 +178,6 @@ proc mos_row {cell nf width length pitch x0 y pattern lines gate_net bulk_net
         port_point $net $end $ly
         incr index
     }
-    return $centres
 }
 
 # ----------------------------------------------------------------------------
@@ -465,9 +462,7 @@ proc res_block {x0 ytop} {
         rect m2 [expr {$jx - 0.25}] $y2 [expr {$jx + 0.25}] $y1
     }
     set ybottom [expr {$ytop - 6.0 - ($rows - 1) * $::row_pitch - 6.0}]
-    # substrate ring and rails
-    rect m1 [expr {$xl - 1.3}] [expr {$ybottom + 1.0}] [expr {$xl - 0.7}] [expr {$ytop - 1.0}]
-    rect m1 [expr {$xr + 0.7}] [expr {$ybottom + 1.0}] [expr {$xr + 1.3}] [expr {$ytop - 1.0}]
+    # substrate ring, whose sides are the dummies' vss rails
     ptap_ring [expr {$xl - 1.3}] [expr {$ybottom + 1.0}] [expr {$xr + 1.3}] [expr {$ytop - 1.0}] 0.6
     set vx [expr {$xr + 1.0}]
     stack $vx [expr {$ytop - 1.3}] 1 4
@@ -549,7 +544,6 @@ proc bjt_block {x0 ytop} {
         rect m3 [expr {$xbase - 1.5}] [expr {$y - 0.4}] [expr {$xbase + 3.3 + 19 * $::npn_dx + 2.0}] [expr {$y + 0.4}]
     }
     # vss bars joining the row lines
-    set ytopb [expr {$ybase + 3.3 + ($rows - 1) * $::npn_dy + 0.4}]
     rect m3 [expr {$xbase - 1.5}] [expr {$ybase + 2.9}] [expr {$xbase - 0.7}] [expr {$ytop + 0.5}]
     stack [expr {$xbase - 1.1}] [expr {$ytop + 0.5}] 3 4
     port_point vss [expr {$xbase - 1.1}] [expr {$ytop + 0.5}]
