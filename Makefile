@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout nodeset typical test clean
+.PHONY: all netlist layout rules nodeset typical test clean
 
 all: netlist typical
 
@@ -37,13 +37,17 @@ build/layout/pawref_core.gds: layout/pawref_core.tcl
 	@grep -q 'pawref_core bbox' build/layout/pawref_core.log && test -s $@ || \
 	    { grep -i 'error' build/layout/pawref_core.log | head; echo "layout failed"; rm -f $@; exit 1; }
 
+# latch-up reach and wide-metal space, measured apart from the kit's deck
+rules: layout
+	python3 layout/check_rules.py build/layout/pawref_core.gds pawref_core
+
 # the main job: trimmed output, chosen code and noise at typical
 typical: netlist
 	signoff sim $(CONFIG) trim --corner typical --samples 0 | tee build/typical_trim.txt
 	signoff sim $(CONFIG) noise --corner typical --samples 0 | tee build/typical_noise.txt
 	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
 
-test: netlist layout
+test: netlist layout rules
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
