@@ -420,8 +420,16 @@ proc res_block {x0 ytop} {
                     set rail [expr {$s == 0 ? $xl - 1.0 : $xr + 1.0}]
                     rect m1 $x [expr {$ty - 0.145}] $rail [expr {$ty + 0.145}]
                 }
-                if {[lsearch -exact $global $node] < 0 || [lsearch -exact $seen $node] >= 0} continue
+                if {$node eq "vss" || [lsearch -exact $seen $node] >= 0} continue
                 lappend seen $node
+                if {[lsearch -exact $global $node] < 0} {
+                    # inner nodes keep their schematic names for probes and
+                    # nodesets; the label needs Metal1 of the top cell under it
+                    centred m1 $x $ty 1.0 0.29
+                    box [snap $x]um [snap $ty]um [snap $x]um [snap $ty]um
+                    label $node c metal1
+                    continue
+                }
                 # strap node: take it from the gap; single end: beside the unit
                 set tx [expr {$x - 1.2}]
                 if {$s + 1 < $::res_slots && [lindex [dict get $::res_map $r,[expr {$s + 1}]] [expr {$side == 1 ? 0 : 1}]] eq $node} {
@@ -658,8 +666,16 @@ for {set i 0} {$i < [llength $spans]} {incr i} {
 if {$clashes} { error "$clashes riser clashes" }
 
 # ----------------------------------------------------------------------------
-# Port labels on the tracks
+# Labels on the tracks, ports numbered in the schematic's order
 # ----------------------------------------------------------------------------
+
+foreach net $tracks {
+    if {[lsearch -exact $ports $net] >= 0} continue
+    lassign [dict get $reach $net] low high
+    set y [dict get $track_y $net]
+    box [snap $low]um [snap $y]um [snap $low]um [snap $y]um
+    label $net c metal3
+}
 
 set index 1
 foreach net $ports {
