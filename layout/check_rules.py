@@ -128,6 +128,7 @@ def wide_run(edge, other, wide_edges):
         best = max(best, high - low)
     return best
 
+
 def wide_space(layout, top):
     dbu = layout.dbu
     findings = []
