@@ -605,6 +605,9 @@ stack 4.0 [expr {$channel_top - 0.7}] 1 4
 port_point vss 4.0 [expr {$channel_top - 0.7}]
 cap_block 158 $channel_top
 nmos_block 0 [expr {$channel_top + 103.0}]
+ptap_ring -9.5 [expr {$channel_top + 33.0}] 174.0 [expr {$channel_top + 104.5}] 0.6
+stack -9.2 [expr {$channel_top + 33.3}] 1 4
+port_point vss -9.2 [expr {$channel_top + 33.3}]
 res_block 0 0
 bjt_block 150 0
 
