@@ -11,9 +11,11 @@ import klayout.db as db
 # Kit layers and rules
 # ----------------------------------------------------------------------------
 
-ACTIV = (1, 0)
-NWELL = (31, 0)
-PSD   = (14, 0)
+ACTIV       = (1, 0)
+NWELL       = (31, 0)
+PSD         = (14, 0)
+NSD_BLOCK   = (7, 21)
+PWELL_BLOCK = (46, 21)
 
 LU_B_UM = 20.0
 
@@ -94,11 +96,10 @@ def farthest_from_tie(nplus, ties, dbu, resolution_um=0.01):
 
 def latchup(layout, top):
     active = region(layout, top, ACTIV)
-    nwell = region(layout, top, NWELL)
-    psd = region(layout, top, PSD)
-    substrate_active = active - nwell
-    ties = substrate_active & psd
-    nplus = substrate_active - psd
+    outside = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
+    substrate_active = active - outside
+    ties = substrate_active & region(layout, top, PSD)
+    nplus = substrate_active - region(layout, top, PSD) - region(layout, top, NSD_BLOCK)
     return farthest_from_tie(nplus, ties, layout.dbu)
 
 
