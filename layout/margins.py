@@ -107,22 +107,38 @@ def latchup(layout, top):
 # Space beside wide lines
 # ----------------------------------------------------------------------------
 
+def wide_run(edge, other, wide_edges):
+    """Longest wide part of edge, projected onto the facing edge, in dbu."""
+    dx = other.p2.x - other.p1.x
+    dy = other.p2.y - other.p1.y
+    length = (dx * dx + dy * dy) ** 0.5
+    if length == 0:
+        return 0.0
+    best = 0.0
+    for part in (db.Edges([edge]) & wide_edges).each():
+        ends = [((point.x - other.p1.x) * dx + (point.y - other.p1.y) * dy) / length
+                for point in (part.p1, part.p2)]
+        best = max(best, min(max(ends), length) - max(min(ends), 0.0))
+    return best
+
+
 def narrowest_beside(metal, wide_above_um, run_um, search_um, dbu):
-    """Narrowest space from a line wider than wide_above_um to any other
-    shape of its layer over a parallel run above run_um, or None."""
+    """Narrowest space of a line wider than wide_above_um to its layer over
+    a parallel run above run_um: None without such a line, inf without a
+    neighbour within search_um."""
     half = int(round(wide_above_um / 2 / dbu))
-    wide = metal.sized(-half).sized(half)
+    wide = metal.sized(-half).sized(half) & metal
     if wide.is_empty():
         return None
-    pairs = metal.separation_check(wide, int(round(search_um / dbu)), False,
-                                   db.Metrics.Projection, None,
-                                   int(round(run_um / dbu)) + 1, None)
-    distances = [pair.distance() * dbu for pair in pairs.each()]
-    return min(distances) if distances else math_inf()
-
-
-def math_inf():
-    return float("inf")
+    wide_edges = wide.edges()
+    limit = run_um / dbu
+    pairs = metal.space_check(int(round(search_um / dbu)), False, db.Metrics.Projection,
+                              None, int(round(limit)) + 1, None)
+    distances = [pair.distance() * dbu for pair in pairs.each()
+                 if pair.distance() > 0
+                 and (wide_run(pair.first, pair.second, wide_edges) > limit
+                      or wide_run(pair.second, pair.first, wide_edges) > limit)]
+    return min(distances) if distances else float("inf")
 
 
 def metal_margins(layout, top):

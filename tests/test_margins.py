@@ -111,3 +111,13 @@ def test_garbled_gds_fails():
         handle.write(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
     code, figures, _ = run(path)
     assert code != 0 and not figures
+
+
+def test_neighbour_in_the_same_polygon():
+    # a thin finger joined to the wide line at one end, 0.23 um away
+    path = write_gds("notch.gds", [
+        (*METAL1, 0, 0, 5, 1), (*METAL1, 0, 1.23, 5, 1.43), (*METAL1, 4.8, 0.5, 5, 1.43),
+        (*METAL1, 0, 10, 5, 11), (*METAL1, 0, 11.3, 5, 11.5)])
+    code, figures, _ = run(path)
+    assert code == 0
+    assert figures["metal1_wide_space_um"] == pytest.approx(0.23, abs=1e-3)
