@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout layout-margins nodeset typical test clean notes
+.PHONY: all netlist layout layout-margins layout-plot nodeset typical test clean notes
 
 all: netlist typical
 
@@ -61,6 +61,10 @@ nodeset: netlist
 # latch-up and wide-metal spacing margins of the drawn core, for the notes
 layout-margins: layout
 	python3 layout/margins.py build/layout/pawref_core.gds pawref_core | tee build/margins.txt
+
+# committed view of the drawn core
+layout-plot: layout
+	python3 layout/plot_layout.py build/layout/pawref_core.gds pawref_core doc/pawref_core_layout.png
 
 # benches behind the design notes, on the schematic netlists because they
 # name devices; each bench keeps one run folder, so its corners run in turn
