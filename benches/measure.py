@@ -170,6 +170,29 @@ def loop_margins(freqs, real, imag):
     return 180.0 + float(phase_ugf), 10 ** log_ugf, margin_db
 
 
+def loop_peaking(freqs, real, imag):
+    """Low-frequency return ratio and closed-loop peaking (dB) of a loop.
+
+    A positive return ratio is negative feedback, whose closed-loop gain is
+    T/(1 + T). A negative one is positive feedback, which the loop multiplies
+    by 1/(1 + T). The peaking is the largest magnitude of that gain.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    loop = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if len(freqs) < 2 or len(loop) != len(freqs):
+        raise MeasureError("loop sweep holds no points")
+    low = loop[0]
+    if abs(low.imag) > abs(low.real):
+        raise MeasureError("return ratio is not real at the lowest frequency")
+    if np.any(np.abs(1 + loop) == 0):
+        raise MeasureError("return ratio reaches -1")
+    if low.real >= 0:
+        closed = loop / (1 + loop)
+    else:
+        closed = 1 / (1 + loop)
+    return float(low.real), float(20 * np.log10(np.max(np.abs(closed))))
+
+
 # ----------------------------------------------------------------------------
 # Power-up
 # ----------------------------------------------------------------------------
@@ -196,6 +219,14 @@ def settle_us(times, values, ramp_end, dc_value, band=BAND):
     share = error_out / (error_out - error_in)
     entry = times[index] + share * (times[index + 1] - times[index])
     return max(0.0, (entry - ramp_end) * 1e6)
+
+
+def peak_v(times, values):
+    """Highest output of a power-up run."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or len(np.asarray(times)) != len(values):
+        raise MeasureError("power-up run holds no waveform")
+    return float(np.max(values))
 
 
 def window_mean(times, values, start, stop):
@@ -297,9 +328,27 @@ def bench_loop(folder):
     return {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
 
 
+def bench_core_loop(folder):
+    search(folder)
+    freqs, (real, imag) = read_columns(os.path.join(folder, "core_voltage.txt"), 2)
+    current_freqs, (current_real, current_imag) = read_columns(os.path.join(folder, "core_current.txt"), 2)
+    if len(current_freqs) != len(freqs) or not np.allclose(current_freqs, freqs):
+        raise MeasureError("the two injections were swept over different frequencies")
+    loop = double_injection(real + 1j * imag, current_real + 1j * current_imag)
+    rr_dc, peaking = loop_peaking(freqs, loop.real, loop.imag)
+    figures = {"rr_dc": rr_dc, "peaking_db": peaking}
+
+    # A return ratio that never reaches unity has no phase margin, so only
+    # the peaking is printed and a row on pm_deg finds no value.
+    if abs(loop[0]) > 1:
+        margin, ugf, gain_margin = loop_margins(freqs, loop.real, loop.imag)
+        figures.update({"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin})
+    return figures
+
+
 def ramp_run(folder, name, ramp_end, dc_value):
     times, (vref,) = read_columns(os.path.join(folder, name), 1)
-    return settle_us(times, vref, ramp_end, dc_value), float(vref[-1])
+    return settle_us(times, vref, ramp_end, dc_value), float(vref[-1]), peak_v(times, vref)
 
 
 def bench_ramp(folder):
@@ -307,12 +356,15 @@ def bench_ramp(folder):
     _, (dc_value, dc_current) = read_columns(os.path.join(folder, "dc.txt"), 2)
     if dc_current[0] < RUNNING_A:
         raise MeasureError(f"DC state draws {dc_current[0] * 1e6:.3g} uA, so the core is not running")
-    fast, fast_final = ramp_run(folder, "ramp_10us.txt", 10e-6, float(dc_value[0]))
-    slow, slow_final = ramp_run(folder, "ramp_1ms.txt", 1e-3, float(dc_value[0]))
+    fast, fast_final, fast_peak = ramp_run(folder, "ramp_10us.txt", 10e-6, float(dc_value[0]))
+    slow, slow_final, slow_peak = ramp_run(folder, "ramp_1ms.txt", 1e-3, float(dc_value[0]))
     return {
         "settle_10us_us": fast,
         "settle_1ms_us": slow,
         "vref_final_v": worse([fast_final, slow_final], TARGET_V),
+        "peak_10us_v": fast_peak,
+        "peak_1ms_v": slow_peak,
+        "peak_v": max(fast_peak, slow_peak),
     }
 
 
@@ -341,6 +393,7 @@ BENCHES = {
     "noise": bench_noise,
     "psrr": bench_psrr,
     "loop": bench_loop,
+    "core_loop": bench_core_loop,
     "ramp": bench_ramp,
     "startup": bench_startup,
     "supply": bench_supply,

@@ -215,3 +215,84 @@ def test_dead_corner_state_fails():
 def test_missing_state_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_state(str(tmp_path / "state.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Core loop
+# ----------------------------------------------------------------------------
+
+def test_core_loop_two_pole():
+    # 1000 with poles at 1 kHz and 500 kHz: zeta 0.354, so the closed loop
+    # peaks by 3.570 dB, and |T| = 1 at 624.8 kHz with 38.76 degrees left
+    code, figures = run("core_loop", "core_two_pole")
+    assert code == 0
+    assert figures["rr_dc"] == pytest.approx(1000, rel=1e-4)
+    assert figures["peaking_db"] == pytest.approx(3.570, abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(38.76, abs=0.3)
+    assert figures["ugf_hz"] == pytest.approx(624.8e3, rel=0.01)
+
+
+def test_core_loop_below_unity_by_sign():
+    # 0.5 of negative feedback gives T/(1 + T) = 1/3, of positive 1/(1 + T) = 2
+    code, figures = run("core_loop", "core_low_negative")
+    assert code == 0
+    assert figures["rr_dc"] == pytest.approx(0.5, rel=1e-4)
+    assert figures["peaking_db"] == pytest.approx(20 * math.log10(1 / 3), abs=0.01)
+    assert "pm_deg" not in figures
+    code, figures = run("core_loop", "core_low_positive")
+    assert code == 0
+    assert figures["rr_dc"] == pytest.approx(-0.5, rel=1e-4)
+    assert figures["peaking_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert "pm_deg" not in figures
+
+
+def test_core_loop_missing_injection_fails():
+    code, figures = run("core_loop", "core_missing")
+    assert code != 0 and not figures
+
+
+def test_loop_peaking_refuses_a_reactive_start():
+    freqs = np.logspace(0, 6, 61)
+    loop = 1j * np.ones(61)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_peaking(freqs, loop.real, loop.imag)
+
+
+def test_loop_peaking_takes_the_largest():
+    # a resonance of 1/(1 + T) = 4 at one point, away from the ends
+    freqs = np.logspace(0, 6, 61)
+    loop = np.full(61, -0.2 + 0j)
+    loop[30] = -0.75
+    rr_dc, peaking = measure.loop_peaking(freqs, loop.real, loop.imag)
+    assert rr_dc == pytest.approx(-0.2)
+    assert peaking == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Power-up peak
+# ----------------------------------------------------------------------------
+
+def test_ramp_peak_in_both_orders():
+    code, figures = run("ramp", "ramp_overshoot")
+    assert code == 0
+    assert figures["peak_10us_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["peak_1ms_v"] == pytest.approx(1.3, abs=1e-6)
+    assert figures["peak_v"] == pytest.approx(1.5, abs=1e-6)
+    # 0.3 e^-t/5us falls to 0.012 at 5 ln 25 us
+    assert figures["settle_10us_us"] == pytest.approx(5 * math.log(25), abs=0.1)
+    code, figures = run("ramp", "ramp_overshoot_slow")
+    assert code == 0
+    assert figures["peak_10us_v"] == pytest.approx(1.3, abs=1e-6)
+    assert figures["peak_1ms_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["peak_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_ramp_peak_without_overshoot():
+    code, figures = run("ramp", "ramp_settles")
+    assert code == 0
+    assert figures["peak_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_peak_needs_a_waveform():
+    with pytest.raises(measure.MeasureError):
+        measure.peak_v([0.0], [1.2])

@@ -116,3 +116,39 @@ times = np.linspace(0, 1.1e-3, 111)
 write("startup_swapped", "startup_1ms.txt", times, np.full(111, 24e-6), np.full(111, 0.2e-6))
 times = np.linspace(0, 210e-6, 211)
 write("supply_ramp", "supply.txt", times, np.where(times < 195e-6, 80e-6, 45e-6))
+
+# power-up overshoot, 1.5 V at the end of the 10 us ramp and 1.3 V at 578 us
+# of the 1 ms ramp, then the same peaks with the ramps swapped
+times_fast = np.linspace(0, 110e-6, 1101)
+times_slow = np.linspace(0, 1.1e-3, 1101)
+for folder, (high_fast, high_slow) in (("ramp_overshoot", (0.3, 0.1)), ("ramp_overshoot_slow", (0.1, 0.3))):
+    write(folder, "search.txt", codes, trim_27)
+    write_code(folder, 7)
+    write(folder, "dc.txt", [0.0], [1.2], [30e-6])
+    vref = np.where(times_fast < 10e-6, (1.2 + high_fast) * times_fast / 10e-6,
+                    1.2 + high_fast * np.exp(-(times_fast - 10e-6) / 5e-6))
+    write(folder, "ramp_10us.txt", times_fast, vref)
+    vref = 1.2 + high_slow * np.exp(-((times_slow - 578e-6) / 20e-6) ** 2)
+    write(folder, "ramp_1ms.txt", times_slow, vref)
+
+# core loop return ratios through a loaded break as in loop_loaded: a
+# two-pole loop of 1000 with poles at 1 kHz and 500 kHz, and single-pole loops of 0.5 that never reach unity, one of
+# negative and one of positive feedback
+freqs = np.logspace(0, 8, 161)
+ratio = 65e3 * 2j * np.pi * freqs * 1e-9
+cases = (("core_two_pole", 1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / 5e5))),
+         ("core_low_negative", 0.5 / (1 + 1j * freqs / 1e3)),
+         ("core_low_positive", -0.5 / (1 + 1j * freqs / 1e3)))
+for folder, bare in cases:
+    loop = bare * (1 + ratio)
+    voltage_ratio = loop + ratio
+    forward = 1 / (1 + (1 + loop) / ratio)
+    write(folder, "search.txt", codes, trim_27)
+    write_code(folder, 7)
+    write(folder, "core_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
+    write(folder, "core_current.txt", freqs, forward.real, forward.imag)
+
+# the current injection's file is missing
+write("core_missing", "search.txt", codes, trim_27)
+write_code("core_missing", 7)
+write("core_missing", "core_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
