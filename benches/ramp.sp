@@ -26,8 +26,10 @@ let idd = -i(vsupply)
 wrdata dc.txt v(vref) idd
 
 * Both ramps start from a discharged circuit (uic), so the nodesets that the
-* DC analyses need do not steer the power-up.
-tran 0.1u 110u 0 0.2u uic
+* DC analyses need do not steer the power-up. The 10 us ramp is stepped at
+* 0.1 us at most, because the kit's HBT stops the cold run near zero current
+* with 'timestep too small' at 0.2 us.
+tran 0.1u 110u 0 0.1u uic
 wrdata ramp_10us.txt v(vref)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]

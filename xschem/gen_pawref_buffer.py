@@ -21,12 +21,15 @@ MIRROR  = dict(w=20, l=20, ng=2)
 STAGE2  = dict(w=80, l=2, ng=8)
 TAIL    = dict(w=32, l=10, ng=4)
 TAILC   = dict(w=24, l=3, ng=4)
-LOAD    = dict(w=40, l=10, ng=5)
-LOADC   = dict(w=30, l=3, ng=5)
+LOAD    = dict(w=64, l=10, ng=8)
+LOADC   = dict(w=48, l=3, ng=8)
 DIV     = dict(w=1, l=96)
 RZ      = dict(w=1, l=46)
 CC      = dict(w=60, l=60, count=4)
 CFF     = dict(w=51, l=51)
+CLAMP_BIAS   = dict(w=8, l=10, ng=1)
+CLAMP_STACK  = dict(w=80, l=1, ng=8)
+CLAMP        = dict(w=20, l=1, ng=2)
 
 
 def num(x):
@@ -123,17 +126,33 @@ mos("nmos", "M4", 50, 40, "mir", "mir", "vss", "vss", MIRROR,
 # second stage and compensation
 text("Second stage", 400, -760, 0.4)
 mos("pmos", "MLOAD", 1000, -640, "loadc", "pg", "vdd", "vdd", LOAD,
-    "load 10 uA, five fingers\nof the core unit's four")
+    "load 16 uA, two core units.\nAbove tail (1 + CL/Cc) plus the divider,\nso M5 still conducts while the output slews")
 mos("pmos", "MLOADC", 1000, -460, "out", "pc", "loadc", "loadc", LOADC,
-    "load cascode, five fingers\nof the core MPC, own n-well")
+    "load cascode, two core MPC\nunits, own n-well")
 mos("nmos", "M5", 1000, 40, "out", "x", "vss", "vss", STAGE2,
-    "weak inversion at 8 uA\nfor gm2 near 150 uS")
+    "14 uA, the load less\nthe divider's 2 uA")
 res("RZ", 400, -220, "x", "zc", RZ, "vss", "nulling resistor,\nnear (1 + CL/Cc)/gm2")
 for index in range(CC["count"]):
     cmim(f"CC{index + 1}", 400 + 130 * index, 40, "zc", "out", CC,
          f"Cc in {CC['count']} parts below\nthe 5625 um2 MIM limit" if index == 0 else None)
 if CFF:
     cmim("CFF", 1250, -220, "out", "fb", CFF, "cancels the fb pole\nof the M2 gate")
+
+# clamp on x
+text("Clamp on x", 1500, -760, 0.4)
+mos("pmos", "MCB", 1500, -640, "vclamp", "pg", "vdd", "vdd", CLAMP_BIAS,
+    "2 uA, a quarter of\nthe core unit")
+mos("nmos", "MCR2", 1500, -460, "vclamp", "vclamp", "vreplica", "vss", CLAMP_STACK,
+    "4x MCL, so MCL leaks\nabout 70 nA into x")
+mos("nmos", "MCR1", 1500, -220, "vreplica", "vreplica", "vss", "vss", STAGE2,
+    "copy of M5 at 1/7 of\nits current density")
+mos("nmos", "MCL", 1800, -460, "vdd", "vclamp", "x", "vss", CLAMP,
+    "follower, holds x near\nthe M5 threshold")
+text("The first stage pulls x to VSS while the output is below its target, which\n"
+     "cuts M5 off. Once the output arrives, x must climb back by a whole VGS\n"
+     "and drags the output up through Cc, which overshot by 0.36 V at power-up.\n"
+     "MCL keeps x within about 150 mV of the point where M5 conducts.",
+     1500, -60, 0.2)
 
 # feedback divider
 text("Feedback divider, 23 identical rppd units", -1000, 220, 0.4)
