@@ -25,15 +25,15 @@ op
 let idd = -i(vsupply)
 wrdata dc.txt v(vref) idd
 
-* Both ramps start from a discharged circuit (uic), so the nodesets that the
-* DC analyses need do not steer the power-up. The 10 us ramp is stepped at
-* 0.1 us at most, because the kit's HBT stops the cold run near zero current
-* with 'timestep too small' at 0.2 us.
-tran 0.1u 110u 0 0.1u uic
+* Both ramps start from the operating point at 0 V, which is the discharged
+* circuit. A start with uic would load the nodesets as initial conditions and
+* begin from a half-charged circuit with no supply.
+alter vsupply dc=0
+tran 0.1u 110u 0 0.2u
 wrdata ramp_10us.txt v(vref)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
-tran 1u 1.1m 0 2u uic
+tran 1u 1.1m 0 2u
 wrdata ramp_1ms.txt v(vref)
 .endc
 .end

@@ -21,8 +21,8 @@ MIRROR  = dict(w=20, l=20, ng=2)
 STAGE2  = dict(w=80, l=2, ng=8)
 TAIL    = dict(w=32, l=10, ng=4)
 TAILC   = dict(w=24, l=3, ng=4)
-LOAD    = dict(w=64, l=10, ng=8)
-LOADC   = dict(w=48, l=3, ng=8)
+LOAD    = dict(w=40, l=10, ng=5)
+LOADC   = dict(w=30, l=3, ng=5)
 DIV     = dict(w=1, l=96)
 RZ      = dict(w=1, l=46)
 CC      = dict(w=60, l=60, count=4)
@@ -126,11 +126,11 @@ mos("nmos", "M4", 50, 40, "mir", "mir", "vss", "vss", MIRROR,
 # second stage and compensation
 text("Second stage", 400, -760, 0.4)
 mos("pmos", "MLOAD", 1000, -640, "loadc", "pg", "vdd", "vdd", LOAD,
-    "load 16 uA, two core units.\nAbove tail (1 + CL/Cc) plus the divider,\nso M5 still conducts while the output slews")
+    "load 10 uA, five fingers\nof the core unit's four")
 mos("pmos", "MLOADC", 1000, -460, "out", "pc", "loadc", "loadc", LOADC,
-    "load cascode, two core MPC\nunits, own n-well")
+    "load cascode, five fingers\nof the core MPC, own n-well")
 mos("nmos", "M5", 1000, 40, "out", "x", "vss", "vss", STAGE2,
-    "14 uA, the load less\nthe divider's 2 uA")
+    "weak inversion at 8 uA\nfor gm2 near 150 uS")
 res("RZ", 400, -220, "x", "zc", RZ, "vss", "nulling resistor,\nnear (1 + CL/Cc)/gm2")
 for index in range(CC["count"]):
     cmim(f"CC{index + 1}", 400 + 130 * index, 40, "zc", "out", CC,
@@ -143,9 +143,9 @@ text("Clamp on x", 1500, -760, 0.4)
 mos("pmos", "MCB", 1500, -640, "vclamp", "pg", "vdd", "vdd", CLAMP_BIAS,
     "2 uA, a quarter of\nthe core unit")
 mos("nmos", "MCR2", 1500, -460, "vclamp", "vclamp", "vreplica", "vss", CLAMP_STACK,
-    "4x MCL, so MCL leaks\nabout 70 nA into x")
+    "4x MCL, so MCL carries\na sixteenth of 2 uA in use")
 mos("nmos", "MCR1", 1500, -220, "vreplica", "vreplica", "vss", "vss", STAGE2,
-    "copy of M5 at 1/7 of\nits current density")
+    "copy of M5 at a quarter\nof its current density")
 mos("nmos", "MCL", 1800, -460, "vdd", "vclamp", "x", "vss", CLAMP,
     "follower, holds x near\nthe M5 threshold")
 text("The first stage pulls x to VSS while the output is below its target, which\n"

@@ -78,25 +78,24 @@ C {lab_pin.sym} 70 70 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 70 40 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {mirror diode, same as M3} -10 90 0 0 0.2 0.2 {layer=4}
 T {Second stage} 400 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -640 0 0 {name=MLOAD l=10u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -640 0 0 {name=MLOAD l=10u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=12.16p as=14.56p pd=67.04u ps=83.64u}
+ad=8.8p as=8.8p pd=50.2u ps=50.2u}
 C {lab_pin.sym} 1020 -670 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 -640 0 0 {name=l65 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1020 -610 0 1 {name=l66 sig_type=std_logic lab=loadc}
 C {lab_pin.sym} 1020 -640 0 1 {name=l67 sig_type=std_logic lab=vdd}
-T {load 16 uA, two core units.
-Above tail (1 + CL/Cc) plus the divider,
-so M5 still conducts while the output slews} 940 -590 0 0 0.2 0.2 {layer=4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -460 0 0 {name=MLOADC l=3u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+T {load 10 uA, five fingers
+of the core unit's four} 940 -590 0 0 0.2 0.2 {layer=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -460 0 0 {name=MLOADC l=3u w=30u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=9.12p as=10.92p pd=51.04u ps=63.64u}
+ad=6.6p as=6.6p pd=38.2u ps=38.2u}
 C {lab_pin.sym} 1020 -490 0 1 {name=l70 sig_type=std_logic lab=loadc}
 C {lab_pin.sym} 980 -460 0 0 {name=l71 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1020 -430 0 1 {name=l72 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 -460 0 1 {name=l73 sig_type=std_logic lab=loadc}
-T {load cascode, two core MPC
-units, own n-well} 940 -410 0 0 0.2 0.2 {layer=4}
+T {load cascode, five fingers
+of the core MPC, own n-well} 940 -410 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 40 0 0 {name=M5 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=15.2p as=18.2p pd=83.04u ps=103.6u}
@@ -104,8 +103,8 @@ C {lab_pin.sym} 1020 10 0 1 {name=l76 sig_type=std_logic lab=out}
 C {lab_pin.sym} 980 40 0 0 {name=l77 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1020 70 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 40 0 1 {name=l79 sig_type=std_logic lab=vss}
-T {14 uA, the load less
-the divider's 2 uA} 940 90 0 0 0.2 0.2 {layer=4}
+T {weak inversion at 8 uA
+for gm2 near 150 uS} 940 90 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/rppd.sym} 400 -220 0 0 {name=RZ w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -250 0 1 {name=l82 sig_type=std_logic lab=x}
 C {lab_pin.sym} 400 -190 0 1 {name=l83 sig_type=std_logic lab=zc}
@@ -147,8 +146,8 @@ C {lab_pin.sym} 1520 -490 0 1 {name=l110 sig_type=std_logic lab=vclamp}
 C {lab_pin.sym} 1480 -460 0 0 {name=l111 sig_type=std_logic lab=vclamp}
 C {lab_pin.sym} 1520 -430 0 1 {name=l112 sig_type=std_logic lab=vreplica}
 C {lab_pin.sym} 1520 -460 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {4x MCL, so MCL leaks
-about 70 nA into x} 1440 -410 0 0 0.2 0.2 {layer=4}
+T {4x MCL, so MCL carries
+a sixteenth of 2 uA in use} 1440 -410 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -220 0 0 {name=MCR1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=15.2p as=18.2p pd=83.04u ps=103.6u}
@@ -156,8 +155,8 @@ C {lab_pin.sym} 1520 -250 0 1 {name=l116 sig_type=std_logic lab=vreplica}
 C {lab_pin.sym} 1480 -220 0 0 {name=l117 sig_type=std_logic lab=vreplica}
 C {lab_pin.sym} 1520 -190 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -220 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {copy of M5 at 1/7 of
-its current density} 1440 -170 0 0 0.2 0.2 {layer=4}
+T {copy of M5 at a quarter
+of its current density} 1440 -170 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -460 0 0 {name=MCL l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.8p as=6.8p pd=20.76u ps=41.36u}
