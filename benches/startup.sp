@@ -25,7 +25,9 @@ wrdata startup_10us.txt i(vcore) i(vstart)
 
 set corner_vdd = "$&corner_vdd"
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
-tran 1u 1.1m 0 2u
+
+* A 2 us step stalls near 0.7 V at slow_cold, with every current at nA
+tran 1u 1.1m 0 1u
 wrdata startup_1ms.txt i(vcore) i(vstart)
 .endc
 .end

@@ -14,11 +14,12 @@ Cload vref 0 10p
 * the start-up draws.
 .option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
-* the power-up starts from a discharged circuit (uic)
+* The power-up starts from a discharged circuit (uic). A 0.5 us step stalls
+* near 0.6 V at slow_cold, with every current at nA.
 .control
 set num_threads=1
 save v(vref) v(vdd) i(vsupply)
-tran 0.1u 210u 0 0.5u uic
+tran 0.1u 210u 0 0.2u uic
 let idd = -i(vsupply)
 wrdata supply.txt idd
 .endc
