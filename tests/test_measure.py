@@ -251,6 +251,14 @@ def test_core_loop_missing_injection_fails():
     assert code != 0 and not figures
 
 
+def test_core_loop_garbled_fails(tmp_path):
+    for name in ("search.txt", "code.txt", "state.txt", "core_voltage.txt"):
+        (tmp_path / name).write_text(open(os.path.join(CASES, "core_two_pole", name)).read())
+    (tmp_path / "core_current.txt").write_text("1 0.5\n2 0.5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_core_loop(str(tmp_path))
+
+
 def test_loop_peaking_refuses_a_reactive_start():
     freqs = np.logspace(0, 6, 61)
     loop = 1j * np.ones(61)

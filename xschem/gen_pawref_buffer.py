@@ -150,7 +150,7 @@ mos("nmos", "MCL", 1800, -460, "vdd", "vclamp", "x", "vss", CLAMP,
     "follower, holds x near\nthe M5 threshold")
 text("The first stage pulls x to VSS while the output is below its target, which\n"
      "cuts M5 off. Once the output arrives, x must climb back by a whole VGS\n"
-     "and drags the output up through Cc, which overshot by 0.36 V at power-up.\n"
+     "and drags the output up through Cc, by up to 0.36 V at power-up.\n"
      "MCL keeps x within about 150 mV of the point where M5 conducts.",
      1500, -60, 0.2)
 

@@ -168,7 +168,7 @@ T {follower, holds x near
 the M5 threshold} 1740 -410 0 0 0.2 0.2 {layer=4}
 T {The first stage pulls x to VSS while the output is below its target, which
 cuts M5 off. Once the output arrives, x must climb back by a whole VGS
-and drags the output up through Cc, which overshot by 0.36 V at power-up.
+and drags the output up through Cc, by up to 0.36 V at power-up.
 MCL keeps x within about 150 mV of the point where M5 conducts.} 1500 -60 0 0 0.2 0.2 {}
 T {Feedback divider, 23 identical rppd units} -1000 220 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} -950 360 0 0 {name=RF1 w=1e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
