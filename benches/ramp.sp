@@ -27,7 +27,8 @@ wrdata dc.txt v(vref) idd
 
 * Both ramps start from the unpowered operating point: the supply's DC
 * value, which the initial operating point takes, is set to zero. A uic
-* start and steps above 0.5 us both stop the HBT model near zero current.
+* start would take the nodesets as initial conditions, and steps above
+* 0.5 us stop the HBT model near zero current.
 alter vsupply dc=0
 tran 0.1u 110u 0 0.2u
 wrdata ramp_10us.txt v(vref)

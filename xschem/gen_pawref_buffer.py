@@ -27,6 +27,9 @@ DIV     = dict(w=1, l=96)
 RZ      = dict(w=1, l=46)
 CC      = dict(w=60, l=60, count=4)
 CFF     = dict(w=51, l=51)
+CLAMP_BIAS   = dict(w=8, l=10, ng=1)
+CLAMP_STACK  = dict(w=80, l=1, ng=8)
+CLAMP        = dict(w=20, l=1, ng=2)
 
 
 def num(x):
@@ -134,6 +137,22 @@ for index in range(CC["count"]):
          f"Cc in {CC['count']} parts below\nthe 5625 um2 MIM limit" if index == 0 else None)
 if CFF:
     cmim("CFF", 1250, -220, "out", "fb", CFF, "cancels the fb pole\nof the M2 gate")
+
+# clamp on x
+text("Clamp on x", 1500, -760, 0.4)
+mos("pmos", "MCB", 1500, -640, "vclamp", "pg", "vdd", "vdd", CLAMP_BIAS,
+    "2 uA, a quarter of\nthe core unit")
+mos("nmos", "MCR2", 1500, -460, "vclamp", "vclamp", "vreplica", "vss", CLAMP_STACK,
+    "4x MCL, so MCL carries\na sixteenth of 2 uA in use")
+mos("nmos", "MCR1", 1500, -220, "vreplica", "vreplica", "vss", "vss", STAGE2,
+    "copy of M5 at a quarter\nof its current density")
+mos("nmos", "MCL", 1800, -460, "vdd", "vclamp", "x", "vss", CLAMP,
+    "follower, holds x near\nthe M5 threshold")
+text("The first stage pulls x to VSS while the output is below its target, which\n"
+     "cuts M5 off. Once the output arrives, x must climb back by a whole VGS\n"
+     "and drags the output up through Cc, by up to 0.36 V at power-up.\n"
+     "MCL keeps x within about 150 mV of the point where M5 conducts.",
+     1500, -60, 0.2)
 
 # feedback divider
 text("Feedback divider, 23 identical rppd units", -1000, 220, 0.4)
