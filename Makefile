@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist nodeset typical test clean
+.PHONY: all netlist typical test clean
 
 all: netlist typical
 
@@ -41,7 +41,3 @@ test: netlist
 
 clean:
 	rm -rf build
-
-# DC starting state from a typical power-up
-nodeset: netlist
-	python3 benches/make_nodeset.py

@@ -5,7 +5,6 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
-.include benches/nodeset.inc
 
 * loop broken between the divider tap and the inverting input, with a
 * voltage and a current injection because the input pair's gate capacitance

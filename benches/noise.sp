@@ -5,7 +5,6 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
-.include benches/nodeset.inc
 
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p

@@ -12,18 +12,14 @@ Vcore vdd vdd_core 0
 Vstart vdd vdd_start 0
 Cload vref 0 10p
 
-* The kit's models stop a cold power-up near zero current with 'timestep too
-* small' otherwise. The 10 pA current tolerance is far below the 0.2 uA that
-* the start-up draws.
-.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
-
 .control
 set num_threads=1
 save v(vref) v(vdd) v(vdd_src) i(vcore) i(vstart)
+set corner_vdd = "$&corner_vdd"
+alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
 tran 0.1u 110u 0 0.2u
 wrdata startup_10us.txt i(vcore) i(vstart)
 
-set corner_vdd = "$&corner_vdd"
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
 tran 1u 1.1m 0 2u
 wrdata startup_1ms.txt i(vcore) i(vstart)

@@ -2,8 +2,10 @@
 * stimulus.inc  Supply, trim pins and probes shared by the decks
 * ----------------------------------------------------------------------------
 
-* supply through a low but real source impedance
-Vsupply vdd_src 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supply through a low but real source impedance. It holds no waveform,
+* because the transient operating point takes a waveform's value at time
+* zero, which is 0 V. The power-up decks give it their ramp with alter.
+Vsupply vdd_src 0 dc {vdd}
 Rsupply vdd_src vdd 1
 
 * trim code as one swept source, decoded into VDD-domain pin levels
@@ -20,12 +22,13 @@ Rtrim3 trim3_src trim3 10k
 * corner supply, read back by the trim search
 .csparam corner_vdd = {vdd}
 
-* Newton from the nodesets needs more than the default 100 steps on some
-* trim codes, and a failed step would fall back on gmin stepping from zero.
-.option itl1=500
+* The kit's models stop a power-up near zero current with 'timestep too
+* small' otherwise, in the transient operating point as in the ramps. The
+* 10 pA current tolerance is far below the 0.2 uA that the start-up draws.
+.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
 
-* The rppd model's thermal node hangs on picosiemens and leaves the matrix
-* near singular at the slow corner. A 100 GOhm shunt on every node lets each
-* operating point converge directly, and moves the output by +0.7 mV at
-* typical (1e10 moved it by 7 mV, 1e12 still failed).
+* A 100 GOhm shunt on every node keeps the rppd contact and thermal nodes,
+* which hang on picosiemens, from stopping the power-up that gives each
+* operating point. Its current out of the core's Rb string moves VREF by
+* +0.8 mV at typical.
 .option rshunt=1e11

@@ -9,15 +9,12 @@
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
-* The kit's models stop a cold power-up near zero current with 'timestep too
-* small' otherwise. The 10 pA current tolerance is far below the 0.2 uA that
-* the start-up draws.
-.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
-
 * the power-up starts from a discharged circuit (uic)
 .control
 set num_threads=1
 save v(vref) v(vdd) i(vsupply)
+set corner_vdd = "$&corner_vdd"
+alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
 tran 0.1u 210u 0 0.5u uic
 let idd = -i(vsupply)
 wrdata supply.txt idd

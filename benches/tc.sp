@@ -5,7 +5,6 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
-.include benches/nodeset.inc
 
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
@@ -15,13 +14,20 @@ set num_threads=1
 save v(vref) v(vdd) v(vdd_src)
 source benches/search.ngs
 
-* The sweep starts at the corner's own end of the range, where the nodesets
-* hold, and steps away from it.
-if $corner_temp > 30
-  dc temp 125 -40 -5
-else
-  dc temp -40 125 5
+* one operating point a temperature, each from its own power-up
+setplot const
+let tc_temps = vector(34) * 5 - 40
+let tc_vref = vector(34) * 0
+set slot = 0
+foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+  set temp = $celsius
+  op
+  let tc_vref[$slot] = v(vref)
+  let next = $slot + 1
+  set slot = "$&next"
 end
-wrdata tc.txt v(vref)
+setplot const
+setscale tc_temps
+wrdata tc.txt tc_vref
 .endc
 .end
