@@ -18,13 +18,16 @@ source benches/search.ngs
 let idd = -i(vsupply)
 wrdata dc.txt v(vref) idd
 
-* both ramps from a discharged circuit
+* Both ramps start from the unpowered operating point, because the supply's
+* DC value, which the initial operating point takes, is set to zero. Steps
+* above 0.5 us stop the HBT model near zero current.
+alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
-tran 0.1u 110u 0 0.2u uic
+tran 0.1u 110u 0 0.2u
 wrdata ramp_10us.txt v(vref)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
-tran 1u 1.1m 0 2u uic
+tran 1u 1.1m 0 0.5u
 wrdata ramp_1ms.txt v(vref)
 .endc
 .end

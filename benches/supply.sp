@@ -9,13 +9,15 @@
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
-* the power-up starts from a discharged circuit (uic)
+* The power-up starts from the unpowered operating point, because the
+* supply's DC value, which the initial operating point takes, is zero.
 .control
 set num_threads=1
 save v(vref) v(vdd) i(vsupply)
 set corner_vdd = "$&corner_vdd"
+alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
-tran 0.1u 210u 0 0.5u uic
+tran 0.1u 210u 0 0.2u
 let idd = -i(vsupply)
 wrdata supply.txt idd
 .endc
