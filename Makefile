@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout layout-margins layout-plot nodeset typical test clean notes
+.PHONY: all netlist layout layout-margins layout-plot typical test clean notes
 
 all: netlist typical
 
@@ -53,10 +53,6 @@ test: netlist layout
 
 clean:
 	rm -rf build
-
-# DC starting state from a typical power-up
-nodeset: netlist
-	python3 benches/make_nodeset.py
 
 # latch-up and wide-metal spacing margins of the drawn core, for the notes
 layout-margins: layout

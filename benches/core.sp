@@ -5,7 +5,6 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
-.include benches/nodeset.inc
 
 * The core drives the start-up, the trim tree and the buffer as in the
 * product, and the tap that the trim search selects is followed
@@ -19,11 +18,8 @@ source benches/search.ngs
 
 * The selected tap reaches the buffer through the trim tree, which carries
 * no DC current, so vtrim is the tap's own voltage.
-if $corner_temp > 30
-  dc temp 125 -40 -5
-else
-  dc temp -40 125 5
-end
-wrdata core.txt v(xdut.xblocks.vtrim)
+set probe = "v(xdut.xblocks.vtrim)"
+set temperature_file = core.txt
+source benches/temperature.ngs
 .endc
 .end

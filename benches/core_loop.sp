@@ -5,12 +5,11 @@
 
 .include spice/pawref.spice
 .include benches/stimulus.inc
-.include benches/nodeset.inc
 
 * Core loop broken between ng (MP1C and MN1C drains) and ngate (every NMOS
 * gate), with a voltage and a current injection because the 2400 um2 of gate
-* on ngate loads the break. The injections sit inside the wrapper so that ng
-* keeps the hierarchical name that the nodesets use.
+* on ngate loads the break. The injections sit inside the wrapper, where ng
+* keeps its hierarchical name.
 .subckt pawref_core_open vdd vss vref trim3 trim2 trim1 trim0
 xblocks vdd vdd vdd vdd vss vref trim3 trim2 trim1 trim0 fb fb ng ngate pawref_blocks
 Vinject ngate ng dc 0 ac 1
