@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout layout-margins layout-plot typical test clean notes
+.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes
 
 all: netlist typical
 
@@ -43,7 +43,7 @@ typical: netlist
 	signoff sim $(CONFIG) noise --corner typical --samples 0 | tee build/typical_noise.txt
 	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
 
-test: netlist layout
+test: netlist layout pex
 	python3 -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
@@ -53,6 +53,21 @@ test: netlist layout
 
 clean:
 	rm -rf build
+
+# The simulated core is Magic's extraction with the HBTs' self-heating off,
+# as in the schematic, because the kit's thermal node stops cold power-ups
+# with 'timestep too small'. Checked against the schematic by signoff.
+PEX := build/layout/pawref_core.pex.spice
+
+pex: $(PEX)
+
+$(PEX): build/layout/pawref_core.gds build/xschem/pawref_core.spice
+	signoff extract -D core_pex= signoff/pawref_core.toml pawref_core
+	{ echo "* pawref_core, Magic's extraction with selft=0 on every npn13G2, by make pex"; \
+	  sed -E 's/^(X[0-9]+ [^ ]+ [^ ]+ [^ ]+ [^ ]+ npn13g2 nx=1)$$/\1 selft=0/' build/extracted/pawref_core.spice; \
+	} > $@
+	@test $$(grep -ci ' npn13g2 ' $@) -gt 0 && test $$(grep -ci ' npn13g2 ' $@) -eq $$(grep -c 'selft=0$$' $@) || \
+	    { echo "$@: not every npn13G2 has selft=0"; rm -f $@; exit 1; }
 
 # latch-up and wide-metal spacing margins of the drawn core, for the notes
 layout-margins: layout

@@ -15,6 +15,7 @@ save v(vref) v(vdd) v(vdd_src)
 source benches/search.ngs
 
 * steps at the corner conditions
+set sweep_vdd = $corner_vdd
 set sweep_file = corner.txt
 source benches/sweep.ngs
 .endc
