@@ -131,8 +131,77 @@ and is entered below.
      - own row ``vref_trimmed_corners`` (``trim`` at every corner) in
        ``signoff run``
 
-3. Planted fault
-================
+3. Review of the first whole circuit
+====================================
+
+The first whole circuit, on its schematic netlists, was reviewed by running
+its benches at the three corners and at crossings that the specification
+allows. The findings and their fixes are listed in the table below. The
+runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
+``signoff/pawref_core.toml``, or one bench at one corner with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With ss MOS, wcs passives, 3.6 V and 125 C no operating point of the
+       trim search converges, so ``trim``, ``tc`` and ``psrr`` give no value
+       after 16 minutes. The nodesets were chosen by the corner's supply.
+     - serious
+     - No nodeset at all. Every operating point is the end of a power-up
+       transient (ngspice's transient operating point, with no Newton
+       iteration first), and the 16-code sweep is one power-up followed by
+       each code in turn. Nothing names an inner node of a cell, so the
+       extracted core runs the same way.
+     - ``trim``, ``tc`` and ``psrr`` at that crossing (design notes,
+       section 6), and every bench of ``signoff run`` on the extracted core
+   * - At ss MOS with wcs passives the ideal code over 30 samples has a mean
+       minus three sigma of -0.54, and tt MOS with wcs passives -0.57.
+     - serious
+     - Q1 and Q2 doubled to 18 and 144 devices, which takes the untrimmed
+       sigma from 8.8 to 7.0 mV at slow_cold, and the kR string one unit
+       shorter below ``tap[0]``, which centres the codes of the slow and fast
+       corners.
+     - own rows ``trim_range_corners`` and ``vref_trimmed_process`` (30
+       samples at slow_cold and fast_hot) in ``signoff run``
+   * - VREF peaks at 1.435 V (typical) and 1.558 V (slow_cold) on the 10 us
+       ramp and at 1.309 V on the 1 ms ramp at slow_cold.
+     - serious
+     - The buffer's second stage M5 was cut off while its gate sat at VSS
+       and dragged the output up through Cc once the loop caught up. A
+       replica-biased follower now clamps M5's gate to about 0.54 V. The
+       ramps also start from the unpowered operating point, because uic took
+       the nodesets as initial conditions.
+     - own row ``power_up_peak`` (1.26 V or less at every corner) on
+       ``ramp.peak_v`` in ``signoff run``
+   * - No bench showed that the self-biased core loop is stable.
+     - serious
+     - The NMOS gates have their own port ``ngate``, tied to ``ng`` at the
+       top level, and the bench ``core_loop`` breaks the loop there with a
+       voltage and a current injection.
+     - own row ``core_phase_margin`` (45 degrees or more) in ``signoff run``
+   * - The block figures of the design notes came from decks that were not
+       kept.
+     - minor
+     - The benches behind the notes are ``benches/notes.toml``, run by
+       ``make notes``, and each figure of the notes names its target.
+     - ``make notes`` (design notes, sections 1 to 4)
+   * - A 100 GOhm shunt on every node moved VREF by 0.7 mV.
+     - minor
+     - See the design notes, section 7.
+     - ``tc`` at fast_hot in ``signoff run``
+   * - The schematics are typed out as devices joined only by net labels.
+     - minor
+     - Not fixed yet. The cells are still written by their generators, so
+       their netlists stay equal to those that LVS and the benches use.
+     - open
+
+4. Planted faults
+=================
 
 The fault ``startup_gate_before_inverter`` gates the start-up pull-down from
 ``sense``, the inverter's input, instead of ``kick``, its output. It is a patch
