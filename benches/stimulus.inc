@@ -19,6 +19,14 @@ Rtrim1 trim1_src trim1 10k
 Rtrim2 trim2_src trim2 10k
 Rtrim3 trim3_src trim3 10k
 
+* Each trim pin carries 1 pF of pad and route, which gives its edges 10 ns.
+* A sharper edge during the code sweep stops the HBT model with 'timestep
+* too small' on about one mismatch sample in 15.
+Ctrim0 trim0 0 1p
+Ctrim1 trim1 0 1p
+Ctrim2 trim2 0 1p
+Ctrim3 trim3 0 1p
+
 * corner supply, read back by the trim search
 .csparam corner_vdd = {vdd}
 
