@@ -90,7 +90,7 @@ build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	for corner in $(NOTE_CORNERS); do \
 	    signoff sim benches/notes.toml $* --corner $$corner --schematic > /dev/null || exit 1; \
 	    run=build/signoff/notes.sim.$*/spec/$*/$$corner; \
-	    { grep -E '^[a-z0-9_]+ = [-0-9.e+]+$$' $$run/run.log; \
+	    { grep -E '^[a-z0-9_]+ = [-0-9.eE+]+$$' $$run/run.log; \
 	      if [ -f benches/notes/$*.py ]; then SIGNOFF_DIR=$$run python3 benches/notes/$*.py; fi; \
 	    } | sed "s/^/$$corner /" >> $@ || exit 1; \
 	done

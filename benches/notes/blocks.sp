@@ -20,7 +20,9 @@ Cload vref 0 10p
 .control
 set num_threads=1
 save v(vref) i(vcore) i(vstart) i(vtrim) i(vbuffer) i(vsupply)
+set corner_vdd = "$&corner_vdd"
 alter vsupply dc=0
+alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
 tran 0.1u 210u 0 0.2u
 foreach block core start trim buffer
   meas tran mean_{$block} avg i(v{$block}) from=200u to=210u
