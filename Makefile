@@ -55,19 +55,16 @@ clean:
 	rm -rf build
 
 # The simulated core is Magic's extraction with the HBTs' self-heating off,
-# as in the schematic, because the kit's thermal node stops cold power-ups
-# with 'timestep too small'. Checked against the schematic by signoff.
+# as in the schematic, and without the shorted dummies, because both stop
+# cold power-ups with 'timestep too small'. Checked against the schematic by
+# signoff.
 PEX := build/layout/pawref_core.pex.spice
 
 pex: $(PEX)
 
-$(PEX): build/layout/pawref_core.gds build/xschem/pawref_core.spice
+$(PEX): build/layout/pawref_core.gds build/xschem/pawref_core.spice layout/pex_netlist.py
 	signoff extract -D core_pex= signoff/pawref_core.toml pawref_core
-	{ echo "* pawref_core, Magic's extraction with selft=0 on every npn13G2, by make pex"; \
-	  sed -E 's/^(X[0-9]+ [^ ]+ [^ ]+ [^ ]+ [^ ]+ npn13g2 nx=1)$$/\1 selft=0/' build/extracted/pawref_core.spice; \
-	} > $@
-	@test $$(grep -ci ' npn13g2 ' $@) -gt 0 && test $$(grep -ci ' npn13g2 ' $@) -eq $$(grep -c 'selft=0$$' $@) || \
-	    { echo "$@: not every npn13G2 has selft=0"; rm -f $@; exit 1; }
+	python3 layout/pex_netlist.py build/extracted/pawref_core.spice $@
 
 # latch-up and wide-metal spacing margins of the drawn core, for the notes
 layout-margins: layout

@@ -177,3 +177,20 @@ for folder, bare in cases:
 write("core_missing", "search.txt", codes, trim_27)
 write_code("core_missing", 7)
 write("core_missing", "core_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
+
+# extraction: one HBT and one MOS in use, one dummy of each with every
+# terminal on vss, and a resistor between two nets
+pex_known = """* pawref_core, extracted by Magic
+.subckt pawref_core vdd vss q1
+X0 q1 q1 vss vss npn13g2 nx=1
+X1 vss vss vss vss npn13g2 nx=1
+X2 vdd vdd vdd vdd sg13_hv_pmos w=8u l=10u
+X3 q1 vdd vdd vdd sg13_hv_pmos w=8u l=10u
+X4 q1 vss vss rppd l=6.5u w=4u
+C0 q1 vss 1.5f
+.ends
+"""
+with open(os.path.join(HERE, "pex_known", "magic.spice"), "w") as handle:
+    handle.write(pex_known)
+with open(os.path.join(HERE, "pex_garbled", "magic.spice"), "w") as handle:
+    handle.write(pex_known.replace("X4 q1 vss vss rppd", "X4 q1 vss rppd"))
