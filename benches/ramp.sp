@@ -20,10 +20,11 @@ wrdata dc.txt v(vref) idd
 
 * Both ramps start from the unpowered operating point, because the supply's
 * DC value, which the initial operating point takes, is set to zero. Steps
-* above 0.5 us stop the HBT model near zero current.
+* are held to 0.1 us on the 10 us ramp and 0.5 us on the 1 ms ramp, because
+* longer ones stop the HBT model near zero current.
 alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
-tran 0.1u 110u 0 0.2u
+tran 0.1u 110u 0 0.1u
 wrdata ramp_10us.txt v(vref)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]

@@ -18,11 +18,12 @@ save v(vref) v(vdd) v(vdd_src) i(vcore) i(vstart)
 
 * Both ramps start from the unpowered operating point, because the supply's
 * DC value, which the initial operating point takes, is set to zero. Steps
-* above 0.5 us stop the HBT model near zero current.
+* are held to 0.1 us on the 10 us ramp and 0.5 us on the 1 ms ramp, because
+* longer ones stop the HBT model near zero current.
 set corner_vdd = "$&corner_vdd"
 alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
-tran 0.1u 110u 0 0.2u
+tran 0.1u 110u 0 0.1u
 wrdata startup_10us.txt i(vcore) i(vstart)
 
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]

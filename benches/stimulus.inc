@@ -32,8 +32,8 @@ Ctrim3 trim3 0 1p
 
 * The kit's models stop a power-up near zero current with 'timestep too
 * small' otherwise, in the transient operating point as in the ramps. The
-* 10 pA current tolerance is far below the 0.2 uA that the start-up draws.
-.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
+* 1 pA current tolerance is far below the 0.2 uA that the start-up draws.
+.option method=gear reltol=1e-4 itl4=100 abstol=1e-12
 
 * A 100 GOhm shunt on every node keeps the rppd contact and thermal nodes,
 * which hang on picosiemens, from stopping the power-up that gives each

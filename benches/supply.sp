@@ -17,7 +17,7 @@ save v(vref) v(vdd) i(vsupply)
 set corner_vdd = "$&corner_vdd"
 alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
-tran 0.1u 210u 0 0.2u
+tran 0.1u 210u 0 0.1u
 let idd = -i(vsupply)
 wrdata supply.txt idd
 .endc

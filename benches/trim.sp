@@ -12,11 +12,9 @@ Cload vref 0 10p
 .control
 set num_threads=1
 save v(vref) v(vdd) v(vdd_src)
-source benches/search.ngs
 
-* steps at the corner conditions
-set sweep_vdd = $corner_vdd
-set sweep_file = corner.txt
-source benches/sweep.ngs
+* steps at the corner conditions, which also give the state there
+set corner_sweep
+source benches/search.ngs
 .endc
 .end

@@ -109,9 +109,8 @@ and is entered below.
        long devices, 0.39 uA at that crossing against a copy of 1.4 uA, so
        release comes at 0.27 of the running current there and at 0.07 at
        fast_hot.
-     - ``startup`` and ``psrr`` at the crossing, run once outside CI
-       (design notes, section 5); not yet a corner of the configuration
-       (``crossing_corner`` in ``signoff/pending``)
+     - the corner ``fast_cold`` (ff MOS, wcs passives, -40 C, 3.6 V) of
+       ``signoff/pawref.toml``, every bench in ``signoff run``
    * - Temperature coefficient, noise and supply rejection are signed off
        on the schematic, while the specification asks for the extracted
        core. 2 pF more on ``pg`` than estimated costs 2 dB of rejection at
@@ -120,7 +119,9 @@ and is entered below.
      - A configuration of kind analog for the drawn core, with DRC and LVS,
        and ``tc``, ``noise`` and ``psrr`` on its extracted netlist at every
        corner.
-     - not built yet (``drawn_core`` in ``signoff/pending``)
+     - ``signoff run signoff/pawref_core.toml`` (DRC, LVS, ``core_tc_box``)
+       and every bench of ``signoff run signoff/pawref.toml`` on the
+       extracted core
    * - A trim that saturates at a process corner passes every row, because
        only typical checks the trimmed output and the code is chosen at the
        corner's supply.
@@ -156,7 +157,8 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        transient (ngspice's transient operating point, with no Newton
        iteration first), and the 16-code sweep is one power-up followed by
        each code in turn. Nothing names an inner node of a cell, so the
-       extracted core runs the same way.
+       extracted core runs the same way. The simulated extraction leaves out
+       the shorted dummy HBTs, which stopped operating points.
      - ``trim``, ``tc`` and ``psrr`` at that crossing (design notes,
        section 6), and every bench of ``signoff run`` on the extracted core
    * - At ss MOS with wcs passives the ideal code over 30 samples has a mean
@@ -192,8 +194,14 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
      - ``make notes`` (design notes, sections 1 to 4)
    * - A 100 GOhm shunt on every node moved VREF by 0.7 mV.
      - minor
-     - See the design notes, section 7.
-     - ``tc`` at fast_hot in ``signoff run``
+     - The node is the Rb string, in series in the MN2 branch (+0.8 mV at
+       typical and fast_hot). The kit's rppd has no DC path to its body, so
+       no leakage in silicon acts there, and junction leakage enters the
+       core only at the ports through matched cascode drains (35 pA moves
+       VREF by under 5 uV). The shunt stays, because the transient operating
+       points need it, and it shifts every corner alike.
+     - design notes, section 7; ``tc`` at fast_hot in ``signoff run``
+       still runs with the shunt
    * - The schematics are typed out as devices joined only by net labels.
      - minor
      - Not fixed yet. The cells are still written by their generators, so
@@ -203,10 +211,20 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
 4. Planted faults
 =================
 
+Each planted fault is a patch that ``signoff run`` applies to a copy of the
+project, and each must fail its check there.
+
 The fault ``startup_gate_before_inverter`` gates the start-up pull-down from
 ``sense``, the inverter's input, instead of ``kick``, its output. It is a patch
 applied by ``signoff run`` to a copy of the project and must fail the
 ``startup`` row, which it does in ``signoff run``. The ``ramp`` bench was run
-once by hand on the same patched copy at slow_cold. No operating point reaches
-the running state there, so ``settle_10us`` gives no value and fails too
-(design notes, section 5).
+once by hand on the same patched copy at slow_cold with the first circuit's
+benches. No operating point reached the running state there, so
+``settle_10us`` gave no value and failed too.
+
+The fault ``core_q1_unit_on_q2`` draws the Q1 unit at the centre of the top
+right tile of the Q1/Q2 array as a Q2 unit, so Q1 has 17 devices and Q2 145.
+It is a patch to ``layout/pawref_core.tcl`` and must fail ``lvs`` of
+``signoff/pawref_core.toml``, which it does ("XQ1_1 is npn13g2 emitters=18
+in the schematic and emitters=17 in the layout"). A resistor unit left out
+of R was also tried by hand on a copy and is caught by ``lvs`` too.

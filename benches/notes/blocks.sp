@@ -14,7 +14,7 @@ Vtrim vdd vdd_trim 0
 Vbuffer vdd vdd_buffer 0
 Cload vref 0 10p
 
-.option method=gear reltol=1e-4 itl4=100 abstol=1e-11
+.option method=gear reltol=1e-4 itl4=100 abstol=1e-12
 
 * currents after a 10 us power-up from the unpowered operating point
 .control
@@ -23,7 +23,7 @@ save v(vref) i(vcore) i(vstart) i(vtrim) i(vbuffer) i(vsupply)
 set corner_vdd = "$&corner_vdd"
 alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
-tran 0.1u 210u 0 0.2u
+tran 0.1u 210u 0 0.1u
 foreach block core start trim buffer
   meas tran mean_{$block} avg i(v{$block}) from=200u to=210u
   let current = mean_{$block} * 1e6
