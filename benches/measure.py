@@ -317,13 +317,18 @@ def bench_psrr(folder):
     }
 
 
-def bench_loop(folder):
-    search(folder)
-    freqs, (real, imag) = read_columns(os.path.join(folder, "loop_voltage.txt"), 2)
-    current_freqs, (current_real, current_imag) = read_columns(os.path.join(folder, "loop_current.txt"), 2)
+def injected_loop(folder, name):
+    """Return ratio from the voltage and current injection files of a break."""
+    freqs, (real, imag) = read_columns(os.path.join(folder, f"{name}_voltage.txt"), 2)
+    current_freqs, (current_real, current_imag) = read_columns(os.path.join(folder, f"{name}_current.txt"), 2)
     if len(current_freqs) != len(freqs) or not np.allclose(current_freqs, freqs):
         raise MeasureError("the two injections were swept over different frequencies")
-    loop = double_injection(real + 1j * imag, current_real + 1j * current_imag)
+    return freqs, double_injection(real + 1j * imag, current_real + 1j * current_imag)
+
+
+def bench_loop(folder):
+    search(folder)
+    freqs, loop = injected_loop(folder, "loop")
     margin, ugf, gain_margin = loop_margins(freqs, loop.real, loop.imag)
     return {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
 
@@ -338,13 +343,10 @@ def bench_core(folder):
         "tap": code,
     }
 
+
 def bench_core_loop(folder):
     search(folder)
-    freqs, (real, imag) = read_columns(os.path.join(folder, "core_voltage.txt"), 2)
-    current_freqs, (current_real, current_imag) = read_columns(os.path.join(folder, "core_current.txt"), 2)
-    if len(current_freqs) != len(freqs) or not np.allclose(current_freqs, freqs):
-        raise MeasureError("the two injections were swept over different frequencies")
-    loop = double_injection(real + 1j * imag, current_real + 1j * current_imag)
+    freqs, loop = injected_loop(folder, "core")
     rr_dc, peaking = loop_peaking(freqs, loop.real, loop.imag)
     figures = {"rr_dc": rr_dc, "peaking_db": peaking}
 
