@@ -3,11 +3,15 @@
 * core.sp  Pawref core output against temperature
 * ----------------------------------------------------------------------------
 
+.include build/xschem/pawref_startup.spice
+.include build/xschem/pawref_trim.spice
+.include build/xschem/pawref_buffer.spice
 .include spice/pawref.spice
 .include benches/stimulus.inc
 
-* The core drives the start-up, the trim tree and the buffer as in the
-* product, and the tap that the trim search selects is followed
+* The core drives the start-up, the trim tree and the buffer, included here
+* from their schematics as its load, and the tap that the trim search
+* selects is followed
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
 Cload vref 0 10p
 
