@@ -2,18 +2,21 @@
 Pawref design notes
 ====================
 
-These notes hold the first operating point, the currents and noise against
-their budgets, and every design failure met so far with its cause and fix.
-Figures come from the schematic netlists with estimated wire loads. No layout
-is drawn yet.
+These notes hold the operating point, the currents and noise against their
+budgets, the trim against the process and mismatch spread, the drawn core,
+the runs made outside CI and every design failure met with its cause and fix.
+Each figure names the run that made it and whether it comes from the
+schematic or from the extracted core. ``make notes`` runs the benches of
+``benches/notes.toml`` (node voltages and margins, block currents, start-up
+release, noise shares) with ``signoff sim ... --schematic`` at typical,
+slow_cold and fast_hot, and writes ``build/notes/BENCH.txt``. Those benches
+name devices, so they use the schematic core.
 
-1. Operating point at slow_cold
-===============================
+1. Operating point
+==================
 
-The node voltages below are the end state of a power-up transient of the whole
-circuit at code 8 (the runs of ``benches/make_nodeset.py``, ss MOS, wcs
-passives, -40 C, 3.0 V, with typical and fast_hot beside it). They replace the
-estimates of the architecture's headroom table.
+The node voltages below come from the ``margins`` bench (``make notes``,
+schematic), at the code chosen at 27 C and 3.3 V for each corner's process.
 
 .. list-table::
    :header-rows: 1
@@ -22,64 +25,41 @@ estimates of the architecture's headroom table.
      - slow_cold (V)
      - typical (V)
      - fast_hot (V)
-     - Requirement
    * - ``pg``
      - 1.896
      - 2.208
      - 2.498
-     -
    * - ``pc``, MN2C drain
      - 1.622
      - 1.852
      - 2.017
-     - MN2C VDS above 0.3 V
    * - ``ng``
-     - 1.638
-     - 1.437
-     - 1.145
-     -
-   * - MP1 to MP3 drains
+     - 1.621
+     - 1.414
+     - 1.113
+   * - MP1 to MP3 drains (``s1``)
      - 2.591
      - 2.766
      - 2.871
-     - mirror VSD above VDsat (0.23 V at slow_cold)
    * - MN1, MN2 drains
-     - 0.876, 0.876
-     - 0.809, 0.818
-     - 0.696, 0.713
-     -
-   * - Q1, Q3 top
-     - 0.754
-     - 0.663
-     - 0.524
-     -
-   * - Q2 top
-     - 0.712
-     - 0.608
-     - 0.450
-     -
-   * - ``tap[15]``, top of kR
-     - 1.068
-     - 1.073
-     - 1.077
-     - output mirror keeps 0.5 V
-   * - ``tap[7]``
-     - 1.046
-     - 1.044
-     - 1.039
-     -
-   * - buffer tail
-     - 1.782
-     - 1.654
-     - 1.469
-     - tail cascode saturated
+     - 0.861, 0.861
+     - 0.790, 0.799
+     - 0.670, 0.687
+   * - Q1 top, Q2 top, Q3 top
+     - 0.740, 0.697, 0.754
+     - 0.644, 0.589, 0.663
+     - 0.499, 0.425, 0.524
+   * - ``vtrim``, the selected tap
+     - 1.0437
+     - 1.0439
+     - 1.0438
    * - ``VREF``
-     - 1.206
-     - 1.205
-     - 1.200
-     - code 8
+     - 1.1992
+     - 1.1993
+     - 1.1989
 
-The device margins that follow from these nodes are listed below.
+The drain-source voltage of each core and buffer MOS above its saturation
+voltage (``vdss`` of the PSP model) is listed below from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -88,195 +68,482 @@ The device margins that follow from these nodes are listed below.
      - slow_cold
      - typical
      - fast_hot
-   * - MN1 VDS (weak inversion, needs 0.1 V)
-     - 0.122 V
-     - 0.147 V
-     - 0.172 V
-   * - MN2 VDS
-     - 0.122 V
-     - 0.155 V
-     - 0.189 V
-   * - MN2C VDS (needs 0.3 V)
-     - 0.747 V
-     - 1.034 V
-     - 1.304 V
-   * - MP1 to MP3 VSD (VDsat 0.23 V at slow_cold)
-     - 0.409 V
-     - 0.534 V
-     - 0.729 V
-   * - MP3C VSD
-     - 1.523 V
-     - 1.694 V
-     - 1.793 V
+   * - MP1
+     - 181 mV
+     - 234 mV
+     - 314 mV
+   * - MP2
+     - 180 mV
+     - 233 mV
+     - 312 mV
+   * - MP3
+     - 181 mV
+     - 234 mV
+     - 314 mV
+   * - MP1C
+     - 811 mV
+     - 1144 mV
+     - 1472 mV
+   * - MP2C
+     - 536 mV
+     - 350 mV
+     - 88 mV
+   * - MP3C
+     - 1366 mV
+     - 1489 mV
+     - 1512 mV
+   * - MN1
+     - 26 mV
+     - 25 mV
+     - 11 mV
+   * - MN2
+     - 26 mV
+     - 34 mV
+     - 29 mV
+   * - MN1C
+     - 673 mV
+     - 516 mV
+     - 302 mV
+   * - MN2C
+     - 675 mV
+     - 945 mV
+     - 1188 mV
+   * - buffer MTAIL
+     - 181 mV
+     - 234 mV
+     - 313 mV
+   * - buffer M1
+     - 1004 mV
+     - 935 mV
+     - 835 mV
+   * - buffer M2
+     - 786 mV
+     - 671 mV
+     - 481 mV
+   * - buffer M3
+     - 476 mV
+     - 345 mV
+     - 145 mV
+   * - buffer M4
+     - 693 mV
+     - 609 mV
+     - 499 mV
+   * - buffer M5
+     - 1105 mV
+     - 1079 mV
+     - 1038 mV
+   * - buffer MLOAD
+     - 181 mV
+     - 234 mV
+     - 314 mV
 
-Every MOS is saturated at slow_cold. The tightest devices are the pair
-(0.122 V against about 0.1 V) and MP2C at fast_hot (0.375 V against a VDsat of
-0.286 V, from the core's block bench, which is not in the repository). The cascodes' body effect takes most of
-the pair's headroom, so the cascodes are eight times the pair's width at
-minimum length.
+Every MOS of the core and buffer is saturated at the three corners. The
+tightest devices are the pair MN1 and MN2, whose drains sit a cascode's
+gate-source voltage below ``ng``.
 
 2. Currents against the budget
 ==============================
 
-The supply current is measured by the ``supply`` bench (whole circuit, after a
-10 us ramp, averaged over the last 10 us). The split by block comes from the
-block benches that were run while each cell was designed. Those decks are not
-kept in the repository, so their figures cannot be rerun from it.
+The block currents below come from the ``blocks`` bench (``make notes``,
+schematic), which gives each block its own supply ammeter and averages the
+last 10 us of a 210 us power-up.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Budget at 27 C
-     - typical
      - slow_cold
+     - typical
      - fast_hot
    * - core, two branches and output branch
      - 24 uA
-     - 24.3 uA
-     - 17.1 uA
-     - 35.8 uA
-   * - buffer with divider
+     - 17.2 uA
+     - 24.4 uA
+     - 35.9 uA
+   * - buffer with divider and clamp
      - 20 uA
-     - 18.2 uA
-     - 13.0 uA
-     - 26.8 uA
-   * - start-up after release (``startup`` bench)
+     - 14.4 uA
+     - 20.4 uA
+     - 30.0 uA
+   * - start-up after release
      - below 0.5 uA
-     - 0.22 uA
-     - 0.21 uA
-     - 0.22 uA
-   * - total (``supply`` bench)
-     - 44.5 uA, limit 90 uA
-     - 42.8 uA
-     - 30.2 uA
-     - 62.9 uA
+     - 0.208 uA
+     - 0.222 uA
+     - 0.216 uA
+   * - total, limit 90 uA at typical
+     - 44.5 uA
+     - 31.8 uA
+     - 45.0 uA
+     - 66.1 uA
+
+The buffer's power-up clamp (MCB, MCR1, MCR2, MCL) adds about 2 uA.
 
 3. Noise
 ========
 
-The output noise at typical is 66.3 uVrms from 10 Hz to 100 kHz at code 7
-(``signoff sim signoff/pawref.toml noise --corner typical``), with
-352 nV/rtHz at 1 kHz. The per-device shares below come from ``.noise`` of each
-block bench at typical, summed from each device's own noise sources, because
-ngspice's per-device total is wrong for OSDI devices. These block benches are
-not kept in the repository either. The core's 56.8 uVrms at
-the tap becomes 65.3 uVrms at the output through the gain of 1.150, and the
-buffer with its divider adds 14.1 uVrms in quadrature.
+The output noise from 10 Hz to 100 kHz is 66.8 uVrms at typical on the
+extracted core (``signoff run signoff/pawref.toml``, section 10).
+The shares below come from the ``shares`` bench (``make notes``, schematic,
+68.2 uVrms), which integrates the output noise of each noise source
+over the band and adds the sources of each device. A device's own total is
+not used, because ngspice's total is wrong for the OSDI devices. Repeated
+units form one group.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - uVrms at its block output
-     - share of the block
-   * - MP2 (core PMOS diode, reaches the output twice)
-     - 31.3
-     - 30.5 %
-   * - R (15.5 rppd units)
-     - 24.5
-     - 18.7 %
-   * - MN1, MN2 (each)
-     - 19.5
-     - 11.8 % each
+   * - Group
+     - uVrms at the output
+     - share of the power
+   * - MP2, core PMOS diode
+     - 36.5
+     - 28.8 %
+   * - R (15.5 units)
+     - 29.2
+     - 18.4 %
+   * - MN2
+     - 23.3
+     - 11.7 %
+   * - MN1
+     - 23.3
+     - 11.7 %
    * - MP1
-     - 17.3
-     - 9.3 %
-   * - MP3
-     - 14.1
-     - 6.2 %
-   * - Q1 group, Q2 group (each)
-     - 12.2
-     - 4.6 % each
+     - 20.5
+     - 9.0 %
+   * - MP3, output mirror
+     - 16.3
+     - 5.7 %
+   * - Q1 group
+     - 14.3
+     - 4.4 %
+   * - Q2 group
+     - 12.8
+     - 3.5 %
+   * - buffer divider, top units
+     - 11.0
+     - 2.6 %
    * - kR
-     - 8.8
-     - 2.4 %
-   * - buffer divider, top three units (each)
-     - 6.35
-     - 61 % of the buffer together
-   * - buffer pair M1, M2 (each)
+     - 10.1
+     - 2.2 %
+   * - buffer M1
      - 4.8
-     - 23 % of the buffer together
-   * - buffer mirror M3, M4 (each)
-     - 2.65
-     - 7 % of the buffer together
-   * - trim tree, selected path
-     - 1.9
-     -
+     - 0.5 %
+   * - buffer M2
+     - 4.8
+     - 0.5 %
+   * - buffer divider, bottom units
+     - 4.3
+     - 0.4 %
+   * - buffer M3
+     - 2.7
+     - 0.2 %
 
-The rppd units do make thermal noise in ``.noise``. The 60 uVrms stretch limit
-is missed by 6 uVrms. The PMOS thermal noise leads, so the next step is a
-lower gm of the core PMOS (longer, narrower devices) within the slow_cold
-headroom.
+The core PMOS diode MP2 leads, because its noise reaches the output through
+the core's imbalance and again through the output copy. The 60 uVrms stretch
+row is missed. The one attempt at it is recorded in ``doc/attempts.rst``.
 
-4. Core current at release
-==========================
+4. Start-up release
+===================
 
-The start-up releases when its quarter-size copy of the core current exceeds
-the always-on sink of 48 long NMOS in series. The release point below is four
-times the sink current, measured on the sink alone at each condition, against
-the running branch current.
+The ``release`` bench (``make notes``, schematic) holds the start-up alone
+and sweeps ``pg`` down from the supply. The pull-down releases where ``kick``
+falls through half the supply. The copy is a quarter of a core unit, so the
+core's branch current at release is four times the copy's current there.
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition
-     - Sink
-     - Branch current at release
-     - Share of running current
-   * - typical
-     - 0.219 uA
-     - 0.88 uA
-     - 0.11
+   * - Corner
+     - Copy source-gate voltage at release
+     - Core branch current at release
+     - Running branch current (``margins``)
    * - slow_cold
-     - 0.206 uA
-     - 0.82 uA
-     - 0.14
+     - 0.875 V
+     - 0.73 uA
+     - 5.73 uA
+   * - typical
+     - 0.758 V
+     - 0.73 uA
+     - 8.12 uA
    * - fast_hot
-     - 0.213 uA
-     - 0.85 uA
-     - 0.07
-   * - ff MOS, wcs passives, -40 C, 3.6 V
-     - 0.392 uA
-     - 1.57 uA
-     - 0.27
-   * - ss MOS, bcs passives, 125 C, 3.0 V
-     - 0.118 uA
-     - 0.47 uA
-     - 0.04
+     - 0.582 V
+     - 0.67 uA
+     - 11.95 uA
 
-The release lies below half of the running current everywhere and near a
-tenth at fast_hot. The architecture's quarter to a half is not met at three
-conditions, because the sink's spread against the PTAT core current is about
-6 to 1 over the crossings. After release the core climbs on its own loop gain,
-which the ``ramp`` and ``startup`` benches show at every corner.
+The start-up draws 0.395 uA after release at fast_cold (ff MOS, wcs
+passives, -40 C, 3.6 V), its highest, against the 0.5 uA row.
 
-5. Runs outside CI
-==================
+5. Trim and mismatch
+====================
 
-The crossing of fast MOS, wcs passives, -40 C and 3.6 V was run with a
-temporary fourth corner, ``fast_cold``, added to a copy of the configuration
-(``signoff sim signoff/pawref.toml BENCH --corner fast_cold``). Before the last
-change of the transient tolerances, ``startup`` there gave a core
-draws 17.2 uA after both ramps and the start-up 0.39 uA, both within their
-rows, and ``psrr`` at the same crossing gives 55.2 dB at 10 kHz and 58.6 dB
-at DC (``signoff sim signoff/pawref.toml psrr --corner fast_cold``), against
-the 14 dB that the second review found for a start-up that never releases.
-With the present benches, ``tc`` gives 8.2 ppm/C, ``noise`` 59.3 uVrms,
-``loop`` 77.2 degrees and ``supply`` 30.6 uA there, all within their rows.
-Three benches do not yet run there. ``trim`` finds code 5 (1.1986 V at 27 C)
-but its sweep at -40 C gives a step of 34.7 mV and a negative one, so one code
-did not reach the running state. ``ramp`` and ``startup`` stop with 'timestep
-too small' in the kit's HBT model near zero current. The crossing therefore
-stays out of the configuration and is listed in ``signoff/pending``.
+Q1 and Q2 are 18 and 144 devices, twice the first circuit's, because the kit
+gives every npn13G2 instance its own 10% IS draw, and the Q1/Q2 difference
+dominates the untrimmed spread. The kR string below ``tap[0]`` is one unit
+shorter than in the first circuit (99 units), which moves every code up by
+one and centres the slow and fast processes in the 16 codes. The table
+below comes from the 30 fixed-seed samples of ``trim`` in ``signoff run
+signoff/pawref.toml`` of the CI run in section 10, on the extracted core.
 
-The planted start-up fault was applied to a copy, and ``ramp`` was run there
-at slow_cold (``signoff sim signoff/pawref.toml ramp --corner slow_cold``). No
-operating point reaches the running state, so the trim search fails and
-``settle_10us``, ``settle_1ms`` and ``vref_corners`` give no value, which fails
-each row.
+.. list-table::
+   :header-rows: 1
 
-6. Design failures
+   * - Figure
+     - slow_cold
+     - typical
+     - fast_hot
+   * - untrimmed output at code 8, mean
+     - 1.2056 V
+     - 1.1990 V
+     - 1.1948 V
+   * - untrimmed output, sigma
+     - 6.41 mV
+     - 6.42 mV
+     - 6.41 mV
+   * - ideal code, mean
+     - 6.66
+     - 8.28
+     - 9.28
+   * - ideal code, sigma
+     - 1.54 codes
+     - 1.56 codes
+     - 1.58 codes
+   * - ideal code, mean - 3 sigma to mean + 3 sigma
+     - 2.04 to 11.27
+     - 3.59 to 12.97
+     - 4.55 to 14.01
+   * - trimmed output, lowest to highest sample
+     - 1.1981 to 1.2020 V
+     - 1.1980 to 1.2019 V
+     - 1.1980 to 1.2021 V
+
+6. Operating point and crossing runs
+====================================
+
+No DC bench uses a nodeset. The 16-code sweep is one transient: a power-up
+from the unpowered operating point with a 1 us supply edge, 40 us to reach
+the running state, then each code for 5 us, sampled at the end of each code.
+It agrees with an operating point a code within 1 uV. ``trim`` takes its
+state at the corner from the same sweep there. Every other operating point
+(the state at the corner, each temperature of ``tc`` and ``core``, and the
+operating points of ``.noise`` and ``.ac``) is ngspice's transient operating
+point, a 50 us power-up with 0.1 us steps and no Newton iteration first. Nothing names an inner node of a cell, so the extracted core runs the
+same way as the schematic.
+
+Each crossing that the specification's ranges allow was run once with a
+temporary corner added to a copy of the configuration (``signoff sim
+build/crossing.toml BENCH --corner NAME --samples 0``, extracted core). The
+figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (MOS, passives)
+     - VREF at 27 C (V)
+     - tc_box (ppm/C)
+     - PSRR at 10 kHz (dB)
+     - noise (uVrms)
+     - buffer PM (deg)
+     - core loop PM (deg)
+     - settle after 10 us (us), peak (V)
+     - core, start-up current (uA)
+   * - ff MOS, bcs, 125 C, 3.0 V
+     - 1.1989
+     - 7.1386
+     - 48.158
+     - 75.225
+     - 73.609
+     - 89.366
+     - 16.513, 1.1973
+     - 35.758, 0.14735
+   * - ff MOS, wcs, -40 C, 3.6 V
+     - 1.2012
+     - 11.585
+     - 60.999
+     - 60.427
+     - 77.541
+     - 85.579
+     - 11.86, 1.2041
+     - 17.214, 0.39494
+   * - tt MOS, wcs, 27 C, 3.3 V
+     - 1.2013
+     - 12.108
+     - 55.633
+     - 68.689
+     - 80.993
+     - 85.974
+     - 17.36, 1.205
+     - 22.227, 0.22171
+   * - tt MOS, bcs, 27 C, 3.3 V
+     - 1.1990
+     - 8.4571
+     - 50.1
+     - 64.41
+     - 71.886
+     - 88.763
+     - 16.034, 1.2105
+     - 26.936, 0.2217
+   * - ss MOS, wcs, 125 C, 3.6 V
+     - 1.2015
+     - 21.473
+     - 45.933
+     - 80.043
+     - 82.472
+     - 86.112
+     - 17.317, 1.204
+     - 29.658, 0.17537
+   * - sf MOS, typ, 27 C, 3.3 V
+     - 1.1992
+     - 9.2799
+     - 51.685
+     - 67.21
+     - 76.313
+     - 87.349
+     - 17.324, 1.2073
+     - 24.366, 0.21028
+   * - fs MOS, typ, 27 C, 3.3 V
+     - 1.1988
+     - 7.6157
+     - 53.172
+     - 66.884
+     - 77.21
+     - 87.815
+     - 15.952, 1.2053
+     - 24.349, 0.23529
+
+The runs used the core's extraction before the shorted dummies were left
+out, which changes no node. ``tc`` at fs MOS stopped there at 65 C and 95 C
+in a dummy HBT and was rerun on the present extraction, as was ``tc`` at ss
+MOS. Every bench meets its row at every crossing. The supply rejection is lowest
+and the temperature coefficient highest at ss MOS, wcs passives, 125 C and
+3.6 V (45.9 dB against 40 dB, 21.5 ppm/C against 60 ppm/C). The
+crossing of ff MOS, wcs passives, -40 C and 3.6 V, where the start-up's
+current after release is highest and where the first circuit's sweep and
+power-up benches stopped, is kept as the corner ``fast_cold`` of
+``signoff/pawref.toml``.
+
+The figures of every row at every corner on the frozen schematic core were
+not recorded as a run of their own before the benches moved to the
+extracted core. The last schematic figures of the rows are therefore those
+of the first circuit in the README's history, and the present figures are
+all on the extracted core.
+
+7. Shunt on every node
+======================
+
+``benches/stimulus.inc`` keeps ``.option rshunt=1e11``, which the transient
+operating points need to hold the rppd contact nodes. Its current moves VREF
+by +0.8 mV at typical and fast_hot. The node is the Rb string between ``pg``
+and ``pc``, which lies in series in the MN2 branch: shunting its 99 visible
+nodes alone moves VREF by +0.26 mV, and the rest comes from the two inner
+nodes of each of its rppd units (about 6 nA out of the MN2 branch in all).
+The kR string moves it by -0.026 mV, R by +0.005 mV and the ports together by
+-0.005 mV. Real leakage cannot act there, because the kit's rppd unit has no
+DC path to its body. Junction leakage enters the core only at the ports,
+through cascode drains of equal size on both sides (MN1C and MN2C on ``ng``
+and ``pc``, MP1C and MP2C on ``ng`` and ``pg``). 1 nA drawn from ``pc``
+moves VREF by +0.12 mV and 1 nA from ``ng`` by -0.065 mV, while an MN2C
+drain leaks about 35 pA at ff MOS and 125 C. The shunt is therefore a
+simulator aid that shifts every corner by the same 0.8 mV, and no leakage in
+silicon reproduces it.
+
+8. Drawn core
+=============
+
+``layout/pawref_core.tcl`` draws the core in Magic (``make layout``). The
+cell is 317.8 by 259.4 um, 84,155 um2 by signoff's LVS. Its blocks are placed
+as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Position (um)
+     - Matching
+   * - NMOS pair and cascodes
+     - x 1 to 171, y 83 to 149
+     - MN1 and MN2 cut into quarters of 6 fingers, MN1C and MN2C into
+       quarters of 48, each pair in two rows ABBA over BAAB, so both devices
+       share one centroid in x and in y; a guard ring round every quarter
+   * - PMOS mirror and cascodes
+     - x 8 to 156, y 49 to 80
+     - mirror as one 14-finger row A B C C B A with a dummy at each end;
+       each cascode in its own n-well tied to its source
+   * - CN
+     - x 164 to 192, y 51 to 78
+     - one cmim
+   * - R, kR and Rb
+     - x 2 to 111, y -109 to -2
+     - 231 rppd units of 4 by 6.5 um in 12 rows of 22 with a dummy at each
+       row end; the R row sits in the middle of the kR rows
+   * - Q1, Q2 and Q3
+     - x 154 to 306, y -72 to -3
+     - Q1 and Q2 as 6 by 3 tiles of 3 by 3, Q1 at each tile's centre, in a
+       ring of dummies; Q3 as 3 by 3 in its own ring of dummies beside them
+
+Every Q1/Q2 tile is alike, so Q1 and Q2 share the array's centre and each Q1
+sees the gradient of its own eight Q2 neighbours. A horizontal channel of 31
+Metal3 tracks at a 1.4 um pitch joins the blocks through Metal4 risers. Magic
+extracts 3,522 fF of wiring capacitance (``pex`` in ``signoff run
+signoff/pawref_core.toml``). The largest couplings are ``ngate`` to VSS
+(705 fF), ``d1`` to ``ng`` and ``d2`` to ``pc`` (about 140 fF each) and
+``pg`` to VDD (178 fF).
+
+The simulated core is Magic's extraction with ``selft=0`` on every npn13G2,
+as in the schematic, and without the 109 dummies whose every terminal is on
+one net (``make pex`` with ``layout/pex_netlist.py``, set as the core's
+``extracted`` netlist in both configurations, and matched to the schematic
+by signoff's ``pex`` check). Such a dummy carries no current to any other
+net, so dropping it changes no node. With the kit's self-heating on, the
+transient sweep stopped with 'timestep too small' in a Q3 device at
+slow_cold, and the operating points at 65 C and 95 C of ``tc`` at fs MOS
+stopped in a dummy HBT. The self-heating is about 5 mK at 0.5 uW a device.
+
+The latch-up and wide-metal spacing margins below come from
+``layout/margins.py`` (``make layout-margins``) on the drawn GDS. They are
+figures for the datasheet. The kit's DRC in ``signoff run`` is the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Narrowest or farthest
+     - Limit
+     - Margin
+   * - LU.b, N+ outside an n-well to a substrate tie
+     - 5.45 um (farthest)
+     - 20 um
+     - 14.55 um
+   * - Metal1 beside a line wider than 0.3 um
+     - 0.450 um (narrowest)
+     - 0.22 um
+     - 0.230 um
+   * - Metal2 beside a line wider than 0.39 um
+     - 0.800 um (narrowest)
+     - 0.24 um
+     - 0.560 um
+   * - Metal3 beside a line wider than 0.39 um
+     - 0.700 um (narrowest)
+     - 0.24 um
+     - 0.460 um
+   * - Metal4 beside a line wider than 0.39 um
+     - 0.400 um (narrowest)
+     - 0.24 um
+     - 0.160 um
+   * - Metal5 beside a line wider than 0.39 um
+     - no neighbour within 5 um
+     - 0.24 um
+     - -
+   * - lines wider than 10 um on Metal1 to Metal5
+     - Metal5 only, no neighbour within 5 um
+     - 0.6 um
+     - -
+   * - TopMetal2 beside a line wider than 5 um
+     - no such line
+     - 5 um
+     - -
+
+9. Design failures
 ==================
 
 Each failure met so far is listed with its cause and fix.
@@ -306,35 +573,85 @@ Each failure met so far is listed with its cause and fix.
 8. **A pole at the divider tap.** The input gate and 65 kOhm at ``fb`` made a
    step overshoot by 15%. A 3.9 pF cmim across the top three divider units
    cancels it.
-9. **Buffer overshoot at power-up.** During slewing the first-stage output
-   falls far enough to turn M5 off, so a 10 us ramp overshoots by 30% at
-   slow_cold. It is back in the 1% band well inside the 50 us limit, and no
-   fix has been made yet.
-10. **Start-up as a one-shot latch.** The first start-up gated its sink from
-    its own output, so a core that stopped later was never restarted, and
-    every DC analysis could settle on the dead core with a released start-up.
-    The sink is now always on, at 0.22 uA.
-11. **Start-up sink length.** The kit's device check limits hv MOS length to
+9. **Start-up as a one-shot latch.** The first start-up gated its sink from
+   its own output, so a core that stopped later was never restarted. The sink
+   is now always on, at 0.22 uA.
+10. **Start-up sink length.** The kit's device check limits hv MOS length to
     10 um, so a sink with its gate on VDD needs 48 devices in series, and the
     copy is a quarter of a core unit rather than 1/32.
-12. **HBT self-heating returned NaN.** The kit's thermal node stalled the
-    operating point near zero current. Self-heating is off on every HBT
-    (about 5 mK at 0.5 uW per device).
-13. **The whole circuit would not find its operating point.** A DC sweep of
-    the trim code carried a failed step into every later code, and a rough
-    nodeset failed on about half of the codes. Each code now has its own
-    operating point from nodesets that power-up transients of each process
-    give (``benches/make_nodeset.py``), and a 100 GOhm shunt on every node
-    holds the rppd thermal nodes, which moves the output by +0.7 mV.
-14. **The noise analysis failed to converge.** Its operating point fails when
+11. **HBT self-heating returned NaN.** The kit's thermal node stalled the
+    operating point near zero current. Self-heating is off on every HBT of
+    the schematic and of the simulated extraction.
+12. **The noise analysis failed to converge.** Its operating point fails when
     the input source has no AC value. The supply source is given one.
+13. **No operating point away from the three corners.** The nodesets were
+    chosen by the corner's supply, so ss MOS at 3.6 V started from the ff
+    state, and even ``tc`` at typical failed at -40 C once Q1 and Q2 were
+    doubled. A transient operating point for every operating point failed on
+    about one power-up in 30 with the doubled HBTs, mostly in the 16 power-ups
+    of the code sweep. The sweep became one transient with a power-up and a
+    staircase of codes, and the nodesets were removed.
+14. **The code sweep stopped at a code edge.** On 2 of 30 fast_hot samples a
+    code change with edges of tens of picoseconds stopped the HBT model with
+    'timestep too small'. Each trim pin now carries 1 pF, which gives 10 ns
+    edges.
+15. **Power-ups stopped in the HBT model.** A uic start took the nodesets as
+    initial conditions and began from a half-charged circuit, and steps above
+    0.5 us stopped the HBT model near zero current. Every power-up starts from
+    the unpowered operating point, with the step held to 0.5 us on the 1 ms
+    ramp and 0.2 us on the 10 us ramp.
+16. **Power-up overshoot to 1.56 V.** The buffer's second stage M5 was cut off
+    while its gate sat at VSS and dragged the output up through Cc when the
+    loop caught up, on the 10 us ramp once the bias arrived and on the 1 ms
+    ramp near 1.7 V of supply. A replica-biased follower (MCB, MCR1, MCR2,
+    MCL) holds M5's gate at 0.54 V or more. A larger load alone was tried and
+    removed, because the gate still started at 0 V.
+17. **The extracted core stopped power-ups.** Magic's extraction carries no
+    ``selft`` parameter, so the kit's self-heating came back on every HBT,
+    and the dummy HBTs, with every terminal on VSS, stopped operating points
+    with 'timestep too small'. The simulated extraction sets ``selft=0`` and
+    leaves out the shorted dummies.
+18. **Layout: rppd lost EXTBlock.** Magic writes rppd without it, and a mask
+    hint list on the top cell lost all but its first rectangle once the
+    resistors moved. The hint is on the rppd unit cell.
+19. **Layout: contacts on the tie edges.** Substrate ties painted edge to
+    edge put contacts on the Activ edge. The ties are 0.6 um of pSD with the
+    contact inset by 0.2 um.
+20. **Layout: wide Metal1 beside the gate strips.** A solid pad on a guard
+    ring made a wide line 0.185 um from the gate strips (M1.e). The pad sits
+    0.45 um out and joins the ring with stubs.
+21. **Layout: small Metal2 gate pads.** With ``viagate`` on 0.45 um fingers
+    the gate pads fell below the minimum area. A Metal2 bar joins them.
+22. **Layout: floating dummy column.** The emitter row lines stopped at the
+    last column centre, so LVS found 11 extra npn devices. The lines run 2 um
+    further.
+23. **Layout: half devices from one ABBA row.** One row of quarters gave half
+    of each device. Two rows, ABBA over BAAB, give the whole.
+24. **Layout: Magic exits 0 after a Tcl error.** ``make layout`` checks the
+    log for the cell's final bounding box and the GDS for content.
+25. **Random stops in the kit's HBT model.** In the first whole CI run one
+    power-up of ``startup`` at fast_cold and one transient operating point of
+    a ``trim`` sample at slow_cold stopped with 'timestep too small' in a Q2
+    device. The 10 us ramps now step at 0.1 us, the current tolerance is
+    1 pA, and ``trim`` no longer needs an operating point at the corner. The
+    runs are deterministic, so a run that passes stays passed, but a change
+    to a bench can move one of its runs onto such a stop.
+26. **The drawn core's row was judged on schematics.** With the start-up,
+    trim tree and buffer listed as cells without a layout,
+    ``signoff/pawref_core.toml`` judged ``core_tc_box`` on the schematic.
+    The configuration lists the core alone, and the ``core`` bench includes
+    the loading blocks' netlists.
+27. **A DC temperature sweep does not start.** Its first point fails before
+    the transient operating point can help, at every corner, so ``tc`` and
+    ``core`` keep one transient operating point a temperature.
 
-7. CPU time
-===========
+10. CPU time
+============
 
-The CPU time of each bench at typical, one run with no mismatch, is listed
-below (``signoff sim signoff/pawref.toml BENCH --corner typical --samples 0``,
-user time of the command and its ngspice run).
+The CPU time of each bench at typical, one run with no mismatch, on the
+extracted core, is listed below (``signoff sim signoff/pawref.toml BENCH
+--corner typical --samples 0``, wall time of the command while other
+simulations shared the machine, so an upper bound).
 
 .. list-table::
    :header-rows: 1
@@ -342,22 +659,26 @@ user time of the command and its ngspice run).
    * - Bench
      - CPU time
    * - ``trim``
-     - 31.9 s
+     - 107 s
    * - ``tc``
-     - 35.6 s
+     - 270 s (at fast_hot)
    * - ``noise``
-     - 18.2 s
+     - 116 s
    * - ``psrr``
-     - 17.5 s
+     - 116 s
    * - ``loop``
-     - 18.6 s
+     - 132 s
+   * - ``core_loop``
+     - 98 s
    * - ``ramp``
-     - 29.0 s
+     - 135 s
    * - ``startup``
-     - 7.8 s
+     - 96 s
    * - ``supply``
-     - 4.9 s
+     - 37 s
+   * - ``core``
+     - 235 s (``signoff/pawref_core.toml``)
 
-The whole ``.ci/run`` on a clean clone took 217 s of wall time on 8 cores,
-with ``signoff run`` at 197 s for the rows (30 mismatch samples of ``trim``
-and every bench at three corners) and 8 s for the planted fault.
+The whole ``.ci/run`` on a clean clone took about 31 minutes of wall time on 8 cores
+(about 200 minutes of CPU time), against the 30 minutes that CI aims at. The 90
+mismatch runs of ``trim`` take about two thirds of it.

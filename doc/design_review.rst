@@ -165,9 +165,10 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        minus three sigma of -0.54, and tt MOS with wcs passives -0.57.
      - serious
      - Q1 and Q2 doubled to 18 and 144 devices, which takes the untrimmed
-       sigma from 8.8 to 7.0 mV at slow_cold, and the kR string one unit
-       shorter below ``tap[0]``, which centres the codes of the slow and fast
-       corners.
+       sigma from 8.8 mV to 6.4 mV at every corner, and the kR string one
+       unit shorter below ``tap[0]``, which centres the codes of the slow and
+       fast corners (mean minus three sigma 2.04 at slow_cold, mean plus
+       three sigma 14.01 at fast_hot).
      - own rows ``trim_range_corners`` and ``vref_trimmed_process`` (30
        samples at slow_cold and fast_hot) in ``signoff run``
    * - VREF peaks at 1.435 V (typical) and 1.558 V (slow_cold) on the 10 us
