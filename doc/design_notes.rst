@@ -679,6 +679,9 @@ simulations shared the machine, so an upper bound).
    * - ``core``
      - 235 s (``signoff/pawref_core.toml``)
 
-The whole ``.ci/run`` on a clean clone took about 31 minutes of wall time on 8 cores
-(about 200 minutes of CPU time), against the 30 minutes that CI aims at. The 90
-mismatch runs of ``trim`` take about two thirds of it.
+The whole ``.ci/run`` on a clean clone took 1901 s (31.7 minutes) of wall
+time on 8 cores from ``make clean`` to the last ``signoff run``, with 218
+minutes of CPU time, against the 30 minutes that CI aims at. It ended in
+SIGNOFF OPEN on ``signoff/pawref.toml`` (the model row open, 1576 s for its
+rows) and SIGNOFF PASS on ``signoff/pawref_core.toml``. The 90 mismatch runs
+of ``trim`` take about two thirds of the time.
