@@ -80,6 +80,23 @@ proc ptap_ring {x1 y1 x2 y2 width} {
     }
 }
 
+# Nets of a MOS block to Metal4 points 1.2 um apart from x0, given as net and
+# y pairs; the last pair is the guard ring's pad, reached from Metal1
+proc bring_out {x0 pairs} {
+    set last [expr {[llength $pairs] / 2 - 1}]
+    set index 0
+    foreach {net ly} $pairs {
+        set x [expr {$x0 + 1.2 * $index}]
+        if {$index == $last} {
+            stack $x $ly 1 4 0.4
+        } else {
+            stack $x $ly 2 4
+        }
+        port_point $net $x $ly
+        incr index
+    }
+}
+
 # Metal1 pad outside a guard ring, joined to it by short stubs so the ring
 # itself stays narrow beside the gate strips (M1.e)
 proc ring_pad {x1 x2 edge direction} {
@@ -251,18 +268,8 @@ proc pmos_block {x0 ybottom} {
         set ly [expr {$cy + [dict get $lines $net]}]
         rect m2 [expr {$col0 - 0.13}] [expr {$ly - 0.4}] [expr {$col14 + 0.13}] [expr {$ly + 0.4}]
     }
-    set index 0
-    foreach {net ly} [list vdd [expr {$cy + 2.7}] s1 [expr {$cy + 1.1}] s2 [expr {$cy - 0.5}] \
-                          s3 [expr {$cy - 2.1}] pg $gate_y vdd $ring_y] {
-        set x [expr {$col1 + 2.0 + 1.2 * $index}]
-        if {$index == 5} {
-            stack $x $ly 1 4 0.4
-        } else {
-            stack $x $ly 2 4
-        }
-        port_point $net $x $ly
-        incr index
-    }
+    bring_out [expr {$col1 + 2.0}] [list vdd [expr {$cy + 2.7}] s1 [expr {$cy + 1.1}] \
+        s2 [expr {$cy - 0.5}] s3 [expr {$cy - 2.1}] pg $gate_y vdd $ring_y]
 
     # cascodes, each in its own n-well tied to its source
     set cascodes {{s1 ng} {s2 pg} {s3 tap[15]}}
@@ -283,18 +290,8 @@ proc pmos_block {x0 ybottom} {
             rect via1 [expr {$xk - 0.13}] [expr {$ly - 0.3}] [expr {$xk + 0.13}] [expr {$ly + 0.3}]
         }
         set ring_y [ring_pad $cleft $cright [expr {$cyc + 3.0 + 0.67}] 1]
-        set index 0
-        foreach {net ly} [list $source [expr {$cyc + 1.0}] $drain [expr {$cyc - 1.0}] \
-                              pc [expr {$cyc + 3.22}] $source $ring_y] {
-            set x [expr {$cleft + 1.5 + 1.2 * $index}]
-            if {$index == 3} {
-                stack $x $ly 1 4 0.4
-            } else {
-                stack $x $ly 2 4
-            }
-            port_point $net $x $ly
-            incr index
-        }
+        bring_out [expr {$cleft + 1.5}] [list $source [expr {$cyc + 1.0}] $drain [expr {$cyc - 1.0}] \
+            pc [expr {$cyc + 3.22}] $source $ring_y]
     }
 }
 
