@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes
+.PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean notes
 
 all: netlist typical
 
@@ -73,6 +73,17 @@ layout-margins: layout
 # committed view of the drawn core
 layout-plot: layout
 	python3 layout/plot_layout.py build/layout/pawref_core.gds pawref_core doc/pawref_core_layout.png
+
+# generated pictures of the leaf cells (xschem's own SVG export, rasterised
+# by ImageMagick), committed under doc/schematics
+SCHEMATIC_PLOTS := $(CELLS:%=doc/schematics/%.png)
+
+schematic-plots: $(SCHEMATIC_PLOTS)
+
+doc/schematics/%.png: xschem/%.sch xschem/xschemrc xschem/plot_schematic.py
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) python3 xschem/plot_schematic.py $< $@
+	@echo "generated $@"
 
 # benches behind the design notes, on the schematic netlists because they
 # name devices; each bench keeps one run folder, so its corners run in turn

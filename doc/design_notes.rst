@@ -551,7 +551,7 @@ Each failure met so far is listed with its cause and fix.
 1. **The flat point moved with the Q3 count.** The plan's m k of 5.85 assumed
    one Q3 device. With nine devices VBE3 is VT ln 9 lower, so the flat m k is
    6.8 to 7.0. The kR string below ``tap[0]`` was set to 100 units.
-2. **A net name clash in the core generator.** An inner node of the R string
+2. **A net name clash in the core schematic.** An inner node of the R string
    was named ``r2`` and shorted the string to MN2's source. It was renamed.
 3. **Supply rejection of 40.7 dB at 10 kHz.** ``pc`` follows VDD, and MN2C's
    gate-drain capacitance feeds supply current into ``ng``. A 1.05 pF cmim

@@ -205,9 +205,14 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        still runs with the shunt
    * - The schematics are typed out as devices joined only by net labels.
      - minor
-     - Not fixed yet. The cells are still written by their generators, so
-       their netlists stay equal to those that LVS and the benches use.
-     - open
+     - Each cell is drawn in xschem with its signal path wired, supply on
+       top and ground below, repeated units as instance arrays with bus
+       nets, and the reason for each size beside its device. No
+       generator remains. Instance and net names are unchanged, so the
+       netlists of the core, start-up and buffer are equal line for line
+       and the trim tree's differs only in line order.
+     - LVS of the drawn core; netgen of each old netlist against its new
+       one; ``trim``, ``startup`` and ``loop`` at typical before and after
 
 4. Planted faults
 =================

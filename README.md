@@ -125,10 +125,12 @@ Two commands set up and run everything:
 `build/layout/pawref_core.gds`, and `make pex` writes the netlist that every
 bench simulates for it. `make notes` runs the benches behind the design notes,
 `make layout-margins` measures the latch-up and wide-metal spacing margins of
-the drawn core, and `make layout-plot` draws its picture. The project needs the
+the drawn core, and `make layout-plot` draws its picture. The leaf cells are
+drawn in xschem (`xschem/*.sch`), and `make schematic-plots` regenerates their
+pictures in `doc/schematics/` from xschem's SVG export. The project needs the
 IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic,
 Python 3 with numpy, pytest and the klayout module, and `signoff`, the
-project's sign-off command. The last line of `signoff run` decides: only
+project's sign-off command. The schematic pictures also need ImageMagick. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
