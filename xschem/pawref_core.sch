@@ -26,9 +26,9 @@ above 0.1 V against body effect} 130 -470 0 0 0.25 0.25 {layer=4}
 T {MN1, MN2: 1200 um2, W/L 48,
 weak inversion. 600 um2 met 1/f
 but left 69 uVrms at fast_hot} 130 -330 0 0 0.25 0.25 {layer=4}
-T {CN, 1.05 pF: the Cgd of MN2C pulls supply
-current from pc into ng, and CN returns it
-to branch 2 (PSRR at 10 kHz)} 1130 -130 0 0 0.25 0.25 {layer=4}
+T {CN, 26.5u x 26.5u MIM of 1.05 pF: the Cgd of
+MN2C pulls supply current from pc into ng,
+and CN returns it to branch 2 (PSRR at 10 kHz)} 1060 -270 0 0 0.25 0.25 {layer=4}
 T {Rb: I Rb = 0.36 V at 27 C sets MP VSD
 at slow_cold against MP2C VSD at
 fast_hot, where I Rb is largest} 630 -630 0 0 0.25 0.25 {layer=4}
@@ -205,7 +205,7 @@ C {lab_wire.sym} 520 -380 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 520 -440 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -340 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -100 -390 0 0 {name=l20 sig_type=std_logic lab=ngate}
-C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1420 -290 0 1 {name=l21 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1420 -170 0 1 {name=l22 sig_type=std_logic lab=d2}
 C {sg13g2_pr/rppd.sym} 520 -610 0 0 {name=RB[1..100] w=4u l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1 value=439}
