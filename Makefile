@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes
+.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes plots
 
 all: netlist typical
 
@@ -92,3 +92,30 @@ build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	    } | sed "s/^/$$corner /" >> $@ || exit 1; \
 	done
 	@cat $@
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# The PNGs in doc/plots are generated here and committed. Each bench runs with
+# signoff sim at no mismatch, on the extracted core, and its run folder is
+# copied to build/plots/BENCH/CORNER before the next corner empties it. The
+# corners of one bench run in turn, two benches at a time.
+PLOT_BENCHES       := tc ramp loop psrr trim noise
+PLOT_CORNERS       := typical slow_cold fast_hot
+PLOT_CORNERS_noise := typical fast_hot
+
+plots: netlist pex
+	rm -rf build/plots
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 $(PLOT_BENCHES:%=build/plots/%.done) || exit 1; \
+	python3 doc/plots/curves.py build/plots doc/plots || exit 1; \
+	echo "plots: wall time $$(( $$(date +%s) - start )) s" | tee build/plots/wall_time.txt
+
+build/plots/%.done:
+	@mkdir -p $(@D)/$*
+	for corner in $(or $(PLOT_CORNERS_$*),$(PLOT_CORNERS)); do \
+	    signoff sim $(CONFIG) $* --corner $$corner --samples 0 > $(@D)/$*/$$corner.txt || exit 1; \
+	    cp -r build/signoff/pawref.sim.$*/spec/$*/$$corner $(@D)/$*/ || exit 1; \
+	done
+	@touch $@

@@ -194,3 +194,49 @@ with open(os.path.join(HERE, "pex_known", "magic.spice"), "w") as handle:
     handle.write(pex_known)
 with open(os.path.join(HERE, "pex_garbled", "magic.spice"), "w") as handle:
     handle.write(pex_known.replace("X4 q1 vss vss rppd", "X4 q1 vss rppd"))
+
+# datasheet curves, one run folder a bench and corner as make plots leaves
+# them: a 1 mV bow over temperature, 4 mV trim steps with 1.200 V at code
+# 7.25, 100 nV/rtHz white noise, 60 dB of rejection at DC, the two-pole loop
+# of loop_loaded and a first-order power-up
+curve_corners = {"tc": ["typical", "slow_cold", "fast_hot"],
+                 "trim": ["typical", "slow_cold", "fast_hot"],
+                 "noise": ["typical", "fast_hot"],
+                 "psrr": ["typical", "slow_cold", "fast_hot"],
+                 "loop": ["typical", "slow_cold", "fast_hot"],
+                 "ramp": ["typical", "slow_cold", "fast_hot"]}
+curve_temps = np.arange(-40, 126, 15.0)
+curve_freqs = np.logspace(0, 6, 25)
+loop_freqs = np.logspace(1, 8, 29)
+ratio = 65e3 * 2j * np.pi * loop_freqs * 1e-9
+loop = 1000 / ((1 + 1j * loop_freqs / 1e3) * (1 + 1j * loop_freqs / 2e6)) * (1 + ratio)
+voltage_ratio = loop + ratio
+forward = 1 / (1 + (1 + loop) / ratio)
+fast_times = np.linspace(0, 110e-6, 45)
+slow_times = np.linspace(0, 1.1e-3, 45)
+for case in ("curves_good", "curves_missing", "curves_garbled"):
+    for bench, names in curve_corners.items():
+        for corner in names:
+            where = os.path.join(case, bench, corner)
+            if case == "curves_missing" and (bench, corner) == ("ramp", "fast_hot"):
+                continue
+            write(where, "search.txt", codes, trim_27)
+            write_code(where, 7)
+            if bench == "tc":
+                write(where, "tc.txt", curve_temps, 1.2 - 1e-3 * ((curve_temps - 42.5) / 82.5) ** 2)
+            elif bench == "trim":
+                write(where, "corner.txt", codes, trim_27)
+            elif bench == "noise":
+                write(where, "noise.txt", curve_freqs[4:], np.full(21, 100e-9))
+            elif bench == "psrr":
+                write(where, "psrr.txt", curve_freqs, 1e-3 / np.sqrt(1 + (curve_freqs / 1e3) ** 2))
+            elif bench == "loop":
+                write(where, "loop_voltage.txt", loop_freqs, voltage_ratio.real, voltage_ratio.imag)
+                write(where, "loop_current.txt", loop_freqs, forward.real, forward.imag)
+            elif bench == "ramp":
+                write(where, "ramp_10us.txt", fast_times,
+                      np.where(fast_times < 10e-6, 0.0, 1.2 * (1 - np.exp(-(fast_times - 10e-6) / 5e-6))))
+                write(where, "ramp_1ms.txt", slow_times,
+                      np.where(slow_times < 1e-3, 0.0, 1.2 * (1 - np.exp(-(slow_times - 1e-3) / 5e-6))))
+with open(os.path.join(HERE, "curves_garbled", "psrr", "slow_cold", "psrr.txt"), "a") as handle:
+    handle.write("1.0e+06 -\n")
