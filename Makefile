@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes plots
+.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes loads plots
 
 all: netlist typical
 
@@ -91,6 +91,28 @@ build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	      if [ -f benches/notes/$*.py ]; then SIGNOFF_DIR=$$run python3 benches/notes/$*.py; fi; \
 	    } | sed "s/^/$$corner /" >> $@ || exit 1; \
 	done
+	@cat $@
+
+# buffer loop with more than its 10 pF, for the datasheet's application
+# notes; one load at a time, because each value is a run of its own
+LOADS        := 22p 47p 100p
+LOAD_CORNERS := typical fast_hot
+
+loads: build/notes/loads.txt
+
+build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
+	@mkdir -p $(@D)
+	@rm -f $@
+	for corner in $(LOAD_CORNERS); do \
+	    for load in $(LOADS); do \
+	        signoff sim benches/notes.toml loop_load --corner $$corner --samples 0 --at cload=$$load \
+	            | grep -o '^loop_load [a-z_]* cload=[0-9a-z]*\|pm_deg=[^,]*\|ugf_hz=[^,]*\|gm_db=[^,]*' \
+	            | paste -sd ' ' >> $@; \
+	        [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
+	    done; \
+	done
+	@[ $$(grep -c 'pm_deg=' $@) -eq $$(( $(words $(LOADS)) * $(words $(LOAD_CORNERS)) )) ] || \
+	    { echo "loads: a run printed no phase margin"; rm -f $@; exit 1; }
 	@cat $@
 
 # ----------------------------------------------------------------------------

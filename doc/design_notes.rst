@@ -685,3 +685,10 @@ minutes of CPU time, against the 30 minutes that CI aims at. It ended in
 SIGNOFF OPEN on ``signoff/pawref.toml`` (the model row open, 1576 s for its
 rows) and SIGNOFF PASS on ``signoff/pawref_core.toml``. The 90 mismatch runs
 of ``trim`` take about two thirds of the time.
+
+The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
+``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
+``noise`` at typical and fast_hot, two benches at a time. It took 1058 s of
+wall time, and every figure that it printed and that the README records
+equals the CI run's at the same corner. ``make loads`` runs the buffer loop with 22, 47 and 100 pF at typical
+and fast_hot, one run at a time, in 592 s.

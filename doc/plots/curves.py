@@ -209,6 +209,9 @@ def draw_noise(curves, corners, out):
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Noise (nV/rtHz)")
     axis.grid(True, which="minor", color="0.94", linewidth=0.4)
+    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
+    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.legend(loc="upper right")
     return save(figure, out, "noise_density.png", "noise", curves)
 
@@ -249,7 +252,7 @@ def draw_ramp(curves, corners, out):
         slow_axis.plot(slow_times, slow, color=COLOURS[corner], linewidth=1.1)
     for axis, end, unit, title in ((fast_axis, 10, "us", "10 us supply ramp"),
                                    (slow_axis, 1, "ms", "1 ms supply ramp")):
-        axis.axhline(1.26, **LIMIT_STYLE)
+        axis.axhline(1.26, label="peak limit, 1.26 V", **LIMIT_STYLE)
         axis.axvline(end, color="0.6", linestyle=":", linewidth=0.8)
         axis.set_title(title)
         axis.set_xlabel(f"Time ({unit}), ramp ends at the dotted line")

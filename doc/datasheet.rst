@@ -1,0 +1,708 @@
+==========================================
+Pawref 1.2 V low-noise bandgap reference
+==========================================
+
+1. Description
+==============
+
+Pawref is a trimmed 1.2 V bandgap reference on IHP SG13G2 for the data
+converters and amplifiers of a mixed-signal ASIC. It runs from a single 3.0 to
+3.6 V supply shared with a large digital section, uses sg13_hv MOS throughout
+and drives a 10 pF converter reference input. Its output noise from 10 Hz to
+100 kHz is 66.8 uVrms at typical and at most 74.9 uVrms over the corners, and
+its box temperature coefficient after a one-point trim at 27 C is at most
+11.6 ppm/C from -40 to 125 C.
+
+The core is an equal-VGS three-diode bandgap. An NMOS pair with equal
+gate-source voltages forces the difference of two diode-connected npn13G2
+groups, Q1 (18 devices) and Q2 (144 devices), across a resistor R, so the
+branch current is NF VT ln 8 / R. A cascoded PMOS mirror copies this current
+into a tapped resistor string kR above a third diode group Q3 (9 devices).
+Four static trim pins select one of 16 taps of kR through a switch tree that
+carries no DC current, and a two-stage Miller buffer multiplies the selected
+tap voltage by 23/20.
+
+::
+
+    VCORE = VBE3 + m k NF ln(8) VT    (flat near 1.0435 V, m k about 6.9)
+    VREF  = 23/20 VCORE
+
+The block diagram below shows the four leaf cells and the nets between them.
+
+::
+
+     VDD ──┬───────────────┬────────────────────────┬─────────────────────┐
+           │               │                        │                     │
+     ┌─────┴─────┐   ┌─────┴───────────────┐  ┌─────┴──────┐       ┌──────┴─────┐
+     │ startup   │pg │ core                │  │ trim       │ vtrim │ buffer     │
+     │ 1/4 copy  ├──►│ MN1 MN2 + cascodes  ├─►│ 16:1 tree  ├──────►│ 2-stage    ├──► VREF
+     │ vs. sink, │◄──┤ PMOS mirror, Rb     │  │ 4 inverters│       │ Miller, Cc │   10 pF
+     │ pulls pg  │   │ Q1 Q2 R, Q3 kR      │  └─────▲──────┘       │ gain 23/20 │
+     └───────────┘   └──┬──────────┬───────┘        │TRIM[3:0]     └──────▲─────┘
+                        │ pg pc    └── tap[15:0] ───┘                     │ pg pc
+                        └─────────────────────────────────────────────────┘
+
+The leaf cells are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Contents
+   * - ``pawref_core``
+     - MN1 and MN2 with NMOS cascodes, cascoded PMOS mirror with a
+       self-biased wide-swing cascode (Rb), Q1, Q2, R, Q3 and the 16-tap kR
+       string, drawn in Magic
+   * - ``pawref_startup``
+     - PMOS copy of a quarter of a core unit against an always-on sink, an
+       inverter and an NMOS that pulls ``pg`` down until the core runs
+   * - ``pawref_trim``
+     - binary tree of NMOS pass devices and one inverter for each trim bit
+   * - ``pawref_buffer``
+     - PMOS input pair, NMOS mirror load, NMOS second stage, Miller
+       capacitor with nulling resistor, power-up clamp on the second stage
+       and a divider of 20 and 3 matched rppd units
+
+2. Pins
+=======
+
+The pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - ground
+     - substrate ground
+   * - VREF
+     - output
+     - 1.200 V after trim, load up to 10 pF
+   * - TRIM[3:0]
+     - input
+     - static trim code, binary, TRIM[3] is the most significant bit
+
+The TRIM pins take VDD-domain CMOS levels. They must be driven by a static
+digital domain on the same 3.0 to 3.6 V supply, so a high level is VDD and a
+low level is VSS. Each pin drives only the gates of an hv inverter and of the
+pass devices of the tree, so it draws no DC current, and a level between the
+rails leaves both branches of a tree stage partly on. The testbenches drive
+every pin from a full-swing source through 10 kOhm with 1 pF to VSS.
+
+Code 0 (TRIM[3:0] = 0000) gives the lowest output and code 15 (1111) the
+highest. The output at both ends is listed below at 27 C and 3.3 V for the
+process of each corner, from the 16-code sweep of the ``trim`` runs of
+``make plots`` (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - slow_cold process
+     - typical
+     - fast_hot process
+   * - 0 (0000)
+     - 1.1728 V
+     - 1.1662 V
+     - 1.1621 V
+   * - 15 (1111)
+     - 1.2343 V
+     - 1.2276 V
+     - 1.2235 V
+
+3. Electrical characteristics
+=============================
+
+3.1 Conditions
+--------------
+
+The characteristics hold over the operating conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - VDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Load capacitance on VREF
+     -
+     - 10 pF
+     - 10 pF
+
+Every figure is taken at one of the corners below. The corner fast_cold is
+the project's own, because the start-up circuit draws the most there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors, capacitors, HBT
+     - Temperature
+     - VDD
+   * - typical
+     - tt
+     - typical
+     - 27 C
+     - 3.3 V
+   * - slow_cold
+     - ss
+     - wcs
+     - -40 C
+     - 3.0 V
+   * - fast_hot
+     - ff
+     - bcs
+     - 125 C
+     - 3.6 V
+   * - fast_cold
+     - ff
+     - wcs
+     - -40 C
+     - 3.6 V
+
+3.2 Runs
+--------
+
+Each figure names the run that gave it, from the table below. Figures marked
+extracted simulate Magic's extraction of the drawn core with the start-up,
+trim tree and buffer as schematic netlists with estimated wire loads, which
+is how every bench of the whole reference runs. Figures marked schematic
+simulate all four cells as schematics. No figure in this section comes from
+the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Run
+     - Command
+     - Netlists
+   * - CI
+     - ``signoff run signoff/pawref.toml`` in the CI run recorded in the
+       design notes (section 10), every bench at the four corners, with 30
+       fixed-seed mismatch samples where a row asks for them
+     - extracted
+   * - core CI
+     - ``signoff run signoff/pawref_core.toml`` in the same CI run, the
+       ``core`` bench at typical, slow_cold and fast_hot
+     - extracted core, loading blocks as schematics
+   * - plots
+     - ``make plots``, ``signoff sim signoff/pawref.toml BENCH --samples 0``
+       at typical, slow_cold and fast_hot (section 4)
+     - extracted
+   * - notes
+     - ``make notes``, the ``blocks`` bench at typical, slow_cold and
+       fast_hot
+     - schematic
+   * - loads
+     - ``make loads``, the ``loop_load`` bench of ``benches/notes.toml``
+       with 22, 47 and 100 pF at typical and fast_hot (section 8.1)
+     - extracted
+
+Every figure that the plots runs print and that section 3.3 lists equals
+the figure of the CI run at the same corner, because both run the same
+deterministic benches with no mismatch.
+
+3.3 Characteristics
+-------------------
+
+The characteristics are listed in the table below. Typ is the typical corner.
+Min and max are taken over the four corners, or over the 30 mismatch samples
+where the conditions name them. The limit is the specification's, or the
+project's own where marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 9 9 9 13 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run (bench)
+   * - Output voltage after trim
+     - 27 C, 3.3 V, code nearest 1.200 V
+     -
+     - 1.1990 V
+     -
+     - 1.196 to 1.204 V
+     - CI (``trim``)
+   * - Output voltage after trim
+     - as above, 30 samples at typical
+     - 1.1980 V
+     -
+     - 1.2019 V
+     - 1.196 to 1.204 V
+     - CI (``trim``)
+   * - Output voltage after trim
+     - as above, 30 samples at the slow_cold and fast_hot processes
+     - 1.1980 V
+     -
+     - 1.2021 V
+     - 1.196 to 1.204 V (own)
+     - CI (``trim``)
+   * - Output voltage after trim
+     - as above, process of each corner
+     - 1.1989 V
+     - 1.1990 V
+     - 1.2015 V
+     - 1.196 to 1.204 V (own)
+     - CI (``trim``)
+   * - Output voltage at the corner
+     - code chosen at 27 C and 3.3 V, after both power-up ramps, the worse
+     - 1.1986 V
+     - 1.1990 V
+     - 1.1995 V
+     - 1.184 to 1.216 V
+     - CI (``ramp``)
+   * - Output voltage over temperature
+     - -40 to 125 C, code chosen at 27 C and 3.3 V
+     - 1.1974 V
+     -
+     - 1.2018 V
+     -
+     - CI (``tc``)
+   * - Temperature coefficient
+     - box method, -40 to 125 C
+     - 8.2 ppm/C
+     - 8.2 ppm/C
+     - 11.6 ppm/C
+     - 60 ppm/C max
+     - CI (``tc``)
+   * - Temperature coefficient of the core tap
+     - box method, -40 to 125 C, three corners
+     - 8.5 ppm/C
+     - 8.8 ppm/C
+     - 11.3 ppm/C
+     - 60 ppm/C max
+     - core CI (``core``)
+   * - Untrimmed output, mean
+     - code 8, 27 C, 3.3 V, 30 samples at typical, slow_cold and fast_hot
+     - 1.1948 V
+     - 1.1990 V
+     - 1.2056 V
+     -
+     - CI (``trim``)
+   * - Untrimmed output, sigma
+     - as above
+     - 6.41 mV
+     - 6.42 mV
+     - 6.42 mV
+     -
+     - CI (``trim``)
+   * - Trim step
+     - largest change between adjacent codes, at the corner
+     - 3.14 mV
+     - 4.09 mV
+     - 5.53 mV
+     - 6 mV max
+     - CI (``trim``)
+   * - Trim range
+     - code giving 1.200 V, mean ± 3 sigma, 30 samples at typical
+     - 3.59
+     -
+     - 12.97
+     - 0 to 15
+     - CI (``trim``)
+   * - Trim range
+     - as above, 30 samples at slow_cold and fast_hot
+     - 2.04
+     -
+     - 14.01
+     - 0 to 15 (own)
+     - CI (``trim``)
+   * - Chosen code
+     - 27 C, 3.3 V, no mismatch
+     - 7
+     - 8
+     - 9
+     -
+     - CI (``trim``)
+   * - Output noise
+     - 10 Hz to 100 kHz, 10 pF
+     - 60.8 uVrms
+     - 66.8 uVrms
+     - 74.9 uVrms
+     - 100 uVrms max, 60 uVrms stretch (missed)
+     - CI (``noise``)
+   * - Output noise density
+     - 1 kHz
+     - 306 nV/rtHz
+     - 356 nV/rtHz
+     - 417 nV/rtHz
+     -
+     - CI (``noise``)
+   * - Supply rejection
+     - 10 kHz, 10 pF
+     - 50.2 dB
+     - 52.6 dB
+     - 60.9 dB
+     - 40 dB min
+     - CI (``psrr``)
+   * - Supply rejection
+     - 1 Hz
+     - 53.6 dB
+     - 55.4 dB
+     - 60.5 dB
+     -
+     - CI (``psrr``)
+   * - Supply current
+     - 27 C, 3.3 V
+     -
+     - 45.0 uA
+     -
+     - 90 uA max
+     - CI (``supply``)
+   * - Supply current
+     - sum of the blocks, typical, slow_cold and fast_hot
+     - 31.8 uA
+     - 45.0 uA
+     - 66.1 uA
+     -
+     - notes (``blocks``), schematic
+   * - Core supply current after power-up
+     - 10 us and 1 ms ramps, the smaller
+     - 17.2 uA
+     - 24.4 uA
+     - 35.8 uA
+     - 12 uA min
+     - CI (``startup``)
+   * - Start-up circuit current after release
+     - 10 us and 1 ms ramps, the larger
+     - 0.208 uA
+     - 0.222 uA
+     - 0.395 uA
+     - 0.5 uA max
+     - CI (``startup``)
+   * - Settling time
+     - to 1% after a 10 us supply ramp ends
+     - 11.8 us
+     - 16.7 us
+     - 22.0 us
+     - 50 us max
+     - CI (``ramp``)
+   * - Settling time
+     - to 1% after a 1 ms supply ramp ends
+     - 0.0 us
+     - 0.0 us
+     - 0.0 us
+     - 50 us max
+     - CI (``ramp``)
+   * - Power-up peak
+     - highest output on the 10 us and 1 ms ramps
+     - 1.1987 V
+     - 1.2066 V
+     - 1.2066 V
+     - 1.26 V max (own)
+     - CI (``ramp``)
+   * - Buffer phase margin
+     - 10 pF
+     - 73.8 deg
+     - 76.8 deg
+     - 77.5 deg
+     - 50 deg min
+     - CI (``loop``)
+   * - Buffer unity-gain frequency
+     - 10 pF
+     - 419 kHz
+     - 499 kHz
+     - 576 kHz
+     -
+     - CI (``loop``)
+   * - Buffer gain margin
+     - 10 pF
+     - 49.6 dB
+     - 50.6 dB
+     - 52.6 dB
+     -
+     - CI (``loop``)
+   * - Core loop phase margin
+     - broken between ``ng`` and ``ngate``
+     - 85.7 deg
+     - 87.5 deg
+     - 88.0 deg
+     - 45 deg min (own)
+     - CI (``core_loop``)
+   * - Core loop unity-gain frequency
+     - as above
+     - 1321 kHz
+     - 1542 kHz
+     - 1712 kHz
+     -
+     - CI (``core_loop``)
+   * - Core loop return ratio
+     - as above, at DC
+     - 929
+     - 1417
+     - 2477
+     -
+     - CI (``core_loop``)
+
+The figures at each corner are in the README's results table. The 60 uVrms
+stretch row for noise is missed at typical, and its attempt is recorded in
+the design attempts.
+
+3.4 Model
+---------
+
+The Python model in ``model/`` (numpy and scipy) takes VBE and ΔVBE of the
+diode groups against temperature, the mirror error, R, kR and the divider
+against temperature, and the noise densities of the blocks, all from block
+simulations at each corner. It predicts VREF against temperature and trim
+code, sums the output noise, and runs the one-point trim at 27 C over many
+mismatch samples, which gives the 95th-percentile temperature coefficient.
+Its VREF against temperature is compared with the transistors at every
+corner. Its figures are not part of this datasheet yet.
+
+4. Typical performance curves
+=============================
+
+The curves below are generated by ``make plots`` (``doc/plots/curves.py``),
+which runs each bench with ``signoff sim signoff/pawref.toml BENCH --corner
+CORNER --samples 0`` on the extracted core and draws the data files that the
+deck writes. Every curve is at the code chosen at 27 C and 3.3 V for the
+corner's process, with 10 pF on VREF. The run took 1058 s of wall time on
+8 cores shared with other simulations, two benches at a time.
+
+The output against temperature is shown below (``tc``). The legend gives
+the box temperature coefficient of each corner.
+
+.. image:: plots/vref_temperature.png
+
+The output against the trim code at 27 C and 3.3 V, and the step between
+adjacent codes at each corner's own temperature and supply, are shown below
+(``trim``).
+
+.. image:: plots/vref_trim.png
+
+The output noise density is shown below (``noise``). At typical it falls
+from 3786 nV/rtHz at 10 Hz to 356 nV/rtHz at 1 kHz and 184 nV/rtHz at
+100 kHz.
+
+.. image:: plots/noise_density.png
+
+The supply rejection against frequency is shown below (``psrr``).
+
+.. image:: plots/psrr.png
+
+The buffer's loop gain with 10 pF is shown below (``loop``), from a voltage
+and a current injection at the break between the divider tap and the
+inverting input.
+
+.. image:: plots/loop_gain.png
+
+The output during the 10 us and the 1 ms supply ramps is shown below
+(``ramp``). Both ramps start from a discharged circuit.
+
+.. image:: plots/power_up.png
+
+5. Drawn core
+=============
+
+The core cell ``pawref_core`` is drawn by a Magic Tcl script
+(``layout/pawref_core.tcl``, ``make layout``). It measures 317.8 by 259.4 um,
+84,155 um2 by signoff's LVS, and passes the kit's DRC and LVS in ``signoff
+run signoff/pawref_core.toml``. The picture below is made by ``make
+layout-plot``.
+
+.. image:: pawref_core_layout.png
+
+The matching style of each block is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Block
+     - Matching
+   * - NMOS pair and cascodes
+     - MN1 and MN2 in quarters of 6 fingers, MN1C and MN2C in quarters of
+       48, each pair in two rows ABBA over BAAB, so both devices share one
+       centroid in x and in y, with a guard ring round every quarter
+   * - PMOS mirror and cascodes
+     - the mirror as one 14-finger row A B C C B A with a dummy at each end,
+       each cascode in its own n-well tied to its source
+   * - R, kR and Rb
+     - 231 rppd units of 4 by 6.5 um in 12 rows of 22 with a dummy at each
+       row end, the R row in the middle of the kR rows
+   * - Q1 and Q2
+     - 6 by 3 tiles of 3 by 3 devices, Q1 at the centre of each tile, in a
+       ring of dummies, so Q1 and Q2 share the array's centre
+   * - Q3
+     - 3 by 3 devices in their own ring of dummies beside the Q1 and Q2 array
+
+The start-up, trim tree and buffer are not drawn yet. Their figures come from
+their schematic netlists with estimated wire loads.
+
+6. Schematics
+=============
+
+The schematics of the four leaf cells are drawn in xschem (``xschem/``). The
+core is shown below.
+
+.. image:: schematics/pawref_core.png
+
+The start-up circuit is shown below.
+
+.. image:: schematics/pawref_startup.png
+
+The trim tree is shown below.
+
+.. image:: schematics/pawref_trim.png
+
+The buffer is shown below.
+
+.. image:: schematics/pawref_buffer.png
+
+7. Changes from the published circuit
+=====================================
+
+The circuit follows the three-diode bandgap reference of the CMOS Integrated
+Circuit Design course (section 2.1). The changes and their reasons are listed
+in the table below. The first two also depart from the specification's
+description of the technique, which states a unity-gain buffer and m k near 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - buffer gain of 23/20 from matched rppd units, with VCORE near 1.044 V
+     - The npn13G2's SiGe base puts the flat point of VBE plus PTAT near
+       1.044 V, so a unity-gain buffer cannot be flat at 1.200 V.
+   * - m k about 6.9 instead of near 8
+     - It is the flat point for the SiGe base with nine Q3 devices.
+   * - Q1, Q2 and Q3 as 18, 144 and 9 separate devices
+     - The kit gives each HBT instance its own 10% IS sigma, so the spread of
+       the Q1/Q2 difference falls with the number of instances.
+   * - NMOS cascodes on the equal-VGS pair
+     - MN2's drain would otherwise follow VDD and limit the supply
+       rejection.
+   * - cascoded PMOS mirrors with a self-biased wide-swing cascode
+     - supply rejection without a second bias branch, within 3.0 V
+   * - kR as a tapped string selected by a switch tree
+     - trim with no switch in the current path
+   * - clamp on the gate of the buffer's second stage
+     - The output overshot to 1.56 V at power-up while that stage was cut
+       off.
+   * - start-up copy of a quarter of the core current against an always-on
+       sink
+     - The kit's 10 um limit on hv MOS length rules out a 1/32 copy against
+       a weak sink, and a sink gated from its own output never restarts a
+       core that stops later.
+   * - buffer ports ``inn`` and ``fb``, core ports ``ng`` and ``ngate``, tied
+       at the top level
+     - The ``loop`` and ``core_loop`` benches break the buffer loop and the
+       self-biased core loop there.
+
+8. Application notes
+====================
+
+8.1 Load
+--------
+
+VREF is specified with 10 pF, the converter reference input, and every
+figure of section 3 includes it. The output stage is an NMOS sink against a
+PMOS current source copied from the core, so the current that VREF can source
+is set by that bias, and VREF must drive a capacitive or high-impedance load.
+
+More capacitance moves the buffer's output pole down and costs phase margin.
+The margin with larger loads is listed below (loads, ``loop_load``, and CI
+for 10 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load on VREF
+     - Phase margin, typical
+     - Phase margin, fast_hot
+     - Unity-gain frequency, typical
+   * - 10 pF
+     - 76.8 deg
+     - 73.8 deg
+     - 499 kHz
+   * - 22 pF
+     - 65.3 deg
+     - 62.2 deg
+     - 464 kHz
+   * - 47 pF
+     - 51.0 deg
+     - 47.9 deg
+     - 395 kHz
+   * - 100 pF
+     - 37.9 deg
+     - 34.9 deg
+     - 307 kHz
+
+With 22 pF the margin stays at 62.2 degrees at fast_hot, the corner with the
+least margin at 10 pF. With 47 pF it falls below the specification's 50
+degrees at fast_hot, and with 100 pF it is 34.9 to 37.9 degrees. VREF must
+therefore carry no decoupling capacitor. The specified load stays 10 pF,
+because the other figures of section 3 were not run with more.
+
+8.2 Supply and decoupling
+-------------------------
+
+The supply rejection is 50.2 dB or more at 10 kHz at every corner. It falls
+above 10 kHz, to 33.1 to 40.9 dB at 100 kHz and 22.3 to 23.4 dB at 1 MHz
+over typical, slow_cold and fast_hot (plots, ``psrr``), so supply noise of
+the digital section above 100 kHz reaches VREF with little attenuation. VDD
+should be decoupled on die next to the reference, with the capacitor returned
+to the reference's own VSS. Capacitance on VREF is no substitute, because it
+lowers the buffer's phase margin (section 8.1).
+
+8.3 Power-up
+------------
+
+VREF settles within 1% of its final value 11.8 to 22.0 us after a 10 us supply
+ramp ends, and before a 1 ms ramp ends, at every corner (section 3.3). On the
+10 us ramp the output waits at 0.24 to 0.42 V (15 us after the start, plots,
+``ramp``) while the start-up circuit brings the core out of its zero-current
+state, and then rises to its final value. On the 1 ms ramp the output rises
+through 0.5 V at a supply of 1.33 to 1.71 V and enters its 1% band at 2.18 to
+2.23 V. A converter that takes VREF as its reference must therefore wait for
+the settling time after its supply is up.
+
+The highest output on either ramp is 1.2066 V at typical, 7.6 mV above the
+final value, against the project's own limit of 1.26 V. A clamp on the gate
+of the buffer's second stage keeps that stage from being cut off while the
+bias arrives, which would otherwise drive the output up through the Miller
+capacitor (section 7).
+
+8.4 Trimming
+------------
+
+The code is chosen once, at test, at 27 C and a supply of 3.3 V:
+
+1. Set each of the 16 codes in turn and measure VREF. The testbenches hold
+   each code for 5 us with 10 pF on VREF, after which the output lies within
+   1 uV of its DC value. A tester that loads VREF more heavily must wait
+   longer.
+2. Pick the code whose output is nearest 1.200 V, the lower code on a tie.
+3. Store that code in the static digital domain that drives TRIM[3:0].
+
+Over 30 fixed-seed mismatch samples this leaves the output within 1.1980 to
+1.2021 V at the typical, slow_cold and fast_hot processes (CI, ``trim``).
+The code must be applied before or with the supply, as a static domain on the
+same VDD does, because the start-up and the settling figures of section 3
+hold with the code present from the start of the ramp.

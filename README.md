@@ -78,7 +78,7 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | core_phase_margin (own row) | 45 degrees or more | 87.5 deg | 87.8 deg | 88.0 deg | 85.7 deg | `core_loop` |
 | core_tc_box (`signoff/pawref_core.toml`) | 60 ppm/C or less | 8.8 ppm/C | 11.3 ppm/C | 8.5 ppm/C | - | `core` |
 
-Over the 30 fixed-seed mismatch samples, the untrimmed output (code 8) has the mean and sigma below, with the mean and sigma of the ideal code: typical 1.1990 V and 6.42 mV, ideal code 8.28 and 1.56 codes; slow_cold 1.2056 V and 6.41 mV, ideal code 6.66 and 1.54 codes; fast_hot 1.1948 V and 6.41 mV, ideal code 9.28 and 1.58 codes. Other figures of the benches are listed below.
+Over the 30 fixed-seed mismatch samples, the untrimmed output (code 8) has the mean and sigma below, with the mean and sigma of the ideal code: typical 1.1990 V and 6.42 mV, ideal code 8.28 and 1.56 codes; slow_cold 1.2056 V and 6.41 mV, ideal code 6.66 and 1.54 codes; fast_hot 1.1948 V and 6.41 mV, ideal code 9.28 and 1.58 codes. Other figures of the benches are listed below, from the same run except the row that names `make notes`.
 
 | Figure | typical | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|
@@ -90,6 +90,7 @@ Over the 30 fixed-seed mismatch samples, the untrimmed output (code 8) has the m
 | core loop unity-gain frequency | 1542 kHz | 1321 kHz | 1712 kHz | 1352 kHz |
 | core loop return ratio at DC | 1417 | 1496 | 929 | 2477 |
 | tc output range | 1.1974 to 1.1991 V | 1.1987 to 1.2008 V | 1.1978 to 1.1994 V | 1.1995 to 1.2018 V |
+| supply current, blocks summed (`make notes`, schematic) | 45.0 uA | 31.8 uA | 66.1 uA | - |
 
 The figures that are not met, and the parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints. The drawn core is shown
@@ -127,12 +128,15 @@ bench simulates for it. `make notes` runs the benches behind the design notes,
 `make layout-margins` measures the latch-up and wide-metal spacing margins of
 the drawn core, and `make layout-plot` draws its picture. The project needs the
 IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic,
-Python 3 with numpy, pytest and the klayout module, and `signoff`, the
+Python 3 with numpy, pytest, matplotlib and the klayout module, and `signoff`, the
 project's sign-off command. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-The design review is in `doc/design_review.rst`, the design notes (operating
-point, noise shares, trim, crossing runs, the drawn core and every design
-failure) in `doc/design_notes.rst`, and the attempts at missed rows in
-`doc/attempts.rst`.
+The datasheet is `doc/datasheet.rst`. It gives the figures above as minimum,
+typical and maximum, with curves that `make plots` generates into `doc/plots/`
+from one run of each bench at typical, slow_cold and fast_hot (1058 s of wall
+time, two simulations at a time). The design review is in
+`doc/design_review.rst`, the design notes (operating point, noise shares,
+trim, crossing runs, the drawn core and every design failure) in
+`doc/design_notes.rst`, and the attempts at missed rows in `doc/attempts.rst`.
