@@ -93,8 +93,8 @@ build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	done
 	@cat $@
 
-# buffer loop with more than its 10 pF, for the datasheet's application
-# notes; one load at a time, because each value is a run of its own
+# buffer loop with more than its 10 pF, for the datasheet
+# Each load is its own signoff sim call, so only one simulation runs at once.
 LOADS        := 22p 47p 100p
 LOAD_CORNERS := typical fast_hot
 
