@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean notes
+.PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean notes loads plots
 
 all: netlist typical
 
@@ -103,3 +103,52 @@ build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	    } | sed "s/^/$$corner /" >> $@ || exit 1; \
 	done
 	@cat $@
+
+# buffer loop with more than its 10 pF, for the datasheet
+# Each load is its own signoff sim call, so only one simulation runs at once.
+LOADS        := 22p 47p 100p
+LOAD_CORNERS := typical fast_hot
+
+loads: build/notes/loads.txt
+
+build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
+	@mkdir -p $(@D)
+	@rm -f $@
+	for corner in $(LOAD_CORNERS); do \
+	    for load in $(LOADS); do \
+	        signoff sim benches/notes.toml loop_load --corner $$corner --samples 0 --at cload=$$load \
+	            | grep -o '^loop_load [a-z_]* cload=[0-9a-z]*\|pm_deg=[^,]*\|ugf_hz=[^,]*\|gm_db=[^,]*' \
+	            | paste -sd ' ' >> $@; \
+	        [ $${PIPESTATUS[0]} -eq 0 ] || exit 1; \
+	    done; \
+	done
+	@[ $$(grep -c 'pm_deg=' $@) -eq $$(( $(words $(LOADS)) * $(words $(LOAD_CORNERS)) )) ] || \
+	    { echo "loads: a run printed no phase margin"; rm -f $@; exit 1; }
+	@cat $@
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# The PNGs in doc/plots are generated here and committed. Each bench runs with
+# signoff sim at no mismatch, on the extracted core, and its run folder is
+# copied to build/plots/BENCH/CORNER before the next corner empties it. The
+# corners of one bench run in turn, two benches at a time.
+PLOT_BENCHES       := tc ramp loop psrr trim noise
+PLOT_CORNERS       := typical slow_cold fast_hot
+PLOT_CORNERS_noise := typical fast_hot
+
+plots: netlist pex
+	rm -rf build/plots
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 $(PLOT_BENCHES:%=build/plots/%.done) || exit 1; \
+	python3 doc/plots/curves.py build/plots doc/plots || exit 1; \
+	echo "plots: wall time $$(( $$(date +%s) - start )) s" | tee build/plots/wall_time.txt
+
+build/plots/%.done:
+	@mkdir -p $(@D)/$*
+	for corner in $(or $(PLOT_CORNERS_$*),$(PLOT_CORNERS)); do \
+	    signoff sim $(CONFIG) $* --corner $$corner --samples 0 > $(@D)/$*/$$corner.txt || exit 1; \
+	    cp -r build/signoff/pawref.sim.$*/spec/$*/$$corner $(@D)/$*/ || exit 1; \
+	done
+	@touch $@
