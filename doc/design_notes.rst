@@ -644,6 +644,30 @@ Each failure met so far is listed with its cause and fix.
 27. **A DC temperature sweep does not start.** Its first point fails before
     the transient operating point can help, at every corner, so ``tc`` and
     ``core`` keep one transient operating point a temperature.
+28. **CI over its 30 minutes.** The whole run took 1856 to 1901 s. Each of
+    the 31 ``trim`` runs at typical swept the 16 codes twice under the same
+    conditions, each code edge cost about 80 time steps under the default
+    truncation error, and every transient operating point ran 50 us although
+    the slowest power-up (slow_cold, -40 C) is within 2 uV of its end by
+    37 us. The search's sweep now stands for the corner's at 27 C and
+    3.3 V, the code sweep runs with ``trtol`` 50 (its 16 levels move by under
+    0.3 uV, with 948 instead of 1613 time points), and the operating points
+    end at 40 us. All 90 mismatch runs of ``trim`` gave the same figures as
+    before.
+29. **Schematic pictures lost wires and text.** ImageMagick's SVG reader
+    stops on xschem's class-based styles ('vector graphics nested too
+    deeply') and drops elements without an error. ``xschem/plot_schematic.py``
+    copies each layer's style into its elements before rasterising.
+30. **Unnamed nets in the drawn buffer.** A wire without a label gets a
+    made-up name, and a wire's own ``lab`` attribute does not name the net,
+    so inner nets came out as ``net1`` to ``net8``. Every net carries a
+    label, and the netlists were compared with the old ones.
+31. **String ends on instance arrays.** A one-bit wire cannot meet the pin of
+    a 100-instance array, so the ends of each series string are named inside
+    its bus label (``pg,b[1..99]``).
+32. **The kit's cap_cmim symbol printed its formula.** Its Tcl evaluation
+    fails on ``w=26.5u``, so CN hides its symbol texts and its comment gives
+    the size and capacitance.
 
 10. CPU time
 ============

@@ -213,6 +213,21 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        and the trim tree's differs only in line order.
      - LVS of the drawn core; netgen of each old netlist against its new
        one; ``trim``, ``startup`` and ``loop`` at typical before and after
+   * - A load above 10 pF costs buffer phase margin. With 47 pF it is
+       47.9 degrees at fast_hot, under the 50 degrees that ``phase_margin``
+       asks for at 10 pF, and 100 pF gives 34.9 degrees.
+     - minor
+     - The datasheet limits the load to 10 pF and says that VREF must carry
+       no decoupling capacitor. With 100 pF the 16-code sweep also reads
+       code 0 0.2 mV high after 5 us, so the trimming procedure asks a
+       tester with a heavier load to wait longer per code.
+     - ``make loads`` (22, 47 and 100 pF at typical and fast_hot)
+   * - The whole CI run took 1856 to 1901 s against its 30 minutes.
+     - minor
+     - The search's sweep stands for the corner's at 27 C and 3.3 V, the
+       code sweep runs with a loose truncation error, and the transient
+       operating points end at 40 us (design notes, failure 28).
+     - the CI run of design notes, section 10
 
 4. Planted faults
 =================
