@@ -12,7 +12,8 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes
+.PHONY: all netlist layout pex layout-margins layout-plot typical test clean notes \
+        model model-codes model-trim model-noise
 
 all: netlist typical
 
@@ -92,3 +93,18 @@ build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	    } | sed "s/^/$$corner /" >> $@ || exit 1; \
 	done
 	@cat $@
+
+# the model bench at typical, and the model's long records at every corner,
+# each written under build/model
+MODEL_CORNERS := typical slow_cold fast_hot fast_cold
+
+model: netlist $(PEX)
+	signoff sim $(CONFIG) model --corner typical
+
+model-codes model-trim model-noise: model-%: netlist $(PEX)
+	@mkdir -p build/model/$*
+	@rm -f build/model/$*/figures.txt
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim benches/notes.toml model_$* --corner $$corner | tee -a build/model/$*/figures.txt; \
+	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done

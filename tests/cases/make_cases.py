@@ -194,3 +194,145 @@ with open(os.path.join(HERE, "pex_known", "magic.spice"), "w") as handle:
     handle.write(pex_known)
 with open(os.path.join(HERE, "pex_garbled", "magic.spice"), "w") as handle:
     handle.write(pex_known.replace("X4 q1 vss vss rppd", "X4 q1 vss rppd"))
+
+# ----------------------------------------------------------------------------
+# Model: an ideal PTAT and CTAT pair
+# ----------------------------------------------------------------------------
+#
+# Q2 is 8 times Q1, so VBE1 - VBE2 = VT ln 8 at any current, R is 2 units of
+# 2 kOhm and Rk is 3 units below tap[0] plus one a code. VBE3 falls by
+# exactly 5 VT ln 8 / T, so code 7 is flat and
+#   VREF = 1.200 + 1.15 (code - 7) / 2 VT ln 8.
+# The buffer has a gain of 1.15 and no offset, the mirror a ratio of 1.
+
+BOLTZMANN_OVER_Q = 8.617333262e-5
+UNIT_OHM = 2000.0
+PTAT_SLOPE = BOLTZMANN_OVER_Q * np.log(8)
+
+
+def thermal(celsius):
+    return BOLTZMANN_OVER_Q * (np.asarray(celsius, dtype=float) + 273.15)
+
+
+def ideal_vbe3(celsius):
+    return 1.2 / 1.15 - 5 * PTAT_SLOPE * (np.asarray(celsius, dtype=float) + 273.15)
+
+
+def ideal_vbe1(celsius, current):
+    return thermal(celsius) * np.log(current / 1e-16)
+
+
+model_cells = """* model test cells
+.subckt pawref_core vdd vss pg pc ng ngate tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9]
++ tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0]
+X1 q1 q1 vss vss npn13g2 nx=1 selft=0
+""" + "".join(f"X{2 + index} q2 q2 vss vss npn13g2 nx=1 selft=0\n" for index in range(8)) + """X10 q3 q3 vss vss npn13g2 nx=1 selft=0
+X11 d1 ngate q1 vss sg13_hv_nmos w=240u l=5u
+X12 r2 ngate d2 vss sg13_hv_nmos w=240u l=5u
+X13 s1 pg vdd vdd sg13_hv_pmos w=32u l=10u
+X14 vdd pg s2 vdd sg13_hv_pmos w=32u l=10u
+X15 s3 pg vdd vdd sg13_hv_pmos w=32u l=10u
+X16 r2 rs1 vss rppd l=6.5u w=4u
+X17 rs1 q2 vss rppd l=6.5u w=4u
+""" + "".join(f"X{18 + index} tap[{15 - index}] tap[{14 - index}] vss rppd l=6.5u w=4u\n" for index in range(15)) + """X40 tap[0] k1 vss rppd l=6.5u w=4u
+X41 k1 k2 vss rppd l=6.5u w=4u
+X42 k2 q3 vss rppd l=6.5u w=4u
+C1 q1 vss 1f
+.ends
+.subckt pawref_buffer vdd vss pg pc inp inn fb out
+XM1 x inp tail tail sg13_hv_pmos w=400u l=2u ng=16 m=1
+XM2 mir inn tail tail sg13_hv_pmos w=400u l=2u ng=16 m=1
+XM3 x mir vss vss sg13_hv_nmos w=20u l=20u ng=2 m=1
+XM4 mir mir vss vss sg13_hv_nmos w=20u l=20u ng=2 m=1
+XRZ x zc vss rppd w=1e-6 l=46e-6 m=1 b=0
+XRF1 out div1 vss rppd w=1e-6 l=96e-6 m=1 b=0
+XRF2 div1 div2 vss rppd w=1e-6 l=96e-6 m=1 b=0
+XRF3 div2 fb vss rppd w=1e-6 l=96e-6 m=1 b=0
+""" + "".join(f"XRG{index + 1} {'fb' if index == 0 else f'div{index + 2}'} {'vss' if index == 19 else f'div{index + 3}'} vss rppd w=1e-6 l=96e-6 m=1 b=0\n" for index in range(20)) + """.ends
+"""
+
+
+def write_ideal_model(folder):
+    os.makedirs(os.path.join(HERE, folder), exist_ok=True)
+    with open(os.path.join(HERE, folder, "cells.spice"), "w") as handle:
+        handle.write(model_cells)
+
+    # devices at every temperature against one current grid
+    currents = np.arange(1e-6, 24e-6 + 1e-12, 0.5e-6)
+    for celsius in [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]:
+        vbe1 = ideal_vbe1(celsius, currents)
+        probes = [vbe1, vbe1 - thermal(celsius) * np.log(8), np.full(len(currents), ideal_vbe3(celsius)),
+                  currents * UNIT_OHM,
+                  0.5 + 1.4 * thermal(celsius) * np.log(currents / 1e-7),
+                  1.0 + 0.1 * np.log(currents / 1e-6),
+                  0.6 + 1.3 * thermal(celsius) * np.log(currents / 1e-7),
+                  0.7 + 0.08 * np.log(currents / 1e-6)]
+        write(os.path.join(folder, "devices"), f"devices_{celsius}", currents, *probes)
+
+    # trim tree: code c passes tap c; its switches make 10 nV/rtHz
+    trim = os.path.join(HERE, folder, "trim")
+    os.makedirs(trim, exist_ok=True)
+    with open(os.path.join(trim, "trim.txt"), "w") as handle:
+        for code in range(16):
+            handle.write(f"v(select{code}) = {1.015 + 0.0036 * code:.10e}\n")
+    freqs = np.logspace(1, 5, 81)
+    for code in (0, 15):
+        write(os.path.join(folder, "trim"), f"switch_{code}", freqs, np.full(81, 10e-9))
+
+    # core and buffer from 27 C outward, as the block deck sweeps them
+    for number, (end, count) in enumerate(((-40, 9), (125, 14))):
+        temps_sweep = 27 + (end - 27) / count * np.arange(count + 1)
+        current = thermal(temps_sweep) * np.log(8) / (2 * UNIT_OHM)
+        q1 = ideal_vbe1(temps_sweep, current)
+        q2 = q1 - thermal(temps_sweep) * np.log(8)
+        q3 = ideal_vbe3(temps_sweep)
+        probes = [q1, q2, q1, q3, q3 + current * UNIT_OHM * 18, q3 + current * UNIT_OHM * 3,
+                  np.full(count + 1, 1.15 * 1.02), np.full(count + 1, 1.15 * 1.06)]
+        write(os.path.join(folder, "blocks"), f"sweep_{number}.txt", temps_sweep, *probes)
+
+    # the core makes 100 nV/rtHz at both ends of the taps, the buffer a
+    # gain of 1.15 and 1 nV/rtHz of its own
+    write(os.path.join(folder, "blocks"), "core_tap0.txt", freqs, np.full(81, 100e-9))
+    write(os.path.join(folder, "blocks"), "core_tap15.txt", freqs, np.full(81, 100e-9))
+    write(os.path.join(folder, "blocks"), "buffer.txt", freqs, np.full(81, 1e-9), np.full(81, 1e-9 / 1.15))
+
+
+write_ideal_model("model_ideal")
+
+# kit mismatch terms in the kit's own layout, with figures unlike the kit's
+# so that a test sees them read; the garbled copy has no qarea
+kit_files = {
+    "sg13g2_hbt_mod_mismatch.lib": """* npn13G2 mismatch
+.subckt npn13G2 c b e bn
+.param Nx=1 dtemp=0
+.param qarea='agauss(1, 0.2, (mm_ok != 1 ? 0 : 1))'
+.ends npn13G2
+""",
+    "sg13g2_moshv_mismatch.lib": """* hv mismatch parameters
+.param sg13g2_hv_nmos_delvto_mm  = 0.008
+.param sg13g2_hv_nmos_factuo_mm  = 0.006
+.param sg13g2_hv_pmos_delvto_mm  = 0.005
+.param sg13g2_hv_pmos_factuo_mm  = 0.003
+""",
+    "resistors_mod_mismatch.lib": """* rppd mismatch
+.subckt rppd 1 2 bn
+.param w=0.5e-6 l=0.5e-6 mm_ok=1 b=0
++nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))' ; number of standard deviations for rsh
++nsmm_w='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'   ; number of standard deviations for w
++nsmm_l='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'   ; number of standard deviations for l
+.model res_rppd r3_cmc
++smm_rsh=2.0 ; relative standard deviation for rsh [%]
++smm_w=0.02  ; absolute standard deviation for w [um]
++smm_l=0.03  ; absolute standard deviation for l [um]
+.ends rppd
+""",
+}
+for folder, files in (("model_kit", kit_files),
+                      ("model_kit_garbled", dict(kit_files, **{
+                          "sg13g2_hbt_mod_mismatch.lib": kit_files["sg13g2_hbt_mod_mismatch.lib"].replace(
+                              ".param qarea='agauss(1, 0.2, (mm_ok != 1 ? 0 : 1))'\n", "")}))):
+    models = os.path.join(HERE, folder, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    os.makedirs(models, exist_ok=True)
+    for name, text in files.items():
+        with open(os.path.join(models, name), "w") as handle:
+            handle.write(text)

@@ -1,0 +1,346 @@
+# ----------------------------------------------------------------------------
+# test_model.py  Known answers for the Pawref model
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+
+from model import bench, blocks, equations, kit, mismatch  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+IDEAL = os.path.join(CASES, "model_ideal")
+TEMPERATURES = np.array(blocks.TEMPERATURES, dtype=float)
+PTAT_SLOPE = 8.617333262e-5 * np.log(8)
+
+
+def ideal_vref(temperatures, codes):
+    """Closed form of the ideal case, see make_cases.py."""
+    kelvin = np.asarray(temperatures, dtype=float)[:, None] + 273.15
+    return 1.2 + 1.15 * (np.asarray(codes)[None, :] - 7) / 2 * PTAT_SLOPE * kelvin
+
+
+def load(folder=IDEAL):
+    structure = kit.cell_structure(os.path.join(folder, "cells.spice"))
+    return equations.Model(blocks.read_devices(os.path.join(folder, "devices")),
+                           blocks.read_trim(os.path.join(folder, "trim")),
+                           blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3),
+                           structure, 27, 3.3)
+
+
+def copy_case(tmp_path):
+    target = tmp_path / "case"
+    shutil.copytree(IDEAL, target)
+    return str(target)
+
+
+def single(model, **changes):
+    """A one-row sample with the given draws changed from nominal."""
+    sample = model.nominal()
+    for name, value in changes.items():
+        group, key = name.split("__")
+        getattr(sample, group)[key] = np.array(value, dtype=float)
+    return sample
+
+
+# ----------------------------------------------------------------------------
+# Ideal PTAT and CTAT pair
+# ----------------------------------------------------------------------------
+
+def test_ideal_vref_at_every_code():
+    model = load()
+    vrefs = model.vref(TEMPERATURES)[0]
+    assert np.max(np.abs(vrefs - ideal_vref(TEMPERATURES, np.arange(16)))) < 1e-7
+
+
+def test_ideal_flat_code_and_box():
+    model = load()
+    code, levels = model.trim()
+    assert code[0] == 7
+    assert levels[0, 7] == pytest.approx(1.2, abs=1e-7)
+    vrefs = model.vref(TEMPERATURES)[0]
+    assert equations.box_ppm(TEMPERATURES, vrefs[:, 7]) < 1e-4
+
+    # two codes up the output rises by 1.15 VT ln 8 over 165 C
+    slope = 1.15 * PTAT_SLOPE
+    high = ideal_vref(TEMPERATURES, [9])[:, 0]
+    expected = slope * 165 / ((high.max() + high.min()) / 2 * 165) * 1e6
+    assert equations.box_ppm(TEMPERATURES, vrefs[:, 9]) == pytest.approx(expected, rel=1e-5)
+
+
+def test_ideal_step_and_strings():
+    model = load()
+    assert model.r_units[0] == pytest.approx(2.0)
+    assert model.kr_units[0] == pytest.approx(3 + np.arange(16))
+    assert model.divider_gain[0] == pytest.approx(1.15)
+    levels = model.vref([27.0])[0, 0]
+    assert np.diff(levels) == pytest.approx(np.full(15, 1.15 / 2 * PTAT_SLOPE * 300.15), rel=1e-6)
+
+
+def test_ideal_noise_sum():
+    model = load()
+    expected = 1.15 * np.sqrt(100e-9 ** 2 + 10e-9 ** 2 + (1e-9 / 1.15) ** 2) * np.sqrt(1e5 - 10) * 1e6
+    assert model.noise_uvrms(7) == pytest.approx(expected, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch terms, each with its sign and size
+# ----------------------------------------------------------------------------
+
+def test_pair_offset_is_ptat_scaled():
+    model = load()
+    shifted = model.vref(TEMPERATURES, single(model, vt__pair_1=[1e-3]))[0]
+    change = shifted - model.vref(TEMPERATURES)[0]
+    assert change == pytest.approx(np.tile(1.15 * (3 + np.arange(16)) / 2 * 1e-3, (12, 1)), rel=1e-5)
+
+
+def test_q2_area_moves_the_ptat_term():
+    model = load()
+    shifted = model.vref(TEMPERATURES, single(model, area__q2=[2.0]))[0]
+    kelvin = TEMPERATURES[:, None] + 273.15
+    expected = 1.15 * (3 + np.arange(16))[None, :] / 2 * 8.617333262e-5 * kelvin * np.log(2)
+    assert shifted - model.vref(TEMPERATURES)[0] == pytest.approx(expected, rel=1e-5)
+
+
+def test_buffer_offset_and_divider():
+    model = load()
+    nominal = model.vref(TEMPERATURES)[0]
+    offset = model.vref(TEMPERATURES, single(model, vt__input_1=[1e-3]))[0]
+    assert offset - nominal == pytest.approx(np.full((12, 16), 1.15e-3), rel=1e-6)
+
+    sample = model.nominal()
+    scales = np.ones((1, len(model.structure["divider_units"])))
+    top = [number for number, unit in enumerate(model.structure["divider_units"]) if unit[0] in ("out", "div1", "div2")]
+    scales[0, top] = 1.02
+    sample.scales = {"core": sample.scales["core"], "divider": scales}
+    scaled = model.vref(TEMPERATURES, sample)[0]
+    assert scaled / nominal == pytest.approx(np.full((12, 16), (1 + 0.15 * 1.02) / 1.15), rel=1e-9)
+
+
+def test_each_sample_trims_itself():
+    model = load()
+    step = 1.15 * PTAT_SLOPE * 300.15 / 2
+    # a buffer offset of one and a half steps moves the chosen code down by 2
+    lower = single(model, vt__input_1=[1.6 * step / 1.15, -1.6 * step / 1.15])
+    box, codes, _ = bench.trimmed_box(model, lower)
+    assert list(codes) == [5, 9]
+    assert box[0] > 0 and box[1] > 0
+
+
+def test_draws_follow_the_kit_sigmas():
+    structure = kit.cell_structure(os.path.join(IDEAL, "cells.spice"))
+    sigmas = kit.kit_sigmas(os.path.join(CASES, "model_kit"))
+    sample = mismatch.draw(structure, sigmas, 20000)
+    assert np.std(sample.area["q1"]) == pytest.approx(0.2, rel=0.03)
+    assert np.std(sample.area["q2"]) == pytest.approx(0.2 / np.sqrt(8), rel=0.03)
+    assert np.std(sample.vt["pair_1"]) == pytest.approx(0.008 / np.sqrt(240 * 5), rel=0.03)
+    assert np.std(sample.beta["mirror_2"]) == pytest.approx(0.003 / np.sqrt(32 * 10), rel=0.03)
+
+    # rppd: the kit centres each count on 1, so units sit one sigma high
+    sheet = 0.01 * 2.0 / np.sqrt(6.5 * 4)
+    width = 0.02 / np.sqrt(6.5) / 4.006
+    length = 0.03 / np.sqrt(4) / 6.5
+    units = sample.scales["core"].ravel()
+    assert np.mean(units) - 1 == pytest.approx(sheet - width + length, rel=0.05)
+    assert np.std(units) == pytest.approx(np.sqrt(sheet ** 2 + width ** 2 + length ** 2), rel=0.03)
+
+
+def test_draws_repeat_with_the_seed():
+    structure = kit.cell_structure(os.path.join(IDEAL, "cells.spice"))
+    sigmas = kit.kit_sigmas(os.path.join(CASES, "model_kit"))
+    first = mismatch.draw(structure, sigmas, 10)
+    second = mismatch.draw(structure, sigmas, 10)
+    assert np.array_equal(first.area["q2"], second.area["q2"])
+    assert np.array_equal(first.scales["core"], second.scales["core"])
+
+
+# ----------------------------------------------------------------------------
+# Figures that pick a worst or a code
+# ----------------------------------------------------------------------------
+
+def test_largest_error_both_signs_and_orders():
+    circuit = np.full(12, 1.2)
+    for position, error in ((0, 1.5e-3), (11, 1.5e-3), (0, -1.5e-3), (11, -1.5e-3)):
+        model_vref = circuit.copy()
+        model_vref[position] += error
+        model_vref[5] += 0.5e-3
+        assert bench.largest_error_mv(model_vref, circuit) == pytest.approx(1.5)
+
+
+def test_largest_error_needs_matching_temperatures():
+    with pytest.raises(ValueError):
+        bench.largest_error_mv(np.full(12, 1.2), np.full(11, 1.2))
+
+
+def test_box_both_orders():
+    rising = 1.2 + 1e-5 * (TEMPERATURES + 40)
+    expected = (rising.max() - rising.min()) / ((rising.max() + rising.min()) / 2 * 165) * 1e6
+    assert equations.box_ppm(TEMPERATURES, rising) == pytest.approx(expected)
+    assert equations.box_ppm(TEMPERATURES, rising[::-1]) == pytest.approx(expected)
+
+
+def test_choose_code_tie_and_order():
+    assert equations.choose_code([1.19, 1.21, 1.25]) == 0
+    assert equations.choose_code([1.25, 1.21, 1.199]) == 2
+    assert list(equations.choose_code([[1.199, 1.21], [1.21, 1.1995]])) == [0, 1]
+
+
+def test_noise_integral_white_and_flicker():
+    freqs = np.logspace(1, 5, 81)
+    assert equations.integrate_noise(freqs, np.full(81, 1e-7)) == pytest.approx(1e-7 * np.sqrt(1e5 - 10), rel=1e-9)
+    flicker = 1e-7 * np.sqrt(10 / freqs)
+    assert equations.integrate_noise(freqs, flicker) == pytest.approx(1e-7 * np.sqrt(10 * np.log(1e4)), rel=1e-9)
+
+
+def test_noise_integral_refuses_bad_input():
+    with pytest.raises(ValueError):
+        equations.integrate_noise([10, 100], [1e-7, 0])
+    with pytest.raises(ValueError):
+        equations.integrate_noise([100, 10], [1e-7, 1e-7])
+
+
+def test_whole_circuit_figures():
+    model = load()
+    whole = {"vref": ideal_vref(TEMPERATURES, [7])[:, 0].copy(), "noise_total": 40e-6}
+    whole["vref"][3] -= 0.7e-3
+    # one Q1 device at the case's 20% would leave the current grid
+    sigmas = dict(kit.kit_sigmas(os.path.join(CASES, "model_kit")), hbt=0.02)
+    results = bench.figures(model, 7, whole, sigmas, samples=200)
+    assert results["vref_error_mv"] == pytest.approx(0.7, abs=1e-4)
+    assert results["model_code"] == 7
+    assert results["noise_uvrms"] == pytest.approx(40.0)
+    assert results["model_step_max_mv"] == pytest.approx(1.15 / 2 * PTAT_SLOPE * 300.15 * 1e3, rel=1e-5)
+    assert results["tc_p95_ppm"] > 0
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_device_file_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    os.remove(os.path.join(folder, "devices", "devices_27"))
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_devices(os.path.join(folder, "devices"))
+
+
+def test_garbled_sweep_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    path = os.path.join(folder, "blocks", "sweep_0.txt")
+    lines = open(path).read().splitlines()
+    lines[2] = lines[2].replace(lines[2].split()[3], "nan")
+    open(path, "w").write("\n".join(lines) + "\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3)
+
+
+def test_short_sweep_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    path = os.path.join(folder, "blocks", "sweep_1.txt")
+    lines = open(path).read().splitlines()
+    open(path, "w").write("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3)
+
+
+def test_search_state_missing_fails():
+    # a corner away from 27 C needs the state of the search as well
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_blocks(os.path.join(IDEAL, "blocks"), 27, 3.0)
+
+
+def test_trim_without_a_tap_level_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    path = os.path.join(folder, "trim", "trim.txt")
+    text = open(path).read().replace("v(select3) = 1.0258000000e+00", "v(select3) = 1.0276000000e+00")
+    open(path, "w").write(text)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_trim(os.path.join(folder, "trim"))
+
+
+def test_negative_noise_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    freqs = np.logspace(1, 5, 81)
+    np.savetxt(os.path.join(folder, "blocks", "core_tap15.txt"),
+               np.column_stack([freqs, np.full(81, -1e-7)]))
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3)
+
+
+def test_whole_circuit_needs_12_temperatures(tmp_path):
+    folder = str(tmp_path)
+    np.savetxt(os.path.join(folder, "tc.txt"), np.column_stack([TEMPERATURES[:11], np.full(11, 1.2)]))
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_whole(folder)
+
+
+def test_garbled_kit_fails():
+    with pytest.raises(kit.KitError):
+        kit.kit_sigmas(os.path.join(CASES, "model_kit_garbled"))
+
+
+def test_netlist_without_q3_fails(tmp_path):
+    text = open(os.path.join(IDEAL, "cells.spice")).read().replace("X10 q3 q3", "X10 q3 vss")
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(kit.KitError):
+        kit.cell_structure(str(path))
+
+
+# ----------------------------------------------------------------------------
+# Simulator failures
+# ----------------------------------------------------------------------------
+
+def fake_ngspice(tmp_path, monkeypatch, output, status):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{output}'\nexit {status}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    osdi = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        (osdi / f"{name}.osdi").write_text("")
+    return str(tmp_path / "pdk")
+
+
+@pytest.mark.parametrize("output, status", [
+    ("Error: Transient op failed, timestep too small", 0),
+    ("doAnalyses: DC:  Timestep too small;  temp = -40", 0),
+    ("Warning: source stepping failed", 1),
+])
+def test_failed_run_fails(tmp_path, monkeypatch, output, status):
+    pdk = fake_ngspice(tmp_path, monkeypatch, output, status)
+    with pytest.raises(blocks.SimulationError):
+        blocks.run_deck(str(tmp_path / "run"), "deck", "* deck\n.end\n", pdk)
+
+
+def test_clean_run_passes(tmp_path, monkeypatch):
+    pdk = fake_ngspice(tmp_path, monkeypatch, "Note: Simulation executed from .control section", 0)
+    output = blocks.run_deck(str(tmp_path / "run"), "deck", "* deck\n.end\n", pdk)
+    assert "Simulation executed" in output
+
+
+def test_bench_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_with_missing_header_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(IDEAL, "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert bench.main() != 0
+    assert capsys.readouterr().out == ""
