@@ -678,6 +678,8 @@ simulations shared the machine, so an upper bound).
      - 37 s
    * - ``core``
      - 235 s (``signoff/pawref_core.toml``)
+   * - ``model``
+     - 262 s (262 to 295 s over the four corners, section 11)
 
 The whole ``.ci/run`` on a clean clone took 1901 s (31.7 minutes) of wall
 time on 8 cores from ``make clean`` to the last ``signoff run``, with 218
@@ -685,3 +687,341 @@ minutes of CPU time, against the 30 minutes that CI aims at. It ended in
 SIGNOFF OPEN on ``signoff/pawref.toml`` (the model row open, 1576 s for its
 rows) and SIGNOFF PASS on ``signoff/pawref_core.toml``. The 90 mismatch runs
 of ``trim`` take about two thirds of the time.
+
+11. Model
+=========
+
+The model in ``model/`` (numpy and scipy) computes the output from the
+equations below, with every term taken from block simulations at the
+corner. The ``model`` bench of ``signoff/pawref.toml`` runs those blocks and
+the whole circuit, and compares the two.
+
+.. code-block:: text
+
+   I R(T) = VBE1(T, I (1 + d1)) - VBE2(T, I) + eps(T)
+   Iout   = m(T) I (1 + d3)
+   VREF   = G(T) [VBE3(T, Iout) + Iout Rk(code, T) + Vos(T)]
+
+VBE1, VBE2 and VBE3 are the simulated diode groups, so NF and its drift come
+with them, and the difference of VBE1 and VBE2 is taken at the current that
+the first line solves. eps is the core's systematic error, the sum of the
+pair's VGS difference and the core mirror's error. d1 and d3 are the mirror
+errors that the mismatch samples add.
+
+11.1 Block simulations
+----------------------
+
+Each block is its own deck, written by ``model/blocks.py`` into the bench's
+run folder with the corner's header and netlist (extracted core). The table
+lists what the model takes from each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Run
+     - Circuit
+     - Model terms
+   * - ``devices``
+     - kit devices of the cell's sizes on copies of one current swept from
+       1 to 24 uA, at the 12 temperatures and 27 C: Q1 (18), Q2 (144) and
+       Q3 (9) as separate diode-connected npn13G2, one rppd unit of the
+       core, the pair, mirror and buffer input and load devices
+     - VBE(T, I) of each group, R(T) of a unit, Id/gm of the MOS for the
+       mismatch sensitivities
+   * - ``trim``
+     - the trim tree at every code with its taps held at known levels, and
+       .noise of the paths at codes 0 and 15
+     - code-to-tap map, switch noise
+   * - ``blocks``
+     - the core with its start-up and the trim tree, loop closed as at the
+       top, and two buffers on the core's bias driven from ideal sources at
+       1.02 and 1.06 V with 10 pF each
+     - eps(T) and m(T) from the node voltages of R, Q1 to Q3 and kR, G(T)
+       and Vos(T) from the two buffers, core noise at tap[0] and tap[15],
+       buffer noise and gain
+   * - ``whole``
+     - the whole circuit with 10 pF, as ``benches/tc.sp``, with the
+       ``noise`` bench's analysis after the search
+     - nothing (the comparison and the transistors' noise)
+
+The ``blocks`` run powers up once at the corner as the benches do, and
+again at 27 C and 3.3 V where the corner is elsewhere, for the trim search.
+Every other point starts from nodesets of every node of that state: DC
+temperature sweeps outward from the corner in steps of at most 7.5 C, and
+one run for each noise analysis. The smooth terms eps, m, G and Vos are
+therefore simulated at 23 or 24 temperatures and interpolated by cubic
+splines. R, Rk and the buffer divider are solved as networks of the units
+read from the netlist (15.5 units for R, 99 + code units for Rk, a gain of
+23/20). The Q3 group of the device run agrees with the core's Q3 at the
+same current within 6 uV at every corner.
+
+The output noise is the sum in power of the core's density at the selected
+tap (interpolated in power between tap[0] and tap[15]) and the switch
+density, both through the buffer's gain, and the buffer's own output density.
+It is integrated from 10 Hz to 100 kHz with a power law between points, as
+ngspice integrates.
+
+Mismatch samples (1000 in the bench, seed fixed in ``model/mismatch.py``)
+draw each term from the kit's mismatch libraries, read at run time: qarea
+of every npn13G2 instance, delvto and factuo of every MOS that sets the
+output (pair, the three mirror devices, buffer input pair and load), and
+rsh, w and l of every rppd unit of R, kR and the divider. The kit centres the
+rppd counts on 1, so every unit sits about 0.3% high in a mismatch run, as
+in the transistor runs. HBT areas enter exactly, as the group current over
+its mean area. MOS sensitivities follow from small-signal reasoning with
+Id/gm from the device run. The cascodes, the MOS width and length terms and
+the start-up are left out.
+
+11.2 Model against transistors
+------------------------------
+
+The figures below come from ``signoff sim signoff/pawref.toml model --corner
+NAME`` on the extracted core. The error is the largest difference over the
+12 temperatures at the code that the transistors' own search chose. The
+transistor noise is the whole circuit's .noise at the corner temperature,
+the sigma beside it is the 30-sample figure of ``trim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - ``vref_error_mv``, limit 2 mV
+     - 0.022
+     - 0.025
+     - 0.020
+     - 0.029
+   * - ``tc_p95_ppm``, stretch limit 80 ppm/C
+     - 21.7
+     - 18.1
+     - 21.1
+     - 20.5
+   * - box coefficient, model and transistors (ppm/C)
+     - 8.26, 8.24
+     - 10.51, 10.52
+     - 8.18, 8.16
+     - 11.58, 11.59
+   * - noise, model and transistors (uVrms)
+     - 65.4, 66.8
+     - 59.5, 61.0
+     - 73.6, 74.9
+     - 59.0, 60.8
+   * - untrimmed sigma at code 8, model (1000 samples) and transistors (30)
+     - 6.24, 6.42 mV
+     - 6.24, 6.41 mV
+     - 6.24, 6.41 mV
+     - 6.25 mV, -
+   * - largest trim step, model (mV)
+     - 4.09
+     - 3.14
+     - 5.53
+     - 3.15
+   * - chosen code, model and transistors
+     - 8, 8
+     - 7, 7
+     - 9, 9
+     - 7, 7
+   * - CPU time of the bench
+     - 262 s
+     - 271 s
+     - 282 s
+     - 295 s
+
+The model's noise reads 2 to 3% low at every corner, because it adds the
+core's noise through the tap and through the buffer's bias in power, while
+both come from the same devices. Its density at 1 kHz is 352 nV/rtHz at
+typical against 356 nV/rtHz on transistors.
+
+The CPU times were taken with two benches running at once. The block runs
+take 42 to 60 s of them and the whole circuit 210 to 238 s, of which the
+whole circuit's noise analysis adds one power-up.
+
+11.3 Records
+------------
+
+``make model-codes``, ``make model-trim`` and ``make model-noise`` run the
+model's block simulations at the four corners and write their data under
+``build/model``. The figures below are from one run of each.
+
+The box coefficient at each code is listed below for the codes around the
+chosen one (``model-codes``). The flattest code lies one below the chosen
+code at slow_cold and fast_cold, where the chosen code still stays within
+12 ppm/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - chosen code
+     - flattest code
+     - code 6
+     - code 7
+     - code 8
+     - code 9
+     - code 10
+   * - typical
+     - 8
+     - 8
+     - 20.0
+     - 10.4
+     - 8.3
+     - 16.9
+     - 28.9
+   * - slow_cold
+     - 7
+     - 6
+     - 8.6
+     - 10.5
+     - 20.2
+     - 32.1
+     - 43.9
+   * - fast_hot
+     - 9
+     - 9
+     - 32.2
+     - 20.5
+     - 11.0
+     - 8.2
+     - 16.3
+   * - fast_cold
+     - 7
+     - 6
+     - 7.0
+     - 11.6
+     - 22.3
+     - 34.2
+     - 46.0
+
+The trimmed coefficient over 10000 samples is listed below
+(``model-trim``), each sample at its own code from 27 C and 3.3 V. At
+fast_hot 5 of the 10000 samples choose code 15, the top of the range, and
+every trimmed output lies within 2.12 mV of 1.200 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - median
+     - 90%
+     - 95%
+     - 99%
+     - largest
+     - codes used
+     - untrimmed sigma
+   * - typical
+     - 10.6 ppm/C
+     - 19.1 ppm/C
+     - 22.6 ppm/C
+     - 28.8 ppm/C
+     - 43.4 ppm/C
+     - 2 to 14
+     - 6.35 mV
+   * - slow_cold
+     - 9.8 ppm/C
+     - 15.9 ppm/C
+     - 18.6 ppm/C
+     - 24.2 ppm/C
+     - 35.2 ppm/C
+     - 1 to 12
+     - 6.36 mV
+   * - fast_hot
+     - 10.6 ppm/C
+     - 18.7 ppm/C
+     - 22.2 ppm/C
+     - 28.3 ppm/C
+     - 42.6 ppm/C
+     - 3 to 15
+     - 6.35 mV
+   * - fast_cold
+     - 10.2 ppm/C
+     - 18.2 ppm/C
+     - 21.4 ppm/C
+     - 27.1 ppm/C
+     - 37.3 ppm/C
+     - 1 to 12
+     - 6.37 mV
+
+The output noise of each block at the chosen code and the corner
+temperature is listed below (``model-noise``). The core's 1/f noise leads
+below 10 kHz, the buffer adds 14 uVrms and the trim switches 2 uVrms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - core
+     - trim switch
+     - buffer
+     - total
+     - density at 1 kHz
+   * - typical
+     - 63.9 uVrms
+     - 2.1 uVrms
+     - 14.1 uVrms
+     - 65.4 uVrms
+     - 352 nV/rtHz
+   * - slow_cold
+     - 58.0 uVrms
+     - 1.8 uVrms
+     - 12.9 uVrms
+     - 59.5 uVrms
+     - 310 nV/rtHz
+   * - fast_hot
+     - 71.8 uVrms
+     - 2.6 uVrms
+     - 15.8 uVrms
+     - 73.6 uVrms
+     - 413 nV/rtHz
+   * - fast_cold
+     - 57.6 uVrms
+     - 1.5 uVrms
+     - 12.8 uVrms
+     - 59.0 uVrms
+     - 300 nV/rtHz
+
+At typical the densities are 3.73 uV/rtHz (core), 0.37 uV/rtHz (buffer) at
+10 Hz, 348 and 53 nV/rtHz at 1 kHz and 170 and 43 nV/rtHz at 100 kHz. The
+switch path adds a flat 6.8 nV/rtHz.
+
+11.4 Failures met
+-----------------
+
+Each failure met while the model was built is listed with its cause and
+fix.
+
+1. **A power-up a temperature in the block runs.** Each power-up of the
+   extracted core costs 15 to 20 s, and 13 of them took 8.7 minutes once a
+   failed one fell back on gmin and source stepping. The blocks power up
+   once at the corner and follow the state by DC sweeps from nodesets of
+   every node.
+2. **Newton from scratch on the self-biased core.** An operating point with
+   Newton iteration first at a second temperature ran 8.5 minutes and did
+   not converge. No block run relies on Newton from scratch.
+3. **The first point of a DC sweep is a new operating point.** With the
+   transient operating point set, it stopped with 'timestep too small' in a
+   Q2 device at -40 C and at 125 C with 3.0 V. Every sweep starts from the
+   nodesets of the power-up's own state.
+4. **Large temperature steps fell back on gmin stepping.** Steps of 13 to
+   15 C cost 37 s for 6 cold points. Steps of at most 7.5 C cost 0.4 to 0.6 s
+   a point.
+5. **ngspice stopped after a second analysis with nodesets.** A noise
+   analysis that follows another analysis in a run with nodesets ends in
+   'incomplete CKTunsetup()'. Each noise analysis has a run of its own, and
+   the DC sweeps follow the first.
+6. **Zero noise at a quoted node.** ``noise v("tap[0]")`` finds no node and
+   returns 0 without an error. The noise command takes ``v(tap[0])``, and
+   only print and wrdata quote it.
+7. **The search supply inside the temperature sweep.** Sweeping 3.0 and
+   3.3 V at every temperature cost 267 s with gmin stepping, and carrying the
+   supply shift from the corner temperature to 27 C left the search levels
+   0.3 mV low at slow_cold. A second power-up at 27 C and 3.3 V in the state
+   run gives them within 0.03 mV.
+8. **A file name read as a variable.** ngspice took ``devices_$celsius.txt``
+   as the variable ``celsius.txt``. The data files carry no extension.
+9. **The trim trees slowed the device sweeps.** Sixteen trees in the device
+   run put 600 MOS into every DC point (45 s). The trees have a run of their
+   own with noise at codes 0 and 15 only.

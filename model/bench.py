@@ -133,12 +133,17 @@ def main():
     try:
         corner = Corner(os.environ)
         sigmas = kit.kit_sigmas(corner.pdk_root)
+        start = cpu_seconds()
         model = build_model(corner)
+        blocks_cpu = cpu_seconds() - start
         code, whole = run_whole(corner)
+        whole_cpu = cpu_seconds() - start - blocks_cpu
         results = figures(model, code, whole, sigmas)
     except (blocks.SimulationError, kit.KitError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    results["blocks_cpu_s"] = blocks_cpu
+    results["whole_cpu_s"] = whole_cpu
     results["cpu_s"] = cpu_seconds()
     for name, value in results.items():
         print(f"{name} = {value:.8g}")

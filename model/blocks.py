@@ -8,8 +8,6 @@ import subprocess
 
 import numpy as np
 
-from model import kit
-
 
 class SimulationError(Exception):
     pass

@@ -70,7 +70,7 @@ def integrate_noise(freqs, density):
 class Model:
     """Pawref at one corner, built from its block simulations."""
 
-    def __init__(self, devices, trim, blocks, structure, corner_temp, corner_vdd):
+    def __init__(self, devices, trim, block_runs, structure, corner_temp, corner_vdd):
         self.corner_temp = corner_temp
         self.corner_vdd = corner_vdd
         self.structure = structure
@@ -91,21 +91,22 @@ class Model:
         self.r_units, self.kr_units, self.divider_gain = self.strings()
 
         # core and buffer terms against temperature
-        states = blocks["states"]
+        states = block_runs["states"]
         terms = self.terms(states["temperatures"], states)
         self.splines = {name: CubicSpline(states["temperatures"], value) for name, value in terms.items()}
 
         # The trim search sees the core at 27 C and 3.3 V, simulated on its
         # own where the corner is elsewhere.
         self.search_terms = None
-        if blocks["search_state"] is not None:
-            self.search_terms = self.terms(blocks["search_state"]["temperatures"], blocks["search_state"])
+        search = block_runs["search_state"]
+        if search is not None:
+            self.search_terms = self.terms(search["temperatures"], search)
 
         # Q3 of the core against the device group at the same current
         self.q3_check_v = float(np.max(np.abs(
             self.vbe("q3", states["temperatures"], terms["current_out"]) - states["q3"])))
 
-        self.noise = blocks["noise"]
+        self.noise = block_runs["noise"]
         self.switch_freqs = trim["switch_freqs"]
         self.switch_ends = trim["switch_ends"]
 
@@ -207,7 +208,7 @@ class Model:
                                    - self.slope("q2", temperatures, current / area_q2)) / current)
             step = error / derivative
             current = current - step
-            if np.all(np.abs(step) < 1e-16):
+            if np.all(np.abs(step) < 1e-12 * np.abs(current)):
                 return current
         raise ValueError("branch current did not converge")
 

@@ -47,8 +47,11 @@ Every figure below is from `signoff run signoff/pawref.toml` and `signoff run
 signoff/pawref_core.toml` in the CI run recorded in `doc/design_notes.rst`
 (section 10), on the extracted core: the core is Magic's extraction of
 `layout/pawref_core.tcl` (`make pex`), and the start-up, trim tree and buffer
-are their schematic netlists with estimated wire loads. No figure comes from
-the model yet. The table lists every row with its limit and its figure at
+are their schematic netlists with estimated wire loads. The two model rows
+come from `signoff sim signoff/pawref.toml model --corner NAME`, run outside
+CI and recorded in section 11 of the design notes. `tc_p95` is the model's
+own figure over its mismatch samples, and `model_agreement` compares the
+model with the extracted core. The table lists every row with its limit and its figure at
 each corner; a dash is a corner where the row is not specified. The corner
 fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 
@@ -69,8 +72,8 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | startup_current | 0.5 uA or less | 0.222 uA | 0.208 uA | 0.216 uA | 0.395 uA | `startup` |
 | phase_margin | 50 degrees or more | 76.8 deg | 76.7 deg | 73.8 deg | 77.5 deg | `loop` |
 | supply_current | 90 uA or less | 45.0 uA | - | - | - | `supply` |
-| model_agreement | 2 mV or less | not built | not built | not built | not built | `model` |
-| tc_p95 (stretch) | 80 ppm/C or less | not built | not built | not built | not built | `model` |
+| model_agreement | 2 mV or less | 0.022 mV | 0.025 mV | 0.020 mV | 0.029 mV | `model` |
+| tc_p95 (stretch) | 80 ppm/C or less | 21.7 ppm/C | 18.1 ppm/C | 21.1 ppm/C | 20.5 ppm/C | `model` |
 | vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1990 V | 1.2015 V | 1.1989 V | 1.2012 V | `trim` |
 | trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.04 to 11.27 | 4.55 to 14.01 | - | `trim` |
 | vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1981 to 1.2020 V | 1.1980 to 1.2021 V | - | `trim` |
@@ -125,14 +128,17 @@ Two commands set up and run everything:
 `build/layout/pawref_core.gds`, and `make pex` writes the netlist that every
 bench simulates for it. `make notes` runs the benches behind the design notes,
 `make layout-margins` measures the latch-up and wide-metal spacing margins of
-the drawn core, and `make layout-plot` draws its picture. The project needs the
+the drawn core, and `make layout-plot` draws its picture. `make model` runs
+the model bench at typical, and `make model-codes`, `make model-trim` and
+`make model-noise` write the model's longer records at every corner under
+`build/model`. The project needs the
 IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic,
-Python 3 with numpy, pytest and the klayout module, and `signoff`, the
+Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`, the
 project's sign-off command. The last line of `signoff run` decides: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
 The design review is in `doc/design_review.rst`, the design notes (operating
-point, noise shares, trim, crossing runs, the drawn core and every design
-failure) in `doc/design_notes.rst`, and the attempts at missed rows in
+point, noise shares, trim, crossing runs, the drawn core, the model and every
+design failure) in `doc/design_notes.rst`, and the attempts at missed rows in
 `doc/attempts.rst`.
