@@ -12,7 +12,8 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
-.PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean notes loads plots
+.PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean \
+        notes loads plots model model-codes model-trim model-noise
 
 all: netlist typical
 
@@ -152,3 +153,18 @@ build/plots/%.done:
 	    cp -r build/signoff/pawref.sim.$*/spec/$*/$$corner $(@D)/$*/ || exit 1; \
 	done
 	@touch $@
+
+# the model bench at typical, and the model's long records at every corner,
+# each written under build/model
+MODEL_CORNERS := typical slow_cold fast_hot fast_cold
+
+model: netlist $(PEX)
+	signoff sim $(CONFIG) model --corner typical
+
+model-codes model-trim model-noise: model-%: netlist $(PEX)
+	@mkdir -p build/model/$*
+	@rm -f build/model/$*/figures.txt
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim benches/notes.toml model_$* --corner $$corner | tee -a build/model/$*/figures.txt; \
+	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
