@@ -249,3 +249,14 @@ It is a patch to ``layout/pawref_core.tcl`` and must fail ``lvs`` of
 ``signoff/pawref_core.toml``, which it does ("XQ1_1 is npn13g2 emitters=18
 in the schematic and emitters=17 in the layout"). A resistor unit left out
 of R was also tried by hand on a copy and is caught by ``lvs`` too.
+
+The fault ``buffer_tap_one_unit_low`` takes the buffer's feedback tap four
+units below the output instead of three, so the gain is 23/19 instead of
+23/20. It is a patch to ``xschem/pawref_buffer.sch`` and must fail
+``vref_typical``: the trim reaches no code below 1.2276 V. The buffer gain is
+a block term of the model, so the slip moves the model's figures with the
+transistors'. The ``model`` bench run by hand on the patched copy at typical
+(``signoff sim signoff/pawref.toml model --corner typical``) gave
+``model_vref_v`` 1.2276 V against 1.1990 V, ``model_code`` 0 against 8 and
+``tc_p95_ppm`` 121.3 ppm/C against 21.7 ppm/C, with ``vref_error_mv``
+0.028 mV, so the model still follows the transistors.
