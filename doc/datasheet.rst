@@ -184,8 +184,8 @@ Each figure names the run that gave it, from the table below. Figures marked
 extracted simulate Magic's extraction of the drawn core with the start-up,
 trim tree and buffer as schematic netlists with estimated wire loads, which
 is how every bench of the whole reference runs. Figures marked schematic
-simulate all four cells as schematics. No figure in this section comes from
-the model.
+simulate all four cells as schematics. Only the figures of section 3.4 come
+from the model.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,60 @@ simulations at each corner. It predicts VREF against temperature and trim
 code, sums the output noise, and runs the one-point trim at 27 C over many
 mismatch samples, which gives the 95th-percentile temperature coefficient.
 Its VREF against temperature is compared with the transistors at every
-corner. Its figures are not part of this datasheet yet.
+corner.
+
+The table below gives the model's figures beside the transistors' at each
+corner, all from the ``model`` bench in the CI run (model, and extracted for
+the transistor figures). The error is the largest difference in VREF from
+-40 to 125 C at the code that the transistors chose at 27 C and 3.3 V. The
+95th-percentile coefficient is taken over 1000 model samples with a fixed
+seed, each trimmed at 27 C. The sigma is the untrimmed spread at code 8,
+over the model's 1000 samples and over the 30 transistor
+samples of the ``trim`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - VREF error, model against transistors (limit 2 mV)
+     - 0.022 mV
+     - 0.024 mV
+     - 0.020 mV
+     - 0.029 mV
+   * - trimmed coefficient, 95th percentile (stretch limit 80 ppm/C)
+     - 21.7 ppm/C
+     - 18.1 ppm/C
+     - 21.1 ppm/C
+     - 20.5 ppm/C
+   * - box coefficient at the chosen code, model and transistors
+     - 8.26, 8.25 ppm/C
+     - 10.51, 10.53 ppm/C
+     - 8.18, 8.16 ppm/C
+     - 11.58, 11.59 ppm/C
+   * - output noise, 10 Hz to 100 kHz, model and transistors
+     - 65.4, 66.8 uVrms
+     - 59.5, 61.0 uVrms
+     - 73.6, 74.9 uVrms
+     - 59.0, 60.8 uVrms
+   * - untrimmed sigma, model and transistors
+     - 6.24, 6.42 mV
+     - 6.24, 6.41 mV
+     - 6.24, 6.41 mV
+     - 6.25 mV, -
+   * - chosen code, model and transistors
+     - 8, 8
+     - 7, 7
+     - 9, 9
+     - 7, 7
+
+The model's noise reads 2 to 3% low at every corner: it adds the core's
+noise through the tap and through the buffer's bias in power, while both
+come from the same devices. No transistor sigma is run at fast_cold.
 
 4. Typical performance curves
 =============================

@@ -703,7 +703,7 @@ simulations shared the machine, so an upper bound).
    * - ``core``
      - 235 s (``signoff/pawref_core.toml``)
    * - ``model``
-     - 262 s (262 to 295 s over the four corners, section 11)
+     - 262 s (262 to 295 s over the four corners run alone, section 11)
 
 The whole ``.ci/run`` on a clean clone took 1901 s (31.7 minutes) of wall
 time on 8 cores from ``make clean`` to the last ``signoff run``, with 218
@@ -807,8 +807,8 @@ the start-up are left out.
 11.2 Model against transistors
 ------------------------------
 
-The figures below come from ``signoff sim signoff/pawref.toml model --corner
-NAME`` on the extracted core. The error is the largest difference over the
+The figures below come from the ``model`` bench in the CI run of section 10,
+on the extracted core. The error is the largest difference over the
 12 temperatures at the code that the transistors' own search chose. The
 transistor noise is the whole circuit's .noise at the corner temperature,
 the sigma beside it is the 30-sample figure of ``trim``.
@@ -823,7 +823,7 @@ the sigma beside it is the 30-sample figure of ``trim``.
      - fast_cold
    * - ``vref_error_mv``, limit 2 mV
      - 0.022
-     - 0.025
+     - 0.024
      - 0.020
      - 0.029
    * - ``tc_p95_ppm``, stretch limit 80 ppm/C
@@ -832,8 +832,8 @@ the sigma beside it is the 30-sample figure of ``trim``.
      - 21.1
      - 20.5
    * - box coefficient, model and transistors (ppm/C)
-     - 8.26, 8.24
-     - 10.51, 10.52
+     - 8.26, 8.25
+     - 10.51, 10.53
      - 8.18, 8.16
      - 11.58, 11.59
    * - noise, model and transistors (uVrms)
@@ -857,19 +857,24 @@ the sigma beside it is the 30-sample figure of ``trim``.
      - 9, 9
      - 7, 7
    * - CPU time of the bench
-     - 262 s
-     - 271 s
-     - 282 s
      - 295 s
+     - 344 s
+     - 330 s
+     - 343 s
 
 The model's noise reads 2 to 3% low at every corner, because it adds the
 core's noise through the tap and through the buffer's bias in power, while
 both come from the same devices. Its density at 1 kHz is 352 nV/rtHz at
 typical against 356 nV/rtHz on transistors.
 
-The CPU times were taken with two benches running at once. The block runs
-take 42 to 60 s of them and the whole circuit 210 to 238 s, of which the
-whole circuit's noise analysis adds one power-up.
+The CPU times were taken in the CI run, with up to eight simulations
+sharing the machine. The block runs take 48 to 87 s of them and the whole
+circuit 246 to 270 s, of which the whole circuit's noise analysis adds one
+power-up. Run alone with ``signoff sim`` before the CI run, the bench took
+262 to 295 s at the four corners, with the same figures to the digits shown
+except the error at slow_cold (0.025 mV) and the box coefficients of the
+transistors, which moved by up to 0.006 ppm/C when the transient operating
+points were shortened from 50 to 40 us (section 9, failure 28).
 
 11.3 Records
 ------------

@@ -48,8 +48,8 @@ signoff/pawref_core.toml` in the CI run recorded in `doc/design_notes.rst`
 (section 10), on the extracted core: the core is Magic's extraction of
 `layout/pawref_core.tcl` (`make pex`), and the start-up, trim tree and buffer
 are their schematic netlists with estimated wire loads. The two model rows
-come from `signoff sim signoff/pawref.toml model --corner NAME`, run outside
-CI and recorded in section 11 of the design notes. `tc_p95` is the model's
+come from the `model` bench in the same run, and section 11 of the design
+notes sets them beside the model's other figures. `tc_p95` is the model's
 own figure over its mismatch samples, and `model_agreement` compares the
 model with the extracted core. The table lists every row with its limit and its figure at
 each corner; a dash is a corner where the row is not specified. The corner
@@ -72,7 +72,7 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | startup_current | 0.5 uA or less | 0.222 uA | 0.208 uA | 0.216 uA | 0.395 uA | `startup` |
 | phase_margin | 50 degrees or more | 76.8 deg | 76.7 deg | 73.8 deg | 77.5 deg | `loop` |
 | supply_current | 90 uA or less | 45.0 uA | - | - | - | `supply` |
-| model_agreement | 2 mV or less | 0.022 mV | 0.025 mV | 0.020 mV | 0.029 mV | `model` |
+| model_agreement | 2 mV or less | 0.022 mV | 0.024 mV | 0.020 mV | 0.029 mV | `model` |
 | tc_p95 (stretch) | 80 ppm/C or less | 21.7 ppm/C | 18.1 ppm/C | 21.1 ppm/C | 20.5 ppm/C | `model` |
 | vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1990 V | 1.2015 V | 1.1989 V | 1.2012 V | `trim` |
 | trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.04 to 11.27 | 4.55 to 14.01 | - | `trim` |
