@@ -44,13 +44,26 @@ typical: netlist
 	signoff sim $(CONFIG) noise --corner typical --samples 0 | tee build/typical_noise.txt
 	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
 
+# The configurations run at once, each into its own log, which is printed
+# whole when that run ends: the drawn core's runs fill the cores that the
+# last long runs of pawref.toml leave idle. Either failing fails the target.
 test: netlist layout pex
 	python3 -m pytest -q tests
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/logs; configs=(); pids=(); \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
+	    log=build/logs/$$(basename $$config .toml).log; \
+	    signoff run $$config > $$log 2>&1 & \
+	    configs+=($$config); pids+=($$!); \
+	done; \
+	status=0; \
+	for i in $${!pids[@]}; do \
+	    wait $${pids[$$i]} || status=1; \
+	    config=$${configs[$$i]}; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -277,19 +277,24 @@ def search(folder):
     return code, vrefs
 
 
-def bench_trim(folder):
+def bench_trim_search(folder):
     code, vrefs = search(folder)
-    codes, (corner,) = read_columns(os.path.join(folder, "corner.txt"), 1)
-    check_codes(codes, corner)
-    step_max, step_min = steps_mv(corner)
     return {
         "vref_v": float(vrefs[code]),
         "code": code,
         "code_ideal": code_ideal(vrefs),
         "vref_untrimmed_v": float(vrefs[8]),
-        "step_max_mv": step_max,
-        "step_min_mv": step_min,
     }
+
+
+def bench_trim(folder):
+    figures = bench_trim_search(folder)
+    codes, (corner,) = read_columns(os.path.join(folder, "corner.txt"), 1)
+    check_codes(codes, corner)
+    step_max, step_min = steps_mv(corner)
+    figures["step_max_mv"] = step_max
+    figures["step_min_mv"] = step_min
+    return figures
 
 
 def bench_tc(folder):
@@ -401,6 +406,7 @@ def bench_supply(folder):
 
 BENCHES = {
     "trim": bench_trim,
+    "trim_search": bench_trim_search,
     "tc": bench_tc,
     "core": bench_core,
     "noise": bench_noise,

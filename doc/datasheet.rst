@@ -259,7 +259,7 @@ project's own where marked.
      -
      - 1.2021 V
      - 1.196 to 1.204 V (own)
-     - CI (``trim``)
+     - CI (``trim_search``)
    * - Output voltage after trim
      - as above, process of each corner
      - 1.1989 V
@@ -301,14 +301,14 @@ project's own where marked.
      - 1.1990 V
      - 1.2056 V
      -
-     - CI (``trim``)
+     - CI (``trim``, ``trim_search``)
    * - Untrimmed output, sigma
      - as above
      - 6.41 mV
      - 6.42 mV
      - 6.42 mV
      -
-     - CI (``trim``)
+     - CI (``trim``, ``trim_search``)
    * - Trim step
      - largest change between adjacent codes, at the corner
      - 3.14 mV
@@ -329,7 +329,7 @@ project's own where marked.
      -
      - 14.01
      - 0 to 15 (own)
-     - CI (``trim``)
+     - CI (``trim_search``)
    * - Chosen code
      - 27 C, 3.3 V, no mismatch
      - 7
@@ -479,8 +479,9 @@ the transistor figures). The error is the largest difference in VREF from
 -40 to 125 C at the code that the transistors chose at 27 C and 3.3 V. The
 95th-percentile coefficient is taken over 1000 model samples with a fixed
 seed, each trimmed at 27 C. The sigma is the untrimmed spread at code 8,
-over the model's 1000 samples and over the 30 transistor
-samples of the ``trim`` bench.
+over the model's 1000 samples and over the 30 transistor samples of the
+``trim`` bench at typical and the ``trim_search`` bench at slow_cold and
+fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -755,7 +756,8 @@ The code is chosen once, at test, at 27 C and a supply of 3.3 V:
 3. Store that code in the static digital domain that drives TRIM[3:0].
 
 Over 30 fixed-seed mismatch samples this leaves the output within 1.1980 to
-1.2021 V at the typical, slow_cold and fast_hot processes (CI, ``trim``).
+1.2021 V at the typical, slow_cold and fast_hot processes (CI, ``trim`` at
+typical and ``trim_search`` at slow_cold and fast_hot).
 The code must be applied before or with the supply, as a static domain on the
 same VDD does, because the start-up and the settling figures of section 3
 hold with the code present from the start of the ramp.

@@ -811,7 +811,8 @@ The figures below come from the ``model`` bench in the CI run of section 10,
 on the extracted core. The error is the largest difference over the
 12 temperatures at the code that the transistors' own search chose. The
 transistor noise is the whole circuit's .noise at the corner temperature,
-the sigma beside it is the 30-sample figure of ``trim``.
+the sigma beside it is the 30-sample figure of ``trim`` at typical and of
+``trim_search`` at slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1

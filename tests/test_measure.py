@@ -60,6 +60,30 @@ def test_trim_missing_fails():
     assert code != 0 and not figures
 
 
+def test_trim_search_figures():
+    code, figures = run("trim_search", "trim_good")
+    assert code == 0
+    assert figures == pytest.approx({"code": 7, "vref_v": 1.199, "code_ideal": 7.25,
+                                     "vref_untrimmed_v": 1.203}, abs=1e-6)
+
+
+def test_trim_search_needs_no_corner_sweep():
+    code, figures = run("trim_search", "trim_search_only")
+    assert code == 0
+    assert figures["code"] == 9
+    assert figures["vref_v"] == pytest.approx(1.1988, abs=1e-6)
+    assert figures["code_ideal"] == pytest.approx(9.4, abs=1e-6)
+    assert figures["vref_untrimmed_v"] == pytest.approx(1.1958, abs=1e-6)
+    code, figures = run("trim", "trim_search_only")
+    assert code != 0 and not figures
+
+
+def test_trim_search_garbled_and_missing_fail():
+    for case in ("trim_garbled", "trim_wrong_code", "no_such_case"):
+        code, figures = run("trim_search", case)
+        assert code != 0 and not figures
+
+
 def test_choose_code_tie_and_order():
     assert measure.choose_code([1.19, 1.21, 1.25]) == 0
     assert measure.choose_code([1.25, 1.21, 1.199]) == 2

@@ -43,6 +43,11 @@ write("trim_wrong_code", "search.txt", codes, trim_27)
 write("trim_wrong_code", "corner.txt", codes, trim_corner)
 write_code("trim_wrong_code", 8)
 
+# search alone, 3 mV steps with 1.200 V at code 9.4, and no corner sweep
+trim_search = 1.200 + 0.003 * (codes - 9.4)
+write("trim_search_only", "search.txt", codes, trim_search)
+write_code("trim_search_only", 9)
+
 # garbled row
 os.makedirs(os.path.join(HERE, "trim_garbled"), exist_ok=True)
 with open(os.path.join(HERE, "trim_garbled", "search.txt"), "w") as handle:

@@ -1,0 +1,23 @@
+* trim_search  Pawref trim search at 27 C and 3.3 V for the corner's process
+* ----------------------------------------------------------------------------
+* trim_search.sp  Pawref trim search at 27 C and 3.3 V for the corner's process
+* ----------------------------------------------------------------------------
+*
+* The trim bench without its code sweep at the corner's temperature and
+* supply. The mismatch samples of the slow and fast corners judge only the
+* search, whose sweep is the same as trim's; the step rows at the corners
+* stay with trim, which has no samples there. The running state at the
+* corner is still checked, from one operating point.
+
+.include spice/pawref.spice
+.include benches/stimulus.inc
+
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Cload vref 0 10p
+
+.control
+set num_threads=1
+save v(vref) v(vdd) v(vdd_src)
+source benches/search.ngs
+.endc
+.end

@@ -75,8 +75,8 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | model_agreement | 2 mV or less | 0.022 mV | 0.024 mV | 0.020 mV | 0.029 mV | `model` |
 | tc_p95 (stretch) | 80 ppm/C or less | 21.7 ppm/C | 18.1 ppm/C | 21.1 ppm/C | 20.5 ppm/C | `model` |
 | vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1990 V | 1.2015 V | 1.1989 V | 1.2012 V | `trim` |
-| trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.04 to 11.27 | 4.55 to 14.01 | - | `trim` |
-| vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1981 to 1.2020 V | 1.1980 to 1.2021 V | - | `trim` |
+| trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.04 to 11.27 | 4.55 to 14.01 | - | `trim_search` |
+| vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1981 to 1.2020 V | 1.1980 to 1.2021 V | - | `trim_search` |
 | power_up_peak (own row) | 1.26 V or less | 1.2066 V | 1.2055 V | 1.1987 V | 1.2043 V | `ramp` |
 | core_phase_margin (own row) | 45 degrees or more | 87.5 deg | 87.8 deg | 88.0 deg | 85.7 deg | `core_loop` |
 | core_tc_box (`signoff/pawref_core.toml`) | 60 ppm/C or less | 8.8 ppm/C | 11.3 ppm/C | 8.5 ppm/C | - | `core` |
