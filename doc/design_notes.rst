@@ -668,6 +668,16 @@ Each failure met so far is listed with its cause and fix.
 32. **The kit's cap_cmim symbol printed its formula.** Its Tcl evaluation
     fails on ``w=26.5u``, so CN hides its symbol texts and its comment gives
     the size and capacitance.
+33. **CI over its 30 minutes again.** A clean clone took 1987 s and then
+    2234 s. Each of the 60 mismatch samples of slow_cold and fast_hot swept
+    all 16 codes a second time at the corner's temperature and supply, for
+    the step figures that only the nominal run is judged on, and the two
+    configurations ran one after the other, with most cores idle at the
+    end of each. The own rows ``trim_range_corners`` and
+    ``vref_trimmed_process`` now take their figures from ``trim_search``,
+    the same search with one operating point at the corner instead of the
+    second sweep (all 30 slow_cold samples give the same figures to the
+    last digit), and ``make test`` runs the two configurations at once.
 
 10. CPU time
 ============
@@ -684,6 +694,8 @@ simulations shared the machine, so an upper bound).
      - CPU time
    * - ``trim``
      - 107 s
+   * - ``trim_search``
+     - 78 s a run at slow_cold (30 samples and the nominal run, ``--samples 30``)
    * - ``tc``
      - 270 s (at fast_hot)
    * - ``noise``
@@ -705,12 +717,17 @@ simulations shared the machine, so an upper bound).
    * - ``model``
      - 262 s (262 to 295 s over the four corners run alone, section 11)
 
-The whole ``.ci/run`` on a clean clone took 1901 s (31.7 minutes) of wall
-time on 8 cores from ``make clean`` to the last ``signoff run``, with 218
-minutes of CPU time, against the 30 minutes that CI aims at. It ended in
-SIGNOFF OPEN on ``signoff/pawref.toml`` (the model row open, 1576 s for its
-rows) and SIGNOFF PASS on ``signoff/pawref_core.toml``. The 90 mismatch runs
-of ``trim`` take about two thirds of the time.
+The whole ``.ci/run`` on a clean clone of the last commit that changed a
+source took 1712 s (28.5 minutes) of wall time on 8 cores from ``make
+clean`` to the end of both ``signoff run`` commands, with 210 minutes of CPU
+time, within the 30 minutes that CI aims at. Both configurations ended in
+SIGNOFF PASS: ``signoff/pawref.toml`` took 1604 s for its rows and 78 s
+for its faults, and ``signoff/pawref_core.toml`` ran beside it and was done
+after about 8 minutes. Every figure of ``spec/values.csv`` equals that of
+the run before the change below (failure 33). The same work had taken 1901 s
+with 218 CPU minutes before failure 28, and 2234 s with 251 CPU minutes on
+a slower day of the same machine before failure 33, so the wall time moves
+by about 15% with the machine alone.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and

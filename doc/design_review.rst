@@ -222,11 +222,15 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        code 0 0.2 mV high after 5 us, so the trimming procedure asks a
        tester with a heavier load to wait longer per code.
      - ``make loads`` (22, 47 and 100 pF at typical and fast_hot)
-   * - The whole CI run took 1856 to 1901 s against its 30 minutes.
+   * - The whole CI run took 1856 to 1901 s against its 30 minutes, and
+       later 1987 and 2234 s.
      - minor
      - The search's sweep stands for the corner's at 27 C and 3.3 V, the
        code sweep runs with a loose truncation error, and the transient
-       operating points end at 40 us (design notes, failure 28).
+       operating points end at 40 us (design notes, failure 28). The
+       mismatch samples of the process corners run the search alone
+       (``trim_search``), and the two configurations run at once (failure
+       33): 1712 s.
      - the CI run of design notes, section 10
 
 4. Planted faults

@@ -125,6 +125,9 @@ Two commands set up and run everything:
     make         # netlists, then trim and noise at typical
     make test    # own tests, then signoff run on every configuration in signoff/
 
+`make test` runs the configurations at once and prints each one's whole
+output, ending in its verdict, when that run ends (logs in `build/logs/`).
+
 `make layout` draws the core with Magic from `layout/pawref_core.tcl` into
 `build/layout/pawref_core.gds`, and `make pex` writes the netlist that every
 bench simulates for it. `make notes` runs the benches behind the design notes,
