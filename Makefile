@@ -52,16 +52,14 @@ test: netlist layout pex
 	@mkdir -p build/logs; configs=(); pids=(); \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    log=build/logs/$$(basename $$config .toml).log; \
-	    signoff run $$config > $$log 2>&1 & \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
 	    configs+=($$config); pids+=($$!); \
 	done; \
 	status=0; \
 	for i in $${!pids[@]}; do \
 	    wait $${pids[$$i]} || status=1; \
-	    config=$${configs[$$i]}; \
-	    echo "== signoff run $$config"; \
-	    cat build/logs/$$(basename $$config .toml).log; \
+	    echo "== signoff run $${configs[$$i]}"; \
+	    cat build/logs/$$(basename $${configs[$$i]} .toml).log; \
 	done; \
 	exit $$status
 

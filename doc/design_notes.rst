@@ -875,10 +875,10 @@ the sigma beside it is the 30-sample figure of ``trim`` at typical and of
      - 9, 9
      - 7, 7
    * - CPU time of the bench
-     - 295 s
-     - 344 s
-     - 330 s
-     - 343 s
+     - 339 s
+     - 388 s
+     - 359 s
+     - 355 s
 
 The model's noise reads 2 to 3% low at every corner, because it adds the
 core's noise through the tap and through the buffer's bias in power, while
@@ -886,8 +886,8 @@ both come from the same devices. Its density at 1 kHz is 352 nV/rtHz at
 typical against 356 nV/rtHz on transistors.
 
 The CPU times were taken in the CI run, with up to eight simulations
-sharing the machine. The block runs take 48 to 87 s of them and the whole
-circuit 246 to 270 s, of which the whole circuit's noise analysis adds one
+sharing the machine. The block runs take 50 to 97 s of them and the whole
+circuit 277 to 290 s, of which the whole circuit's noise analysis adds one
 power-up. Run alone with ``signoff sim`` before the CI run, the bench took
 262 to 295 s at the four corners, with the same figures to the digits shown
 except the error at slow_cold (0.025 mV) and the box coefficients of the

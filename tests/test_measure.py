@@ -70,10 +70,8 @@ def test_trim_search_figures():
 def test_trim_search_needs_no_corner_sweep():
     code, figures = run("trim_search", "trim_search_only")
     assert code == 0
-    assert figures["code"] == 9
-    assert figures["vref_v"] == pytest.approx(1.1988, abs=1e-6)
-    assert figures["code_ideal"] == pytest.approx(9.4, abs=1e-6)
-    assert figures["vref_untrimmed_v"] == pytest.approx(1.1958, abs=1e-6)
+    assert figures == pytest.approx({"code": 9, "vref_v": 1.1988, "code_ideal": 9.4,
+                                     "vref_untrimmed_v": 1.1958}, abs=1e-6)
     code, figures = run("trim", "trim_search_only")
     assert code != 0 and not figures
 
