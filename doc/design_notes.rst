@@ -718,12 +718,14 @@ simulations shared the machine, so an upper bound).
      - 262 s (262 to 295 s over the four corners run alone, section 11)
 
 The whole ``.ci/run`` on a clean clone of the last commit that changed a
-source took 1712 s (28.5 minutes) of wall time on 8 cores from ``make
-clean`` to the end of both ``signoff run`` commands, with 210 minutes of CPU
-time, within the 30 minutes that CI aims at. Both configurations ended in
-SIGNOFF PASS: ``signoff/pawref.toml`` took 1604 s for its rows and 78 s
-for its faults, and ``signoff/pawref_core.toml`` ran beside it and was done
-after about 8 minutes. Every figure of ``spec/values.csv`` equals that of
+source took 1554 s (25.9 minutes) of wall time on 8 cores from ``make
+clean`` to the end of both ``signoff run`` commands, with 195 minutes of CPU
+time, within the 30 minutes that CI aims at (the run before it, on the same
+sources but for a test and the recipe's wording, took 1712 s with 210 CPU
+minutes). Both configurations ended in SIGNOFF PASS: ``signoff/pawref.toml``
+took 1471 s for its rows and 56 s for its faults, and
+``signoff/pawref_core.toml`` ran beside it and was done after about 7
+minutes. Every figure of ``spec/values.csv`` equals that of
 the run before the change below (failure 33). The same work had taken 1901 s
 with 218 CPU minutes before failure 28, and 2234 s with 251 CPU minutes on
 a slower day of the same machine before failure 33, so the wall time moves
@@ -875,10 +877,10 @@ the sigma beside it is the 30-sample figure of ``trim`` at typical and of
      - 9, 9
      - 7, 7
    * - CPU time of the bench
-     - 339 s
-     - 388 s
-     - 359 s
-     - 355 s
+     - 323 s
+     - 367 s
+     - 363 s
+     - 352 s
 
 The model's noise reads 2 to 3% low at every corner, because it adds the
 core's noise through the tap and through the buffer's bias in power, while
@@ -886,8 +888,8 @@ both come from the same devices. Its density at 1 kHz is 352 nV/rtHz at
 typical against 356 nV/rtHz on transistors.
 
 The CPU times were taken in the CI run, with up to eight simulations
-sharing the machine. The block runs take 50 to 97 s of them and the whole
-circuit 277 to 290 s, of which the whole circuit's noise analysis adds one
+sharing the machine. The block runs take 50 to 100 s of them and the whole
+circuit 266 to 284 s, of which the whole circuit's noise analysis adds one
 power-up. Run alone with ``signoff sim`` before the CI run, the bench took
 262 to 295 s at the four corners, with the same figures to the digits shown
 except the error at slow_cold (0.025 mV) and the box coefficients of the

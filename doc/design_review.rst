@@ -230,7 +230,7 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        operating points end at 40 us (design notes, failure 28). The
        mismatch samples of the process corners run the search alone
        (``trim_search``), and the two configurations run at once (failure
-       33): 1712 s.
+       33): 1712 s, then 1554 s.
      - the CI run of design notes, section 10
 
 4. Planted faults
