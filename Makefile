@@ -38,8 +38,9 @@ build/layout/pawref_core.gds: layout/pawref_core.tcl
 	@grep -q 'pawref_core bbox' build/layout/pawref_core.log && test -s $@ || \
 	    { grep -i 'error' build/layout/pawref_core.log | head; echo "layout failed"; rm -f $@; exit 1; }
 
-# the main job: trimmed output, chosen code and noise at typical
-typical: netlist
+# the main job: trimmed output, chosen code and noise at typical, on the
+# extracted core that it simulates
+typical: netlist pex
 	signoff sim $(CONFIG) trim --corner typical --samples 0 | tee build/typical_trim.txt
 	signoff sim $(CONFIG) noise --corner typical --samples 0 | tee build/typical_noise.txt
 	@grep -ho 'vref_v=[^ ,]*\|code=[^ ,]*\|vn_uvrms=[^ ,]*' build/typical_trim.txt build/typical_noise.txt
