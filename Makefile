@@ -100,15 +100,16 @@ doc/schematics/%.png: xschem/%.sch xschem/xschemrc xschem/plot_schematic.py
 
 # benches behind the design notes, on the schematic netlists because they
 # name devices; each bench keeps one run folder, so its corners run in turn
-NOTES        := margins blocks release shares
-NOTE_CORNERS := typical slow_cold fast_hot
+NOTES                := margins blocks release shares
+NOTE_CORNERS         := typical slow_cold fast_hot
+NOTE_CORNERS_margins := typical slow_cold fast_hot fast_cold
 
 notes: $(NOTES:%=build/notes/%.txt)
 
 build/notes/%.txt: benches/notes/%.sp benches/notes.toml netlist
 	@mkdir -p $(@D)
 	@rm -f $@
-	for corner in $(NOTE_CORNERS); do \
+	for corner in $(or $(NOTE_CORNERS_$*),$(NOTE_CORNERS)); do \
 	    signoff sim benches/notes.toml $* --corner $$corner --schematic > /dev/null || exit 1; \
 	    run=build/signoff/notes.sim.$*/spec/$*/$$corner; \
 	    { grep -E '^[a-z0-9_]+ = [-0-9.eE+]+$$' $$run/run.log; \

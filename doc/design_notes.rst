@@ -327,7 +327,7 @@ It agrees with an operating point a code within 1 uV. ``trim`` takes its
 state at the corner from the same sweep there. Every other operating point
 (the state at the corner, each temperature of ``tc`` and ``core``, and the
 operating points of ``.noise`` and ``.ac``) is ngspice's transient operating
-point, a 50 us power-up with 0.1 us steps and no Newton iteration first. Nothing names an inner node of a cell, so the extracted core runs the
+point, a 40 us power-up with 0.1 us steps and no Newton iteration first. Nothing names an inner node of a cell, so the extracted core runs the
 same way as the schematic.
 
 Each crossing that the specification's ranges allow was run once with a
@@ -451,7 +451,7 @@ silicon reproduces it.
 =============
 
 ``layout/pawref_core.tcl`` draws the core in Magic (``make layout``). The
-cell is 317.8 by 259.4 um, 84,155 um2 by signoff's LVS. Its blocks are placed
+cell is 320.0 by 262.9 um, 84,155 um2 by signoff's LVS. Its blocks are placed
 as follows.
 
 .. list-table::

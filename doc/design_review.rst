@@ -9,8 +9,9 @@ The plan was reviewed before the first schematic by reviewers who had only the
 specification and the plan, and a second time later by reading. Each finding
 below is kept with its failing case, its severity, the fix and the run that
 covers it. Runs named ``signoff run`` are the whole configuration
-``signoff/pawref.toml`` on the schematic netlists; runs named ``signoff sim``
-are one bench at one corner.
+``signoff/pawref.toml``, which simulates the extracted core with the
+schematic netlists of the other cells; runs named ``signoff sim`` are one
+bench at one corner.
 
 The findings of the first review are listed in the table below.
 
@@ -81,7 +82,8 @@ The findings of the first review are listed in the table below.
    * - ΔVBE is NF(T) VT ln 8, 1.8% high at 27 C and 3.3% at 125 C.
      - minor
      - The model takes ΔVBE(T) from simulation.
-     - not built yet (``model`` in ``signoff/pending``)
+     - the diode block of the ``model`` bench at every corner in
+       ``signoff run``
    * - The plan's VBE of 0.95 V at slow_cold is about 0.80 V.
      - minor
      - Node table replaced by the first operating point.

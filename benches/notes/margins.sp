@@ -67,7 +67,7 @@ end
 
 set cell = buffer
 set model = nsg13_hv_nmos
-foreach device m3 m4 m5
+foreach device m3 m4 m5 mcl
   let vds = abs(@n.xdut.xblocks.x{$cell}.x{$device}.{$model}[vds])
   let vdss = abs(@n.xdut.xblocks.x{$cell}.x{$device}.{$model}[vdss])
   let margin = vds - vdss

@@ -122,8 +122,12 @@ Circuit Design course (section 2.1), with the changes below.
 
 Two commands set up and run everything:
 
-    make         # netlists, then trim and noise at typical
+    make         # netlists, core layout and extraction, then trim and noise at typical
     make test    # own tests, then signoff run on every configuration in signoff/
+
+`make` on a fresh clone prints the trimmed output, the chosen code and the
+noise at typical (`vref_v`, `code`, `vn_uvrms`) after about 2.5 minutes (138 s
+of wall time with an empty HOME).
 
 `make test` runs the configurations at once and prints each one's whole
 output, ending in its verdict, when that run ends (logs in `build/logs/`).
