@@ -13,7 +13,7 @@ CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
 .PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean \
-        notes loads plots model model-codes model-trim model-noise
+        notes loads plots model model-codes model-trim model-noise tc-mismatch
 
 all: netlist typical
 
@@ -136,6 +136,25 @@ build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
 	done
 	@[ $$(grep -c 'pm_deg=' $@) -eq $$(( $(words $(LOADS)) * $(words $(LOAD_CORNERS)) )) ] || \
 	    { echo "loads: a run printed no phase margin"; rm -f $@; exit 1; }
+	@cat $@
+
+# tc on transistors over the 30 fixed-seed mismatch samples at typical, for
+# the notes; the spread script fails on a sample without its figure
+TC_SAMPLES := 30
+TC_RUN     := build/signoff/tc_mismatch
+
+tc-mismatch: build/notes/tc_mismatch.txt
+
+build/notes/tc_mismatch.txt: benches/tc.sp benches/measure.py benches/notes/tc_spread.py netlist pex
+	@mkdir -p $(@D)
+	@rm -f $@
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) tc --corner typical --samples $(TC_SAMPLES) -j 2 --out $(TC_RUN) \
+	    > build/notes/tc_mismatch.log 2>&1; status=$$?; \
+	python3 benches/notes/tc_spread.py $(TC_RUN)/spec/tc typical $(TC_SAMPLES) > $@.part || status=1; \
+	echo "wall_s = $$(( $$(date +%s) - start ))" >> $@.part; \
+	[ $$status -eq 0 ] || { tail -n 5 build/notes/tc_mismatch.log; cat $@.part; exit 1; }; \
+	mv $@.part $@
 	@cat $@
 
 # ----------------------------------------------------------------------------

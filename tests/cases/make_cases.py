@@ -105,6 +105,26 @@ for folder, late in (("ramp_settles", 0.0), ("ramp_never", 0.05)):
     vref = np.where(times < 1e-3, 0.0, 1.2 * (1 - np.exp(-(times - 1e-3) / 5e-6)) - late)
     write(folder, "ramp_1ms.txt", times, vref)
 
+# supply dip to 1.0 V from 5 us to 27 us; the output falls with tau 2 us in
+# the dip and comes back from zero with tau 5 us, to 1.2 V, 50 mV short of
+# it, or from a 120 mV overshoot with tau 4 us
+times = np.linspace(0, 90e-6, 451)
+dip_vdd = np.interp(times, [0, 5e-6, 6e-6, 26e-6, 27e-6, 90e-6], [3.3, 3.3, 1.0, 1.0, 3.3, 3.3])
+dip_idd = np.where((times > 5e-6) & (times < 27e-6), 0.0, 30e-6)
+falling = np.where(times < 5e-6, 1.2, 1.2 * np.exp(-(times - 5e-6) / 2e-6))
+since = np.maximum(times - 27e-6, 0.0)
+recoveries = {"brownout_settles": 1.2 * (1 - np.exp(-since / 5e-6)),
+              "brownout_never": 1.15 * (1 - np.exp(-since / 5e-6)),
+              "brownout_overshoot": 1.2 + 0.12 * np.exp(-since / 4e-6)}
+for folder, recovery in recoveries.items():
+    write(folder, "brownout.txt", times, np.where(times < 27e-6, falling, recovery), dip_vdd, dip_idd)
+settled = np.where(times < 27e-6, falling, recoveries["brownout_settles"])
+write("brownout_dead", "brownout.txt", times, settled, dip_vdd, np.full(451, 0.2e-6))
+write("brownout_no_dip", "brownout.txt", times, settled, np.full(451, 3.3), dip_idd)
+write("brownout_garbled", "brownout.txt", times, settled, dip_vdd, dip_idd)
+with open(os.path.join(HERE, "brownout_garbled", "brownout.txt"), "a") as handle:
+    handle.write("9.02e-05 nan 9.02e-05 3.3 9.02e-05\n")
+
 # dead reference at DC
 write("ramp_dead", "search.txt", codes, trim_27)
 write_code("ramp_dead", 7)
@@ -245,6 +265,26 @@ for case in ("curves_good", "curves_missing", "curves_garbled"):
                       np.where(slow_times < 1e-3, 0.0, 1.2 * (1 - np.exp(-(slow_times - 1e-3) / 5e-6))))
 with open(os.path.join(HERE, "curves_garbled", "psrr", "slow_cold", "psrr.txt"), "a") as handle:
     handle.write("1.0e+06 -\n")
+
+# box coefficients of 30 mismatch samples as tc_spread.py finds them, 5 to
+# 19.5 ppm/C in steps of 0.5 rising and falling with the seed, 29 samples,
+# and one sample whose run printed no figure
+spread_values = 5 + 0.5 * np.arange(30)
+spread_cases = {"spread_rising": spread_values, "spread_falling": spread_values[::-1],
+                "spread_short": spread_values[:29], "spread_garbled": spread_values}
+for folder, values in spread_cases.items():
+    for seed, value in enumerate(values, 1):
+        run = os.path.join(HERE, folder, "tc", f"typical_sample_{seed}")
+        os.makedirs(run, exist_ok=True)
+        with open(os.path.join(run, "post.log"), "w") as handle:
+            if folder == "spread_garbled" and seed == 17:
+                handle.write("measure: tc: tc.txt: missing\n")
+            else:
+                handle.write(f"box_ppm = {value:.8g}\nvref_min_v = 1.1975\nvref_max_v = 1.1992\n")
+    nominal = os.path.join(HERE, folder, "tc", "typical")
+    os.makedirs(nominal, exist_ok=True)
+    with open(os.path.join(nominal, "post.log"), "w") as handle:
+        handle.write("box_ppm = 8.2\n")
 
 # ----------------------------------------------------------------------------
 # Model: an ideal PTAT and CTAT pair
