@@ -17,6 +17,13 @@ RUNNING_A = 12e-6
 # A running reference lies within this of 1.200 V at any code and corner
 RUNNING_BAND_V = 0.1
 
+# Supply dip of benches/brownout.sp: the falling edge starts at 5 us, the
+# supply sits at 1.0 V from 6 us to 26 us and is back at 27 us
+DIP_START = 5e-6
+DIP_LOW_END = 26e-6
+DIP_RETURN = 27e-6
+DIP_LOW_V = 1.0
+
 
 class MeasureError(Exception):
     pass
@@ -385,6 +392,34 @@ def bench_ramp(folder):
     }
 
 
+def bench_brownout(folder):
+    times, (vref, vdd, idd) = read_columns(os.path.join(folder, "brownout.txt"), 3)
+    if times[0] > 0 or times[-1] <= DIP_RETURN:
+        raise MeasureError("brown-out run does not hold the whole dip")
+    running = float(np.interp(DIP_START, times, vref))
+    running_vdd = float(np.interp(DIP_START, times, vdd))
+    running_idd = float(np.interp(DIP_START, times, idd))
+    if abs(running - TARGET_V) > RUNNING_BAND_V:
+        raise MeasureError(f"output before the dip is {running:.4g} V, not the running state")
+    if running_idd < RUNNING_A:
+        raise MeasureError(f"supply current before the dip is {running_idd * 1e6:.3g} uA, so the core is not running")
+
+    # the deck's supply must really have dipped and come back
+    dip = (times >= DIP_START) & (times <= DIP_RETURN)
+    returned = float(np.interp(DIP_RETURN, times, vdd))
+    if np.min(vdd[dip]) > DIP_LOW_V + 0.05 or abs(returned - running_vdd) > BAND * running_vdd:
+        raise MeasureError("supply does not dip to 1.0 V and return")
+
+    after = times >= DIP_START
+    return {
+        "settle_us": settle_us(times, vref, DIP_RETURN, running),
+        "peak_v": peak_v(times[after], vref[after]),
+        "running_v": running,
+        "dip_vref_v": float(np.min(vref[dip])),
+        "dip_idd_ua": float(np.interp(DIP_LOW_END, times, idd)) * 1e6,
+    }
+
+
 def supply_currents(folder, name):
     times, (core, start) = read_columns(os.path.join(folder, name), 2)
     stop = times[-1]
@@ -414,6 +449,7 @@ BENCHES = {
     "loop": bench_loop,
     "core_loop": bench_core_loop,
     "ramp": bench_ramp,
+    "brownout": bench_brownout,
     "startup": bench_startup,
     "supply": bench_supply,
 }

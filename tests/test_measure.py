@@ -344,3 +344,37 @@ def test_ramp_peak_without_overshoot():
 def test_peak_needs_a_waveform():
     with pytest.raises(measure.MeasureError):
         measure.peak_v([0.0], [1.2])
+
+
+# ----------------------------------------------------------------------------
+# Brown-out
+# ----------------------------------------------------------------------------
+
+def test_brownout_settles():
+    code, figures = run("brownout", "brownout_settles")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(5 * math.log(100), abs=0.2)
+    assert figures["peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["running_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["dip_vref_v"] < 1e-3
+    assert figures["dip_idd_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_brownout_never_settles_prints_run_length():
+    code, figures = run("brownout", "brownout_never")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(63.0, abs=0.01)
+
+
+def test_brownout_overshoot():
+    code, figures = run("brownout", "brownout_overshoot")
+    assert code == 0
+    assert figures["peak_v"] == pytest.approx(1.32, abs=1e-6)
+    # 0.12 e^-t/4us falls to 0.012 at 4 ln 10 us
+    assert figures["settle_us"] == pytest.approx(4 * math.log(10), abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["brownout_dead", "brownout_no_dip", "brownout_garbled", "no_such_case"])
+def test_brownout_refuses(case):
+    code, figures = run("brownout", case)
+    assert code != 0 and not figures
