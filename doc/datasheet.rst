@@ -414,6 +414,20 @@ project's own where marked.
      - 1.2066 V
      - 1.26 V max (own)
      - CI (``ramp``)
+   * - Brown-out settling
+     - to 1% after a 20 us dip to 1.0 V with 1 us edges
+     - 2.8 us
+     - 6.2 us
+     - 11.5 us
+     - 50 us max (own)
+     - CI (``brownout``)
+   * - Brown-out peak
+     - highest output in and after that dip
+     - 1.1931 V
+     - 1.2035 V
+     - 1.2085 V
+     - 1.26 V max (own)
+     - CI (``brownout``)
    * - Buffer phase margin
      - 10 pF
      - 73.8 deg
@@ -736,6 +750,12 @@ state, and then rises to its final value. On the 1 ms ramp the output rises
 through 0.5 V at a supply of 1.33 to 1.71 V and enters its 1% band at 2.18 to
 2.23 V. A converter that takes VREF as its reference must therefore wait for
 the settling time after its supply is up.
+
+A dip of the supply to 1.0 V for 20 us starves the core, and the output falls
+to 0.31 to 0.48 V (``brownout``). When the supply returns, the start-up
+circuit restarts the core by itself, and VREF is back within 1% of its value
+before the dip 2.8 to 11.5 us after the supply's rising edge ends, without
+rising above 1.2085 V.
 
 The highest output on either ramp is 1.2066 V at typical, 7.6 mV above the
 final value, against the project's own limit of 1.26 V. A clamp on the gate

@@ -274,6 +274,46 @@ core's branch current at release is four times the copy's current there.
 The start-up draws 0.395 uA after release at fast_cold (ff MOS, wcs
 passives, -40 C, 3.6 V), its highest, against the 0.5 uA row.
 
+A supply dip to 1.0 V starves the core, so the output falls and the
+start-up has to kick the core again when the supply returns. The
+``brownout`` bench holds the running reference at code 8, dips the supply
+with 1 us edges to 1.0 V for 20 us and measures from the end of the
+rising edge until the output stays within 1% of its value before the dip.
+The figures below come from ``signoff sim signoff/pawref.toml brownout``
+at each corner (extracted core, about 26 s of CPU a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest output in the dip
+     - Supply current at the end of the dip
+     - Settling after the return
+     - Highest output
+   * - slow_cold
+     - 0.348 V
+     - 0.49 uA
+     - 11.5 us
+     - 1.2085 V
+   * - typical
+     - 0.308 V
+     - 0.55 uA
+     - 6.2 us
+     - 1.2035 V
+   * - fast_hot
+     - 0.481 V
+     - 5.08 uA
+     - 2.8 us
+     - 1.1931 V
+   * - fast_cold
+     - 0.386 V
+     - 0.56 uA
+     - 8.6 us
+     - 1.2071 V
+
+The own rows hold the settling to 50 us and the highest output to the
+1.26 V of ``power_up_peak``.
+
 5. Trim and mismatch
 ====================
 
