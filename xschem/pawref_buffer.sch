@@ -32,16 +32,18 @@ the 5625 um2 MIM limit} 580 130 0 0 0.25 0.25 {layer=4}
 T {cancels the pole
 at the M2 gate} 1080 -50 0 0 0.25 0.25 {layer=4}
 T {Clamp on x} 1140 -630 0 0 0.4 0.4 {}
-T {quarter of the
-core unit, 2 uA} 1330 -500 0 0 0.25 0.25 {layer=4}
+T {eighth of the
+core unit, 1 uA} 1330 -500 0 0 0.25 0.25 {layer=4}
 T {four times MCL} 1330 -360 0 0 0.25 0.25 {layer=4}
-T {M5 at a quarter of
+T {M5 at an eighth of
 its current density} 1330 -250 0 0 0.25 0.25 {layer=4}
 T {follower on x} 1580 -360 0 0 0.25 0.25 {layer=4}
 T {The first stage pulls x to VSS while the output is low, which cuts
 M5 off. When the output arrives, x climbs back a whole VGS and
 drags the output up through Cc, by up to 0.36 V at power-up. MCL
-keeps x within about 150 mV of the point where M5 conducts.} 1330 -180 0 0 0.25 0.25 {}
+holds x about 230 mV below its running level. Closer, MCL conducts
+in normal operation and loads x: at 2 uA of bias it drew 78 nA and
+cost 25 dB of loop gain, at 1 uA it draws about 13 nA.} 1330 -180 0 0 0.25 0.25 {}
 T {Feedback divider} 1140 80 0 0 0.4 0.4 {}
 T {23 identical units, 2 uA in the string} 1140 290 0 0 0.25 0.25 {layer=4}
 T {Estimated wire loads} -260 400 0 0 0.4 0.4 {}
@@ -219,9 +221,9 @@ C {sg13g2_pr/rppd.sym} 540 -70 0 0 {name=RZ w=1e-6 l=46e-6 model=rppd body=vss s
 C {sg13g2_pr/cap_cmim.sym} 540 30 0 0 {name=CC[1..4] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 540 -20 0 0 {name=l22 sig_type=std_logic lab=zc}
 C {sg13g2_pr/cap_cmim.sym} 960 -20 0 0 {name=CFF model=cap_cmim w=51e-6 l=51e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MCB l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MCB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=2.72p as=2.72p pd=16.68u ps=16.68u}
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 1160 -480 0 0 {name=l23 sig_type=std_logic lab=pg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -360 0 0 {name=MCR2 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
