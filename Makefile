@@ -13,7 +13,7 @@ CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
 .PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean \
-        notes loads plots model model-codes model-trim model-noise tc-mismatch
+        notes loads plots model model-codes model-trim model-noise tc-mismatch trim-records
 
 all: netlist typical
 
@@ -142,6 +142,9 @@ build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
 
 # tc on transistors over the 30 fixed-seed mismatch samples at typical, for
 # the notes; the spread script fails on a sample without its figure
+# cores for the record runs below: make RECORD_JOBS=8 on an idle machine
+RECORD_JOBS ?= 2
+
 TC_SAMPLES := 30
 TC_RUN     := build/signoff/tc_mismatch
 
@@ -151,11 +154,35 @@ build/notes/tc_mismatch.txt: benches/tc.sp benches/measure.py benches/notes/tc_s
 	@mkdir -p $(@D)
 	@rm -f $@
 	@start=$$(date +%s); \
-	signoff sim $(CONFIG) tc --corner typical --samples $(TC_SAMPLES) -j 2 --out $(TC_RUN) \
+	signoff sim $(CONFIG) tc --corner typical --samples $(TC_SAMPLES) -j $(RECORD_JOBS) --out $(TC_RUN) \
 	    > build/notes/tc_mismatch.log 2>&1; status=$$?; \
 	python3 benches/notes/tc_spread.py $(TC_RUN)/spec/tc typical $(TC_SAMPLES) > $@.part || status=1; \
 	echo "wall_s = $$(( $$(date +%s) - start ))" >> $@.part; \
 	[ $$status -eq 0 ] || { tail -n 5 build/notes/tc_mismatch.log; cat $@.part; exit 1; }; \
+	mv $@.part $@
+	@cat $@
+
+# The trim search on every mismatch sample: 30 at each skewed process with
+# typical passives (benches/samples.toml) and 300 at typical. Every sample
+# must give its figures.
+TRIM_RECORDS := sf_typical:30 fs_typical:30 typical:300
+
+trim-records: build/notes/trim_records.txt
+
+build/notes/trim_records.txt: benches/trim_search.sp benches/search.ngs benches/sweep.ngs benches/samples.toml \
+                              benches/notes/trim_spread.py netlist pex
+	@mkdir -p $(@D)
+	@rm -f $@ $@.part
+	@start=$$(date +%s); status=0; \
+	for record in $(TRIM_RECORDS); do \
+	    corner=$${record%%:*}; samples=$${record#*:}; run=build/signoff/trim_records.$$corner; \
+	    config=$(CONFIG); [ $$corner = typical ] || config=benches/samples.toml; \
+	    signoff sim $$config trim_search --corner $$corner --samples $$samples -j $(RECORD_JOBS) \
+	        --out $$run > build/notes/trim_records.$$corner.log 2>&1 || status=1; \
+	    python3 benches/notes/trim_spread.py $$run/spec/trim_search $$corner $$samples >> $@.part || status=1; \
+	done; \
+	echo "wall_s = $$(( $$(date +%s) - start ))" >> $@.part; \
+	[ $$status -eq 0 ] || { cat $@.part; exit 1; }; \
 	mv $@.part $@
 	@cat $@
 

@@ -367,8 +367,9 @@ It agrees with an operating point a code within 1 uV. ``trim`` takes its
 state at the corner from the same sweep there. Every other operating point
 (the state at the corner, each temperature of ``tc`` and ``core``, and the
 operating points of ``.noise`` and ``.ac``) is ngspice's transient operating
-point, a 40 us power-up with 0.1 us steps and no Newton iteration first. Nothing names an inner node of a cell, so the extracted core runs the
-same way as the schematic.
+point, a 40 us power-up with 0.07 us steps and no Newton iteration first
+(failure 34). Nothing names an inner node of a cell, so the extracted core
+runs the same way as the schematic.
 
 Each crossing that the specification's ranges allow was run once with a
 temporary corner added to a copy of the configuration (``signoff sim
@@ -718,6 +719,25 @@ Each failure met so far is listed with its cause and fix.
     the same search with one operating point at the corner instead of the
     second sweep (all 30 slow_cold samples give the same figures to the
     last digit), and ``make test`` runs the two configurations at once.
+34. **No operating point on four mismatch samples.** With 0.1 us steps the
+    power-up of the transient operating point stopped at its first time
+    point in a Q2 unit of the extracted core ('timestep too small'), on
+    sample 22 of 30 at fs MOS with typical passives and on samples 93, 220
+    and 296 of 300 at typical, so ``trim_search`` gave those samples no
+    figures. A 1 us supply ramp in the power-up (the last argument of
+    ``optran``) let the three typical samples finish but not the fs
+    sample, while 0.05, 0.07 and 0.08 us steps let all four finish with the
+    same code and state. The steps are 0.07 us, and ``make trim-records``
+    runs the search on 360 samples (section 5).
+35. **The buffer clamp loaded its own stage.** MCL carried 63 to 90 nA in
+    normal operation (``make notes``), because the clamp held ``x`` only
+    about 170 mV below its running level, and in weak inversion the
+    distance sets the leak for a given pull-down current whatever the
+    sizes. The clamp bias MCB is halved to 1 uA, which moves the clamp
+    about 60 mV further down. MCL now carries about 13 nA, the buffer loop
+    gain at 10 Hz rises to 75 to 79 dB, and the power-up peak rises from
+    1.2066 V to 1.2254 V against 1.26 V. A bias of 0.5 uA cut MCL to
+    2.6 nA but took the peak to 1.2498 V.
 
 10. CPU time
 ============
