@@ -735,7 +735,9 @@ Each failure met so far is listed with its cause and fix.
     distance sets the leak for a given pull-down current whatever the
     sizes. The clamp bias MCB is halved to 1 uA, which moves the clamp
     about 60 mV further down. MCL now carries about 13 nA, the buffer loop
-    gain at 10 Hz rises to 75 to 79 dB, and the power-up peak rises from
+    gain at 10 Hz rises from 64.6 to 78.9 dB at typical and from 60.9 to
+    75.3 dB at fast_cold (``loop``, extracted core), and the power-up peak
+    rises from
     1.2066 V to 1.2254 V against 1.26 V. A bias of 0.5 uA cut MCL to
     2.6 nA but took the peak to 1.2498 V.
 

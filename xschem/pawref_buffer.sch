@@ -43,7 +43,7 @@ M5 off. When the output arrives, x climbs back a whole VGS and
 drags the output up through Cc, by up to 0.36 V at power-up. MCL
 holds x about 230 mV below its running level. Closer, MCL conducts
 in normal operation and loads x: at 2 uA of bias it drew 78 nA and
-cost 25 dB of loop gain, at 1 uA it draws about 13 nA.} 1330 -180 0 0 0.25 0.25 {}
+cost 24 dB of loop gain, at 1 uA it draws about 13 nA.} 1330 -180 0 0 0.25 0.25 {}
 T {Feedback divider} 1140 80 0 0 0.4 0.4 {}
 T {23 identical units, 2 uA in the string} 1140 290 0 0 0.25 0.25 {layer=4}
 T {Estimated wire loads} -260 400 0 0 0.4 0.4 {}
