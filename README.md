@@ -141,7 +141,12 @@ drawn in xschem (`xschem/*.sch`), and `make schematic-plots` regenerates their
 pictures in `doc/schematics/` from xschem's SVG export. `make model` runs the
 model bench at typical, and `make model-codes`, `make model-trim` and `make
 model-noise` write the model's longer records at every corner under
-`build/model`. The project needs the IHP SG13G2 kit under `PDK_ROOT` (default
+`build/model`. The record runs of the design notes are make targets too:
+`make tc-mismatch` (the box coefficient over 30 mismatch samples at
+typical), `make trim-records` (the trim search over 30 samples at each
+skewed process and 300 at typical) and `make crossings` (every bench at the
+crossings of the specification's ranges). They use two cores unless told
+otherwise (`make RECORD_JOBS=8 trim-records`). The project needs the IHP SG13G2 kit under `PDK_ROOT` (default
 `/opt/pdk`), xschem, ngspice, Magic, Python 3 with numpy, scipy, pytest,
 matplotlib and the klayout module, and `signoff`, the project's sign-off
 command. The schematic pictures also need ImageMagick. The last line of
