@@ -43,36 +43,104 @@ class Corner:
         self.pdk_root = environment.get("PDK_ROOT", "/opt/pdk")
 
 
-def run_blocks(corner, structure):
-    """Device, trim tree and core-and-buffer runs at the corner."""
-    folder = lambda name: os.path.join(corner.folder, name)  # noqa: E731
-    blocks.run_deck(folder("devices"), "devices",
-                    blocks.devices_deck(corner.header, corner.netlist, structure, corner.temp), corner.pdk_root)
-    blocks.run_deck(folder("trim"), "trim",
-                    blocks.trim_deck(corner.header, corner.netlist, corner.temp), corner.pdk_root)
-    blocks.run_deck(folder("blocks"), "state",
-                    blocks.state_deck(corner.header, corner.netlist, corner.temp, corner.vdd), corner.pdk_root)
-    nodesets = blocks.write_nodesets(folder("blocks"))
-    for analysis in blocks.BLOCK_ANALYSES:
-        deck = blocks.blocks_deck(corner.header, corner.netlist, corner.temp, corner.vdd, nodesets, analysis)
-        blocks.run_deck(folder("blocks"), analysis, deck, corner.pdk_root)
-    return (blocks.read_devices(folder("devices")), blocks.read_trim(folder("trim")),
-            blocks.read_blocks(folder("blocks"), corner.temp, corner.vdd))
+def block_folder(corner, name):
+    return os.path.join(corner.folder, name)
+
+
+def temperature_tables(model, **curves):
+    """Functions of temper for model.inc, on the block temperatures."""
+    temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
+    return {name: (temperatures, np.broadcast_to(values, temperatures.shape)) for name, values in curves.items()}
+
+
+def run_pair(corner, structure, model, current, current_1):
+    """Pair on the predicted current, MN1's source at the predicted VBE1."""
+    temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
+    folder = block_folder(corner, "pair")
+    parameters = blocks.device_parameters(structure, ["pair_1", "pair_2", "pair_cascode_1", "pair_cascode_2"])
+    parameters.update(drain_low=blocks.DRAIN_LOW_V, drain_high=blocks.DRAIN_HIGH_V)
+    functions = temperature_tables(model, branch_current=current,
+                                   source_level=model.vbe("q1", temperatures, current_1))
+    blocks.run_block(folder, "pair", corner, parameters, functions)
+    return blocks.read_pair(folder, current)
+
+
+def run_mirror(corner, structure, model, current, levels):
+    """Mirror with the diode forced and each copy's drain at its predicted level."""
+    temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
+    folder = block_folder(corner, "mirror")
+    parameters = blocks.device_parameters(structure, ["mirror_1", "mirror_2", "mirror_3", "mirror_cascode_1",
+                                                      "mirror_cascode_2", "mirror_cascode_3"])
+    functions = temperature_tables(model, branch_current=current,
+                                   bias_ohm=model.rb_units * model.unit["b"](temperatures),
+                                   copy_1_level=levels["ng"], copy_3_level=levels["tap15"])
+    search = blocks.needs_search_state(corner.temp, corner.vdd)
+    blocks.run_block(folder, "mirror", corner, parameters, functions)
+    return blocks.read_mirror(folder, current, search)
+
+
+def run_buffer(corner, structure, model, current, levels):
+    """Buffer alone, its bias held at the predicted pg and pc."""
+    folder = block_folder(corner, "buffer")
+    parameters = blocks.device_parameters(structure, ["input_1", "load_1"])
+    functions = temperature_tables(model, branch_current=current, bias_pg=levels["pg_drop"],
+                                   bias_pc=levels["pc_drop"])
+    blocks.run_block(folder, "buffer", corner, parameters, functions)
+    return blocks.read_buffer(folder, current)
+
+
+def run_core_noise(corner, code, freqs):
+    """Core and trim tree at the model's code, noise at the tree's output."""
+    folder = block_folder(corner, "core_noise")
+    blocks.run_block(folder, "core_noise", corner, {"code": code})
+    return blocks.read_core_noise(folder, freqs)
 
 
 def build_model(corner):
     structure = kit.cell_structure(corner.netlist)
-    devices, trim, block_results = run_blocks(corner, structure)
-    return equations.Model(devices, trim, block_results, structure, corner.temp, corner.vdd)
+    temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
+
+    # diodes, units and trim tree need no prediction
+    blocks.run_block(block_folder(corner, "diodes"), "diodes", corner)
+    blocks.run_block(block_folder(corner, "units"), "units", corner, {
+        "unit_w": structure["core_unit_size"][0] * 1e-6, "unit_l": structure["core_unit_size"][1] * 1e-6})
+    blocks.run_block(block_folder(corner, "trim"), "trim", corner)
+    runs = {"diodes": blocks.read_diodes(block_folder(corner, "diodes")),
+            "units": blocks.read_units(block_folder(corner, "units")),
+            "trim": blocks.read_trim(block_folder(corner, "trim"))}
+    model = equations.Model(runs, structure, corner.temp, corner.vdd)
+
+    # The pair and mirror first run on the current of ideal ones, then once
+    # more on the loop's own solution, so that every held level is the one
+    # that the model predicts with all of its terms.
+    current = model.first_current(temperatures)
+    current_1 = current
+    for count in range(2):
+        model.set_pair(run_pair(corner, structure, model, current, current_1))
+        if count == 0:
+            levels = {"ng": model.vbe("q1", temperatures, current) + model.vgs1(temperatures, current),
+                      "tap15": model.vbe("q3", temperatures, current)
+                      + current * model.kr_units[0, 15] * model.unit["k"](temperatures)}
+        model.set_mirror(run_mirror(corner, structure, model, current, levels))
+        current = model.solve_current(temperatures, model.nominal(), model.r_units)[0]
+        levels = model.predicted_levels(temperatures, current)
+        current_1 = model.mirrors["corner"]["ratio_1"](temperatures, current) * current
+
+    model.set_buffer(run_buffer(corner, structure, model, current, levels))
+    code = int(model.trim()[0][0])
+    noise = dict(model.buffer_noise)
+    noise["core"] = run_core_noise(corner, code, noise["freqs"])
+    model.set_noise(noise)
+    return model
 
 
 def run_whole(corner):
-    folder = os.path.join(corner.folder, "whole")
-    blocks.run_deck(folder, "whole", blocks.whole_deck(corner.header, corner.netlist), corner.pdk_root)
-    try:
-        code, _ = measure.search(folder)
-    except measure.MeasureError as error:
-        raise blocks.SimulationError(f"whole circuit: {error}")
+    """The whole circuit's own search, then its noise and temperature sweep."""
+    folder = block_folder(corner, "whole")
+    blocks.run_block(folder, "whole_state", corner)
+    code = blocks.read_code(folder)
+    blocks.write_nodesets(folder, ["xdut.xblocks.xcore.q1", "xdut.xblocks.pg", "vref"])
+    blocks.run_block(folder, "whole", corner, {"code": code})
     return code, blocks.read_whole(folder)
 
 
@@ -109,8 +177,11 @@ def figures(model, code, whole, sigmas, samples=SAMPLES):
 
     return {
         "vref_error_mv": largest_error_mv(nominal[:, code], whole["vref"]),
+        "tc_mean_ppm": float(np.mean(box)),
+        "tc_sigma_ppm": float(np.std(box, ddof=1)),
         "tc_p95_ppm": float(np.percentile(box, 95)),
-        "model_noise_uvrms": model.noise_uvrms(int(model_code[0])),
+        "tc_max_ppm": float(np.max(box)),
+        "model_noise_uvrms": model.noise_uvrms(),
         "noise_uvrms": whole["noise_total"] * 1e6,
         "model_sigma_mv": float(np.std(sample_levels[:, 8], ddof=1)) * 1e3,
         "model_step_max_mv": step_max,
@@ -119,7 +190,6 @@ def figures(model, code, whole, sigmas, samples=SAMPLES):
         "box_ppm": float(equations.box_ppm(temperatures, whole["vref"])),
         "model_box_ppm": float(equations.box_ppm(temperatures, nominal[:, code])),
         "model_vref_v": float(levels[0, model_code[0]]),
-        "q3_check_mv": model.q3_check_v * 1e3,
     }
 
 

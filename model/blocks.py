@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# blocks.py  Block simulations that give the model its parameters
+# blocks.py  Block decks of the model: running and reading them
 # ----------------------------------------------------------------------------
 
 import os
@@ -14,31 +14,23 @@ class SimulationError(Exception):
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECKS = os.path.join(ROOT, "benches", "model")
 
 # The whole circuit is compared at these, as benches/temperature.ngs runs them
 TEMPERATURES = [-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125]
 SEARCH_TEMPERATURE = 27
 SEARCH_VDD = 3.3
-DEVICE_TEMPERATURES = sorted(TEMPERATURES + [SEARCH_TEMPERATURE])
+BLOCK_TEMPERATURES = sorted(TEMPERATURES + [SEARCH_TEMPERATURE])
 
-# Current grid of the device sweeps, wide enough for every corner and sample
-CURRENT_START = 1e-6
-CURRENT_STOP = 24e-6
-CURRENT_STEP = 0.5e-6
+# grids that the decks sweep
+DIODE_LOG_CURRENTS = np.arange(-18.5, -12.3 + 1e-9, 0.1)
+FACTORS = np.arange(0.7, 1.45 + 1e-9, 0.05)
+BUFFER_INPUTS = (1.02, 1.06)
+UNIT_CURRENT = 8e-6
 
-# Buffer inputs either side of the tap range
-BUFFER_LOW_V = 1.02
-BUFFER_HIGH_V = 1.06
-
-# Tap levels of the trim tree check, near the core's own
-TAP_BASE_V = 1.015
-TAP_STEP_V = 0.0036
-
-# Largest step of the block deck's DC temperature sweeps
-SWEEP_STEP_C = 7.5
-
-NOISE_SWEEP = "dec 20 10 100k"
-TAPS = [f"tap[{index}]" for index in range(15, -1, -1)]
+# levels of MN2C's drain in pair.sp, either side of pc at every corner
+DRAIN_LOW_V = 1.0
+DRAIN_HIGH_V = 2.4
 
 # ngspice reports these when an analysis or a measurement failed
 FAILURES = re.compile(r"^\s*(Error|doAnalyses:|ERROR)|Timestep too small|singular matrix|"
@@ -63,7 +55,7 @@ def write_spiceinit(folder, pdk_root):
 
 
 def run_deck(folder, name, text, pdk_root):
-    """Run one deck in its own folder; any ngspice error fails the run."""
+    """Run one deck text in its own folder; any ngspice error fails the run."""
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder, pdk_root)
     deck = os.path.join(folder, f"{name}.sp")
@@ -84,8 +76,53 @@ def run_deck(folder, name, text, pdk_root):
     return output
 
 
-def includes(header, netlist):
-    return f".include {header}\n.include {netlist}\n"
+def needs_search_state(corner_temp, corner_vdd):
+    """Whether the trim search at 27 C and 3.3 V sees another state than the corner."""
+    return corner_temp != SEARCH_TEMPERATURE or abs(corner_vdd - SEARCH_VDD) > 1e-6
+
+
+def table_function(name, temperatures, values):
+    """A .func of temper through the given points."""
+    points = ", ".join(f"{float(t):g}, {float(v):.10e}" for t, v in zip(temperatures, values))
+    return f".func {name}(t) {{pwl(t, {points})}}"
+
+
+def model_include(parameters=None, functions=None):
+    """model.inc: values and tables that the model hands a deck."""
+    lines = ["* model.inc  Values that the model predicts for this deck"]
+    for name, value in (parameters or {}).items():
+        lines.append(f".param {name} = {value:.10g}")
+    for name, (temperatures, values) in (functions or {}).items():
+        lines.append(table_function(name, temperatures, values))
+    return "\n".join(lines) + "\n"
+
+
+def run_block(folder, deck, corner, parameters=None, functions=None, name=None):
+    """Run benches/model/DECK.sp with the corner's models and cells and model.inc."""
+    path = os.path.join(DECKS, f"{deck}.sp")
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: missing")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "corner.inc"), "w") as handle:
+        handle.write(f".include {corner.header}\n.include {corner.netlist}\n")
+    with open(os.path.join(folder, "model.inc"), "w") as handle:
+        handle.write(model_include(parameters, functions))
+    with open(path) as handle:
+        text = handle.read()
+    return run_deck(folder, name or deck, text, corner.pdk_root)
+
+
+def device_parameters(structure, names):
+    """Sizes and junctions of the named MOS as deck parameters."""
+    values = {}
+    for name in names:
+        width, length, fingers = structure["mos"][name]
+        values[f"{name}_w"] = width * 1e-6
+        values[f"{name}_l"] = length * 1e-6
+        values[f"{name}_ng"] = fingers
+        for key, value in structure["junctions"][name].items():
+            values[f"{name}_{key}"] = value
+    return values
 
 
 # ----------------------------------------------------------------------------
@@ -136,196 +173,136 @@ def read_values(path, names=None):
     return values
 
 
+def read_sweep(path, vectors, scale):
+    """A wrdata file that must hold exactly the given sweep."""
+    values, columns = read_table(path, vectors)
+    if len(values) != len(scale) or not np.allclose(values, scale, rtol=0, atol=1e-6):
+        raise SimulationError(f"{path}: not the deck's sweep")
+    return columns
+
+
+def read_per_temperature(folder, stem, vectors, scale, temperatures=BLOCK_TEMPERATURES):
+    """Files STEM_T of every temperature, as (vectors, temperatures, points)."""
+    columns = [read_sweep(os.path.join(folder, f"{stem}_{celsius}"), vectors, scale)
+               for celsius in temperatures]
+    return np.stack(columns, axis=1)
+
+
+def read_density(path, vectors=1, freqs=None):
+    scale, columns = read_table(path, vectors)
+    if freqs is not None and (len(scale) != len(freqs) or not np.allclose(scale, freqs)):
+        raise SimulationError(f"{path}: another frequency grid")
+    if np.any(columns <= 0):
+        raise SimulationError(f"{path}: density is not positive")
+    return scale, columns
+
+
 # ----------------------------------------------------------------------------
-# Devices: diode groups, rppd unit, MOS for sensitivities, trim tree
+# Block results
 # ----------------------------------------------------------------------------
 
-def mos_line(name, drain, gate, source, bulk, kind, device):
-    width, length, fingers = device
-    return (f"X{name} {drain} {gate} {source} {bulk} sg13_hv_{kind} "
-            f"w={width:g}u l={length:g}u ng={fingers} m=1")
+def read_diodes(folder):
+    """VBE of one device, (temperatures, log currents)."""
+    (vbe,) = read_per_temperature(folder, "diodes", 1, DIODE_LOG_CURRENTS)
+    return {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float),
+            "log_currents": DIODE_LOG_CURRENTS.copy(), "vbe": vbe}
 
 
-def code_pins(code):
-    return " ".join("vdd" if code >> bit & 1 else "0" for bit in (3, 2, 1, 0))
+def read_units(folder):
+    units = {"r": [], "k": [], "b": []}
+    for celsius in BLOCK_TEMPERATURES:
+        values = read_values(os.path.join(folder, f"units_{celsius}"), ["r_ohm", "k_ohm", "b_ohm"])
+        for kind in units:
+            ohm = values[f"{kind}_ohm"]
+            if ohm <= 0:
+                raise SimulationError(f"units_{celsius}: {kind} unit is not positive")
+            units[kind].append(ohm)
+    return {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float),
+            **{kind: np.array(value) for kind, value in units.items()}}
 
 
-def devices_deck(header, netlist, structure, corner_temp):
-    """Kit devices of the cell's sizes on copies of one swept current."""
-    unit_w, unit_l = structure["core_unit_size"]
-    sizes = structure["mos"]
-    lines = [f"* model devices at {corner_temp} C", includes(header, netlist),
-             f".include {ROOT}/benches/stimulus.inc", "",
-             "* one swept current, copied into every device",
-             "Iref 0 sense dc 8u", "Vsense sense 0 dc 0", ""]
-
-    lines.append("* diode groups as separate instances")
-    for group in ("q1", "q2", "q3"):
-        lines.append(f"F{group} 0 {group} vsense 1")
-        for index in range(structure["hbt"][group]):
-            lines.append(f"X{group}_{index + 1} {group} {group} 0 0 npn13G2 Nx=1 selft=0")
-    lines += ["", "* rppd unit of the core",
-              "Funit 0 unit vsense 1", f"Xunit unit 0 0 rppd w={unit_w:g}u l={unit_l:g}u", ""]
-
-    lines += ["* pair and mirror devices at the branch current, the buffer's input",
-              "* and load devices at half of it",
-              "Vpair_source pair_source 0 dc 0.6",
-              "Fpair 0 pair vsense 1",
-              mos_line("pair", "pair", "pair", "pair_source", "0", "nmos", sizes["pair"]),
-              "Fmirror mirror 0 vsense 1",
-              mos_line("mirror", "mirror", "mirror", "vdd", "vdd", "pmos", sizes["mirror"]),
-              "Finput input 0 vsense 0.5",
-              mos_line("input", "input", "input", "vdd", "vdd", "pmos", sizes["input"]),
-              "Fload 0 load vsense 0.5",
-              mos_line("load", "load", "load", "0", "0", "nmos", sizes["load"]), ""]
-
-    probes = ("v(q1) v(q2) v(q3) v(unit) v(pair,pair_source) v(vdd,mirror) v(vdd,input) v(load)")
-    temperatures = " ".join(str(value) for value in DEVICE_TEMPERATURES)
-    lines += [".control", "set num_threads=1",
-              f"foreach celsius {temperatures}",
-              "  set temp = $celsius",
-              f"  dc iref {CURRENT_START:g} {CURRENT_STOP:g} {CURRENT_STEP:g}",
-              f"  wrdata devices_$celsius {probes}",
-              "end",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+def read_pair(folder, base_currents):
+    """Gate over MN1's source and the VGS difference at both drain levels."""
+    gate, low, high = read_per_temperature(folder, "pair", 3, FACTORS)
+    return {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float),
+            "base_currents": np.asarray(base_currents, dtype=float),
+            "gate": gate, "diff_low": low, "diff_high": high,
+            "drain_low": DRAIN_LOW_V, "drain_high": DRAIN_HIGH_V}
 
 
-def trim_deck(header, netlist, corner_temp):
-    """The trim tree at every code, its taps held at known levels."""
-    lines = [f"* model trim tree at {corner_temp} C", includes(header, netlist),
-             f".include {ROOT}/benches/stimulus.inc", ""]
-    for index in range(16):
-        lines.append(f"Vlevel{index} level{index} 0 dc {TAP_BASE_V + TAP_STEP_V * index:.6f}")
-    levels = " ".join(f"level{index}" for index in range(15, -1, -1))
-    for code in range(16):
-        lines.append(f"xtree{code} vdd 0 {levels} {code_pins(code)} select{code} pawref_trim")
-
-    selected = " ".join(f"v(select{code})" for code in range(16))
-    lines += ["", ".control", "set num_threads=1",
-              f"set temp = {corner_temp}",
-              "op",
-              f"print {selected} > trim.txt", "",
-              "* switch noise of the paths at both ends of the taps",
-              "alter vlevel0 ac=1",
-              "foreach code 0 15",
-              f"  noise v(select$code) vlevel0 {NOISE_SWEEP}",
-              "  setplot previous",
-              "  wrdata switch_$code onoise_spectrum",
-              "end",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+def mirror_terms(copy_1, copy_3, vsg, pc_drop, forced):
+    if np.any(copy_1 <= 0) or np.any(copy_3 <= 0):
+        raise SimulationError("mirror: a copy carries no current")
+    return {"ratio_1": copy_1 / forced, "ratio_3": copy_3 / forced, "vsg": vsg, "pc_drop": pc_drop}
 
 
-DEVICE_PROBES = ["q1", "q2", "q3", "unit", "pair", "mirror", "input", "load"]
+def read_mirror(folder, base_currents, search):
+    """Copy ratios and the diode's pg and pc below VDD, at the corner and the search.
+
+    The search run takes the corner's current at 27 C, which differs from
+    the search's own by the supply's effect alone.
+    """
+    base_currents = np.asarray(base_currents, dtype=float)
+    copy_1, copy_3, vsg, pc_drop = read_per_temperature(folder, "mirror", 4, FACTORS)
+    forced = base_currents[:, None] * FACTORS[None, :]
+    terms = {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float), "base_currents": base_currents,
+             "corner": mirror_terms(copy_1, copy_3, vsg, pc_drop, forced)}
+    if search:
+        search_current = float(base_currents[BLOCK_TEMPERATURES.index(SEARCH_TEMPERATURE)])
+        values = read_sweep(os.path.join(folder, "mirror_search"), 4, FACTORS)
+        values = mirror_terms(*values, search_current * FACTORS)
+        terms["search"] = {name: value[None, :] for name, value in values.items()}
+        terms["search_current"] = search_current
+    return terms
 
 
-def read_devices(folder):
-    curves = {}
-    currents = None
-    for celsius in DEVICE_TEMPERATURES:
-        scale, values = read_table(os.path.join(folder, f"devices_{celsius}"), len(DEVICE_PROBES))
-        if currents is None:
-            currents = scale
-        elif len(scale) != len(currents) or not np.allclose(scale, currents):
-            raise SimulationError(f"devices_{celsius}: another current grid")
-        for name, value in zip(DEVICE_PROBES, values):
-            curves.setdefault(name, []).append(value)
-    if currents[0] > CURRENT_START * 1.001 or currents[-1] < CURRENT_STOP * 0.999:
-        raise SimulationError("device sweep does not span the current grid")
-    curves = {name: np.array(value) for name, value in curves.items()}
-    return {
-        "temperatures": np.array(DEVICE_TEMPERATURES, dtype=float),
-        "currents": currents,
-        "vbe": {group: curves[group] for group in ("q1", "q2", "q3")},
-        "unit_ohm": curves["unit"] / currents,
-        "vgs": {name: curves[name] for name in ("pair", "mirror", "input", "load")},
-    }
+def buffer_terms(low, high):
+    gain = (high - low) / (BUFFER_INPUTS[1] - BUFFER_INPUTS[0])
+    if np.any(gain <= 0):
+        raise SimulationError("buffer: gain is not positive")
+    return {"gain": gain, "offset": low / gain - BUFFER_INPUTS[0]}
+
+
+def read_buffer(folder, base_currents):
+    (outputs,) = read_per_temperature(folder, "buffer", 1, BUFFER_INPUTS)
+    corner = buffer_terms(outputs[:, 0], outputs[:, 1])
+    (search,) = read_sweep(os.path.join(folder, "buffer_search"), 1, BUFFER_INPUTS)
+    search = buffer_terms(search[0], search[1])
+    input_vsg, load_vgs = read_per_temperature(folder, "devices", 2, FACTORS)
+    freqs, (output, referred) = read_density(os.path.join(folder, "buffer_noise"), 2)
+    return {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float),
+            "base_currents": np.asarray(base_currents, dtype=float),
+            "corner": corner, "search": search, "input": input_vsg, "load": load_vgs,
+            "noise": {"freqs": freqs, "buffer": output, "buffer_gain": output / referred}}
 
 
 def read_trim(folder):
-    # selected tap of each code, by its level
+    """Selected tap of each code, by its level, and the switch noise."""
+    levels = read_values(os.path.join(folder, "levels.txt"), ["v(level0)", "v(level15)"])
+    base = levels["v(level0)"]
+    step = (levels["v(level15)"] - base) / 15
+    if step <= 0:
+        raise SimulationError("levels.txt: tap levels do not rise")
     selected = read_values(os.path.join(folder, "trim.txt"), [f"v(select{code})" for code in range(16)])
     tap_of_code = []
     for code in range(16):
-        level = (selected[f"v(select{code})"] - TAP_BASE_V) / TAP_STEP_V
+        level = (selected[f"v(select{code})"] - base) / step
         index = int(round(level))
         if abs(level - index) > 0.05 or not 0 <= index <= 15:
             raise SimulationError(f"trim code {code} passes {selected[f'v(select{code})']:.4f} V, no tap level")
         tap_of_code.append(index)
 
-    switch = []
-    freqs = None
-    for code in (0, 15):
-        scale, (density,) = read_table(os.path.join(folder, f"switch_{code}"), 1)
-        if freqs is None:
-            freqs = scale
-        elif len(scale) != len(freqs) or not np.allclose(scale, freqs):
-            raise SimulationError(f"switch_{code}: another frequency grid")
-        if np.any(density <= 0):
-            raise SimulationError(f"switch_{code}: density is not positive")
-        switch.append(density)
-
-    return {
-        "tap_of_code": np.array(tap_of_code),
-        "switch_freqs": freqs,
-        "switch_ends": np.array(switch),
-    }
+    return {"tap_of_code": np.array(tap_of_code)}
 
 
-# ----------------------------------------------------------------------------
-# Core and buffer: the core with its start-up, trim tree and buffers
-# ----------------------------------------------------------------------------
-
-def blocks_netlist(header, netlist):
-    taps = " ".join(TAPS)
-    return "\n".join([
-        includes(header, netlist),
-        f".include {ROOT}/benches/stimulus.inc", "",
-        "* core loop closed as at the top level, trim tree at code 8",
-        f"xcore vdd 0 pg pc ng ng {taps} pawref_core",
-        "xstartup vdd 0 pg pawref_startup",
-        f"xtrim vdd 0 {taps} trim3 trim2 trim1 trim0 vtrim pawref_trim",
-        "xwire_pg pg 0 cparasitic C=15f",
-        "xwire_pc pc 0 cparasitic C=15f",
-        "xwire_vtrim vtrim 0 cparasitic C=10f", "",
-        "* two buffers on the core's bias, each driven from an ideal input",
-        "xbuffer_low vdd 0 pg pc in_low fb_low fb_low out_low pawref_buffer",
-        f"Vin_low in_low 0 dc {BUFFER_LOW_V}",
-        "Cload_low out_low 0 10p",
-        "xbuffer_high vdd 0 pg pc in_high fb_high fb_high out_high pawref_buffer",
-        f"Vin_high in_high 0 dc {BUFFER_HIGH_V}",
-        "Cload_high out_high 0 10p", ""])
-
-
-def state_deck(header, netlist, corner_temp, corner_vdd):
-    """Power-up to the running state at the corner, as the benches do.
-
-    Where the corner is not at 27 C and 3.3 V, a second power-up gives the
-    state that the trim search sees.
-    """
-    lines = [f"* model blocks state at {corner_temp} C", blocks_netlist(header, netlist),
-             ".control", "set num_threads=1",
-             "optran 0 0 0 0.1u 50u 0",
-             f"set temp = {corner_temp}",
-             "op",
-             "print all > state.txt"]
-    if needs_search_state(corner_temp, corner_vdd):
-        lines += [f"set temp = {SEARCH_TEMPERATURE}",
-                  f"alter vsupply dc={SEARCH_VDD}",
-                  "op",
-                  f"print {' '.join(BLOCK_PROBES)} > search.txt"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def write_nodesets(folder):
-    """Every node of the running state as a nodeset for the next deck."""
-    values = read_values(os.path.join(folder, "state.txt"))
+def write_nodesets(folder, required):
+    """Every node of a running state as a nodeset for the next deck."""
+    values = read_values(os.path.join(folder, "nodes.txt"))
     nodes = {name: value for name, value in values.items()
              if "#" not in name and not name.startswith(("i(", "@")) and np.isfinite(value)}
-    for name in ("xcore.q1", "xcore.r2", "xcore.q2", "ng", "pg"):
+    for name in required:
         if name not in nodes:
-            raise SimulationError(f"state.txt: no node {name}")
+            raise SimulationError(f"{folder}/nodes.txt: no node {name}")
     path = os.path.join(folder, "nodesets.inc")
     with open(path, "w") as handle:
         for name, value in sorted(nodes.items()):
@@ -333,147 +310,40 @@ def write_nodesets(folder):
     return path
 
 
-def sweep_points(start, stop):
-    """Temperatures from start to stop in equal steps of at most SWEEP_STEP_C."""
-    count = int(np.ceil(abs(stop - start) / SWEEP_STEP_C - 1e-9))
-    return count, (stop - start) / count
+def read_core_noise(folder, freqs):
+    """Core and trim tree noise at the selected tap, on the buffer's grid."""
+    _, (density,) = read_density(os.path.join(folder, "core_noise"), freqs=freqs)
+    return density
 
 
-BLOCK_PROBES = ["v(xcore.q1)", "v(xcore.q2)", "v(xcore.r2)", "v(xcore.q3)", 'v("tap[15]")',
-                'v("tap[0]")', "v(out_low)", "v(out_high)"]
-BLOCK_NAMES = ["q1", "q2", "r2", "q3", "tap15", "tap0", "out_low", "out_high"]
-
-
-def sweep_ends(corner_temp):
-    return [end for end in (min(TEMPERATURES), max(TEMPERATURES)) if end != corner_temp]
-
-
-def sweep_commands(corner_temp):
-    """DC sweeps from the corner outward in temperature.
-
-    Each sweep starts from the nodesets at the corner and follows the state
-    from point to point. Steps above about 10 C make the cold points fall
-    back on gmin stepping, which costs more than the extra points, and so
-    does a supply sweep inside the temperature sweep.
-    """
-    probes = " ".join(BLOCK_PROBES)
-    commands = []
-    for number, end in enumerate(sweep_ends(corner_temp)):
-        _, step = sweep_points(corner_temp, end)
-        commands += [f"dc temp {corner_temp} {end} {step:.10g}", f"wrdata sweep_{number}.txt {probes}"]
-    return commands
-
-
-def needs_search_state(corner_temp, corner_vdd):
-    return corner_temp != SEARCH_TEMPERATURE or abs(corner_vdd - SEARCH_VDD) > 1e-6
-
-
-def blocks_deck(header, netlist, corner_temp, corner_vdd, nodesets, analysis):
-    """One run of the block netlist from the nodesets at the corner.
-
-    ngspice stops with an internal error on a noise analysis that follows
-    another analysis in a run with nodesets, so each noise analysis has a
-    run of its own and the DC sweeps follow the first.
-    """
-    if analysis == "core_tap0":
-        commands = ["alter vsupply ac=1", f"noise v(tap[0]) vsupply {NOISE_SWEEP}",
-                    "setplot previous", "wrdata core_tap0.txt onoise_spectrum", "alter vsupply ac=0",
-                    *sweep_commands(corner_temp)]
-    elif analysis == "core_tap15":
-        commands = ["alter vsupply ac=1", f"noise v(tap[15]) vsupply {NOISE_SWEEP}",
-                    "setplot previous", "wrdata core_tap15.txt onoise_spectrum"]
-    elif analysis == "buffer":
-        commands = ["alter vin_low ac=1", f"noise v(out_low) vin_low {NOISE_SWEEP}",
-                    "setplot previous", "wrdata buffer.txt onoise_spectrum inoise_spectrum"]
-    else:
-        raise ValueError(analysis)
-    return "\n".join([
-        f"* model blocks at {corner_temp} C, {analysis}", blocks_netlist(header, netlist),
-        f".include {nodesets}",
-        ".control", "set num_threads=1",
-        f"set temp = {corner_temp}",
-        *commands,
-        ".endc", ".end", ""])
-
-
-BLOCK_ANALYSES = ["core_tap0", "core_tap15", "buffer"]
-
-
-def read_blocks(folder, corner_temp, corner_vdd):
-    table = {}
-    for number, end in enumerate(sweep_ends(corner_temp)):
-        scale, values = read_table(os.path.join(folder, f"sweep_{number}.txt"), len(BLOCK_PROBES))
-        count, step = sweep_points(corner_temp, end)
-        expected = corner_temp + step * np.arange(count + 1)
-        if len(scale) != count + 1 or not np.allclose(scale, expected, atol=1e-6):
-            raise SimulationError(f"sweep_{number}.txt: not the temperatures from {corner_temp} to {end} C")
-        for position, temperature in enumerate(scale):
-            table[round(float(temperature), 6)] = values[:, position]
-    temperatures = np.array(sorted(table))
-    columns = np.array([table[value] for value in temperatures]).T
-    states = {"temperatures": temperatures}
-    states.update({name: column for name, column in zip(BLOCK_NAMES, columns)})
-
-    search = None
-    if needs_search_state(corner_temp, corner_vdd):
-        values = read_values(os.path.join(folder, "search.txt"),
-                             [probe.replace('"', "") for probe in BLOCK_PROBES])
-        search = {"temperatures": np.array([float(SEARCH_TEMPERATURE)])}
-        search.update({name: np.array([values[probe.replace('"', "").lower()]])
-                       for name, probe in zip(BLOCK_NAMES, BLOCK_PROBES)})
-
-    noise = {}
-    freqs = None
-    for name in ("core_tap0", "core_tap15"):
-        scale, (density,) = read_table(os.path.join(folder, f"{name}.txt"), 1)
-        freqs = scale if freqs is None else freqs
-        if len(scale) != len(freqs) or not np.allclose(scale, freqs):
-            raise SimulationError(f"{name}.txt: another frequency grid")
-        if np.any(density <= 0):
-            raise SimulationError(f"{name}.txt: density is not positive")
-        noise[name] = density
-    scale, (output, referred) = read_table(os.path.join(folder, "buffer.txt"), 2)
-    if len(scale) != len(freqs) or not np.allclose(scale, freqs):
-        raise SimulationError("buffer.txt: another frequency grid")
-    if np.any(referred <= 0) or np.any(output <= 0):
-        raise SimulationError("buffer.txt: density is not positive")
-    noise["buffer"] = output
-    noise["buffer_gain"] = output / referred
-    noise["freqs"] = freqs
-    return {"states": states, "search_state": search, "noise": noise}
-
-
-# ----------------------------------------------------------------------------
-# Whole circuit: trim search, noise and temperature as the benches run them
-# ----------------------------------------------------------------------------
-
-def whole_deck(header, netlist):
-    return "\n".join([
-        "* model whole circuit", includes(header, netlist),
-        f".include {ROOT}/spice/pawref.spice",
-        f".include {ROOT}/benches/stimulus.inc", "",
-        "Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref",
-        "Cload vref 0 10p", "",
-        ".control", "set num_threads=1",
-        "save v(vref) v(vdd) v(vdd_src)",
-        "source benches/search.ngs", "",
-        "alter vsupply ac=1",
-        f"noise v(vref) vsupply {NOISE_SWEEP}",
-        "print onoise_total > noise_total.txt",
-        "setplot previous",
-        "wrdata noise.txt onoise_spectrum",
-        "alter vsupply ac=0", "",
-        'set probe = "v(vref)"',
-        "set temperature_file = tc.txt",
-        "source benches/temperature.ngs",
-        ".endc", ".end", ""])
+def read_code(folder):
+    path = os.path.join(folder, "code.txt")
+    if not os.path.isfile(path):
+        raise SimulationError(f"{path}: missing")
+    text = open(path).read().split()
+    try:
+        code = float(text[0])
+    except (IndexError, ValueError):
+        raise SimulationError(f"{path}: no code")
+    if code != int(code) or not 0 <= code <= 15:
+        raise SimulationError(f"{path}: {text[0]} is not a code")
+    return int(code)
 
 
 def read_whole(folder):
-    temperatures, (vrefs,) = read_table(os.path.join(folder, "tc.txt"), 1)
-    if len(temperatures) != len(TEMPERATURES) or not np.allclose(temperatures, TEMPERATURES):
-        raise SimulationError("tc.txt: not the 12 temperatures")
-    freqs, (density,) = read_table(os.path.join(folder, "noise.txt"), 1)
+    """The whole circuit at the 12 temperatures, from one or two sweeps."""
+    table = {}
+    for name in ("sweep_down", "sweep_up"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            temperatures, (vrefs,) = read_table(path, 1)
+            for temperature, vref in zip(temperatures, vrefs):
+                table[round(float(temperature), 3)] = vref
+    missing = [celsius for celsius in TEMPERATURES if float(celsius) not in table]
+    if missing:
+        raise SimulationError(f"{folder}: no whole-circuit output at {missing} C")
+    freqs, (density,) = read_density(os.path.join(folder, "noise.txt"))
     total = read_values(os.path.join(folder, "noise_total.txt"), ["onoise_total"])["onoise_total"]
-    return {"temperatures": temperatures, "vref": vrefs, "noise_freqs": freqs,
-            "noise_density": density, "noise_total": total}
+    return {"temperatures": np.array(TEMPERATURES, dtype=float),
+            "vref": np.array([table[float(celsius)] for celsius in TEMPERATURES]),
+            "noise_freqs": freqs, "noise_density": density, "noise_total": total}

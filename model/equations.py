@@ -1,17 +1,17 @@
 # ----------------------------------------------------------------------------
-# equations.py  Pawref output against temperature, code and mismatch
+# equations.py  Pawref loop solved from its block runs
 # ----------------------------------------------------------------------------
 #
-#   I R(T)  = VBE1(T, I1) - VBE2(T, I) + eps(T)      I1 = I (1 + d1)
-#   Iout    = m(T) I (1 + d3)
-#   VCORE   = VBE3(T, Iout) + Iout Rk(code, T)
-#   VREF    = G(T) (VCORE + Vos(T))
+#   I R(T) = VBE1(T, I1) - VBE2(T, I) + VGS1(T, I1) - VGS2(T, I, pc)
+#   I1     = m1(T, I) I (1 + d1)
+#   Iout   = m3(T, I) I (1 + d3)
+#   VREF   = G(T) [VBE3(T, Iout) + Iout Rk(code, T) + Vos(T)]
 #
-# VBE1, VBE2 and VBE3 are the simulated diode groups, so NF and its drift
-# come with them, and VBE1 - VBE2 is taken at the current that the first
-# line solves for. eps is the core's systematic error (pair and core mirror),
-# m the output mirror's ratio, G and Vos the buffer's gain and offset, all
-# from the core and buffer simulation.
+# I is the current in R and MN2. VBE of each group is one simulated device
+# at the group's current over its count and mean area. The VGS difference,
+# the mirror ratios m1 and m3, the bias node pc and the buffer's G and Vos
+# come from the pair, mirror and buffer decks, each run alone. d1 and d3 are
+# the mirror errors that mismatch samples add.
 
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
@@ -19,6 +19,7 @@ from scipy.interpolate import CubicSpline, RectBivariateSpline
 from model import blocks, kit, mismatch
 
 TARGET_V = 1.200
+BOLTZMANN_OVER_Q = 8.617333262e-5
 
 # ----------------------------------------------------------------------------
 # Figures shared with the benches
@@ -64,51 +65,116 @@ def integrate_noise(freqs, density):
 
 
 # ----------------------------------------------------------------------------
-# Model
+# Curves of the block runs
 # ----------------------------------------------------------------------------
 
-class Model:
-    """Pawref at one corner, built from its block simulations."""
+class Curve:
+    """A block result on temperatures and log current factors.
 
-    def __init__(self, devices, trim, block_runs, structure, corner_temp, corner_vdd):
+    The decks force a current factor times the model's first current I0(T),
+    so each curve is held against ln(I / I0(T)).
+    """
+
+    def __init__(self, temperatures, base_currents, factors, values):
+        self.temperatures = np.asarray(temperatures, dtype=float)
+        self.base = CubicSpline(self.temperatures, np.log(base_currents))
+        self.log_factors = np.log(np.asarray(factors, dtype=float))
+        values = np.atleast_2d(np.asarray(values, dtype=float))
+        if len(self.temperatures) == 1:
+            self.single = CubicSpline(self.log_factors, values[0])
+            self.spline = None
+        else:
+            self.spline = RectBivariateSpline(self.temperatures, self.log_factors, values, kx=3, ky=3, s=0)
+
+    def position(self, temperatures, currents):
+        temperatures, currents = np.broadcast_arrays(np.asarray(temperatures, dtype=float),
+                                                     np.asarray(currents, dtype=float))
+        if np.any(currents <= 0):
+            raise ValueError("a forced current is not positive")
+        offsets = np.log(currents) - self.base(temperatures)
+        low, high = self.log_factors[0], self.log_factors[-1]
+        if np.any(offsets < low - 1e-9) or np.any(offsets > high + 1e-9):
+            raise ValueError(f"current factor {np.exp(offsets.min()):.3f} to {np.exp(offsets.max()):.3f} "
+                             f"lies outside the simulated {np.exp(low):.2f} to {np.exp(high):.2f}")
+        return temperatures, offsets
+
+    def __call__(self, temperatures, currents, slope=False):
+        """Value, or its slope against ln I with slope=True."""
+        temperatures, offsets = self.position(temperatures, currents)
+        if self.spline is None:
+            if np.any(temperatures != self.temperatures[0]):
+                raise ValueError(f"curve holds {self.temperatures[0]:g} C only")
+            return self.single(offsets, 1 if slope else 0)
+        return self.spline.ev(temperatures, offsets, dy=1 if slope else 0)
+
+
+class Model:
+    """Pawref at one corner, built from its block runs.
+
+    The diodes, units and trim tree come first. The pair, mirror, buffer and
+    noise runs follow, each driven at the levels that the model predicts
+    from the runs before it, and are added with their set_ methods.
+    """
+
+    def __init__(self, runs, structure, corner_temp, corner_vdd):
         self.corner_temp = corner_temp
         self.corner_vdd = corner_vdd
         self.structure = structure
-        self.tap_of_code = np.asarray(trim["tap_of_code"])
+        self.counts = structure["hbt"]
+        self.tap_of_code = np.asarray(runs["trim"]["tap_of_code"])
 
-        # device curves against temperature and ln I
-        temperatures = devices["temperatures"]
-        log_currents = np.log(devices["currents"])
-        self.current_range = (devices["currents"][0], devices["currents"][-1])
-        self.curves = {}
-        for name, values in list(devices["vbe"].items()) + list(devices["vgs"].items()):
-            self.curves[name] = RectBivariateSpline(temperatures, log_currents, values, kx=3, ky=3, s=0)
-        self.unit_spline = CubicSpline(temperatures, np.mean(devices["unit_ohm"], axis=1))
+        # diodes and units
+        diodes = runs["diodes"]
+        self.diode = RectBivariateSpline(diodes["temperatures"], diodes["log_currents"], diodes["vbe"],
+                                         kx=3, ky=3, s=0)
+        self.log_current_range = (diodes["log_currents"][0], diodes["log_currents"][-1])
+        units = runs["units"]
+        self.unit = {kind: CubicSpline(units["temperatures"], units[kind]) for kind in ("r", "k", "b")}
 
         # resistor strings in units
         self.core_network = kit.Network(structure["core_units"])
         self.divider_network = kit.Network(structure["divider_units"])
         self.r_units, self.kr_units, self.divider_gain = self.strings()
+        self.rb_units = float(self.core_network.solve("pg", "pc")["pg"][0])
 
-        # core and buffer terms against temperature
-        states = block_runs["states"]
-        terms = self.terms(states["temperatures"], states)
-        self.splines = {name: CubicSpline(states["temperatures"], value) for name, value in terms.items()}
+        self.pair = None
+        self.mirrors = None
+        self.buffers = None
+        self.noise = None
+        for name in ("pair", "mirror", "buffer", "noise"):
+            if runs.get(name) is not None:
+                getattr(self, f"set_{name}")(runs[name])
 
-        # The trim search sees the core at 27 C and 3.3 V, simulated on its
-        # own where the corner is elsewhere.
-        self.search_terms = None
-        search = block_runs["search_state"]
-        if search is not None:
-            self.search_terms = self.terms(search["temperatures"], search)
+    def set_pair(self, pair):
+        curve = lambda values: Curve(pair["temperatures"], pair["base_currents"],  # noqa: E731
+                                     blocks.FACTORS, values)
+        self.pair = {"gate": curve(pair["gate"]), "low": curve(pair["diff_low"]),
+                     "high": curve(pair["diff_high"]),
+                     "levels": (pair["drain_low"], pair["drain_high"])}
 
-        # Q3 of the core against the device group at the same current
-        self.q3_check_v = float(np.max(np.abs(
-            self.vbe("q3", states["temperatures"], terms["current_out"]) - states["q3"])))
+    def set_mirror(self, mirror):
+        self.mirrors = {"corner": {name: Curve(mirror["temperatures"], mirror["base_currents"], blocks.FACTORS,
+                                               values) for name, values in mirror["corner"].items()}}
+        if "search" in mirror:
+            self.mirrors["search"] = {
+                name: Curve([blocks.SEARCH_TEMPERATURE], [mirror["search_current"]], blocks.FACTORS, values[0])
+                for name, values in mirror["search"].items()}
 
-        self.noise = block_runs["noise"]
-        self.switch_freqs = trim["switch_freqs"]
-        self.switch_ends = trim["switch_ends"]
+    def set_buffer(self, buffer):
+        temperatures = np.asarray(buffer["temperatures"], dtype=float)
+        self.buffers = {"corner": {name: CubicSpline(temperatures, buffer["corner"][name])
+                                   for name in ("gain", "offset")},
+                        "search": {name: float(np.ravel(buffer["search"][name])[0]) for name in ("gain", "offset")}}
+        half = 0.5 * np.asarray(buffer["base_currents"])
+        self.input_vsg = Curve(temperatures, half, blocks.FACTORS, buffer["input"])
+        self.buffer_noise = buffer.get("noise")
+        self.load_vgs = Curve(temperatures, half, blocks.FACTORS, buffer["load"])
+
+    def set_noise(self, noise):
+        self.noise = noise
+
+    def vgs1(self, temperatures, currents, slope=False):
+        return self.pair["gate"](temperatures, currents, slope)
 
     # ------------------------------------------------------------------------
     # Blocks
@@ -124,110 +190,147 @@ class Model:
         divider_volts = self.divider_network.solve("out", "vss", divider)
         return r_units, kr_units, divider_volts["out"] / divider_volts["fb"]
 
-    def unit_ohm(self, temperatures):
-        return self.unit_spline(temperatures)
-
-    def vbe(self, group, temperatures, currents):
+    def vbe(self, group, temperatures, currents, area=1.0, slope=False):
+        """VBE of a diode group at its total current, or dVBE/dln I."""
         temperatures, currents = np.broadcast_arrays(np.asarray(temperatures, dtype=float),
                                                      np.asarray(currents, dtype=float))
-        low, high = self.current_range
-        if np.any(currents < low) or np.any(currents > high):
-            raise ValueError(f"{group} current {currents.min():.3g} to {currents.max():.3g} A "
-                             f"lies outside the simulated {low:.3g} to {high:.3g} A")
-        return self.curves[group].ev(temperatures, np.log(currents))
+        log_currents = np.log(currents / (self.counts[group] * area))
+        low, high = self.log_current_range
+        if np.any(log_currents < low) or np.any(log_currents > high):
+            raise ValueError(f"{group} device current {np.exp(log_currents.min()):.3g} to "
+                             f"{np.exp(log_currents.max()):.3g} A lies outside the diode run")
+        return self.diode.ev(temperatures, log_currents, dy=1 if slope else 0)
 
-    def slope(self, name, temperatures, currents):
-        """dV/dln I of a device curve, which is Id/gm."""
-        temperatures, currents = np.broadcast_arrays(np.asarray(temperatures, dtype=float),
-                                                     np.asarray(currents, dtype=float))
-        return self.curves[name].ev(temperatures, np.log(currents), dy=1)
+    def state(self, search):
+        if self.mirrors is None:
+            raise ValueError("the model has no mirror run yet")
+        return "search" if search and "search" in self.mirrors else "corner"
 
-    def terms(self, temperatures, state):
-        """Core error, mirror ratio and buffer gain and offset of a block state."""
-        unit = self.unit_ohm(temperatures)
-        current = (state["r2"] - state["q2"]) / (self.r_units[0] * unit)
-        delta_vbe = self.vbe("q1", temperatures, current) - self.vbe("q2", temperatures, current)
-        current_out = (state["tap15"] - state["q3"]) / (self.kr_units[0, 15] * unit)
-        gain = (state["out_high"] - state["out_low"]) / (blocks.BUFFER_HIGH_V - blocks.BUFFER_LOW_V)
+    def supply(self, search):
+        return blocks.SEARCH_VDD if search else self.corner_vdd
+
+    def pair_difference(self, temperatures, current, pc):
+        """VGS1 - VGS2 at equal currents, MN2C's drain at pc."""
+        low, high = self.pair["levels"]
+        share = (pc - low) / (high - low)
+        return ((1 - share) * self.pair["low"](temperatures, current)
+                + share * self.pair["high"](temperatures, current))
+
+    def predicted_levels(self, temperatures, current, search=False):
+        """pg and pc below VDD, ng and the top of kR, at the nominal sample."""
+        mirror = self.mirrors[self.state(search)]
+        current_1 = mirror["ratio_1"](temperatures, current) * current
+        current_out = mirror["ratio_3"](temperatures, current) * current
+        unit = self.unit["k"](temperatures)
         return {
-            "eps": (state["r2"] - state["q2"]) - delta_vbe,
-            "mirror": current_out / current,
-            "gain": gain,
-            "offset": state["out_low"] / gain - blocks.BUFFER_LOW_V,
-            "current": current,
-            "current_out": current_out,
+            "pg_drop": mirror["vsg"](temperatures, current),
+            "pc_drop": mirror["pc_drop"](temperatures, current),
+            "ng": self.vbe("q1", temperatures, current_1) + self.vgs1(temperatures, current_1),
+            "tap15": self.vbe("q3", temperatures, current_out) + current_out * self.kr_units[0, 15] * unit,
         }
 
-    def term(self, name, temperatures, search=False):
-        if search and self.search_terms is not None:
-            if np.any(np.asarray(temperatures) != blocks.SEARCH_TEMPERATURE):
-                raise ValueError("the search state holds 27 C only")
-            return np.broadcast_to(self.search_terms[name], np.shape(temperatures))
-        return self.splines[name](temperatures)
-
     # ------------------------------------------------------------------------
-    # Output
+    # Mismatch terms
     # ------------------------------------------------------------------------
 
     def pair_offset(self, temperatures, current, sample):
         """Shift of VGS1 - VGS2 in the equal-VGS pair."""
         vt, beta = sample.vt, sample.beta
-        id_over_gm = self.slope("pair", temperatures, current)
+        id_over_gm = self.vgs1(temperatures, current, slope=True)
         return ((vt["pair_1"] - vt["pair_2"])[:, None]
                 - id_over_gm * (beta["pair_1"] - beta["pair_2"])[:, None])
 
-    def mirror_error(self, copy, temperatures, current, sample):
+    def mirror_error(self, copy, temperatures, current, sample, search=False):
         """Relative error of a PMOS copy against the diode MP2."""
         vt, beta = sample.vt, sample.beta
-        gm_over_id = 1 / self.slope("mirror", temperatures, current)
+        gm_over_id = 1 / self.mirrors[self.state(search)]["vsg"](temperatures, current, slope=True)
         return (gm_over_id * (vt["mirror_2"] - vt[copy])[:, None]
                 + (beta[copy] - beta["mirror_2"])[:, None])
 
     def buffer_offset(self, temperatures, current, sample):
         """Input offset of the buffer from its pair and its load mirror."""
         vt, beta = sample.vt, sample.beta
-        input_id_over_gm = self.slope("input", temperatures, current)
-        load_id_over_gm = self.slope("load", temperatures, current)
+        half = 0.5 * current
+        input_id_over_gm = self.input_vsg(temperatures, half, slope=True)
+        load_id_over_gm = self.load_vgs(temperatures, half, slope=True)
         return ((vt["input_1"] - vt["input_2"])[:, None]
                 + input_id_over_gm / load_id_over_gm * (vt["load_1"] - vt["load_2"])[:, None]
                 + input_id_over_gm * (beta["input_1"] - beta["input_2"]
                                       + beta["load_1"] - beta["load_2"])[:, None])
 
+    # ------------------------------------------------------------------------
+    # Loop
+    # ------------------------------------------------------------------------
+
+    def loop_error(self, temperatures, current, sample, r_ohm, search):
+        mirror = self.mirrors[self.state(search)]
+        ratio_1 = (mirror["ratio_1"](temperatures, current)
+                   * (1 + self.mirror_error("mirror_1", temperatures, current, sample, search)))
+        current_1 = ratio_1 * current
+        pc = self.supply(search) - mirror["pc_drop"](temperatures, current)
+        delta_vbe = (self.vbe("q1", temperatures, current_1, sample.area["q1"][:, None])
+                     - self.vbe("q2", temperatures, current, sample.area["q2"][:, None]))
+        delta_vgs = (self.vgs1(temperatures, current_1) - self.vgs1(temperatures, current)
+                     + self.pair_difference(temperatures, current, pc)
+                     + self.pair_offset(temperatures, current, sample))
+        return current * r_ohm - delta_vbe - delta_vgs
+
     def solve_current(self, temperatures, sample, r_units, search=False):
-        """Branch current from I R = VBE1(I1) - VBE2(I) + eps, by Newton."""
-        r_ohm = r_units[:, None] * self.unit_ohm(temperatures)[None, :]
-        current = np.broadcast_to(self.term("current", temperatures, search), r_ohm.shape).copy()
-        area_q1 = sample.area["q1"][:, None]
-        area_q2 = sample.area["q2"][:, None]
-        for _ in range(30):
-            eps = self.term("eps", temperatures, search) + self.pair_offset(temperatures, current, sample)
-            ratio_1 = (1 + self.mirror_error("mirror_1", temperatures, current, sample)) / area_q1
-            error = (current * r_ohm - self.vbe("q1", temperatures, current * ratio_1)
-                     + self.vbe("q2", temperatures, current / area_q2) - eps)
-            derivative = (r_ohm - (self.slope("q1", temperatures, current * ratio_1)
-                                   - self.slope("q2", temperatures, current / area_q2)) / current)
-            step = error / derivative
-            current = current - step
-            if np.all(np.abs(step) < 1e-12 * np.abs(current)):
-                return current
-        raise ValueError("branch current did not converge")
+        """Current in R from the loop equation, by Newton on ln I."""
+        r_ohm = r_units[:, None] * self.unit["r"](temperatures)[None, :]
+        log_current = np.broadcast_to(np.log(self.first_current(temperatures)), r_ohm.shape).copy()
+        for _ in range(40):
+            current = np.exp(log_current)
+            error = self.loop_error(temperatures, current, sample, r_ohm, search)
+            nudge = 1e-4
+            moved = self.loop_error(temperatures, current * np.exp(nudge), sample, r_ohm, search)
+            step = error * nudge / (moved - error)
+            log_current -= np.clip(step, -0.1, 0.1)
+            if np.all(np.abs(step) < 1e-10):
+                return np.exp(log_current)
+        raise ValueError("loop current did not converge")
+
+    def first_current(self, temperatures):
+        """Current of R from the diodes and units alone, ideal pair and mirror."""
+        temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
+        r_ohm = self.r_units[0] * self.unit["r"](temperatures)
+        log_current = np.log(BOLTZMANN_OVER_Q * (temperatures + 273.15) * np.log(8) / r_ohm)
+        for _ in range(40):
+            current = np.exp(log_current)
+            error = current * r_ohm - self.vbe("q1", temperatures, current) + self.vbe("q2", temperatures, current)
+            slope = (current * r_ohm - self.vbe("q1", temperatures, current, slope=True)
+                     + self.vbe("q2", temperatures, current, slope=True))
+            step = error / slope
+            log_current -= np.clip(step, -0.2, 0.2)
+            if np.all(np.abs(step) < 1e-10):
+                return np.exp(log_current)
+        raise ValueError("first current did not converge")
 
     def vref(self, temperatures, sample=None, search=False):
         """VREF at every code, shape (samples, temperatures, 16)."""
+        if self.buffers is None:
+            raise ValueError("the model has no buffer run yet")
         sample = sample or self.nominal()
         temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
         r_units, kr_units, divider_gain = self.strings(sample.scales)
         current = self.solve_current(temperatures, sample, r_units, search)
 
-        current_out = (self.term("mirror", temperatures, search) * current
-                       * (1 + self.mirror_error("mirror_3", temperatures, current, sample)))
-        vbe3 = self.vbe("q3", temperatures, current_out / sample.area["q3"][:, None])
+        mirror = self.mirrors[self.state(search)]
+        current_out = (mirror["ratio_3"](temperatures, current) * current
+                       * (1 + self.mirror_error("mirror_3", temperatures, current, sample, search)))
+        vbe3 = self.vbe("q3", temperatures, current_out, sample.area["q3"][:, None])
         taps = kr_units[:, self.tap_of_code]
-        drop = current_out * self.unit_ohm(temperatures)[None, :]
+        drop = current_out * self.unit["k"](temperatures)[None, :]
         vcore = vbe3[..., None] + drop[..., None] * taps[:, None, :]
 
-        offset = self.term("offset", temperatures, search) + self.buffer_offset(temperatures, current, sample)
-        gain = self.term("gain", temperatures, search) * (divider_gain / self.divider_gain[0])[:, None]
+        buffer = self.buffers["search" if search else "corner"]
+        if search:
+            gain = np.full(temperatures.shape, buffer["gain"])
+            offset = np.full(temperatures.shape, buffer["offset"])
+        else:
+            gain, offset = buffer["gain"](temperatures), buffer["offset"](temperatures)
+        offset = offset + self.buffer_offset(temperatures, current, sample)
+        gain = gain * (divider_gain / self.divider_gain[0])[:, None]
         return gain[..., None] * (vcore + offset[..., None])
 
     def nominal(self):
@@ -242,25 +345,14 @@ class Model:
     # Noise
     # ------------------------------------------------------------------------
 
-    def noise_densities(self, code):
-        """Output noise of each block at the corner temperature, V/rtHz."""
+    def noise_densities(self):
+        """Output noise of the core with its tree and of the buffer, V/rtHz."""
+        if self.noise is None:
+            raise ValueError("the model has no noise run")
         noise = self.noise
-        freqs = noise["freqs"]
-        if len(self.switch_freqs) != len(freqs) or not np.allclose(self.switch_freqs, freqs):
-            raise ValueError("switch and block noise sweeps differ")
+        return noise["freqs"], {"core": noise["buffer_gain"] * noise["core"], "buffer": noise["buffer"]}
 
-        # Every noise source moves a tap by a + b x, x the units below it,
-        # so the power is quadratic in x and nearly linear over 15 units.
-        tap = self.tap_of_code[code]
-        share = (self.kr_units[0, tap] - self.kr_units[0, 0]) / (self.kr_units[0, 15] - self.kr_units[0, 0])
-        core = np.sqrt((1 - share) * noise["core_tap0"] ** 2 + share * noise["core_tap15"] ** 2)
-        switch_share = code / 15
-        switch = np.sqrt((1 - switch_share) * self.switch_ends[0] ** 2 + switch_share * self.switch_ends[1] ** 2)
-
-        gain = noise["buffer_gain"]
-        return freqs, {"core": gain * core, "switch": gain * switch, "buffer": noise["buffer"]}
-
-    def noise_uvrms(self, code):
-        freqs, parts = self.noise_densities(code)
+    def noise_uvrms(self):
+        freqs, parts = self.noise_densities()
         total = np.sqrt(sum(part ** 2 for part in parts.values()))
         return integrate_noise(freqs, total) * 1e6

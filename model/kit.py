@@ -172,6 +172,37 @@ def mos_device(lines, first, second, path):
     return width, lengths.pop(), fingers
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(value):
+    match = re.fullmatch(r"([-0-9.eE+]+)([fpnum]?)", value.strip(), re.I)
+    if not match:
+        raise KitError(f"{value} is not a number")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
+
+def mos_junctions(lines, drain, source):
+    """Summed drain and source areas and perimeters of the MOS between two nets."""
+    sums = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 6 or fields[0][0] not in "xX" or not fields[5].lower().startswith("sg13_hv_"):
+            continue
+        if {fields[1].lower(), fields[3].lower()} != {drain, source}:
+            continue
+        sizes = parameters(fields[6:])
+        copies = int(float(sizes.get("m", "1")))
+        flipped = fields[1].lower() != drain
+        for kind in ("a", "p"):
+            own_drain, own_source = sizes.get(f"{kind}d", "0"), sizes.get(f"{kind}s", "0")
+            if flipped:
+                own_drain, own_source = own_source, own_drain
+            sums[f"{kind}d"] += spice_number(own_drain) * copies
+            sums[f"{kind}s"] += spice_number(own_source) * copies
+    return sums
+
+
 def hbt_counts(lines):
     counts = {}
     for line in lines:
@@ -271,6 +302,21 @@ def cell_structure(netlist):
         "load_1": mos_device(buffer, "x", "vss", netlist),
         "load_2": mos_device(buffer, "mir", "vss", netlist),
     }
+    channels = {
+        "pair_1": ("d1", "q1"), "pair_2": ("d2", "r2"),
+        "pair_cascode_1": ("ng", "d1"), "pair_cascode_2": ("pc", "d2"),
+        "mirror_1": ("s1", "vdd"), "mirror_2": ("s2", "vdd"), "mirror_3": ("s3", "vdd"),
+        "mirror_cascode_1": ("ng", "s1"), "mirror_cascode_2": ("pg", "s2"),
+        "mirror_cascode_3": ("tap[15]", "s3"),
+    }
+    junctions = {}
+    for name, (drain, source) in channels.items():
+        if name not in mos:
+            mos[name] = mos_device(core, drain, source, netlist)
+        junctions[name] = mos_junctions(core, drain, source)
+    for name, (drain, source) in (("input_1", ("x", "tail")), ("load_1", ("x", "vss"))):
+        junctions[name] = mos_junctions(buffer, drain, source)
+
     mos["pair"], mos["mirror"] = mos["pair_2"], mos["mirror_2"]
     mos["input"], mos["load"] = mos["input_1"], mos["load_1"]
 
@@ -278,6 +324,7 @@ def cell_structure(netlist):
         "hbt": {group: counts[group] for group in ("q1", "q2", "q3")},
         "mos": mos,
         "core_units": core_units,
+        "junctions": junctions,
         "core_unit_size": sizes.pop(),
         "divider_units": divider_units,
         "divider_unit_size": (divider_units[0][2], divider_units[0][3]),
