@@ -53,39 +53,36 @@ def temperature_tables(model, **curves):
     return {name: (temperatures, np.broadcast_to(values, temperatures.shape)) for name, values in curves.items()}
 
 
-def run_pair(corner, structure, model, current, current_1):
+def run_pair(corner, structure, model, current, current_1, drain_low, drain_high):
     """Pair on the predicted current, MN1's source at the predicted VBE1."""
     temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
     folder = block_folder(corner, "pair")
-    parameters = blocks.device_parameters(structure, ["pair_1", "pair_2", "pair_cascode_1", "pair_cascode_2"])
-    parameters.update(drain_low=blocks.DRAIN_LOW_V, drain_high=blocks.DRAIN_HIGH_V)
-    functions = temperature_tables(model, branch_current=current,
+    blocks.write_devices(folder, structure, ["pair_1", "pair_2", "pair_cascode_1", "pair_cascode_2"])
+    functions = temperature_tables(model, branch_current=current, drain_low=drain_low, drain_high=drain_high,
                                    source_level=model.vbe("q1", temperatures, current_1))
-    blocks.run_block(folder, "pair", corner, parameters, functions)
-    return blocks.read_pair(folder, current)
+    blocks.run_block(folder, "pair", corner, functions=functions)
+    return blocks.read_pair(folder, current, drain_low, drain_high)
 
 
-def run_mirror(corner, structure, model, current, levels):
+def run_mirror(corner, structure, model, pc_current, levels):
     """Mirror with the diode forced and each copy's drain at its predicted level."""
-    temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
     folder = block_folder(corner, "mirror")
-    parameters = blocks.device_parameters(structure, ["mirror_1", "mirror_2", "mirror_3", "mirror_cascode_1",
-                                                      "mirror_cascode_2", "mirror_cascode_3"])
-    functions = temperature_tables(model, branch_current=current,
-                                   bias_ohm=model.rb_units * model.unit["b"](temperatures),
+    blocks.write_devices(folder, structure, ["mirror_1", "mirror_2", "mirror_3", "mirror_cascode_1",
+                                             "mirror_cascode_2", "mirror_cascode_3", "bias"])
+    functions = temperature_tables(model, branch_current=pc_current,
                                    copy_1_level=levels["ng"], copy_3_level=levels["tap15"])
     search = blocks.needs_search_state(corner.temp, corner.vdd)
-    blocks.run_block(folder, "mirror", corner, parameters, functions)
-    return blocks.read_mirror(folder, current, search)
+    blocks.run_block(folder, "mirror", corner, functions=functions)
+    return blocks.read_mirror(folder, pc_current, search)
 
 
 def run_buffer(corner, structure, model, current, levels):
     """Buffer alone, its bias held at the predicted pg and pc."""
     folder = block_folder(corner, "buffer")
-    parameters = blocks.device_parameters(structure, ["input_1", "load_1"])
+    blocks.write_devices(folder, structure, ["input_1", "load_1"])
     functions = temperature_tables(model, branch_current=current, bias_pg=levels["pg_drop"],
                                    bias_pc=levels["pc_drop"])
-    blocks.run_block(folder, "buffer", corner, parameters, functions)
+    blocks.run_block(folder, "buffer", corner, functions=functions)
     return blocks.read_buffer(folder, current)
 
 
@@ -110,21 +107,26 @@ def build_model(corner):
             "trim": blocks.read_trim(block_folder(corner, "trim"))}
     model = equations.Model(runs, structure, corner.temp, corner.vdd)
 
-    # The pair and mirror first run on the current of ideal ones, then once
-    # more on the loop's own solution, so that every held level is the one
-    # that the model predicts with all of its terms.
+    # The pair and mirror first run on the current of ideal ones, with MN2C's
+    # drain either side of every corner's pc, then once more on the loop's
+    # own solution, so that every held level is the one that the model
+    # predicts with all of its terms.
     current = model.first_current(temperatures)
-    current_1 = current
+    current_1, pc_current = current, current
+    drain_low = np.full(temperatures.shape, blocks.DRAIN_LOW_V)
+    drain_high = np.full(temperatures.shape, blocks.DRAIN_HIGH_V)
     for count in range(2):
-        model.set_pair(run_pair(corner, structure, model, current, current_1))
+        model.set_pair(run_pair(corner, structure, model, current, current_1, drain_low, drain_high))
         if count == 0:
             levels = {"ng": model.vbe("q1", temperatures, current) + model.vgs1(temperatures, current),
                       "tap15": model.vbe("q3", temperatures, current)
                       + current * model.kr_units[0, 15] * model.unit["k"](temperatures)}
-        model.set_mirror(run_mirror(corner, structure, model, current, levels))
+        model.set_mirror(run_mirror(corner, structure, model, pc_current, levels))
         current = model.solve_current(temperatures, model.nominal(), model.r_units)[0]
         levels = model.predicted_levels(temperatures, current)
-        current_1 = model.mirrors["corner"]["ratio_1"](temperatures, current) * current
+        current_1, pc_current = levels["current_1"], levels["pc_current"]
+        pc = corner.vdd - levels["pc_drop"]
+        drain_low, drain_high = pc - blocks.DRAIN_SPAN_V, pc + blocks.DRAIN_SPAN_V
 
     model.set_buffer(run_buffer(corner, structure, model, current, levels))
     code = int(model.trim()[0][0])
@@ -193,6 +195,17 @@ def figures(model, code, whole, sigmas, samples=SAMPLES):
     }
 
 
+def write_comparison(folder, model, code, whole):
+    """Model and transistors at the compared code, with the model's terms."""
+    temperatures = np.array(blocks.TEMPERATURES, dtype=float)
+    terms = model.terms(temperatures)
+    nominal = model.vref(temperatures)[0, :, code]
+    names = list(terms)
+    columns = [temperatures, whole["vref"], nominal] + [terms[name] for name in names]
+    np.savetxt(os.path.join(folder, "comparison.txt"), np.column_stack(columns), fmt="%.9g",
+               header="temperature_c circuit_v model_v " + " ".join(names))
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -209,6 +222,7 @@ def main():
         code, whole = run_whole(corner)
         whole_cpu = cpu_seconds() - start - blocks_cpu
         results = figures(model, code, whole, sigmas)
+        write_comparison(corner.folder, model, code, whole)
     except (blocks.SimulationError, kit.KitError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

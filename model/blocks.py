@@ -26,11 +26,13 @@ BLOCK_TEMPERATURES = sorted(TEMPERATURES + [SEARCH_TEMPERATURE])
 DIODE_LOG_CURRENTS = np.arange(-18.5, -12.3 + 1e-9, 0.1)
 FACTORS = np.arange(0.7, 1.45 + 1e-9, 0.05)
 BUFFER_INPUTS = (1.02, 1.06)
-UNIT_CURRENT = 8e-6
+PAIR_RATIOS = np.array([0.98, 1.0, 1.02])
 
-# levels of MN2C's drain in pair.sp, either side of pc at every corner
+# MN2C's drain in pair.sp: first either side of pc at every corner, then
+# this far either side of the pc that the model predicts
 DRAIN_LOW_V = 1.0
 DRAIN_HIGH_V = 2.4
+DRAIN_SPAN_V = 0.1
 
 # ngspice reports these when an analysis or a measurement failed
 FAILURES = re.compile(r"^\s*(Error|doAnalyses:|ERROR)|Timestep too small|singular matrix|"
@@ -112,17 +114,13 @@ def run_block(folder, deck, corner, parameters=None, functions=None, name=None):
     return run_deck(folder, name or deck, text, corner.pdk_root)
 
 
-def device_parameters(structure, names):
-    """Sizes and junctions of the named MOS as deck parameters."""
-    values = {}
-    for name in names:
-        width, length, fingers = structure["mos"][name]
-        values[f"{name}_w"] = width * 1e-6
-        values[f"{name}_l"] = length * 1e-6
-        values[f"{name}_ng"] = fingers
-        for key, value in structure["junctions"][name].items():
-            values[f"{name}_{key}"] = value
-    return values
+def write_devices(folder, structure, names):
+    """devices.inc: the cell's own lines of the named devices, as subcircuits."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "devices.inc"), "w") as handle:
+        handle.write("* devices.inc  Devices of the simulated cells\n")
+        for name in names:
+            handle.write(structure["devices"][name])
 
 
 # ----------------------------------------------------------------------------
@@ -221,13 +219,25 @@ def read_units(folder):
             **{kind: np.array(value) for kind, value in units.items()}}
 
 
-def read_pair(folder, base_currents):
-    """Gate over MN1's source and the VGS difference at both drain levels."""
-    gate, low, high = read_per_temperature(folder, "pair", 3, FACTORS)
-    return {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float),
-            "base_currents": np.asarray(base_currents, dtype=float),
-            "gate": gate, "diff_low": low, "diff_high": high,
-            "drain_low": DRAIN_LOW_V, "drain_high": DRAIN_HIGH_V}
+def read_pair(folder, base_currents, drain_low, drain_high):
+    """Gate over MN1's source, the VGS difference at both drain levels, and
+    the shares of the forced current that reach Q1 and leave each drain,
+    each as (ratios, temperatures, factors)."""
+    base_currents = np.asarray(base_currents, dtype=float)
+    scale = np.tile(FACTORS, len(PAIR_RATIOS))
+    columns = read_per_temperature(folder, "pair", 6, scale)
+    gate, low, high, q1_current, low_current, high_current = (
+        column.reshape(len(BLOCK_TEMPERATURES), len(PAIR_RATIOS), len(FACTORS)).transpose(1, 0, 2)
+        for column in columns)
+    forced = base_currents[None, :, None] * FACTORS[None, None, :]
+    shares = {"q1_share": q1_current / (forced * PAIR_RATIOS[:, None, None]),
+              "drain_low_share": -low_current / forced, "drain_high_share": -high_current / forced}
+    for name, share in shares.items():
+        if np.any(share < 0.9) or np.any(share > 1.1):
+            raise SimulationError(f"{folder}: {name} {share.min():.4f} to {share.max():.4f} lies far from 1")
+    return {"temperatures": np.array(BLOCK_TEMPERATURES, dtype=float), "base_currents": base_currents,
+            "gate": gate, "diff_low": low, "diff_high": high, **shares,
+            "drain_low": np.asarray(drain_low, dtype=float), "drain_high": np.asarray(drain_high, dtype=float)}
 
 
 def mirror_terms(copy_1, copy_3, vsg, pc_drop, forced):

@@ -71,13 +71,17 @@ def integrate_noise(freqs, density):
 class Curve:
     """A block result on temperatures and log current factors.
 
-    The decks force a current factor times the model's first current I0(T),
-    so each curve is held against ln(I / I0(T)).
+    The decks force a current factor times the model's predicted current
+    I0(T), so each curve is held against ln(I / I0(T)).
     """
 
     def __init__(self, temperatures, base_currents, factors, values):
         self.temperatures = np.asarray(temperatures, dtype=float)
-        self.base = CubicSpline(self.temperatures, np.log(base_currents))
+        log_bases = np.log(np.asarray(base_currents, dtype=float))
+        if len(self.temperatures) == 1:
+            self.base = lambda values: np.full(np.shape(values), log_bases[0])
+        else:
+            self.base = CubicSpline(self.temperatures, log_bases)
         self.log_factors = np.log(np.asarray(factors, dtype=float))
         values = np.atleast_2d(np.asarray(values, dtype=float))
         if len(self.temperatures) == 1:
@@ -106,6 +110,30 @@ class Curve:
                 raise ValueError(f"curve holds {self.temperatures[0]:g} C only")
             return self.single(offsets, 1 if slope else 0)
         return self.spline.ev(temperatures, offsets, dy=1 if slope else 0)
+
+
+class RatioCurve:
+    """Curves of the pair at the ratios of MN1's current to MN2's.
+
+    Quadratic through the three simulated ratios, which span more than the
+    mirror's error in every sample.
+    """
+
+    def __init__(self, curves):
+        if len(curves) != len(blocks.PAIR_RATIOS):
+            raise ValueError("one pair curve a ratio is needed")
+        self.curves = curves
+
+    def __call__(self, temperatures, currents, ratios=1.0, slope=False):
+        values = [curve(temperatures, currents, slope) for curve in self.curves]
+        ratios = np.asarray(ratios, dtype=float)
+        total = 0.0
+        for index, own in enumerate(blocks.PAIR_RATIOS):
+            weight = 1.0
+            for other in np.delete(blocks.PAIR_RATIOS, index):
+                weight = weight * (ratios - other) / (own - other)
+            total = total + weight * values[index]
+        return total
 
 
 class Model:
@@ -146,11 +174,16 @@ class Model:
                 getattr(self, f"set_{name}")(runs[name])
 
     def set_pair(self, pair):
-        curve = lambda values: Curve(pair["temperatures"], pair["base_currents"],  # noqa: E731
-                                     blocks.FACTORS, values)
-        self.pair = {"gate": curve(pair["gate"]), "low": curve(pair["diff_low"]),
-                     "high": curve(pair["diff_high"]),
-                     "levels": (pair["drain_low"], pair["drain_high"])}
+        def curves(values):
+            return RatioCurve([Curve(pair["temperatures"], pair["base_currents"], blocks.FACTORS, value)
+                               for value in values])
+
+        self.pair = {name: curves(pair[key]) for name, key in (
+            ("gate", "gate"), ("diff_low", "diff_low"), ("diff_high", "diff_high"), ("q1_share", "q1_share"),
+            ("drain_low", "drain_low_share"), ("drain_high", "drain_high_share"))}
+        self.pair.update(temperatures=np.asarray(pair["temperatures"], dtype=float),
+                         drain_low_v=np.asarray(pair["drain_low"], dtype=float),
+                         drain_high_v=np.asarray(pair["drain_high"], dtype=float))
 
     def set_mirror(self, mirror):
         self.mirrors = {"corner": {name: Curve(mirror["temperatures"], mirror["base_currents"], blocks.FACTORS,
@@ -174,7 +207,7 @@ class Model:
         self.noise = noise
 
     def vgs1(self, temperatures, currents, slope=False):
-        return self.pair["gate"](temperatures, currents, slope)
+        return self.pair["gate"](temperatures, currents, slope=slope)
 
     # ------------------------------------------------------------------------
     # Blocks
@@ -209,23 +242,43 @@ class Model:
     def supply(self, search):
         return blocks.SEARCH_VDD if search else self.corner_vdd
 
-    def pair_difference(self, temperatures, current, pc):
-        """VGS1 - VGS2 at equal currents, MN2C's drain at pc."""
-        low, high = self.pair["levels"]
+    def pair_share(self, name, temperatures, current, pc, ratios=1.0):
+        """A pair curve at MN2C's drain level pc, between the two simulated."""
+        low = np.interp(temperatures, self.pair["temperatures"], self.pair["drain_low_v"])
+        high = np.interp(temperatures, self.pair["temperatures"], self.pair["drain_high_v"])
         share = (pc - low) / (high - low)
-        return ((1 - share) * self.pair["low"](temperatures, current)
-                + share * self.pair["high"](temperatures, current))
+        return ((1 - share) * self.pair[f"{name}_low"](temperatures, current, ratios)
+                + share * self.pair[f"{name}_high"](temperatures, current, ratios))
+
+    def pair_difference(self, temperatures, current, pc, ratios=1.0):
+        """VGS1 - VGS2 with MN2 at current, MN1 at ratios times it, MN2C's drain at pc."""
+        return self.pair_share("diff", temperatures, current, pc, ratios)
+
+    def pc_current(self, temperatures, current, search=False):
+        """Current out of pc for the current in R, MN2's inner nodes beside it."""
+        mirror = self.mirrors[self.state(search)]
+        pc = self.supply(search) - mirror["pc_drop"](temperatures, current)
+        return current * self.pair_share("drain", temperatures, current, pc)
+
+    def q1_current(self, temperatures, current_1):
+        """Current that reaches Q1 of the copy into ng."""
+        return current_1 * self.pair["q1_share"](temperatures, current_1)
 
     def predicted_levels(self, temperatures, current, search=False):
-        """pg and pc below VDD, ng and the top of kR, at the nominal sample."""
+        """Node levels and branch currents at the nominal sample."""
         mirror = self.mirrors[self.state(search)]
-        current_1 = mirror["ratio_1"](temperatures, current) * current
-        current_out = mirror["ratio_3"](temperatures, current) * current
+        pc_current = self.pc_current(temperatures, current, search)
+        current_1 = mirror["ratio_1"](temperatures, pc_current) * pc_current
+        current_out = mirror["ratio_3"](temperatures, pc_current) * pc_current
         unit = self.unit["k"](temperatures)
         return {
-            "pg_drop": mirror["vsg"](temperatures, current),
-            "pc_drop": mirror["pc_drop"](temperatures, current),
-            "ng": self.vbe("q1", temperatures, current_1) + self.vgs1(temperatures, current_1),
+            "pc_current": pc_current,
+            "current_1": current_1,
+            "current_out": current_out,
+            "pg_drop": mirror["vsg"](temperatures, pc_current),
+            "pc_drop": mirror["pc_drop"](temperatures, pc_current),
+            "ng": self.vbe("q1", temperatures, self.q1_current(temperatures, current_1))
+            + self.vgs1(temperatures, current_1),
             "tap15": self.vbe("q3", temperatures, current_out) + current_out * self.kr_units[0, 15] * unit,
         }
 
@@ -264,14 +317,15 @@ class Model:
 
     def loop_error(self, temperatures, current, sample, r_ohm, search):
         mirror = self.mirrors[self.state(search)]
-        ratio_1 = (mirror["ratio_1"](temperatures, current)
-                   * (1 + self.mirror_error("mirror_1", temperatures, current, sample, search)))
-        current_1 = ratio_1 * current
+        pc_current = self.pc_current(temperatures, current, search)
+        ratio_1 = (mirror["ratio_1"](temperatures, pc_current)
+                   * (1 + self.mirror_error("mirror_1", temperatures, pc_current, sample, search)))
+        current_1 = ratio_1 * pc_current
         pc = self.supply(search) - mirror["pc_drop"](temperatures, current)
-        delta_vbe = (self.vbe("q1", temperatures, current_1, sample.area["q1"][:, None])
+        delta_vbe = (self.vbe("q1", temperatures, self.q1_current(temperatures, current_1),
+                              sample.area["q1"][:, None])
                      - self.vbe("q2", temperatures, current, sample.area["q2"][:, None]))
-        delta_vgs = (self.vgs1(temperatures, current_1) - self.vgs1(temperatures, current)
-                     + self.pair_difference(temperatures, current, pc)
+        delta_vgs = (self.pair_difference(temperatures, current, pc, current_1 / current)
                      + self.pair_offset(temperatures, current, sample))
         return current * r_ohm - delta_vbe - delta_vgs
 
@@ -316,8 +370,9 @@ class Model:
         current = self.solve_current(temperatures, sample, r_units, search)
 
         mirror = self.mirrors[self.state(search)]
-        current_out = (mirror["ratio_3"](temperatures, current) * current
-                       * (1 + self.mirror_error("mirror_3", temperatures, current, sample, search)))
+        pc_current = self.pc_current(temperatures, current, search)
+        current_out = (mirror["ratio_3"](temperatures, pc_current) * pc_current
+                       * (1 + self.mirror_error("mirror_3", temperatures, pc_current, sample, search)))
         vbe3 = self.vbe("q3", temperatures, current_out, sample.area["q3"][:, None])
         taps = kr_units[:, self.tap_of_code]
         drop = current_out * self.unit["k"](temperatures)[None, :]
@@ -332,6 +387,32 @@ class Model:
         offset = offset + self.buffer_offset(temperatures, current, sample)
         gain = gain * (divider_gain / self.divider_gain[0])[:, None]
         return gain[..., None] * (vcore + offset[..., None])
+
+    def terms(self, temperatures, search=False):
+        """Loop terms of the nominal sample, for the comparison record."""
+        temperatures = np.atleast_1d(np.asarray(temperatures, dtype=float))
+        current = self.solve_current(temperatures, self.nominal(), self.r_units, search)[0]
+        levels = self.predicted_levels(temperatures, current, search)
+        pc = self.supply(search) - levels["pc_drop"]
+        buffer = self.buffers["search" if search else "corner"]
+        if search:
+            gain = np.full(temperatures.shape, buffer["gain"])
+            offset = np.full(temperatures.shape, buffer["offset"])
+        else:
+            gain, offset = buffer["gain"](temperatures), buffer["offset"](temperatures)
+        return {
+            "current_a": current,
+            "pc_share": levels["pc_current"] / current,
+            "ratio_1": levels["current_1"] / current,
+            "ratio_3": levels["current_out"] / current,
+            "q1_share": self.pair["q1_share"](temperatures, levels["current_1"]),
+            "delta_vbe_v": (self.vbe("q1", temperatures, self.q1_current(temperatures, levels["current_1"]))
+                            - self.vbe("q2", temperatures, current)),
+            "delta_vgs_v": self.pair_difference(temperatures, current, pc, levels["current_1"] / current),
+            "pc_v": pc,
+            "gain": gain,
+            "offset_v": offset,
+        }
 
     def nominal(self):
         return mismatch.Sample.nominal(self.structure)

@@ -136,8 +136,8 @@ def parameters(fields):
     return found
 
 
-def rppd_units(lines):
-    """Each rppd instance as (node, node, w um, l um)."""
+def rppd_units(lines, raw=None):
+    """Each rppd instance as (node, node, w um, l um); raw collects the lines."""
     units = []
     for line in lines:
         fields = line.split()
@@ -148,6 +148,8 @@ def rppd_units(lines):
             if float(sizes.get("b", "0")) != 0 or float(sizes.get("m", "1")) != 1:
                 raise KitError(f"rppd with bends or m: {line}")
             units.append((fields[1].lower(), fields[2].lower(), size_um(sizes["w"]), size_um(sizes["l"])))
+            if raw is not None:
+                raw.append(line)
     return units
 
 
@@ -172,35 +174,27 @@ def mos_device(lines, first, second, path):
     return width, lengths.pop(), fingers
 
 
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def spice_number(value):
-    match = re.fullmatch(r"([-0-9.eE+]+)([fpnum]?)", value.strip(), re.I)
-    if not match:
-        raise KitError(f"{value} is not a number")
-    return float(match.group(1)) * SCALES[match.group(2).lower()]
-
-
-def mos_junctions(lines, drain, source):
-    """Summed drain and source areas and perimeters of the MOS between two nets."""
-    sums = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+def mos_lines(lines, drain, gate, source, bulk, path):
+    """Device lines of the MOS with this channel, gate and bulk, as written."""
+    found = []
     for line in lines:
         fields = line.split()
         if len(fields) < 6 or fields[0][0] not in "xX" or not fields[5].lower().startswith("sg13_hv_"):
             continue
         if {fields[1].lower(), fields[3].lower()} != {drain, source}:
             continue
-        sizes = parameters(fields[6:])
-        copies = int(float(sizes.get("m", "1")))
-        flipped = fields[1].lower() != drain
-        for kind in ("a", "p"):
-            own_drain, own_source = sizes.get(f"{kind}d", "0"), sizes.get(f"{kind}s", "0")
-            if flipped:
-                own_drain, own_source = own_source, own_drain
-            sums[f"{kind}d"] += spice_number(own_drain) * copies
-            sums[f"{kind}s"] += spice_number(own_source) * copies
-    return sums
+        if fields[2].lower() != gate or fields[4].lower() != bulk:
+            raise KitError(f"{path}: MOS between {drain} and {source} has gate {fields[2]} and bulk {fields[4]}")
+        found.append(line)
+    if not found:
+        raise KitError(f"{path}: no MOS between {drain} and {source}")
+    return found
+
+
+def device_subckt(name, ports, lines):
+    """A subcircuit of a cell's own device lines, its nets as ports."""
+    unique = list(dict.fromkeys(ports))
+    return "\n".join([f".subckt {name} {' '.join(unique)}", *lines, f".ends {name}", ""])
 
 
 def hbt_counts(lines):
@@ -302,20 +296,27 @@ def cell_structure(netlist):
         "load_1": mos_device(buffer, "x", "vss", netlist),
         "load_2": mos_device(buffer, "mir", "vss", netlist),
     }
+    # the cell's own lines of the devices that the block decks simulate
     channels = {
-        "pair_1": ("d1", "q1"), "pair_2": ("d2", "r2"),
-        "pair_cascode_1": ("ng", "d1"), "pair_cascode_2": ("pc", "d2"),
-        "mirror_1": ("s1", "vdd"), "mirror_2": ("s2", "vdd"), "mirror_3": ("s3", "vdd"),
-        "mirror_cascode_1": ("ng", "s1"), "mirror_cascode_2": ("pg", "s2"),
-        "mirror_cascode_3": ("tap[15]", "s3"),
+        "pair_1": ("d1", "ngate", "q1", "vss"), "pair_2": ("d2", "ngate", "r2", "vss"),
+        "pair_cascode_1": ("ng", "ngate", "d1", "vss"), "pair_cascode_2": ("pc", "ngate", "d2", "vss"),
+        "mirror_1": ("s1", "pg", "vdd", "vdd"), "mirror_2": ("s2", "pg", "vdd", "vdd"),
+        "mirror_3": ("s3", "pg", "vdd", "vdd"),
+        "mirror_cascode_1": ("ng", "pc", "s1", "s1"), "mirror_cascode_2": ("pg", "pc", "s2", "s2"),
+        "mirror_cascode_3": ("tap[15]", "pc", "s3", "s3"),
     }
-    junctions = {}
-    for name, (drain, source) in channels.items():
-        if name not in mos:
-            mos[name] = mos_device(core, drain, source, netlist)
-        junctions[name] = mos_junctions(core, drain, source)
-    for name, (drain, source) in (("input_1", ("x", "tail")), ("load_1", ("x", "vss"))):
-        junctions[name] = mos_junctions(buffer, drain, source)
+    devices = {}
+    for name, ports in channels.items():
+        devices[name] = device_subckt(f"cell_{name}", ports, mos_lines(core, *ports, netlist))
+    for name, ports in (("input_1", ("x", "inp", "tail", "tail")), ("load_1", ("x", "mir", "vss", "vss"))):
+        devices[name] = device_subckt(f"cell_{name}", ports, mos_lines(buffer, *ports, netlist))
+
+    bias_lines = []
+    bias_units = rppd_units(core, bias_lines)
+    members = Network(bias_units).component("pg")
+    if "pc" not in {node for number in members for node in bias_units[number][:2]}:
+        raise KitError(f"{netlist}: no rppd string from pg to pc")
+    devices["bias"] = device_subckt("cell_bias", ("pg", "pc", "vss"), [bias_lines[number] for number in members])
 
     mos["pair"], mos["mirror"] = mos["pair_2"], mos["mirror_2"]
     mos["input"], mos["load"] = mos["input_1"], mos["load_1"]
@@ -324,7 +325,7 @@ def cell_structure(netlist):
         "hbt": {group: counts[group] for group in ("q1", "q2", "q3")},
         "mos": mos,
         "core_units": core_units,
-        "junctions": junctions,
+        "devices": devices,
         "core_unit_size": sizes.pop(),
         "divider_units": divider_units,
         "divider_unit_size": (divider_units[0][2], divider_units[0][3]),

@@ -5,6 +5,7 @@
 
 .include corner.inc
 .include model.inc
+.include devices.inc
 .include benches/stimulus.inc
 
 * pg and pc below VDD as the mirror block gives them at the model's current
@@ -18,11 +19,9 @@ Vin in 0 dc 1.02
 
 * an input and a load device at half the branch current, for the Id/gm
 * that scales their mismatch
-XMIN input input vdd vdd sg13_hv_pmos w={input_1_w} l={input_1_l} ng={input_1_ng}
-+ ad={input_1_ad} as={input_1_as} pd={input_1_pd} ps={input_1_ps}
+XMIN input input vdd cell_input_1
 Binput input 0 I = v(factor) * 0.5 * branch_current(temper)
-XMLOAD load load 0 0 sg13_hv_nmos w={load_1_w} l={load_1_l} ng={load_1_ng}
-+ ad={load_1_ad} as={load_1_as} pd={load_1_pd} ps={load_1_ps}
+XMLOAD load load 0 cell_load_1
 Bload 0 load I = v(factor) * 0.5 * branch_current(temper)
 Vfactor factor 0 dc 1
 
