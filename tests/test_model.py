@@ -18,7 +18,13 @@ from model import bench, blocks, equations, kit, mismatch  # noqa: E402
 CASES = os.path.join(HERE, "cases")
 IDEAL = os.path.join(CASES, "model_ideal")
 TEMPERATURES = np.array(blocks.TEMPERATURES, dtype=float)
+BLOCK_TEMPERATURES = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
 PTAT_SLOPE = 8.617333262e-5 * np.log(8)
+UNIT_OHM = 4000.0
+
+
+def thermal(temperatures):
+    return 8.617333262e-5 * (np.asarray(temperatures, dtype=float) + 273.15)
 
 
 def ideal_vref(temperatures, codes):
@@ -27,12 +33,24 @@ def ideal_vref(temperatures, codes):
     return 1.2 + 1.15 * (np.asarray(codes)[None, :] - 7) / 2 * PTAT_SLOPE * kelvin
 
 
-def load(folder=IDEAL):
+def ideal_current(temperatures):
+    return thermal(temperatures) * np.log(8) / (2 * UNIT_OHM)
+
+
+def load(folder=IDEAL, search=False):
     structure = kit.cell_structure(os.path.join(folder, "cells.spice"))
-    return equations.Model(blocks.read_devices(os.path.join(folder, "devices")),
-                           blocks.read_trim(os.path.join(folder, "trim")),
-                           blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3),
-                           structure, 27, 3.3)
+    base = ideal_current(BLOCK_TEMPERATURES)
+    runs = {"diodes": blocks.read_diodes(os.path.join(folder, "diodes")),
+            "units": blocks.read_units(os.path.join(folder, "units")),
+            "trim": blocks.read_trim(os.path.join(folder, "trim")),
+            "pair": blocks.read_pair(os.path.join(folder, "pair"), base, np.full(13, 1.0), np.full(13, 2.4)),
+            "mirror": blocks.read_mirror(os.path.join(folder, "mirror"), base, search),
+            "buffer": blocks.read_buffer(os.path.join(folder, "buffer"), base)}
+    model = equations.Model(runs, structure, 27, 3.3)
+    noise = dict(model.buffer_noise)
+    noise["core"] = blocks.read_core_noise(os.path.join(folder, "core_noise"), noise["freqs"])
+    model.set_noise(noise)
+    return model
 
 
 def copy_case(tmp_path):
@@ -48,6 +66,12 @@ def single(model, **changes):
         group, key = name.split("__")
         getattr(sample, group)[key] = np.array(value, dtype=float)
     return sample
+
+
+def rewrite_column(path, column, change):
+    data = np.loadtxt(path)
+    data[:, column] = change(data[:, column])
+    np.savetxt(path, data)
 
 
 # ----------------------------------------------------------------------------
@@ -87,7 +111,12 @@ def test_ideal_step_and_strings():
 def test_ideal_noise_sum():
     model = load()
     expected = 1.15 * np.sqrt(100e-9 ** 2 + 10e-9 ** 2 + (1e-9 / 1.15) ** 2) * np.sqrt(1e5 - 10) * 1e6
-    assert model.noise_uvrms(7) == pytest.approx(expected, rel=1e-4)
+    assert model.noise_uvrms() == pytest.approx(expected, rel=1e-4)
+
+
+def test_first_current_is_ptat_over_r():
+    model = load()
+    assert model.first_current(TEMPERATURES) == pytest.approx(ideal_current(TEMPERATURES), rel=1e-7)
 
 
 # ----------------------------------------------------------------------------
@@ -98,15 +127,59 @@ def test_pair_offset_is_ptat_scaled():
     model = load()
     shifted = model.vref(TEMPERATURES, single(model, vt__pair_1=[1e-3]))[0]
     change = shifted - model.vref(TEMPERATURES)[0]
-    assert change == pytest.approx(np.tile(1.15 * (3 + np.arange(16)) / 2 * 1e-3, (12, 1)), rel=1e-5)
+    # 1 mV more across R, and VBE3 at the larger current
+    vbe3 = thermal(TEMPERATURES)[:, None] * np.log(1 + 1e-3 / (thermal(TEMPERATURES)[:, None] * np.log(8)))
+    expected = 1.15 * ((3 + np.arange(16))[None, :] / 2 * 1e-3 + vbe3)
+    assert change == pytest.approx(expected, rel=1e-5)
 
 
 def test_q2_area_moves_the_ptat_term():
     model = load()
     shifted = model.vref(TEMPERATURES, single(model, area__q2=[2.0]))[0]
-    kelvin = TEMPERATURES[:, None] + 273.15
-    expected = 1.15 * (3 + np.arange(16))[None, :] / 2 * 8.617333262e-5 * kelvin * np.log(2)
+    vt = thermal(TEMPERATURES)[:, None]
+    expected = 1.15 * ((3 + np.arange(16))[None, :] / 2 * vt * np.log(2) + vt * np.log(4 / 3))
     assert shifted - model.vref(TEMPERATURES)[0] == pytest.approx(expected, rel=1e-5)
+
+
+def test_current_lost_before_q1_lowers_the_ptat_term(tmp_path):
+    folder = copy_case(tmp_path)
+    for celsius in blocks.BLOCK_TEMPERATURES:
+        rewrite_column(os.path.join(folder, "pair", f"pair_{celsius}"), 7, lambda column: column * 0.99)
+    change = load(folder).vref(TEMPERATURES)[0] - load().vref(TEMPERATURES)[0]
+    vt = thermal(TEMPERATURES)[:, None]
+    ratio = 1 + np.log(0.99) / np.log(8)
+    expected = 1.15 * ((3 + np.arange(16))[None, :] / 2 * vt * np.log(0.99) + vt * np.log(ratio))
+    assert change == pytest.approx(expected, rel=1e-4)
+
+
+def test_pair_difference_between_drain_levels(tmp_path):
+    folder = copy_case(tmp_path)
+    for celsius in blocks.BLOCK_TEMPERATURES:
+        rewrite_column(os.path.join(folder, "pair", f"pair_{celsius}"), 5, lambda column: column + 1.4e-3)
+    model = load(folder)
+    current = ideal_current([27.0])
+    # drain levels 1.0 and 2.4 V, no difference at the first, 1.4 mV at the second
+    for pc, expected in ((1.0, 0.0), (1.35, 0.35e-3), (2.05, 1.05e-3), (2.4, 1.4e-3)):
+        assert model.pair_difference(np.array([27.0]), current, pc) == pytest.approx(expected, abs=1e-12)
+
+
+def test_pair_difference_follows_the_current_ratio():
+    model = load()
+    current = ideal_current([27.0])
+    vt = thermal(27.0)
+    for ratio in (0.99, 1.0, 1.015):
+        assert model.pair_difference(np.array([27.0]), current, 2.0, ratio) == pytest.approx(
+            1.4 * vt * np.log(ratio), abs=2e-7)
+
+
+def test_ratio_curve_is_exact_for_a_quadratic():
+    temperatures = [0.0, 25.0, 50.0, 75.0]
+    bases = [1e-6] * 4
+    curves = [equations.Curve(temperatures, bases, blocks.FACTORS, np.full((4, 16), 1 + 2 * ratio - 3 * ratio ** 2))
+              for ratio in blocks.PAIR_RATIOS]
+    curve = equations.RatioCurve(curves)
+    for ratio in (0.97, 1.0, 1.01, 1.03):
+        assert curve([25.0], [1e-6], ratio) == pytest.approx(1 + 2 * ratio - 3 * ratio ** 2, abs=1e-12)
 
 
 def test_buffer_offset_and_divider():
@@ -214,6 +287,8 @@ def test_whole_circuit_figures():
     sigmas = dict(kit.kit_sigmas(os.path.join(CASES, "model_kit")), hbt=0.02)
     results = bench.figures(model, 7, whole, sigmas, samples=200)
     assert results["vref_error_mv"] == pytest.approx(0.7, abs=1e-4)
+    assert 0 < results["tc_mean_ppm"] < results["tc_p95_ppm"] < results["tc_max_ppm"]
+    assert 0 < results["tc_sigma_ppm"] < results["tc_max_ppm"]
     assert results["model_code"] == 7
     assert results["noise_uvrms"] == pytest.approx(40.0)
     assert results["model_step_max_mv"] == pytest.approx(1.15 / 2 * PTAT_SLOPE * 300.15 * 1e3, rel=1e-5)
@@ -224,36 +299,50 @@ def test_whole_circuit_figures():
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 
-def test_missing_device_file_fails(tmp_path):
+def test_missing_diode_file_fails(tmp_path):
     folder = copy_case(tmp_path)
-    os.remove(os.path.join(folder, "devices", "devices_27"))
+    os.remove(os.path.join(folder, "diodes", "diodes_27"))
     with pytest.raises(blocks.SimulationError):
-        blocks.read_devices(os.path.join(folder, "devices"))
+        blocks.read_diodes(os.path.join(folder, "diodes"))
 
 
-def test_garbled_sweep_fails(tmp_path):
+def test_garbled_pair_fails(tmp_path):
     folder = copy_case(tmp_path)
-    path = os.path.join(folder, "blocks", "sweep_0.txt")
+    path = os.path.join(folder, "pair", "pair_5")
     lines = open(path).read().splitlines()
     lines[2] = lines[2].replace(lines[2].split()[3], "nan")
     open(path, "w").write("\n".join(lines) + "\n")
     with pytest.raises(blocks.SimulationError):
-        blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3)
+        blocks.read_pair(os.path.join(folder, "pair"), ideal_current(BLOCK_TEMPERATURES), np.ones(13), np.ones(13))
 
 
-def test_short_sweep_fails(tmp_path):
+def test_short_mirror_sweep_fails(tmp_path):
     folder = copy_case(tmp_path)
-    path = os.path.join(folder, "blocks", "sweep_1.txt")
+    path = os.path.join(folder, "mirror", "mirror_125")
     lines = open(path).read().splitlines()
     open(path, "w").write("\n".join(lines[:-1]) + "\n")
     with pytest.raises(blocks.SimulationError):
-        blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3)
+        blocks.read_mirror(os.path.join(folder, "mirror"), ideal_current(BLOCK_TEMPERATURES), False)
+
+
+def test_dead_mirror_copy_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    rewrite_column(os.path.join(folder, "mirror", "mirror_-40"), 3, lambda column: column * 0)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_mirror(os.path.join(folder, "mirror"), ideal_current(BLOCK_TEMPERATURES), False)
 
 
 def test_search_state_missing_fails():
-    # a corner away from 27 C needs the state of the search as well
+    # a corner away from 27 C and 3.3 V needs the mirror at the search as well
     with pytest.raises(blocks.SimulationError):
-        blocks.read_blocks(os.path.join(IDEAL, "blocks"), 27, 3.0)
+        load(search=True)
+
+
+def test_lost_pair_current_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    rewrite_column(os.path.join(folder, "pair", "pair_27"), 7, lambda column: column * 0.5)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_pair(os.path.join(folder, "pair"), ideal_current(BLOCK_TEMPERATURES), np.ones(13), np.ones(13))
 
 
 def test_trim_without_a_tap_level_fails(tmp_path):
@@ -268,17 +357,48 @@ def test_trim_without_a_tap_level_fails(tmp_path):
 def test_negative_noise_fails(tmp_path):
     folder = copy_case(tmp_path)
     freqs = np.logspace(1, 5, 81)
-    np.savetxt(os.path.join(folder, "blocks", "core_tap15.txt"),
-               np.column_stack([freqs, np.full(81, -1e-7)]))
+    np.savetxt(os.path.join(folder, "core_noise", "core_noise"), np.column_stack([freqs, np.full(81, -1e-7)]))
     with pytest.raises(blocks.SimulationError):
-        blocks.read_blocks(os.path.join(folder, "blocks"), 27, 3.3)
+        blocks.read_core_noise(os.path.join(folder, "core_noise"), freqs)
 
 
 def test_whole_circuit_needs_12_temperatures(tmp_path):
     folder = str(tmp_path)
-    np.savetxt(os.path.join(folder, "tc.txt"), np.column_stack([TEMPERATURES[:11], np.full(11, 1.2)]))
+    np.savetxt(os.path.join(folder, "sweep_up"), np.column_stack([TEMPERATURES[:11], np.full(11, 1.2)]))
+    freqs = np.logspace(1, 5, 81)
+    np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
+    open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")
     with pytest.raises(blocks.SimulationError):
         blocks.read_whole(folder)
+
+
+def test_whole_circuit_from_two_sweeps(tmp_path):
+    folder = str(tmp_path)
+    grid = np.arange(-40, 125.1, 7.5)
+    down, up = grid[grid <= 20][::-1], grid[grid > 20]
+    np.savetxt(os.path.join(folder, "sweep_down"), np.column_stack([down, 1.2 + 1e-5 * down]))
+    np.savetxt(os.path.join(folder, "sweep_up"), np.column_stack([up, 1.2 + 1e-5 * up]))
+    freqs = np.logspace(1, 5, 81)
+    np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
+    open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")
+    whole = blocks.read_whole(folder)
+    assert whole["vref"] == pytest.approx(1.2 + 1e-5 * TEMPERATURES, abs=1e-12)
+
+
+def test_cell_devices_keep_their_lines():
+    structure = kit.cell_structure(os.path.join(IDEAL, "cells.spice"))
+    text = structure["devices"]["mirror_cascode_1"]
+    assert text.splitlines()[0] == ".subckt cell_mirror_cascode_1 ng pc s1"
+    assert "X52 ng pc s1 s1 sg13_hv_pmos w=24u l=3u ng=4" in text
+    assert structure["devices"]["bias"].count("rppd") == 2
+
+
+def test_device_on_another_gate_fails(tmp_path):
+    text = open(os.path.join(IDEAL, "cells.spice")).read().replace("X52 ng pc s1 s1", "X52 ng pg s1 s1")
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(kit.KitError):
+        kit.cell_structure(str(path))
 
 
 def test_garbled_kit_fails():

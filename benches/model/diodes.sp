@@ -10,8 +10,9 @@
 * count, because the nominal devices are equal and share their nodes.
 Xdevice q q 0 0 npn13G2 Nx=1 selft=0
 
-* device current as exp(v(lncurrent)), so that a linear sweep is a
-* logarithmic one from 9 nA to 4.5 uA, wider than any group meets
+* Device current as exp(v(lncurrent)), so that a linear sweep is a
+* logarithmic one from 9 nA to 18 uA. That holds a whole group's current in
+* one device, so a model that loses a group's count still gets a figure.
 Vlog lncurrent 0 dc -16
 Bforce 0 q I = exp(v(lncurrent))
 
@@ -19,7 +20,7 @@ Bforce 0 q I = exp(v(lncurrent))
 set num_threads=1
 foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set temp = $celsius
-  dc vlog -18.5 -12.3 0.1
+  dc vlog -18.5 -10.9 0.1
   wrdata diodes_$celsius v(q)
 end
 .endc

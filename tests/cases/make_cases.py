@@ -254,11 +254,17 @@ with open(os.path.join(HERE, "curves_garbled", "psrr", "slow_cold", "psrr.txt"),
 # 2 kOhm and Rk is 3 units below tap[0] plus one a code. VBE3 falls by
 # exactly 5 VT ln 8 / T, so code 7 is flat and
 #   VREF = 1.200 + 1.15 (code - 7) / 2 VT ln 8.
-# The buffer has a gain of 1.15 and no offset, the mirror a ratio of 1.
+# One device makes VBE3 at the ideal current I(T) = VT ln 8 / (2 unit) and
+# VT per e-fold of current. The buffer has a gain of 1.15 and no offset, the
+# mirror a ratio of 1, the pair no difference at equal currents.
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-UNIT_OHM = 2000.0
+UNIT_OHM = 4000.0
 PTAT_SLOPE = BOLTZMANN_OVER_Q * np.log(8)
+BLOCK_TEMPERATURES = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
+LOG_CURRENTS = np.arange(-18.5, -10.9 + 1e-9, 0.1)
+FACTORS = np.arange(0.7, 1.45 + 1e-9, 0.05)
+PAIR_RATIOS = [0.98, 1.0, 1.02]
 
 
 def thermal(celsius):
@@ -269,8 +275,8 @@ def ideal_vbe3(celsius):
     return 1.2 / 1.15 - 5 * PTAT_SLOPE * (np.asarray(celsius, dtype=float) + 273.15)
 
 
-def ideal_vbe1(celsius, current):
-    return thermal(celsius) * np.log(current / 1e-16)
+def ideal_current(celsius):
+    return thermal(celsius) * np.log(8) / (2 * UNIT_OHM)
 
 
 model_cells = """* model test cells
@@ -283,11 +289,18 @@ X12 r2 ngate d2 vss sg13_hv_nmos w=240u l=5u
 X13 s1 pg vdd vdd sg13_hv_pmos w=32u l=10u
 X14 vdd pg s2 vdd sg13_hv_pmos w=32u l=10u
 X15 s3 pg vdd vdd sg13_hv_pmos w=32u l=10u
+X50 ng ngate d1 vss sg13_hv_nmos w=1920u l=0.45u ng=192
+X51 pc ngate d2 vss sg13_hv_nmos w=1920u l=0.45u ng=192
+X52 ng pc s1 s1 sg13_hv_pmos w=24u l=3u ng=4
+X53 pg pc s2 s2 sg13_hv_pmos w=24u l=3u ng=4
+X54 tap[15] pc s3 s3 sg13_hv_pmos w=24u l=3u ng=4
 X16 r2 rs1 vss rppd l=6.5u w=4u
 X17 rs1 q2 vss rppd l=6.5u w=4u
 """ + "".join(f"X{18 + index} tap[{15 - index}] tap[{14 - index}] vss rppd l=6.5u w=4u\n" for index in range(15)) + """X40 tap[0] k1 vss rppd l=6.5u w=4u
 X41 k1 k2 vss rppd l=6.5u w=4u
 X42 k2 q3 vss rppd l=6.5u w=4u
+X43 pg b1 vss rppd l=6.5u w=4u
+X44 b1 pc vss rppd l=6.5u w=4u
 C1 q1 vss 1f
 .ends
 .subckt pawref_buffer vdd vss pg pc inp inn fb out
@@ -303,49 +316,57 @@ XRF3 div2 fb vss rppd w=1e-6 l=96e-6 m=1 b=0
 """
 
 
+def write_values(folder, name, values):
+    path = os.path.join(HERE, folder)
+    os.makedirs(path, exist_ok=True)
+    with open(os.path.join(path, name), "w") as handle:
+        for key, value in values.items():
+            handle.write(f"{key} = {value:.10e}\n")
+
+
 def write_ideal_model(folder):
     os.makedirs(os.path.join(HERE, folder), exist_ok=True)
     with open(os.path.join(HERE, folder, "cells.spice"), "w") as handle:
         handle.write(model_cells)
 
-    # devices at every temperature against one current grid
-    currents = np.arange(1e-6, 24e-6 + 1e-12, 0.5e-6)
-    for celsius in [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]:
-        vbe1 = ideal_vbe1(celsius, currents)
-        probes = [vbe1, vbe1 - thermal(celsius) * np.log(8), np.full(len(currents), ideal_vbe3(celsius)),
-                  currents * UNIT_OHM,
-                  0.5 + 1.4 * thermal(celsius) * np.log(currents / 1e-7),
-                  1.0 + 0.1 * np.log(currents / 1e-6),
-                  0.6 + 1.3 * thermal(celsius) * np.log(currents / 1e-7),
-                  0.7 + 0.08 * np.log(currents / 1e-6)]
-        write(os.path.join(folder, "devices"), f"devices_{celsius}", currents, *probes)
+    factors = np.array(FACTORS)
+    for celsius in BLOCK_TEMPERATURES:
+        vt, base = thermal(celsius), ideal_current(celsius)
+        currents = np.exp(LOG_CURRENTS)
+        write(os.path.join(folder, "diodes"), f"diodes_{celsius}", LOG_CURRENTS,
+              ideal_vbe3(celsius) + vt * np.log(currents / base))
+        write_values(os.path.join(folder, "units"), f"units_{celsius}",
+                     {"r_ohm": UNIT_OHM, "k_ohm": UNIT_OHM, "b_ohm": UNIT_OHM})
 
-    # trim tree: code c passes tap c; its switches make 10 nV/rtHz
-    trim = os.path.join(HERE, folder, "trim")
-    os.makedirs(trim, exist_ok=True)
-    with open(os.path.join(trim, "trim.txt"), "w") as handle:
-        for code in range(16):
-            handle.write(f"v(select{code}) = {1.015 + 0.0036 * code:.10e}\n")
+        # pair: MN1 in weak inversion at n = 1.4, every current reaching Q1
+        scale, columns = [], [[] for _ in range(6)]
+        for ratio in PAIR_RATIOS:
+            forced = base * factors
+            gate = 0.5 + 1.4 * vt * np.log(ratio * forced / 1e-7)
+            difference = 1.4 * vt * np.log(ratio) * np.ones(len(factors))
+            for column, value in zip(columns, (gate, difference, difference, ratio * forced, -forced, -forced)):
+                column.extend(value)
+            scale.extend(factors)
+        write(os.path.join(folder, "pair"), f"pair_{celsius}", scale, *[np.array(column) for column in columns])
+
+        forced = base * factors
+        vsg = 1.0 + 0.1 * np.log(forced / 1e-6)
+        write(os.path.join(folder, "mirror"), f"mirror_{celsius}", factors, forced, forced, vsg, vsg + 0.3)
+        write(os.path.join(folder, "buffer"), f"buffer_{celsius}", [1.02, 1.06], [1.15 * 1.02, 1.15 * 1.06])
+        write(os.path.join(folder, "buffer"), f"devices_{celsius}", factors,
+              0.6 + 1.3 * vt * np.log(0.5 * forced / 1e-7), 0.7 + 0.08 * np.log(0.5 * forced / 1e-6))
+    write(os.path.join(folder, "buffer"), "buffer_search", [1.02, 1.06], [1.15 * 1.02, 1.15 * 1.06])
+
+    # trim tree: code c passes tap c
+    write_values(os.path.join(folder, "trim"), "levels.txt", {"v(level0)": 1.015, "v(level15)": 1.015 + 0.0036 * 15})
+    write_values(os.path.join(folder, "trim"), "trim.txt",
+                 {f"v(select{code})": 1.015 + 0.0036 * code for code in range(16)})
+
+    # core with its tree 100 and 10 nV/rtHz in power, the buffer a gain of
+    # 1.15 and 1 nV/rtHz of its own
     freqs = np.logspace(1, 5, 81)
-    for code in (0, 15):
-        write(os.path.join(folder, "trim"), f"switch_{code}", freqs, np.full(81, 10e-9))
-
-    # core and buffer from 27 C outward, as the block deck sweeps them
-    for number, (end, count) in enumerate(((-40, 9), (125, 14))):
-        temps_sweep = 27 + (end - 27) / count * np.arange(count + 1)
-        current = thermal(temps_sweep) * np.log(8) / (2 * UNIT_OHM)
-        q1 = ideal_vbe1(temps_sweep, current)
-        q2 = q1 - thermal(temps_sweep) * np.log(8)
-        q3 = ideal_vbe3(temps_sweep)
-        probes = [q1, q2, q1, q3, q3 + current * UNIT_OHM * 18, q3 + current * UNIT_OHM * 3,
-                  np.full(count + 1, 1.15 * 1.02), np.full(count + 1, 1.15 * 1.06)]
-        write(os.path.join(folder, "blocks"), f"sweep_{number}.txt", temps_sweep, *probes)
-
-    # the core makes 100 nV/rtHz at both ends of the taps, the buffer a
-    # gain of 1.15 and 1 nV/rtHz of its own
-    write(os.path.join(folder, "blocks"), "core_tap0.txt", freqs, np.full(81, 100e-9))
-    write(os.path.join(folder, "blocks"), "core_tap15.txt", freqs, np.full(81, 100e-9))
-    write(os.path.join(folder, "blocks"), "buffer.txt", freqs, np.full(81, 1e-9), np.full(81, 1e-9 / 1.15))
+    write(os.path.join(folder, "core_noise"), "core_noise", freqs, np.full(81, np.hypot(100e-9, 10e-9)))
+    write(os.path.join(folder, "buffer"), "buffer_noise", freqs, np.full(81, 1e-9), np.full(81, 1e-9 / 1.15))
 
 
 write_ideal_model("model_ideal")

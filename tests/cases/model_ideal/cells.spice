@@ -16,6 +16,11 @@ X12 r2 ngate d2 vss sg13_hv_nmos w=240u l=5u
 X13 s1 pg vdd vdd sg13_hv_pmos w=32u l=10u
 X14 vdd pg s2 vdd sg13_hv_pmos w=32u l=10u
 X15 s3 pg vdd vdd sg13_hv_pmos w=32u l=10u
+X50 ng ngate d1 vss sg13_hv_nmos w=1920u l=0.45u ng=192
+X51 pc ngate d2 vss sg13_hv_nmos w=1920u l=0.45u ng=192
+X52 ng pc s1 s1 sg13_hv_pmos w=24u l=3u ng=4
+X53 pg pc s2 s2 sg13_hv_pmos w=24u l=3u ng=4
+X54 tap[15] pc s3 s3 sg13_hv_pmos w=24u l=3u ng=4
 X16 r2 rs1 vss rppd l=6.5u w=4u
 X17 rs1 q2 vss rppd l=6.5u w=4u
 X18 tap[15] tap[14] vss rppd l=6.5u w=4u
@@ -36,6 +41,8 @@ X32 tap[1] tap[0] vss rppd l=6.5u w=4u
 X40 tap[0] k1 vss rppd l=6.5u w=4u
 X41 k1 k2 vss rppd l=6.5u w=4u
 X42 k2 q3 vss rppd l=6.5u w=4u
+X43 pg b1 vss rppd l=6.5u w=4u
+X44 b1 pc vss rppd l=6.5u w=4u
 C1 q1 vss 1f
 .ends
 .subckt pawref_buffer vdd vss pg pc inp inn fb out
