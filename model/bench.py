@@ -86,6 +86,16 @@ def run_buffer(corner, structure, model, current, levels):
     return blocks.read_buffer(folder, current)
 
 
+def run_strings(corner, structure, model, levels, current):
+    """R and kR strings on the predicted currents, their feet at the predicted VBE."""
+    folder = block_folder(corner, "strings")
+    blocks.write_devices(folder, structure, ["r_string", "kr_string"])
+    functions = temperature_tables(model, branch_current=current, output_current=levels["current_out"],
+                                   q2_level=levels["q2"], q3_level=levels["q3"])
+    blocks.run_block(folder, "strings", corner, functions=functions)
+    return blocks.read_strings(folder, current, levels["current_out"])
+
+
 def run_core_noise(corner, code, freqs):
     """Core and trim tree at the model's code, noise at the tree's output."""
     folder = block_folder(corner, "core_noise")
@@ -108,7 +118,8 @@ def build_model(corner):
     model = equations.Model(runs, structure, corner.temp, corner.vdd)
 
     # The pair and mirror first run on the current of ideal ones, with MN2C's
-    # drain either side of every corner's pc, then once more on the loop's
+    # drain either side of every corner's pc, and the strings on the currents
+    # that they give. The pair and mirror then run once more on the loop's
     # own solution, so that every held level is the one that the model
     # predicts with all of its terms.
     current = model.first_current(temperatures)
@@ -125,6 +136,11 @@ def build_model(corner):
         current = model.solve_current(temperatures, model.nominal(), model.r_units)[0]
         levels = model.predicted_levels(temperatures, current)
         current_1, pc_current = levels["current_1"], levels["pc_current"]
+        if count == 0:
+            model.set_strings(run_strings(corner, structure, model, levels, current))
+            current = model.solve_current(temperatures, model.nominal(), model.r_units)[0]
+            levels = model.predicted_levels(temperatures, current)
+            current_1, pc_current = levels["current_1"], levels["pc_current"]
         pc = corner.vdd - levels["pc_drop"]
         drain_low, drain_high = pc - blocks.DRAIN_SPAN_V, pc + blocks.DRAIN_SPAN_V
 

@@ -286,6 +286,27 @@ def read_buffer(folder, base_currents):
             "noise": {"freqs": freqs, "buffer": output, "buffer_gain": output / referred}}
 
 
+def read_strings(folder, current, current_out):
+    """R and the 16 taps of kR as the voltage over each string's foot per
+    ampere fed in, and the shares of the currents that reach Q2 and Q3."""
+    names = ["v(r2,q2)", "i(bhold_r)", "i(bhold_k)"] + [f"v(tap{tap},q3)" for tap in range(16)]
+    rows = [read_values(os.path.join(folder, f"strings_{celsius}"), names) for celsius in BLOCK_TEMPERATURES]
+    current, current_out = np.asarray(current, dtype=float), np.asarray(current_out, dtype=float)
+    strings = {
+        "temperatures": np.array(BLOCK_TEMPERATURES, dtype=float),
+        "r_ohm": np.array([row["v(r2,q2)"] for row in rows]) / current,
+        "q2_share": np.array([row["i(bhold_r)"] for row in rows]) / current,
+        "q3_share": np.array([row["i(bhold_k)"] for row in rows]) / current_out,
+        "tap_ohm": np.array([[row[f"v(tap{tap},q3)"] for tap in range(16)] for row in rows]) / current_out[:, None],
+    }
+    for name in ("q2_share", "q3_share"):
+        if np.any(strings[name] < 0.9) or np.any(strings[name] > 1.1):
+            raise SimulationError(f"{folder}: {name} lies far from 1")
+    if np.any(strings["r_ohm"] <= 0) or np.any(np.diff(strings["tap_ohm"], axis=1) <= 0):
+        raise SimulationError(f"{folder}: R is not positive or the taps do not rise")
+    return strings
+
+
 def read_trim(folder):
     """Selected tap of each code, by its level, and the switch noise."""
     levels = read_values(os.path.join(folder, "levels.txt"), ["v(level0)", "v(level15)"])

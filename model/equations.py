@@ -166,10 +166,11 @@ class Model:
         self.rb_units = float(self.core_network.solve("pg", "pc")["pg"][0])
 
         self.pair = None
+        self.strings_run = None
         self.mirrors = None
         self.buffers = None
         self.noise = None
-        for name in ("pair", "mirror", "buffer", "noise"):
+        for name in ("pair", "strings", "mirror", "buffer", "noise"):
             if runs.get(name) is not None:
                 getattr(self, f"set_{name}")(runs[name])
 
@@ -202,6 +203,28 @@ class Model:
         self.input_vsg = Curve(temperatures, half, blocks.FACTORS, buffer["input"])
         self.buffer_noise = buffer.get("noise")
         self.load_vgs = Curve(temperatures, half, blocks.FACTORS, buffer["load"])
+
+    def set_strings(self, strings):
+        temperatures = strings["temperatures"]
+        self.strings_run = {name: CubicSpline(temperatures, strings[name], axis=0)
+                            for name in ("r_ohm", "q2_share", "q3_share", "tap_ohm")}
+
+    def r_ohm(self, temperatures, r_units):
+        """R of each sample, from the string run where there is one."""
+        if self.strings_run is None:
+            return r_units[:, None] * self.unit["r"](temperatures)[None, :]
+        return (r_units / self.r_units[0])[:, None] * self.strings_run["r_ohm"](temperatures)[None, :]
+
+    def tap_ohm(self, temperatures, kr_units):
+        """kR below each tap per ampere of output current, (samples, temperatures, taps)."""
+        if self.strings_run is None:
+            return kr_units[:, None, :] * self.unit["k"](temperatures)[None, :, None]
+        return (kr_units / self.kr_units[0])[:, None, :] * self.strings_run["tap_ohm"](temperatures)[None, :, :]
+
+    def share(self, name, temperatures):
+        if self.strings_run is None:
+            return np.ones(np.shape(temperatures))
+        return self.strings_run[name](temperatures)
 
     def set_noise(self, noise):
         self.noise = noise
@@ -270,7 +293,6 @@ class Model:
         pc_current = self.pc_current(temperatures, current, search)
         current_1 = mirror["ratio_1"](temperatures, pc_current) * pc_current
         current_out = mirror["ratio_3"](temperatures, pc_current) * pc_current
-        unit = self.unit["k"](temperatures)
         return {
             "pc_current": pc_current,
             "current_1": current_1,
@@ -279,7 +301,10 @@ class Model:
             "pc_drop": mirror["pc_drop"](temperatures, pc_current),
             "ng": self.vbe("q1", temperatures, self.q1_current(temperatures, current_1))
             + self.vgs1(temperatures, current_1),
-            "tap15": self.vbe("q3", temperatures, current_out) + current_out * self.kr_units[0, 15] * unit,
+            "q2": self.vbe("q2", temperatures, current * self.share("q2_share", temperatures)),
+            "q3": self.vbe("q3", temperatures, current_out * self.share("q3_share", temperatures)),
+            "tap15": (self.vbe("q3", temperatures, current_out * self.share("q3_share", temperatures))
+                      + current_out * self.tap_ohm(temperatures, self.kr_units)[0, :, 15]),
         }
 
     # ------------------------------------------------------------------------
@@ -324,14 +349,15 @@ class Model:
         pc = self.supply(search) - mirror["pc_drop"](temperatures, current)
         delta_vbe = (self.vbe("q1", temperatures, self.q1_current(temperatures, current_1),
                               sample.area["q1"][:, None])
-                     - self.vbe("q2", temperatures, current, sample.area["q2"][:, None]))
+                     - self.vbe("q2", temperatures, current * self.share("q2_share", temperatures),
+                                sample.area["q2"][:, None]))
         delta_vgs = (self.pair_difference(temperatures, current, pc, current_1 / current)
                      + self.pair_offset(temperatures, current, sample))
         return current * r_ohm - delta_vbe - delta_vgs
 
     def solve_current(self, temperatures, sample, r_units, search=False):
         """Current in R from the loop equation, by Newton on ln I."""
-        r_ohm = r_units[:, None] * self.unit["r"](temperatures)[None, :]
+        r_ohm = self.r_ohm(temperatures, r_units)
         log_current = np.broadcast_to(np.log(self.first_current(temperatures)), r_ohm.shape).copy()
         for _ in range(40):
             current = np.exp(log_current)
@@ -373,10 +399,10 @@ class Model:
         pc_current = self.pc_current(temperatures, current, search)
         current_out = (mirror["ratio_3"](temperatures, pc_current) * pc_current
                        * (1 + self.mirror_error("mirror_3", temperatures, pc_current, sample, search)))
-        vbe3 = self.vbe("q3", temperatures, current_out, sample.area["q3"][:, None])
-        taps = kr_units[:, self.tap_of_code]
-        drop = current_out * self.unit["k"](temperatures)[None, :]
-        vcore = vbe3[..., None] + drop[..., None] * taps[:, None, :]
+        vbe3 = self.vbe("q3", temperatures, current_out * self.share("q3_share", temperatures),
+                        sample.area["q3"][:, None])
+        taps = self.tap_ohm(temperatures, kr_units)[:, :, self.tap_of_code]
+        vcore = vbe3[..., None] + current_out[..., None] * taps
 
         buffer = self.buffers["search" if search else "corner"]
         if search:

@@ -317,6 +317,14 @@ def cell_structure(netlist):
     if "pc" not in {node for number in members for node in bias_units[number][:2]}:
         raise KitError(f"{netlist}: no rppd string from pg to pc")
     devices["bias"] = device_subckt("cell_bias", ("pg", "pc", "vss"), [bias_lines[number] for number in members])
+    for name, top, bottom, ports in (("r_string", "r2", "q2", ("r2", "q2")),
+                                     ("kr_string", "tap[15]", "q3",
+                                      tuple(f"tap[{tap}]" for tap in range(15, -1, -1)) + ("q3",))):
+        members = Network(bias_units).component(top)
+        nodes = {node for number in members for node in bias_units[number][:2]}
+        if bottom not in nodes or not set(ports) <= nodes:
+            raise KitError(f"{netlist}: no rppd string from {top} to {bottom}")
+        devices[name] = device_subckt(f"cell_{name}", ports + ("vss",), [bias_lines[number] for number in members])
 
     mos["pair"], mos["mirror"] = mos["pair_2"], mos["mirror_2"]
     mos["input"], mos["load"] = mos["input_1"], mos["load_1"]

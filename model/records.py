@@ -52,7 +52,7 @@ def trim(model, corner, sigmas):
 def noise(model, corner):
     """Output noise spectrum of each block at the chosen code."""
     code = int(model.trim()[0][0])
-    freqs, parts = model.noise_densities(code)
+    freqs, parts = model.noise_densities()
     total = np.sqrt(sum(part ** 2 for part in parts.values()))
     names = list(parts)
     np.savetxt(record_path("noise", corner), np.column_stack([freqs] + [parts[name] for name in names] + [total]),
