@@ -24,7 +24,7 @@ BLOCK_TEMPERATURES = sorted(TEMPERATURES + [SEARCH_TEMPERATURE])
 
 # grids that the decks sweep
 DIODE_LOG_CURRENTS = np.arange(-18.5, -10.9 + 1e-9, 0.1)
-FACTORS = np.arange(0.7, 1.45 + 1e-9, 0.05)
+FACTORS = np.arange(0.8, 1.2 + 1e-9, 0.05)
 BUFFER_INPUTS = (1.02, 1.06)
 PAIR_RATIOS = np.array([0.98, 1.0, 1.02])
 

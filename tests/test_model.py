@@ -135,9 +135,9 @@ def test_pair_offset_is_ptat_scaled():
 
 def test_q2_area_moves_the_ptat_term():
     model = load()
-    shifted = model.vref(TEMPERATURES, single(model, area__q2=[2.0]))[0]
+    shifted = model.vref(TEMPERATURES, single(model, area__q2=[1.1]))[0]
     vt = thermal(TEMPERATURES)[:, None]
-    expected = 1.15 * ((3 + np.arange(16))[None, :] / 2 * vt * np.log(2) + vt * np.log(4 / 3))
+    expected = 1.15 * ((3 + np.arange(16))[None, :] / 2 * vt * np.log(1.1) + vt * np.log(np.log(8.8) / np.log(8)))
     assert shifted - model.vref(TEMPERATURES)[0] == pytest.approx(expected, rel=1e-5)
 
 
@@ -175,7 +175,7 @@ def test_pair_difference_follows_the_current_ratio():
 def test_ratio_curve_is_exact_for_a_quadratic():
     temperatures = [0.0, 25.0, 50.0, 75.0]
     bases = [1e-6] * 4
-    curves = [equations.Curve(temperatures, bases, blocks.FACTORS, np.full((4, 16), 1 + 2 * ratio - 3 * ratio ** 2))
+    curves = [equations.Curve(temperatures, bases, blocks.FACTORS, np.full((4, len(blocks.FACTORS)), 1 + 2 * ratio - 3 * ratio ** 2))
               for ratio in blocks.PAIR_RATIOS]
     curve = equations.RatioCurve(curves)
     for ratio in (0.97, 1.0, 1.01, 1.03):

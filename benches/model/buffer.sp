@@ -40,7 +40,7 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set temp = $celsius
   dc vin 1.02 1.06 0.04
   wrdata buffer_$celsius v(out)
-  dc vfactor 0.7 1.45 0.05
+  dc vfactor 0.8 1.2 0.05
   wrdata devices_$celsius v(vdd,input) v(load)
 end
 

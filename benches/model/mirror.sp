@@ -37,14 +37,14 @@ Bhold_3 held_3 0 V = copy_3_level(temper)
 set num_threads=1
 foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set temp = $celsius
-  dc vfactor 0.7 1.45 0.05
+  dc vfactor 0.8 1.2 0.05
   wrdata mirror_$celsius i(vcopy_1) i(vcopy_3) v(vdd,pg) v(vdd,pc)
 end
 
 * the trim search's supply, at its temperature
 alter vsupply dc=3.3
 set temp = 27
-dc vfactor 0.7 1.45 0.05
+dc vfactor 0.8 1.2 0.05
 wrdata mirror_search i(vcopy_1) i(vcopy_3) v(vdd,pg) v(vdd,pc)
 .endc
 .end

@@ -44,7 +44,7 @@ Bsink_high r2_high 0 I = v(factor) * branch_current(temper)
 set num_threads=1
 foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set temp = $celsius
-  dc vfactor 0.7 1.45 0.05 vratio 0.98 1.02 0.02
+  dc vfactor 0.8 1.2 0.05 vratio 0.98 1.02 0.02
   wrdata pair_$celsius v(ng,q1) v(r2_low,q1) v(r2_high,q1) i(bsource) i(bdrain_low) i(bdrain_high)
 end
 .endc

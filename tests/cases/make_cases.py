@@ -263,7 +263,7 @@ UNIT_OHM = 4000.0
 PTAT_SLOPE = BOLTZMANN_OVER_Q * np.log(8)
 BLOCK_TEMPERATURES = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 LOG_CURRENTS = np.arange(-18.5, -10.9 + 1e-9, 0.1)
-FACTORS = np.arange(0.7, 1.45 + 1e-9, 0.05)
+FACTORS = np.arange(0.8, 1.2 + 1e-9, 0.05)
 PAIR_RATIOS = [0.98, 1.0, 1.02]
 
 
