@@ -207,9 +207,9 @@ def read_diodes(folder):
 
 
 def read_units(folder):
-    units = {"r": [], "k": [], "b": []}
+    units = {"r": [], "k": []}
     for celsius in BLOCK_TEMPERATURES:
-        values = read_values(os.path.join(folder, f"units_{celsius}"), ["r_ohm", "k_ohm", "b_ohm"])
+        values = read_values(os.path.join(folder, f"units_{celsius}"), ["r_ohm", "k_ohm"])
         for kind in units:
             ohm = values[f"{kind}_ohm"]
             if ohm <= 0:

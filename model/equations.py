@@ -157,13 +157,12 @@ class Model:
                                          kx=3, ky=3, s=0)
         self.log_current_range = (diodes["log_currents"][0], diodes["log_currents"][-1])
         units = runs["units"]
-        self.unit = {kind: CubicSpline(units["temperatures"], units[kind]) for kind in ("r", "k", "b")}
+        self.unit = {kind: CubicSpline(units["temperatures"], units[kind]) for kind in ("r", "k")}
 
         # resistor strings in units
         self.core_network = kit.Network(structure["core_units"])
         self.divider_network = kit.Network(structure["divider_units"])
         self.r_units, self.kr_units, self.divider_gain = self.strings()
-        self.rb_units = float(self.core_network.solve("pg", "pc")["pg"][0])
 
         self.pair = None
         self.strings_run = None

@@ -1,4 +1,4 @@
-* units  Model block: rppd units of R, kR and Rb
+* units  Model block: rppd units of R and kR
 * ----------------------------------------------------------------------------
 * units.sp  One rppd unit of each core string against temperature
 * ----------------------------------------------------------------------------
@@ -9,7 +9,8 @@
 
 * One unit of each string, its low end at the string's level, so that the
 * body bias of each is met. 8 uA is the branch current at typical, and the
-* unit does not depend on it (self-heating is off).
+* unit does not depend on it (self-heating is off). These give the first
+* current only, and the strings block the model's R and kR.
 Xr r_top r_low 0 rppd w={unit_w} l={unit_l}
 Vr_low r_low 0 dc 0.7
 Ir 0 r_top dc 8u
@@ -18,10 +19,6 @@ Xk k_top k_low 0 rppd w={unit_w} l={unit_l}
 Vk_low k_low 0 dc 0.9
 Ik 0 k_top dc 8u
 
-Xb b_top b_low 0 rppd w={unit_w} l={unit_l}
-Vb_low b_low 0 dc 1.6
-Ib 0 b_top dc 8u
-
 .control
 set num_threads=1
 foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
@@ -29,8 +26,7 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   op
   let r_ohm = v(r_top, r_low) / 8e-6
   let k_ohm = v(k_top, k_low) / 8e-6
-  let b_ohm = v(b_top, b_low) / 8e-6
-  print r_ohm k_ohm b_ohm > units_$celsius
+  print r_ohm k_ohm > units_$celsius
 end
 .endc
 .end

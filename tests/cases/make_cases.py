@@ -336,7 +336,7 @@ def write_ideal_model(folder):
         write(os.path.join(folder, "diodes"), f"diodes_{celsius}", LOG_CURRENTS,
               ideal_vbe3(celsius) + vt * np.log(currents / base))
         write_values(os.path.join(folder, "units"), f"units_{celsius}",
-                     {"r_ohm": UNIT_OHM, "k_ohm": UNIT_OHM, "b_ohm": UNIT_OHM})
+                     {"r_ohm": UNIT_OHM, "k_ohm": UNIT_OHM})
 
         # pair: MN1 in weak inversion at n = 1.4, every current reaching Q1
         scale, columns = [], [[] for _ in range(6)]
