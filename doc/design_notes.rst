@@ -715,7 +715,8 @@ simulations shared the machine, so an upper bound).
    * - ``core``
      - 235 s (``signoff/pawref_core.toml``)
    * - ``model``
-     - 262 s (262 to 295 s over the four corners run alone, section 11)
+     - 125 s (124 to 140 s over the four corners run alone, section 11.2;
+       262 to 295 s before the model was built from blocks alone)
 
 The whole ``.ci/run`` on a clean clone of the last commit that changed a
 source took 1554 s (25.9 minutes) of wall time on 8 cores from ``make
@@ -741,97 +742,128 @@ and fast_hot, one run at a time, in 592 s.
 11. Model
 =========
 
-The model in ``model/`` (numpy and scipy) computes the output from the
-equations below, with every term taken from block simulations at the
-corner. The ``model`` bench of ``signoff/pawref.toml`` runs those blocks and
-the whole circuit, and compares the two.
+The model in ``model/`` (numpy and scipy) solves the core's loop itself from
+blocks simulated alone at the corner, and no voltage or current of the
+running core enters it. I is the current in R and MN2, and the equations
+are the following.
 
 .. code-block:: text
 
-   I R(T) = VBE1(T, I (1 + d1)) - VBE2(T, I) + eps(T)
-   Iout   = m(T) I (1 + d3)
-   VREF   = G(T) [VBE3(T, Iout) + Iout Rk(code, T) + Vos(T)]
+   I R(T)    = VBE1(T, s1 I1) - VBE2(T, s2 I) + D(T, I, I1/I, pc)
+   Ipc       = p(T, I, pc) I
+   I1        = m1(T, Ipc) Ipc (1 + d1)
+   Iout      = m3(T, Ipc) Ipc (1 + d3)
+   VREF      = G(T) [VBE3(T, s3 Iout) + Iout Rk(code, T) + Vos(T)]
 
-VBE1, VBE2 and VBE3 are the simulated diode groups, so NF and its drift come
-with them, and the difference of VBE1 and VBE2 is taken at the current that
-the first line solves. eps is the core's systematic error, the sum of the
-pair's VGS difference and the core mirror's error. d1 and d3 are the mirror
-errors that the mismatch samples add.
+VBE1, VBE2 and VBE3 are one simulated npn13G2 at its group's current over
+its count and mean area, so NF and its drift come with them. D is the
+equal-VGS pair's VGS difference with MN2 at I and MN1 at I1. p is the
+current that pc gives MN2C over the current in R. s1, s2 and s3 are the
+shares of each branch current that reach Q1, Q2 and Q3. m1 and m3 are the
+mirror's copies over the current forced out of pc. d1 and d3 are the mirror
+errors that the mismatch samples add. The ``model`` bench of
+``signoff/pawref.toml`` runs the blocks, solves the loop by Newton, and
+compares the result with the whole circuit.
 
 11.1 Block simulations
 ----------------------
 
-Each block is its own deck, written by ``model/blocks.py`` into the bench's
-run folder with the corner's header and netlist (extracted core). The table
-lists what the model takes from each.
+Each block is a plain deck in ``benches/model``, run at the 12 temperatures
+of the comparison and at 27 C. ``model/bench.py`` writes the corner's header
+and netlist (extracted core) into ``corner.inc``, the levels that the model
+predicts into ``model.inc`` (functions of temperature), and the cell's own
+device lines into ``devices.inc``. The table lists the blocks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 38 40
+   :widths: 16 44 40
 
-   * - Run
-     - Circuit
+   * - Deck
+     - Circuit and forced values
      - Model terms
-   * - ``devices``
-     - kit devices of the cell's sizes on copies of one current swept from
-       1 to 24 uA, at the 12 temperatures and 27 C: Q1 (18), Q2 (144) and
-       Q3 (9) as separate diode-connected npn13G2, one rppd unit of the
-       core, the pair, mirror and buffer input and load devices
-     - VBE(T, I) of each group, R(T) of a unit, Id/gm of the MOS for the
-       mismatch sensitivities
+   * - ``diodes``
+     - one diode-connected npn13G2, its current swept from 9 nA to 18 uA
+     - VBE(T, I) of every group
+   * - ``units``
+     - one rppd unit of R and kR at 8 uA
+     - R of a unit for the first current
    * - ``trim``
-     - the trim tree at every code with its taps held at known levels, and
-       .noise of the paths at codes 0 and 15
-     - code-to-tap map, switch noise
-   * - ``blocks``
-     - the core with its start-up and the trim tree, loop closed as at the
-       top, and two buffers on the core's bias driven from ideal sources at
-       1.02 and 1.06 V with 10 pF each
-     - eps(T) and m(T) from the node voltages of R, Q1 to Q3 and kR, G(T)
-       and Vos(T) from the two buffers, core noise at tap[0] and tap[15],
-       buffer noise and gain
-   * - ``whole``
-     - the whole circuit with 10 pF, as ``benches/tc.sp``, with the
-       ``noise`` bench's analysis after the search
-     - nothing (the comparison and the transistors' noise)
+     - 16 trim trees, one a code, their taps held at known levels
+     - tap selected by each code
+   * - ``pair``
+     - MN1, MN2 and their cascodes (the cell's own lines), MN1's source
+       held at the predicted VBE1, MN2 on a sink, MN2C's drain at two levels,
+       MN1 at 0.98, 1.00 and 1.02 times MN2's current
+     - D, p, s1 and VGS1
+   * - ``mirror``
+     - MP1 to MP3, their cascodes and Rb (the cell's own lines), the
+       predicted current drawn from pc, each copy's drain held at its
+       predicted level (ng, tap[15])
+     - m1, m3, VDD minus pg and pc
+   * - ``strings``
+     - R and kR of the cell on the predicted currents, their feet at the
+       predicted VBE2 and VBE3
+     - R(T), Rk(code, T), s2 and s3
+   * - ``buffer``
+     - the buffer with its bias held at the predicted pg and pc, inputs at
+       1.02 and 1.06 V, 10 pF, and its input and load devices at half the
+       branch current
+     - G(T), Vos(T), Id/gm of the pair and load, buffer noise and gain
+   * - ``core_noise``
+     - the core with its start-up and trim tree at the model's code,
+       powered up as the benches do
+     - core and switch noise at the tree's output
+   * - ``whole_state``, ``whole``
+     - the whole circuit with 10 pF, the 16-code search of the benches, then
+       .noise and DC temperature sweeps from nodesets of its own state
+     - nothing (the comparison)
 
-The ``blocks`` run powers up once at the corner as the benches do, and
-again at 27 C and 3.3 V where the corner is elsewhere, for the trim search.
-Every other point starts from nodesets of every node of that state: DC
-temperature sweeps outward from the corner in steps of at most 7.5 C, and
-one run for each noise analysis. The smooth terms eps, m, G and Vos are
-therefore simulated at 23 or 24 temperatures and interpolated by cubic
-splines. R, Rk and the buffer divider are solved as networks of the units
-read from the netlist (15.5 units for R, 99 + code units for Rk, a gain of
-23/20). The Q3 group of the device run agrees with the core's Q3 at the
-same current within 6 uV at every corner.
+The first current comes from the diodes and units alone (ideal pair and
+mirror). The pair and mirror run on it, MN2C's drain at 1.0 and 2.4 V, and
+the strings on the currents that the model then solves. The pair and mirror
+run a second time on the solved currents, with MN2C's drain 0.1 V either
+side of the predicted pc, and the buffer on the solved pg and pc. Each
+current is swept from 0.8 to 1.2 times its prediction, which holds every
+mismatch sample.
 
-The output noise is the sum in power of the core's density at the selected
-tap (interpolated in power between tap[0] and tap[15]) and the switch
-density, both through the buffer's gain, and the buffer's own output density.
-It is integrated from 10 Hz to 100 kHz with a power law between points, as
-ngspice integrates.
+The decks instantiate the cell's own device lines because the 100 GOhm
+shunt of ``benches/stimulus.inc`` also sits on the inner nodes of every
+instance. The extracted core splits MN1, MN2 and their cascodes into 216
+instances a side, and their shunt takes 760 ppm of I1 before Q1 at typical. Rb's
+inner nodes take about 6 nA beside the current of pc. The current that
+reaches a diode therefore differs from the current that a mirror copies,
+and the model takes s1, s2, s3 and p from the blocks.
+
+The output noise is the sum in power of the core's density at the tree's
+output through the buffer's gain and the buffer's own output density,
+integrated from 10 Hz to 100 kHz with a power law between points, as
+ngspice integrates. The ``core_noise`` deck is the core and its start-up
+alone, without the buffer, and its running state is its own. Noise enters no
+comparison of the output against temperature.
 
 Mismatch samples (1000 in the bench, seed fixed in ``model/mismatch.py``)
 draw each term from the kit's mismatch libraries, read at run time: qarea
 of every npn13G2 instance, delvto and factuo of every MOS that sets the
 output (pair, the three mirror devices, buffer input pair and load), and
-rsh, w and l of every rppd unit of R, kR and the divider. The kit centres the
-rppd counts on 1, so every unit sits about 0.3% high in a mismatch run, as
-in the transistor runs. HBT areas enter exactly, as the group current over
-its mean area. MOS sensitivities follow from small-signal reasoning with
-Id/gm from the device run. The cascodes, the MOS width and length terms and
-the start-up are left out.
+rsh, w and l of every rppd unit of R, kR and the divider. The kit centres
+the rppd counts on 1, so every unit sits about 0.3% high in a mismatch run,
+as in the transistor runs. HBT areas enter exactly, as the group current
+over its mean area. MOS sensitivities follow from small-signal reasoning
+with Id/gm from the pair, mirror and buffer runs. The cascodes, the MOS
+width and length terms and the start-up are left out.
 
 11.2 Model against transistors
 ------------------------------
 
-The figures below come from the ``model`` bench in the CI run of section 10,
-on the extracted core. The error is the largest difference over the
-12 temperatures at the code that the transistors' own search chose. The
-transistor noise is the whole circuit's .noise at the corner temperature,
-the sigma beside it is the 30-sample figure of ``trim`` at typical and of
-``trim_search`` at slow_cold and fast_hot.
+The figures below come from ``signoff sim signoff/pawref.toml model
+--corner CORNER --samples 0 -j 1 --out build/signoff/m_CORNER``, one run a
+corner on the extracted core with the start-up, trim tree and buffer as
+schematics, at commit "Model blocks: current factors 0.8 to 1.2". The error
+is the largest difference over the 12 temperatures at the code that the
+transistors' own search chose. The ``tc`` figures are the model's own, over
+its 1000 samples, each trimmed at 27 C and 3.3 V. The transistor noise is
+the whole circuit's .noise at the corner temperature from the ``whole``
+deck.
 
 .. list-table::
    :header-rows: 1
@@ -842,59 +874,65 @@ the sigma beside it is the 30-sample figure of ``trim`` at typical and of
      - fast_hot
      - fast_cold
    * - ``vref_error_mv``, limit 2 mV
-     - 0.022
      - 0.024
+     - 0.019
+     - 0.023
      - 0.020
-     - 0.029
+   * - ``tc_mean_ppm``
+     - 12.0
+     - 10.9
+     - 11.9
+     - 11.6
+   * - ``tc_sigma_ppm``
+     - 5.2
+     - 4.2
+     - 5.0
+     - 5.1
    * - ``tc_p95_ppm``, stretch limit 80 ppm/C
+     - 22.7
+     - 18.9
+     - 22.2
      - 21.7
-     - 18.1
-     - 21.1
-     - 20.5
+   * - ``tc_max_ppm``
+     - 33.0
+     - 34.0
+     - 32.2
+     - 36.1
    * - box coefficient, model and transistors (ppm/C)
-     - 8.26, 8.25
-     - 10.51, 10.53
-     - 8.18, 8.16
-     - 11.58, 11.59
+     - 8.21, 8.27
+     - 10.45, 10.52
+     - 8.13, 8.19
+     - 11.55, 11.58
    * - noise, model and transistors (uVrms)
-     - 65.4, 66.8
-     - 59.5, 61.0
-     - 73.6, 74.9
-     - 59.0, 60.8
-   * - untrimmed sigma at code 8, model (1000 samples) and transistors (30)
-     - 6.24, 6.42 mV
-     - 6.24, 6.41 mV
-     - 6.24, 6.41 mV
-     - 6.25 mV, -
-   * - largest trim step, model (mV)
-     - 4.09
-     - 3.14
-     - 5.53
-     - 3.15
+     - 67.7, 66.1
+     - 61.4, 60.2
+     - 75.1, 74.2
+     - 60.5, 59.8
+   * - untrimmed sigma at code 8, model (mV)
+     - 6.29
+     - 6.28
+     - 6.29
+     - 6.31
    * - chosen code, model and transistors
      - 8, 8
      - 7, 7
      - 9, 9
      - 7, 7
    * - CPU time of the bench
-     - 323 s
-     - 367 s
-     - 363 s
-     - 352 s
+     - 125 s
+     - 140 s
+     - 128 s
+     - 124 s
 
-The model's noise reads 2 to 3% low at every corner, because it adds the
-core's noise through the tap and through the buffer's bias in power, while
-both come from the same devices. Its density at 1 kHz is 352 nV/rtHz at
-typical against 356 nV/rtHz on transistors.
+Before the strings block, with Rk taken as units times the output current,
+the model read 0.09 to 0.11 mV high at every corner and temperature,
+because the shunt along kR leaves Q3 with 366 ppm less than the output
+current at typical (``m_typical``, ``strings`` run). The model's noise reads
+1.2 to 2.6% above the transistors', and that difference has not been run
+down.
 
-The CPU times were taken in the CI run, with up to eight simulations
-sharing the machine. The block runs take 50 to 100 s of them and the whole
-circuit 266 to 284 s, of which the whole circuit's noise analysis adds one
-power-up. Run alone with ``signoff sim`` before the CI run, the bench took
-262 to 295 s at the four corners, with the same figures to the digits shown
-except the error at slow_cold (0.025 mV) and the box coefficients of the
-transistors, which moved by up to 0.006 ppm/C when the transient operating
-points were shortened from 50 to 40 us (section 9, failure 28).
+Of the CPU time, the blocks take 49 to 60 s (the core's noise power-up
+about 26 s and each pair run about 10 s) and the whole circuit 63 to 89 s.
 
 11.3 Records
 ------------
@@ -1046,38 +1084,44 @@ switch path adds a flat 6.8 nV/rtHz.
 11.4 Failures met
 -----------------
 
-Each failure met while the model was built is listed with its cause and
-fix.
+Each failure met while the model was built from its blocks is listed with
+its cause and fix.
 
-1. **A power-up a temperature in the block runs.** Each power-up of the
-   extracted core costs 15 to 20 s, and 13 of them took 8.7 minutes once a
-   failed one fell back on gmin and source stepping. The blocks power up
-   once at the corner and follow the state by DC sweeps from nodesets of
-   every node.
-2. **Newton from scratch on the self-biased core.** An operating point with
-   Newton iteration first at a second temperature ran 8.5 minutes and did
-   not converge. No block run relies on Newton from scratch.
-3. **The first point of a DC sweep is a new operating point.** With the
-   transient operating point set, it stopped with 'timestep too small' in a
-   Q2 device at -40 C and at 125 C with 3.0 V. Every sweep starts from the
-   nodesets of the power-up's own state.
-4. **Large temperature steps fell back on gmin stepping.** Steps of 13 to
-   15 C cost 37 s for 6 cold points. Steps of at most 7.5 C cost 0.4 to 0.6 s
-   a point.
-5. **ngspice stopped after a second analysis with nodesets.** A noise
-   analysis that follows another analysis in a run with nodesets ends in
-   'incomplete CKTunsetup()'. Each noise analysis has a run of its own, and
-   the DC sweeps follow the first.
-6. **Zero noise at a quoted node.** ``noise v("tap[0]")`` finds no node and
-   returns 0 without an error. The noise command takes ``v(tap[0])``, and
-   only print and wrdata quote it.
-7. **The search supply inside the temperature sweep.** Sweeping 3.0 and
-   3.3 V at every temperature cost 267 s with gmin stepping, and carrying the
-   supply shift from the corner temperature to 27 C left the search levels
-   0.3 mV low at slow_cold. A second power-up at 27 C and 3.3 V in the state
-   run gives them within 0.03 mV.
-8. **A file name read as a variable.** ngspice took ``devices_$celsius.txt``
-   as the variable ``celsius.txt``. The data files carry no extension.
-9. **The trim trees slowed the device sweeps.** Sixteen trees in the device
-   run put 600 MOS into every DC point (45 s). The trees have a run of their
-   own with noise at codes 0 and 15 only.
+1. **An agreement that could not fail.** The previous model took the core's
+   error and the output mirror's ratio from node voltages of the running
+   core, so it rebuilt the transistors' output by construction (0.02 mV).
+   Every term now comes from a block run alone, and the planted fault
+   ``model_q3_density`` (VBE3 at the whole output current in one device)
+   gives 90.6 mV at typical against the limit of 2 mV (section 4 of the
+   design review).
+2. **Rb as a conductance.** With Rb in the mirror deck as a B-source from
+   the units run, the model's I was 458 ppm low at typical, and the first
+   runs missed the output by 0.66 to 0.90 mV at typical, slow_cold and
+   fast_hot. Rb's inner nodes carry the shunt of
+   ``benches/stimulus.inc``, about 6 nA that MP2 carries beside the current
+   of pc. The mirror deck holds the cell's own Rb units.
+3. **One instance for 216.** A pair deck with MN1C as one 1920 um device
+   lost 14 ppm of the forced current before Q1, the extracted core's 216
+   instances 387 ppm, through the shunt on their inner nodes. The decks take
+   the cell's own device lines from the simulated netlist.
+4. **The gate shunt counted twice.** With both copies of the MN2 side on
+   ng, the share of I1 that reaches Q1 read 0.99887 instead of 0.99924. The
+   second copy's gate follows ng through a controlled source.
+5. **The VGS difference is not two VGS curves.** At 820 ppm more current in
+   MN1, MN2's source moved 33.8 uV, where MN1's own curve moved 42.3 uV,
+   because ng moves MN2's VGS through its cascode. Taking D as VGS1(I1)
+   minus VGS1(I) plus the difference at equal currents left I 150 ppm high.
+   The pair deck sweeps MN1 at 0.98, 1.00 and 1.02 times MN2's current, and
+   D is quadratic in that ratio.
+6. **kR's shunt.** The output read 0.09 to 0.11 mV high at every corner,
+   because Q3 gets 366 ppm less than MP3's copy. The strings block gives
+   the taps and the current that reaches Q3.
+7. **A vector lost after a sweep.** ngspice dropped the sweep limits of
+   ``whole.sp``, computed with let, once the first DC sweep made a new plot
+   ('&above: no such variable'). They are copied into variables with set.
+8. **Nodesets from the model for the core's noise.** Starting the core
+   from the predicted pg, pc, ng and taps fell back on gmin and source
+   stepping and took 49 s, against 26 s for the power-up that is kept.
+9. **A curve at one temperature.** The search's mirror run holds 27 C alone,
+   and a spline through one point stopped the bench ('x must contain at
+   least 2 elements'). Such a curve keeps its one base current.

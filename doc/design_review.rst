@@ -264,3 +264,15 @@ transistors'. The ``model`` bench run by hand on the patched copy at typical
 ``model_vref_v`` 1.2276 V against 1.1990 V, ``model_code`` 0 against 8 and
 ``tc_p95_ppm`` 121.3 ppm/C against 21.7 ppm/C, with ``vref_error_mv``
 0.028 mV, so the model still follows the transistors.
+
+The fault ``model_q3_density`` is a slip in the model alone: VBE3 is taken
+at the whole output current in one device, without the Q3 group's count of
+9. It is a patch to ``model/equations.py`` and must fail
+``model_agreement``. The transistors do not move, so the model's output
+parts from theirs by about 1.15 VT ln 9. One run of the ``model`` bench on
+the patched copy at typical (``signoff sim signoff/pawref.toml model
+--corner typical --samples 0 -j 1``, on the extracted core) gave
+``vref_error_mv`` 90.6 mV against the limit of 2 mV, ``model_code`` 0
+against 8 and ``tc_p95_ppm`` 127.4 ppm/C. The clean model gives 0.024 mV
+at typical (design notes, section 11.2). The fault reruns the ``model``
+bench at the four corners, about 125 s of CPU time each.
