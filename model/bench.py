@@ -47,7 +47,7 @@ def block_folder(corner, name):
     return os.path.join(corner.folder, name)
 
 
-def temperature_tables(model, **curves):
+def temperature_tables(**curves):
     """Functions of temper for model.inc, on the block temperatures."""
     temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
     return {name: (temperatures, np.broadcast_to(values, temperatures.shape)) for name, values in curves.items()}
@@ -58,7 +58,7 @@ def run_pair(corner, structure, model, current, current_1, drain_low, drain_high
     temperatures = np.array(blocks.BLOCK_TEMPERATURES, dtype=float)
     folder = block_folder(corner, "pair")
     blocks.write_devices(folder, structure, ["pair_1", "pair_2", "pair_cascode_1", "pair_cascode_2"])
-    functions = temperature_tables(model, branch_current=current, drain_low=drain_low, drain_high=drain_high,
+    functions = temperature_tables(branch_current=current, drain_low=drain_low, drain_high=drain_high,
                                    source_level=model.vbe("q1", temperatures, current_1))
     blocks.run_block(folder, "pair", corner, functions=functions)
     return blocks.read_pair(folder, current, drain_low, drain_high)
@@ -69,7 +69,7 @@ def run_mirror(corner, structure, model, pc_current, levels):
     folder = block_folder(corner, "mirror")
     blocks.write_devices(folder, structure, ["mirror_1", "mirror_2", "mirror_3", "mirror_cascode_1",
                                              "mirror_cascode_2", "mirror_cascode_3", "bias"])
-    functions = temperature_tables(model, branch_current=pc_current,
+    functions = temperature_tables(branch_current=pc_current,
                                    copy_1_level=levels["ng"], copy_3_level=levels["tap15"])
     search = blocks.needs_search_state(corner.temp, corner.vdd)
     blocks.run_block(folder, "mirror", corner, functions=functions)
@@ -80,7 +80,7 @@ def run_buffer(corner, structure, model, current, levels):
     """Buffer alone, its bias held at the predicted pg and pc."""
     folder = block_folder(corner, "buffer")
     blocks.write_devices(folder, structure, ["input_1", "load_1"])
-    functions = temperature_tables(model, branch_current=current, bias_pg=levels["pg_drop"],
+    functions = temperature_tables(branch_current=current, bias_pg=levels["pg_drop"],
                                    bias_pc=levels["pc_drop"])
     blocks.run_block(folder, "buffer", corner, functions=functions)
     return blocks.read_buffer(folder, current)
@@ -90,7 +90,7 @@ def run_strings(corner, structure, model, levels, current):
     """R and kR strings on the predicted currents, their feet at the predicted VBE."""
     folder = block_folder(corner, "strings")
     blocks.write_devices(folder, structure, ["r_string", "kr_string"])
-    functions = temperature_tables(model, branch_current=current, output_current=levels["current_out"],
+    functions = temperature_tables(branch_current=current, output_current=levels["current_out"],
                                    q2_level=levels["q2"], q3_level=levels["q3"])
     blocks.run_block(folder, "strings", corner, functions=functions)
     return blocks.read_strings(folder, current, levels["current_out"])

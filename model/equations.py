@@ -2,16 +2,18 @@
 # equations.py  Pawref loop solved from its block runs
 # ----------------------------------------------------------------------------
 #
-#   I R(T) = VBE1(T, I1) - VBE2(T, I) + VGS1(T, I1) - VGS2(T, I, pc)
-#   I1     = m1(T, I) I (1 + d1)
-#   Iout   = m3(T, I) I (1 + d3)
-#   VREF   = G(T) [VBE3(T, Iout) + Iout Rk(code, T) + Vos(T)]
+#   I R(T) = VBE1(T, s1 I1) - VBE2(T, s2 I) + D(T, I, I1 / I, pc)
+#   Ipc    = p(T, I, pc) I
+#   I1     = m1(T, Ipc) Ipc (1 + d1)
+#   Iout   = m3(T, Ipc) Ipc (1 + d3)
+#   VREF   = G(T) [VBE3(T, s3 Iout) + Iout Rk(code, T) + Vos(T)]
 #
 # I is the current in R and MN2. VBE of each group is one simulated device
-# at the group's current over its count and mean area. The VGS difference,
-# the mirror ratios m1 and m3, the bias node pc and the buffer's G and Vos
-# come from the pair, mirror and buffer decks, each run alone. d1 and d3 are
-# the mirror errors that mismatch samples add.
+# at the group's current over its count and mean area. The pair difference
+# D, the share p that pc gives MN2C, the mirror copies m1 and m3, the shares
+# s1 to s3 that reach the diodes, R, Rk, and the buffer's G and Vos come from
+# their own block runs. d1 and d3 are the mirror errors that mismatch
+# samples add.
 
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
