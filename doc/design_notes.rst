@@ -939,7 +939,8 @@ about 26 s and each pair run about 10 s) and the whole circuit 63 to 89 s.
 
 ``make model-codes``, ``make model-trim`` and ``make model-noise`` run the
 model's block simulations at the four corners and write their data under
-``build/model``. The figures below are from one run of each.
+``build/model``. The figures below are from one run of each on the extracted
+core, at commit "Model equations header in the new terms".
 
 The box coefficient at each code is listed below for the codes around the
 chosen one (``model-codes``). The flattest code lies one below the chosen
@@ -960,40 +961,40 @@ code at slow_cold and fast_cold, where the chosen code still stays within
    * - typical
      - 8
      - 8
-     - 20.0
-     - 10.4
-     - 8.3
-     - 16.9
-     - 28.9
+     - 20.1
+     - 10.5
+     - 8.2
+     - 16.8
+     - 28.7
    * - slow_cold
      - 7
      - 6
-     - 8.6
-     - 10.5
-     - 20.2
-     - 32.1
-     - 43.9
+     - 8.7
+     - 10.4
+     - 20.1
+     - 32.0
+     - 43.8
    * - fast_hot
      - 9
      - 9
-     - 32.2
-     - 20.5
+     - 32.3
+     - 20.6
      - 11.0
-     - 8.2
+     - 8.1
      - 16.3
    * - fast_cold
      - 7
      - 6
      - 7.0
-     - 11.6
+     - 11.5
      - 22.3
      - 34.2
      - 46.0
 
 The trimmed coefficient over 10000 samples is listed below
 (``model-trim``), each sample at its own code from 27 C and 3.3 V. At
-fast_hot 5 of the 10000 samples choose code 15, the top of the range, and
-every trimmed output lies within 2.12 mV of 1.200 V.
+fast_hot 7 of the 10000 samples choose code 15, the top of the range, and
+every trimmed output lies within 2.15 mV of 1.200 V.
 
 .. list-table::
    :header-rows: 1
@@ -1007,37 +1008,37 @@ every trimmed output lies within 2.12 mV of 1.200 V.
      - codes used
      - untrimmed sigma
    * - typical
-     - 10.6 ppm/C
-     - 19.1 ppm/C
-     - 22.6 ppm/C
-     - 28.8 ppm/C
-     - 43.4 ppm/C
+     - 10.7 ppm/C
+     - 20.5 ppm/C
+     - 24.0 ppm/C
+     - 29.9 ppm/C
+     - 43.9 ppm/C
      - 2 to 14
-     - 6.35 mV
+     - 6.44 mV
    * - slow_cold
-     - 9.8 ppm/C
-     - 15.9 ppm/C
-     - 18.6 ppm/C
-     - 24.2 ppm/C
-     - 35.2 ppm/C
+     - 10.0 ppm/C
+     - 17.0 ppm/C
+     - 19.9 ppm/C
+     - 25.7 ppm/C
+     - 36.1 ppm/C
      - 1 to 12
-     - 6.36 mV
+     - 6.43 mV
    * - fast_hot
-     - 10.6 ppm/C
-     - 18.7 ppm/C
-     - 22.2 ppm/C
-     - 28.3 ppm/C
-     - 42.6 ppm/C
+     - 10.8 ppm/C
+     - 19.9 ppm/C
+     - 23.5 ppm/C
+     - 29.4 ppm/C
+     - 42.9 ppm/C
      - 3 to 15
-     - 6.35 mV
+     - 6.43 mV
    * - fast_cold
-     - 10.2 ppm/C
-     - 18.2 ppm/C
-     - 21.4 ppm/C
-     - 27.1 ppm/C
-     - 37.3 ppm/C
+     - 10.4 ppm/C
+     - 19.3 ppm/C
+     - 22.7 ppm/C
+     - 29.4 ppm/C
+     - 39.3 ppm/C
      - 1 to 12
-     - 6.37 mV
+     - 6.46 mV
 
 The output noise of each block at the chosen code and the corner
 temperature is listed below (``model-noise``). The core's 1/f noise leads
