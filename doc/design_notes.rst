@@ -1040,47 +1040,41 @@ every trimmed output lies within 2.15 mV of 1.200 V.
      - 1 to 12
      - 6.46 mV
 
-The output noise of each block at the chosen code and the corner
-temperature is listed below (``model-noise``). The core's 1/f noise leads
-below 10 kHz, the buffer adds 14 uVrms and the trim switches 2 uVrms.
+The output noise of the core with its trim tree and of the buffer, at the
+chosen code and the corner temperature, is listed below (``model-noise``).
+The core's 1/f noise leads below 10 kHz and the buffer adds 13 to 16 uVrms.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - core
-     - trim switch
+     - core and trim tree
      - buffer
      - total
      - density at 1 kHz
    * - typical
-     - 63.9 uVrms
-     - 2.1 uVrms
+     - 66.2 uVrms
      - 14.1 uVrms
-     - 65.4 uVrms
-     - 352 nV/rtHz
+     - 67.7 uVrms
+     - 358 nV/rtHz
    * - slow_cold
-     - 58.0 uVrms
-     - 1.8 uVrms
+     - 60.1 uVrms
      - 12.9 uVrms
-     - 59.5 uVrms
-     - 310 nV/rtHz
+     - 61.4 uVrms
+     - 315 nV/rtHz
    * - fast_hot
-     - 71.8 uVrms
-     - 2.6 uVrms
+     - 73.5 uVrms
      - 15.8 uVrms
-     - 73.6 uVrms
-     - 413 nV/rtHz
+     - 75.1 uVrms
+     - 415 nV/rtHz
    * - fast_cold
-     - 57.6 uVrms
-     - 1.5 uVrms
+     - 59.2 uVrms
      - 12.8 uVrms
-     - 59.0 uVrms
-     - 300 nV/rtHz
+     - 60.5 uVrms
+     - 302 nV/rtHz
 
-At typical the densities are 3.73 uV/rtHz (core), 0.37 uV/rtHz (buffer) at
-10 Hz, 348 and 53 nV/rtHz at 1 kHz and 170 and 43 nV/rtHz at 100 kHz. The
-switch path adds a flat 6.8 nV/rtHz.
+At typical the densities are 3.79 uV/rtHz (core) and 0.37 uV/rtHz (buffer)
+at 10 Hz, 355 and 53 nV/rtHz at 1 kHz and 185 and 43 nV/rtHz at 100 kHz.
 
 11.4 Failures met
 -----------------
