@@ -13,7 +13,7 @@ CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
 .PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean \
-        notes loads plots model model-codes model-trim model-noise
+        notes loads crossings plots model model-codes model-trim model-noise
 
 all: netlist typical
 
@@ -137,6 +137,54 @@ build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
 	@[ $$(grep -c 'pm_deg=' $@) -eq $$(( $(words $(LOADS)) * $(words $(LOAD_CORNERS)) )) ] || \
 	    { echo "loads: a run printed no phase margin"; rm -f $@; exit 1; }
 	@cat $@
+
+# ----------------------------------------------------------------------------
+# Crossing runs
+# ----------------------------------------------------------------------------
+
+# Each crossing of the specification's ranges runs its benches in turn at no
+# mismatch, on the extracted core, in its own run folder, two crossings at a
+# time. fast_cold is the configuration's own corner at the crossing of fast
+# MOS, wcs passives, -40 C and 3.6 V. One line of figures per crossing goes
+# into build/notes/crossings.txt.
+CROSSINGS        := ff_bcs_hot_low fast_cold tt_wcs tt_bcs ss_wcs_hot_high ss_bcs_hot_high sf fs
+CROSSING_BENCHES := trim tc psrr noise loop core_loop ramp startup
+
+CROSSING_FIGURES_trim      := vref_v code step_max_mv
+CROSSING_FIGURES_tc        := box_ppm
+CROSSING_FIGURES_psrr      := psrr_10k_db psrr_dc_db
+CROSSING_FIGURES_noise     := vn_uvrms
+CROSSING_FIGURES_loop      := pm_deg
+CROSSING_FIGURES_core_loop := pm_deg
+CROSSING_FIGURES_ramp      := settle_10us_us peak_v vref_final_v
+CROSSING_FIGURES_startup   := core_ua idle_ua
+
+crossings: netlist pex
+	@mkdir -p build/notes/crossings
+	@rm -f build/notes/crossings.txt build/notes/crossings/*
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 $(CROSSINGS:%=build/notes/crossings/%.txt) || exit 1; \
+	cat $(CROSSINGS:%=build/notes/crossings/%.txt) > build/notes/crossings.txt; \
+	echo "crossings: wall time $$(( $$(date +%s) - start )) s" | tee build/notes/crossings_wall_time.txt
+	@cat build/notes/crossings.txt
+
+# one bench at one crossing, its figures added to the line
+define crossing_bench
+signoff sim benches/crossings.toml $(1) --corner $* --samples 0 --out build/signoff/crossings.$* \
+    > $(@D)/$*.$(1).log 2>&1 || { echo "crossings: $(1) failed at $*, see $(@D)/$*.$(1).log"; exit 1; }; \
+for figure in $(CROSSING_FIGURES_$(1)); do \
+    value=$$(grep -o "[ ,]$$figure=[^ ,]*" $(@D)/$*.$(1).log | head -1 | cut -d= -f2); \
+    [ -n "$$value" ] || { echo "crossings: $(1) printed no $$figure at $*"; exit 1; }; \
+    line="$$line $(1).$$figure=$$value"; \
+done;
+endef
+
+build/notes/crossings/%.txt: benches/crossings.toml
+	@mkdir -p $(@D)
+	@line="$*"; \
+	$(foreach bench,$(CROSSING_BENCHES),$(call crossing_bench,$(bench))) \
+	echo "$$line" > $@; \
+	echo "$$line"
 
 # ----------------------------------------------------------------------------
 # Datasheet curves
