@@ -116,6 +116,8 @@ N 460 -440 480 -440 {lab=ngate}
 N 460 -340 480 -340 {lab=ngate}
 N 1420 -290 1420 -260 {lab=s1}
 N 1420 -200 1420 -170 {lab=d2}
+N 1540 -290 1540 -260 {lab=s1}
+N 1540 -200 1540 -170 {lab=d2}
 N 520 -670 520 -640 {lab=pg,b[1..99] bus=true}
 N 520 -580 520 -550 {lab=b[1..99],pc bus=true}
 N 520 -310 520 -290 {lab=r2}
@@ -186,26 +188,29 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=4.56p as=6.36p pd=25.52u ps=38.12u}
 C {lab_wire.sym} 1020 -820 0 0 {name=l12 sig_type=std_logic lab=s3}
 C {lab_wire.sym} -100 -600 0 0 {name=l13 sig_type=std_logic lab=ng}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN1C l=0.45u w=1920u ng=192 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN1C l=0.45u w=3840u ng=192 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=364.8p as=367.8p pd=1993u ps=2014u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MN1 l=5u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=729.6p as=735.6p pd=3913u ps=3953.5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MN1 l=10u w=320u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=45.6p as=48.6p pd=249.1u ps=269.7u}
+ad=60.8p as=66.8p pd=326.1u ps=366.7u}
 C {lab_wire.sym} 20 -380 0 0 {name=l14 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 -440 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -340 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -440 0 0 {name=MN2C l=0.45u w=1920u ng=192 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -440 0 0 {name=MN2C l=0.45u w=3840u ng=192 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=364.8p as=367.8p pd=1993u ps=2014u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -340 0 0 {name=MN2 l=5u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=729.6p as=735.6p pd=3913u ps=3953.5u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -340 0 0 {name=MN2 l=10u w=320u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=45.6p as=48.6p pd=249.1u ps=269.7u}
+ad=60.8p as=66.8p pd=326.1u ps=366.7u}
 C {lab_wire.sym} 520 -380 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 520 -440 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -340 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -100 -390 0 0 {name=l20 sig_type=std_logic lab=ngate}
-C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN model=cap_cmim w=26.5u l=26.5u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN1 model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1540 -230 0 0 {name=CN2 model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X hide_texts=true}
+C {lab_pin.sym} 1540 -290 0 1 {name=l90 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1540 -170 0 1 {name=l91 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1420 -290 0 1 {name=l21 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1420 -170 0 1 {name=l22 sig_type=std_logic lab=d2}
 C {sg13g2_pr/rppd.sym} 520 -610 0 0 {name=RB[1..100] w=4u l=6.5u model=rppd body=vss spiceprefix=X b=0 m=1 value=439}
