@@ -119,12 +119,12 @@ gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load pawref_core
 
-set pair_cell      [unit sg13_hv_nmos w 20 l 10   nf 4  m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
+set pair_cell      [unit sg13_hv_nmos w 10 l 5    nf 6  m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set cascode_cell   [unit sg13_hv_nmos w 20 l 0.45 nf 48 m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set mirror_cell    [unit sg13_hv_pmos w 8  l 10   nf 14 m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set pcascode_cell  [unit sg13_hv_pmos w 6  l 3    nf 4  m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set resistor_cell  [unit rppd w 4 l 6.5 m 1 nx 1 bar 0 guard 0 vias 0]
-set cap_width      23.7
+set cap_width      23.1
 set cap_cell       [unit cap_cmim w $cap_width l $cap_width]
 
 # Magic writes rppd without EXTBlock; the unit cell carries it as a mask
@@ -202,24 +202,24 @@ proc mos_row {cell nf width length pitch x0 y pattern lines gate_net bulk_net
 # NMOS pair and cascodes, ABBA in each row
 # ----------------------------------------------------------------------------
 
-# MN1 and MN2 are cut in quarters (4 of 16 fingers), MN1C and MN2C likewise
+# MN1 and MN2 are cut in quarters (6 of 24 fingers), MN1C and MN2C likewise
 # (48 of 192).  Two rows each, A B B A over B A A B, put both devices of a
 # pair on one centroid in x and in y.
 proc nmos_block {x0 ytop} {
     set a_pair {d1 q1}
     set b_pair {d2 r2}
     set pair_lines {q1 -3.0 d1 -1.0 r2 1.0 d2 3.0}
-    mos_row $::pair_cell 4 20 10 45.0 $x0 [expr {$ytop - 13.0}] \
+    mos_row $::pair_cell 6 10 5 35.5 $x0 [expr {$ytop - 8.0}] \
         [list $a_pair $b_pair $b_pair $a_pair] $pair_lines ngate vss right
-    mos_row $::pair_cell 4 20 10 45.0 $x0 [expr {$ytop - 41.0}] \
+    mos_row $::pair_cell 6 10 5 35.5 $x0 [expr {$ytop - 26.0}] \
         [list $b_pair $a_pair $a_pair $b_pair] $pair_lines ngate vss right
 
     set a_cascode {ng d1}
     set b_cascode {pc d2}
     set cascode_lines {d1 -3.0 ng -1.0 d2 1.0 pc 3.0}
-    mos_row $::cascode_cell 48 20 0.45 43.0 $x0 [expr {$ytop - 69.0}] \
+    mos_row $::cascode_cell 48 20 0.45 43.0 $x0 [expr {$ytop - 49.0}] \
         [list $a_cascode $b_cascode $b_cascode $a_cascode] $cascode_lines ngate vss left
-    mos_row $::cascode_cell 48 20 0.45 43.0 $x0 [expr {$ytop - 97.0}] \
+    mos_row $::cascode_cell 48 20 0.45 43.0 $x0 [expr {$ytop - 77.0}] \
         [list $b_cascode $a_cascode $a_cascode $b_cascode] $cascode_lines ngate vss left
 }
 
@@ -606,8 +606,8 @@ ptap_ring 2.0 [expr {$channel_top - 1.0}] 158.0 [expr {$channel_top + 30.0}] 0.6
 stack 4.0 [expr {$channel_top - 0.7}] 1 4
 port_point vss 4.0 [expr {$channel_top - 0.7}]
 cap_block 200 $channel_top
-nmos_block 0 [expr {$channel_top + 143.0}]
-ptap_ring -9.5 [expr {$channel_top + 33.0}] 192.0 [expr {$channel_top + 144.5}] 0.6
+nmos_block 0 [expr {$channel_top + 123.0}]
+ptap_ring -9.5 [expr {$channel_top + 33.0}] 174.0 [expr {$channel_top + 124.5}] 0.6
 stack -9.2 [expr {$channel_top + 33.3}] 1 4
 port_point vss -9.2 [expr {$channel_top + 33.3}]
 res_block 0 0

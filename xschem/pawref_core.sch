@@ -191,24 +191,24 @@ C {lab_wire.sym} -100 -600 0 0 {name=l13 sig_type=std_logic lab=ng}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -440 0 0 {name=MN1C l=0.45u w=3840u ng=192 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=729.6p as=735.6p pd=3913u ps=3953.5u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MN1 l=10u w=320u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -340 0 0 {name=MN1 l=5u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=60.8p as=66.8p pd=326.1u ps=366.7u}
+ad=45.6p as=48.6p pd=249.1u ps=269.7u}
 C {lab_wire.sym} 20 -380 0 0 {name=l14 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 -440 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -340 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -440 0 0 {name=MN2C l=0.45u w=3840u ng=192 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=729.6p as=735.6p pd=3913u ps=3953.5u}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -340 0 0 {name=MN2 l=10u w=320u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -340 0 0 {name=MN2 l=5u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=60.8p as=66.8p pd=326.1u ps=366.7u}
+ad=45.6p as=48.6p pd=249.1u ps=269.7u}
 C {lab_wire.sym} 520 -380 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 520 -440 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -340 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -100 -390 0 0 {name=l20 sig_type=std_logic lab=ngate}
-C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN1 model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1540 -230 0 0 {name=CN2 model=cap_cmim w=23.7u l=23.7u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN1 model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1540 -230 0 0 {name=CN2 model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1540 -290 0 1 {name=l90 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1540 -170 0 1 {name=l91 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1420 -290 0 1 {name=l21 sig_type=std_logic lab=s1}
