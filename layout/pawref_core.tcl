@@ -124,7 +124,7 @@ set cascode_cell   [unit sg13_hv_nmos w 20 l 0.45 nf 48 m 1 guard 1 viasrc 0 via
 set mirror_cell    [unit sg13_hv_pmos w 8  l 10   nf 14 m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set pcascode_cell  [unit sg13_hv_pmos w 6  l 3    nf 4  m 1 guard 1 viasrc 0 viadrn 0 viagate 100]
 set resistor_cell  [unit rppd w 4 l 6.5 m 1 nx 1 bar 0 guard 0 vias 0]
-set cap_width      23.1
+set cap_width      24.4
 set cap_cell       [unit cap_cmim w $cap_width l $cap_width]
 
 # Magic writes rppd without EXTBlock; the unit cell carries it as a mask

@@ -207,8 +207,8 @@ C {lab_wire.sym} 520 -380 0 0 {name=l17 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 520 -440 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -340 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -100 -390 0 0 {name=l20 sig_type=std_logic lab=ngate}
-C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN1 model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X hide_texts=true}
-C {sg13g2_pr/cap_cmim.sym} 1540 -230 0 0 {name=CN2 model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1420 -230 0 0 {name=CN1 model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X hide_texts=true}
+C {sg13g2_pr/cap_cmim.sym} 1540 -230 0 0 {name=CN2 model=cap_cmim w=24.4u l=24.4u m=1 spiceprefix=X hide_texts=true}
 C {lab_pin.sym} 1540 -290 0 1 {name=l90 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1540 -170 0 1 {name=l91 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1420 -290 0 1 {name=l21 sig_type=std_logic lab=s1}
