@@ -19,16 +19,19 @@ keeps VSD above VDsat at 3.0 V} 1170 -800 0 0 0.25 0.25 {layer=4}
 T {ngate drives every NMOS gate and is
 tied to ng at the top level, so the core
 loop bench can break the loop there} -340 -560 0 0 0.25 0.25 {layer=4}
-T {MN1C, MN2C: eight times the pair
+T {MN1C, MN2C: 16 times the pair
 width at minimum L, weak inversion
 and low VT keep the pair's VDS
-above 0.1 V against body effect} 130 -470 0 0 0.25 0.25 {layer=4}
+above 0.1 V against body effect,
+which sets the DC supply rejection
+at ss MOS, 125 C and 3.6 V} 130 -470 0 0 0.25 0.25 {layer=4}
 T {MN1, MN2: 1200 um2, W/L 48,
 weak inversion. 600 um2 met 1/f
 but left 69 uVrms at fast_hot} 130 -330 0 0 0.25 0.25 {layer=4}
-T {CN, 26.5u x 26.5u MIM of 1.05 pF: the Cgd of
-MN2C pulls supply current from pc into ng,
-and CN returns it to branch 2 (PSRR at 10 kHz)} 1060 -270 0 0 0.25 0.25 {layer=4}
+T {CN1, CN2: two 24.4u x 24.4u MIMs, 1.79 pF
+(the kit's cmim is at most 30 um a side). The
+Cgd of MN2C pulls supply current from pc into
+ng, and CN returns it to branch 2 (PSRR at 10 kHz)} 1060 -270 0 0 0.25 0.25 {layer=4}
 T {Rb: I Rb = 0.36 V at 27 C sets MP VSD
 at slow_cold against MP2C VSD at
 fast_hot, where I Rb is largest} 630 -630 0 0 0.25 0.25 {layer=4}
