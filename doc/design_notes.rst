@@ -428,6 +428,137 @@ extracted core. The last schematic figures of the rows are therefore those
 of the first circuit in the README's history, and the present figures are
 all on the extracted core.
 
+Supply rejection
+----------------
+
+The crossing runs above predate the wider cascodes and the present CN. The
+supply rejection at 10 kHz is set by two paths. At DC, ``pc`` follows VDD
+one for one, and MN2C passes a fraction of that to MN2's drain (``d2``),
+about 1/40 at ss MOS and 125 C. The pair's drains sit only 0.14 V above its
+sources there, below the 0.16 V saturation voltage of the PSP model, so
+MN2's output conductance turns the movement of ``d2`` into an offset of the
+pair of about 0.85 mV per volt of supply (a scratch operating point at ss
+MOS, bcs passives, 125 C and 3.6 V on the schematic, not kept). At
+10 kHz, MN2C's gate-drain capacitance also carries supply current from
+``pc`` into ``ng``, and CN returns an equal current from ``s1`` into
+``d2``.
+
+The cascodes MN1C and MN2C are 3840u/0.45u, 16 times the pair's width,
+which lowers their gate-source voltage and gives the pair's drains about
+30 mV more at 125 C. The pair itself is unchanged, because its gm sets how
+much of the PMOS mirror's noise reaches the output. CN is two 24.4 um cmim
+units (1.79 pF typical), because the kit's cmim is at most 30 um a side. On
+the extracted core the value of CN that cancels best lies between 1.76 and
+1.88 pF over the four corners and the two ss crossings, while the cmim
+spreads by 10% with the cap corner, so CN is centred between the bcs and
+wcs corners. The required value does not follow the MOS corner (it is
+nearly the same at ss and ff MOS), so an hv MOS capacitor, whose oxide
+moves by 4%, would narrow the worst error on the schematic only to about
+7.5% against 9% for the cmim. These values come from scratch decks with
+ideal capacitors in place of CN, fitted at 10 kHz, which are not kept.
+
+The figures below are on the extracted core, each from ``signoff sim
+signoff/pawref.toml psrr`` or ``signoff sim benches/crossings.toml psrr``
+at the corner with ``--samples 0``. The first two columns are the circuit
+of the parent of the commit that widened the cascodes, the last two the
+present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz before (dB)
+     - DC before (dB)
+     - 10 kHz now (dB)
+     - DC now (dB)
+   * - typical
+     - 52.6
+     - 55.4
+     - 58.4
+     - 58.1
+   * - slow_cold
+     - 54.0
+     - 54.4
+     - 54.5
+     - 56.7
+   * - fast_hot
+     - 50.2
+     - 53.6
+     - 53.6
+     - 57.1
+   * - fast_cold
+     - 60.9
+     - 60.5
+     - 51.5
+     - 61.1
+   * - ss MOS, bcs, 125 C, 3.6 V (``ss_bcs_hot_high``)
+     - 44.4
+     - 45.1
+     - 49.0
+     - 50.2
+   * - ss MOS, wcs, 125 C, 3.6 V (``ss_wcs_hot_high``)
+     - not rerun
+     - not rerun
+     - 49.2
+     - 51.2
+
+fast_cold loses 9.4 dB at 10 kHz because its wcs cmim now over-cancels by
+about 10%. The attempts on the way are listed below, with the 10 kHz
+rejection at ``ss_bcs_hot_high``. The schematic figures come from
+``signoff sim ... --schematic`` runs of each circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - PSRR at the crossing
+     - Why it was left
+   * - pair 160u/10u, cascodes and CN unchanged
+     - 51.4 dB (schematic)
+     - noise 72.3 uVrms at typical and 82.2 uVrms at fast_hot on the
+       schematic, against 66.8 and 74.9 uVrms before, because the pair's gm
+       falls and more of MP1 and MP2 reaches the output
+   * - pair 320u/10u, cascodes 3840u, CN 1.69 pF
+     - 48.6 dB (extracted)
+     - the pair's gate capacitance on ``ng`` slowed the power-up, and the
+       state at slow_cold after the benches' 40 us power-up was 1.176 V
+   * - cascodes 3840u, CN 1.60 pF
+     - 46.4 dB (extracted)
+     - CN too small at the bcs corners (48.5 dB at fast_hot)
+   * - cascodes 3840u, CN 1.79 pF
+     - 49.0 dB (extracted)
+     - kept
+
+The other rows at typical on the present circuit, from ``signoff sim
+signoff/pawref.toml BENCH --corner typical --samples 0`` (extracted core),
+are listed below beside the figures of the CI run in section 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - now
+   * - ``tc`` box
+     - 8.2 ppm/C
+     - 7.1 ppm/C
+   * - ``noise`` (fast_hot in brackets)
+     - 66.8 uVrms (74.9)
+     - 66.5 uVrms (75.2)
+   * - ``trim`` output, code, largest step
+     - 1.1990 V, 8, 4.09 mV
+     - 1.1987 V, 8, 4.09 mV
+   * - ``core_loop`` phase margin, unity-gain frequency
+     - 87.5 deg, 1542 kHz
+     - 99.6 deg, 836 kHz
+   * - ``ramp`` settling after the 10 us ramp at slow_cold
+     - 22.0 us
+     - 29.6 us
+   * - ``core_tc_box``, worst corner (``signoff run
+       signoff/pawref_core.toml``)
+     - 11.3 ppm/C
+     - 10.7 ppm/C
+
 7. Shunt on every node
 ======================
 
@@ -451,7 +582,7 @@ silicon reproduces it.
 =============
 
 ``layout/pawref_core.tcl`` draws the core in Magic (``make layout``). The
-cell is 317.8 by 259.4 um, 84,155 um2 by signoff's LVS. Its blocks are placed
+cell is 320.0 by 282.9 um, 90,556 um2 by signoff's LVS. Its blocks are placed
 as follows.
 
 .. list-table::
@@ -461,7 +592,7 @@ as follows.
      - Position (um)
      - Matching
    * - NMOS pair and cascodes
-     - x 1 to 171, y 83 to 149
+     - x 1 to 171, y 83 to 169
      - MN1 and MN2 cut into quarters of 6 fingers, MN1C and MN2C into
        quarters of 48, each pair in two rows ABBA over BAAB, so both devices
        share one centroid in x and in y; a guard ring round every quarter
@@ -470,8 +601,8 @@ as follows.
      - mirror as one 14-finger row A B C C B A with a dummy at each end;
        each cascode in its own n-well tied to its source
    * - CN
-     - x 164 to 192, y 51 to 78
-     - one cmim
+     - x 202 to 270, y 51 to 78
+     - two cmim units side by side
    * - R, kR and Rb
      - x 2 to 111, y -109 to -2
      - 231 rppd units of 4 by 6.5 um in 12 rows of 22 with a dummy at each
@@ -678,6 +809,19 @@ Each failure met so far is listed with its cause and fix.
     the same search with one operating point at the corner instead of the
     second sweep (all 30 slow_cold samples give the same figures to the
     last digit), and ``make test`` runs the two configurations at once.
+34. **Supply rejection of 44.4 dB at ss MOS, bcs passives, 125 C and
+    3.6 V.** The rejection at DC was already 45.1 dB there, so CN could not
+    mend it. MN1 and MN2 sat 20 mV below their saturation voltage, and
+    ``d2`` follows ``pc`` through MN2C. The cascodes went from 1920u to
+    3840u, which gives 49.0 dB at 10 kHz and 50.2 dB at DC (section 6).
+35. **A longer pair slowed the power-up.** MN1 and MN2 at 320u/10u gave
+    the pair's drains room with no loss of noise, but their gate capacitance
+    on ``ng`` left the state at slow_cold at 1.176 V after the benches' 40 us
+    power-up. The pair went back to 240u/5u.
+36. **CN sized on the schematic was too small on the extracted core.** The
+    extraction needs about 17% more CN than the schematic, and the first
+    1.60 pF left 46.4 dB at the crossing. CN is now 1.79 pF, and the kit's
+    cmim is at most 30 um a side, so it is two units.
 
 10. CPU time
 ============
