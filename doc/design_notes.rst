@@ -642,9 +642,9 @@ figures for the datasheet. The kit's DRC in ``signoff run`` is the sign-off.
      - Limit
      - Margin
    * - LU.b, N+ outside an n-well to a substrate tie
-     - 5.45 um (farthest)
+     - 10.45 um (farthest, the middle of the 20 um cascode fingers)
      - 20 um
-     - 14.55 um
+     - 9.55 um
    * - Metal1 beside a line wider than 0.3 um
      - 0.450 um (narrowest)
      - 0.22 um
@@ -811,7 +811,7 @@ Each failure met so far is listed with its cause and fix.
     last digit), and ``make test`` runs the two configurations at once.
 34. **Supply rejection of 44.4 dB at ss MOS, bcs passives, 125 C and
     3.6 V.** The rejection at DC was already 45.1 dB there, so CN could not
-    mend it. MN1 and MN2 sat 20 mV below their saturation voltage, and
+    mend it. MN1 and MN2 sat 9 to 21 mV below their saturation voltage, and
     ``d2`` follows ``pc`` through MN2C. The cascodes went from 1920u to
     3840u, which gives 49.0 dB at 10 kHz and 50.2 dB at DC (section 6).
 35. **A longer pair slowed the power-up.** MN1 and MN2 at 320u/10u gave
