@@ -642,7 +642,7 @@ figures for the datasheet. The kit's DRC in ``signoff run`` is the sign-off.
      - Limit
      - Margin
    * - LU.b, N+ outside an n-well to a substrate tie
-     - 10.45 um (farthest, the middle of the 20 um cascode fingers)
+     - 10.45 um (farthest)
      - 20 um
      - 9.55 um
    * - Metal1 beside a line wider than 0.3 um
