@@ -503,7 +503,32 @@ present circuit.
      - 51.2
 
 fast_cold loses 9.4 dB at 10 kHz because its wcs cmim now over-cancels by
-about 10%. The attempts on the way are listed below, with the 10 kHz
+about 10%. The other crossings of ``benches/crossings.toml``, run the same
+way on the present circuit, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 10 kHz (dB)
+     - DC (dB)
+   * - ``ff_bcs_hot_low``
+     - 50.4
+     - 55.5
+   * - ``tt_wcs``
+     - 53.2
+     - 58.1
+   * - ``tt_bcs``
+     - 51.8
+     - 57.9
+   * - ``sf``
+     - 57.3
+     - 56.9
+   * - ``fs``
+     - 59.2
+     - 59.0
+
+ The attempts on the way are listed below, with the 10 kHz
 rejection at ``ss_bcs_hot_high``. The schematic figures come from
 ``signoff sim ... --schematic`` runs of each circuit.
 
