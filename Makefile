@@ -140,10 +140,11 @@ build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
 	    { echo "loads: a run printed no phase margin"; rm -f $@; exit 1; }
 	@cat $@
 
-# tc on transistors over the 30 fixed-seed mismatch samples at typical, for
-# the notes; the spread script fails on a sample without its figure
 # cores for the record runs below: make RECORD_JOBS=8 on an idle machine
 RECORD_JOBS ?= 2
+
+# tc on transistors over the 30 fixed-seed mismatch samples at typical, for
+# the notes; the spread script fails on a sample without its figure
 
 TC_SAMPLES := 30
 TC_RUN     := build/signoff/tc_mismatch
