@@ -587,8 +587,8 @@ The output during the 10 us and the 1 ms supply ramps is shown below
 =============
 
 The core cell ``pawref_core`` is drawn by a Magic Tcl script
-(``layout/pawref_core.tcl``, ``make layout``). It measures 320.0 by 262.9 um,
-84,155 um2 by signoff's LVS, and passes the kit's DRC and LVS in ``signoff
+(``layout/pawref_core.tcl``, ``make layout``). It measures 320.0 by 282.9 um,
+90,556 um2 by signoff's LVS, and passes the kit's DRC and LVS in ``signoff
 run signoff/pawref_core.toml``. The picture below is made by ``make
 layout-plot``.
 

@@ -41,9 +41,10 @@ The findings of the first review are listed in the table below.
    * - MN2's drain follows VDD while MN1's stays at VGS1, so drain-induced
        barrier lowering limits supply rejection to about 30 dB.
      - serious
-     - NMOS cascodes with gates on ``ng``, eight times the pair's width at
-       minimum length, and a 1.05 pF neutralising capacitor from MP1's drain
-       to MN2's drain.
+     - NMOS cascodes with gates on ``ng`` at minimum length, and a
+       neutralising capacitor from MP1's drain to MN2's drain. They were
+       eight times the pair's width and 1.05 pF in the plan, and are sixteen
+       times and 1.79 pF since section 4.
      - ``psrr`` at all three corners in ``signoff run``, and MN1/MN2 VDS at
        each corner in the design notes
    * - A release sensed on ``ng`` leaves picoamperes in the core, which then
