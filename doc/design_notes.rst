@@ -25,38 +25,47 @@ schematic), at the code chosen at 27 C and 3.3 V for each corner's process.
      - slow_cold (V)
      - typical (V)
      - fast_hot (V)
+     - fast_cold (V)
    * - ``pg``
      - 1.896
      - 2.208
-     - 2.498
+     - 2.499
+     - 2.611
    * - ``pc``, MN2C drain
      - 1.622
      - 1.852
-     - 2.017
+     - 2.018
+     - 2.337
    * - ``ng``
-     - 1.621
+     - 1.620
      - 1.414
      - 1.113
+     - 1.515
    * - MP1 to MP3 drains (``s1``)
      - 2.591
      - 2.766
      - 2.871
+     - 3.195
    * - MN1, MN2 drains
-     - 0.861, 0.861
-     - 0.790, 0.799
-     - 0.670, 0.687
+     - 0.874, 0.874
+     - 0.807, 0.816
+     - 0.692, 0.710
+     - 0.905, 0.922
    * - Q1 top, Q2 top, Q3 top
      - 0.740, 0.697, 0.754
      - 0.644, 0.589, 0.663
      - 0.499, 0.425, 0.524
+     - 0.740, 0.697, 0.754
    * - ``vtrim``, the selected tap
+     - 1.0409
      - 1.0437
-     - 1.0439
-     - 1.0438
+     - 1.0430
+     - 1.0417
    * - ``VREF``
-     - 1.1992
-     - 1.1993
+     - 1.1968
+     - 1.2000
      - 1.1989
+     - 1.1977
 
 The drain-source voltage of each core and buffer MOS above its saturation
 voltage (``vdss`` of the PSP model) is listed below from the same runs.
@@ -68,78 +77,127 @@ voltage (``vdss`` of the PSP model) is listed below from the same runs.
      - slow_cold
      - typical
      - fast_hot
+     - fast_cold
    * - MP1
      - 181 mV
      - 234 mV
-     - 314 mV
+     - 313 mV
+     - 182 mV
    * - MP2
      - 180 mV
      - 233 mV
-     - 312 mV
+     - 311 mV
+     - 181 mV
    * - MP3
      - 181 mV
      - 234 mV
-     - 314 mV
+     - 313 mV
+     - 182 mV
    * - MP1C
-     - 811 mV
+     - 812 mV
      - 1144 mV
-     - 1472 mV
+     - 1473 mV
+     - 1524 mV
    * - MP2C
      - 536 mV
      - 350 mV
      - 88 mV
+     - 428 mV
    * - MP3C
      - 1366 mV
      - 1489 mV
-     - 1512 mV
+     - 1514 mV
+     - 1972 mV
    * - MN1
-     - 26 mV
-     - 25 mV
-     - 11 mV
-   * - MN2
-     - 26 mV
+     - 39 mV
+     - 42 mV
      - 34 mV
-     - 29 mV
+     - 71 mV
+   * - MN2
+     - 39 mV
+     - 51 mV
+     - 52 mV
+     - 88 mV
    * - MN1C
-     - 673 mV
-     - 516 mV
-     - 302 mV
+     - 660 mV
+     - 498 mV
+     - 279 mV
+     - 524 mV
    * - MN2C
-     - 675 mV
-     - 945 mV
-     - 1188 mV
+     - 662 mV
+     - 928 mV
+     - 1166 mV
+     - 1329 mV
    * - buffer MTAIL
      - 181 mV
-     - 234 mV
+     - 233 mV
      - 313 mV
+     - 182 mV
+   * - buffer MTAILC
+     - 658 mV
+     - 909 mV
+     - 1118 mV
+     - 1367 mV
    * - buffer M1
-     - 1004 mV
-     - 935 mV
+     - 1001 mV
+     - 936 mV
      - 835 mV
+     - 993 mV
    * - buffer M2
-     - 786 mV
-     - 671 mV
-     - 481 mV
+     - 785 mV
+     - 673 mV
+     - 482 mV
+     - 788 mV
    * - buffer M3
      - 476 mV
      - 345 mV
-     - 145 mV
+     - 146 mV
+     - 390 mV
    * - buffer M4
-     - 693 mV
-     - 609 mV
-     - 499 mV
+     - 692 mV
+     - 608 mV
+     - 498 mV
+     - 594 mV
    * - buffer M5
-     - 1105 mV
+     - 1103 mV
      - 1079 mV
      - 1038 mV
+     - 1104 mV
    * - buffer MLOAD
      - 181 mV
      - 234 mV
-     - 314 mV
+     - 313 mV
+     - 182 mV
+   * - buffer MLOADC
+     - 1235 mV
+     - 1358 mV
+     - 1387 mV
+     - 1841 mV
 
-Every MOS of the core and buffer is saturated at the three corners. The
+Every MOS of the core and buffer is saturated at the four corners. The
 tightest devices are the pair MN1 and MN2, whose drains sit a cascode's
 gate-source voltage below ``ng``.
+
+The buffer's clamp MCL (section 2) is a follower that holds the gate of M5
+up at power-up and is meant to be off in normal operation. Its current
+from the same runs is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - slow_cold
+     - typical
+     - fast_hot
+     - fast_cold
+   * - buffer MCL
+     - 11.1 nA
+     - 13.4 nA
+     - 14.9 nA
+     - 15.1 nA
+
+MCL drew 63 to 90 nA at these corners before its bias was halved (failure
+35), which cost the buffer loop about 14 dB of gain at 10 Hz.
 
 2. Currents against the budget
 ==============================
@@ -160,12 +218,12 @@ last 10 us of a 210 us power-up.
      - 24 uA
      - 17.2 uA
      - 24.4 uA
-     - 35.9 uA
+     - 35.8 uA
    * - buffer with divider and clamp
      - 20 uA
-     - 14.4 uA
-     - 20.4 uA
-     - 30.0 uA
+     - 13.6 uA
+     - 19.3 uA
+     - 28.4 uA
    * - start-up after release
      - below 0.5 uA
      - 0.208 uA
@@ -173,11 +231,11 @@ last 10 us of a 210 us power-up.
      - 0.216 uA
    * - total, limit 90 uA at typical
      - 44.5 uA
-     - 31.8 uA
-     - 45.0 uA
-     - 66.1 uA
+     - 31.0 uA
+     - 43.9 uA
+     - 64.4 uA
 
-The buffer's power-up clamp (MCB, MCR1, MCR2, MCL) adds about 2 uA.
+The buffer's power-up clamp (MCB, MCR1, MCR2, MCL) adds about 1 uA.
 
 3. Noise
 ========
@@ -185,7 +243,7 @@ The buffer's power-up clamp (MCB, MCR1, MCR2, MCL) adds about 2 uA.
 The output noise from 10 Hz to 100 kHz is 66.8 uVrms at typical on the
 extracted core (``signoff run signoff/pawref.toml``, section 10).
 The shares below come from the ``shares`` bench (``make notes``, schematic,
-68.2 uVrms), which integrates the output noise of each noise source
+72.5 uVrms), which integrates the output noise of each noise source
 over the band and adds the sources of each device. A device's own total is
 not used, because ngspice's total is wrong for the OSDI devices. Repeated
 units form one group.
@@ -197,50 +255,55 @@ units form one group.
      - uVrms at the output
      - share of the power
    * - MP2, core PMOS diode
-     - 36.5
-     - 28.8 %
+     - 38.2
+     - 27.8 %
    * - R (15.5 units)
-     - 29.2
-     - 18.4 %
+     - 32.5
+     - 20.1 %
    * - MN2
-     - 23.3
-     - 11.7 %
+     - 26.0
+     - 12.8 %
    * - MN1
-     - 23.3
-     - 11.7 %
+     - 25.9
+     - 12.8 %
    * - MP1
-     - 20.5
-     - 9.0 %
+     - 22.3
+     - 9.4 %
    * - MP3, output mirror
-     - 16.3
-     - 5.7 %
+     - 16.2
+     - 5.0 %
    * - Q1 group
-     - 14.3
-     - 4.4 %
-   * - Q2 group
-     - 12.8
-     - 3.5 %
+     - 15.0
+     - 4.3 %
    * - buffer divider, top units
      - 11.0
-     - 2.6 %
+     - 2.3 %
    * - kR
      - 10.1
-     - 2.2 %
-   * - buffer M1
-     - 4.8
-     - 0.5 %
+     - 1.9 %
+   * - Q2 group
+     - 10.0
+     - 1.9 %
    * - buffer M2
      - 4.8
-     - 0.5 %
+     - 0.4 %
+   * - buffer M1
+     - 4.8
+     - 0.4 %
    * - buffer divider, bottom units
      - 4.3
-     - 0.4 %
+     - 0.3 %
    * - buffer M3
-     - 2.7
-     - 0.2 %
+     - 2.6
+     - 0.1 %
 
-The core PMOS diode MP2 leads, because its noise reaches the output through
-the core's imbalance and again through the output copy. The 60 uVrms stretch
+The schematic reads higher than the extracted core. The gap was 1.4 uVrms
+(68.2 against 66.8) before the cascodes were doubled and CN was sized on
+the extraction (section 6), and it is now about 6 uVrms, with every core
+group a little higher. Its cause was not run down, and the extracted
+figure is the one judged. The core PMOS diode MP2 leads, because its noise
+reaches the output through the core's imbalance and again through the
+output copy. The 60 uVrms stretch
 row is missed. The one attempt at it is recorded in ``doc/attempts.rst``.
 
 4. Start-up release
