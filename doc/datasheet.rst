@@ -9,9 +9,11 @@ Pawref is a trimmed 1.2 V bandgap reference on IHP SG13G2 for the data
 converters and amplifiers of a mixed-signal ASIC. It runs from a single 3.0 to
 3.6 V supply shared with a large digital section, uses sg13_hv MOS throughout
 and drives a 10 pF converter reference input. Its output noise from 10 Hz to
-100 kHz is 66.8 uVrms at typical and at most 74.9 uVrms over the corners, and
-its box temperature coefficient after a one-point trim at 27 C is at most
-11.6 ppm/C from -40 to 125 C.
+100 kHz is 66.8 uVrms at typical and at most 76.6 uVrms over the corners. Its
+box temperature coefficient from -40 to 125 C after a one-point trim at 27 C
+is 10.5 ppm/C on average over mismatch at typical and at most 19.7 ppm/C over
+30 samples on transistors, while the model puts 95% of its 1000 samples
+below 18.4 ppm/C and the largest at 27.5 ppm/C (section 3.4).
 
 The core is an equal-VGS three-diode bandgap. An NMOS pair with equal
 gate-source voltages forces the difference of two diode-connected npn13G2
@@ -242,7 +244,7 @@ project's own where marked.
    * - Output voltage after trim
      - 27 C, 3.3 V, code nearest 1.200 V
      -
-     - 1.1990 V
+     - 1.1996 V
      -
      - 1.196 to 1.204 V
      - CI (``trim``)
@@ -250,7 +252,7 @@ project's own where marked.
      - as above, 30 samples at typical
      - 1.1980 V
      -
-     - 1.2019 V
+     - 1.2020 V
      - 1.196 to 1.204 V
      - CI (``trim``)
    * - Output voltage after trim
@@ -262,51 +264,68 @@ project's own where marked.
      - CI (``trim_search``)
    * - Output voltage after trim
      - as above, process of each corner
-     - 1.1989 V
-     - 1.1990 V
-     - 1.2015 V
+     - 1.1996 V
+     - 1.1996 V
+     - 1.2019 V
      - 1.196 to 1.204 V (own)
      - CI (``trim``)
    * - Output voltage at the corner
      - code chosen at 27 C and 3.3 V, after both power-up ramps, the worse
-     - 1.1986 V
-     - 1.1990 V
-     - 1.1995 V
+     - 1.1987 V
+     - 1.1996 V
+     - 1.2004 V
      - 1.184 to 1.216 V
      - CI (``ramp``)
    * - Output voltage over temperature
      - -40 to 125 C, code chosen at 27 C and 3.3 V
-     - 1.1974 V
+     - 1.1982 V
      -
-     - 1.2018 V
+     - 1.2024 V
      -
      - CI (``tc``)
    * - Temperature coefficient
      - box method, -40 to 125 C
-     - 8.2 ppm/C
-     - 8.2 ppm/C
-     - 11.6 ppm/C
+     - 7.2 ppm/C
+     - 7.2 ppm/C
+     - 10.3 ppm/C
      - 60 ppm/C max
      - CI (``tc``)
+   * - Temperature coefficient over mismatch
+     - box method, -40 to 125 C, 30 samples at typical, each at its code
+       chosen at 27 C and 3.3 V (mean and largest; 95th percentile
+       16.1 ppm/C)
+     -
+     - 10.5 ppm/C
+     - 19.7 ppm/C
+     -
+     - ``make tc-mismatch``, extracted
+   * - Temperature coefficient over mismatch
+     - as above, 1000 model samples at typical (mean and largest; 95th
+       percentile 18.4 ppm/C)
+     -
+     - 11.2 ppm/C
+     - 27.5 ppm/C
+     - 80 ppm/C stretch on the 95th percentile
+     - CI (``model``), model
    * - Temperature coefficient of the core tap
      - box method, -40 to 125 C, three corners
-     - 8.5 ppm/C
-     - 8.8 ppm/C
-     - 11.3 ppm/C
+     - 7.5 ppm/C
+     - 7.5 ppm/C
+     - 10.7 ppm/C
      - 60 ppm/C max
      - core CI (``core``)
    * - Untrimmed output, mean
      - code 8, 27 C, 3.3 V, 30 samples at typical, slow_cold and fast_hot
-     - 1.1948 V
-     - 1.1990 V
-     - 1.2056 V
+     - 1.1946 V
+     - 1.1986 V
+     - 1.2051 V
      -
      - CI (``trim``, ``trim_search``)
    * - Untrimmed output, sigma
      - as above
-     - 6.41 mV
-     - 6.42 mV
-     - 6.42 mV
+     - 5.75 mV
+     - 5.76 mV
+     - 5.77 mV
      -
      - CI (``trim``, ``trim_search``)
    * - Trim step
@@ -318,16 +337,16 @@ project's own where marked.
      - CI (``trim``)
    * - Trim range
      - code giving 1.200 V, mean ± 3 sigma, 30 samples at typical
-     - 3.59
+     - 4.15
      -
-     - 12.97
+     - 12.57
      - 0 to 15
      - CI (``trim``)
    * - Trim range
      - as above, 30 samples at slow_cold and fast_hot
-     - 2.04
+     - 2.62
      -
-     - 14.01
+     - 13.58
      - 0 to 15 (own)
      - CI (``trim_search``)
    * - Chosen code
@@ -339,50 +358,50 @@ project's own where marked.
      - CI (``trim``)
    * - Output noise
      - 10 Hz to 100 kHz, 10 pF
-     - 60.8 uVrms
+     - 61.1 uVrms
      - 66.8 uVrms
-     - 74.9 uVrms
+     - 76.6 uVrms
      - 100 uVrms max, 60 uVrms stretch (missed)
      - CI (``noise``)
    * - Output noise density
      - 1 kHz
-     - 306 nV/rtHz
+     - 308 nV/rtHz
      - 356 nV/rtHz
-     - 417 nV/rtHz
+     - 428 nV/rtHz
      -
      - CI (``noise``)
    * - Supply rejection
      - 10 kHz, 10 pF
-     - 50.2 dB
-     - 52.6 dB
-     - 60.9 dB
+     - 51.1 dB
+     - 57.3 dB
+     - 57.3 dB
      - 40 dB min
      - CI (``psrr``)
    * - Supply rejection
      - 1 Hz
-     - 53.6 dB
-     - 55.4 dB
-     - 60.5 dB
+     - 55.7 dB
+     - 56.9 dB
+     - 58.9 dB
      -
      - CI (``psrr``)
    * - Supply current
      - 27 C, 3.3 V
      -
-     - 45.0 uA
+     - 43.9 uA
      -
      - 90 uA max
      - CI (``supply``)
    * - Supply current
      - sum of the blocks, typical, slow_cold and fast_hot
-     - 31.8 uA
-     - 45.0 uA
-     - 66.1 uA
+     - 31.0 uA
+     - 43.9 uA
+     - 64.4 uA
      -
      - notes (``blocks``), schematic
    * - Core supply current after power-up
      - 10 us and 1 ms ramps, the smaller
      - 17.2 uA
-     - 24.4 uA
+     - 24.3 uA
      - 35.8 uA
      - 12 uA min
      - CI (``startup``)
@@ -395,9 +414,9 @@ project's own where marked.
      - CI (``startup``)
    * - Settling time
      - to 1% after a 10 us supply ramp ends
-     - 11.8 us
-     - 16.7 us
-     - 22.0 us
+     - 16.0 us
+     - 23.2 us
+     - 29.6 us
      - 50 us max
      - CI (``ramp``)
    * - Settling time
@@ -410,36 +429,36 @@ project's own where marked.
    * - Power-up peak
      - highest output on the 10 us and 1 ms ramps
      - 1.1987 V
-     - 1.2066 V
-     - 1.2066 V
+     - 1.2226 V
+     - 1.2226 V
      - 1.26 V max (own)
      - CI (``ramp``)
    * - Brown-out settling
      - to 1% after a 20 us dip to 1.0 V with 1 us edges
-     - 2.8 us
-     - 6.2 us
-     - 11.5 us
+     - 3.0 us
+     - 6.0 us
+     - 12.9 us
      - 50 us max (own)
      - CI (``brownout``)
    * - Brown-out peak
      - highest output in and after that dip
      - 1.1931 V
-     - 1.2035 V
-     - 1.2085 V
+     - 1.2133 V
+     - 1.2237 V
      - 1.26 V max (own)
      - CI (``brownout``)
    * - Buffer phase margin
      - 10 pF
-     - 73.8 deg
-     - 76.8 deg
-     - 77.5 deg
+     - 73.6 deg
+     - 76.5 deg
+     - 77.2 deg
      - 50 deg min
      - CI (``loop``)
    * - Buffer unity-gain frequency
      - 10 pF
-     - 419 kHz
-     - 499 kHz
-     - 576 kHz
+     - 430 kHz
+     - 510 kHz
+     - 585 kHz
      -
      - CI (``loop``)
    * - Buffer gain margin
@@ -451,23 +470,23 @@ project's own where marked.
      - CI (``loop``)
    * - Core loop phase margin
      - broken between ``ng`` and ``ngate``
-     - 85.7 deg
-     - 87.5 deg
-     - 88.0 deg
+     - 94.7 deg
+     - 97.4 deg
+     - 98.0 deg
      - 45 deg min (own)
      - CI (``core_loop``)
    * - Core loop unity-gain frequency
      - as above
-     - 1321 kHz
-     - 1542 kHz
-     - 1712 kHz
+     - 682 kHz
+     - 843 kHz
+     - 984 kHz
      -
      - CI (``core_loop``)
    * - Core loop return ratio
      - as above, at DC
-     - 929
-     - 1417
-     - 2477
+     - 1525
+     - 2003
+     - 2689
      -
      - CI (``core_loop``)
 
@@ -478,24 +497,25 @@ the design attempts.
 3.4 Model
 ---------
 
-The Python model in ``model/`` (numpy and scipy) takes VBE and ΔVBE of the
-diode groups against temperature, the mirror error, R, kR and the divider
-against temperature, and the noise densities of the blocks, all from block
-simulations at each corner. It predicts VREF against temperature and trim
-code, sums the output noise, and runs the one-point trim at 27 C over many
-mismatch samples, which gives the 95th-percentile temperature coefficient.
-Its VREF against temperature is compared with the transistors at every
-corner.
+The Python model in ``model/`` (numpy and scipy) is built from blocks
+simulated alone at each corner and over temperature: the diode groups, the
+equal-VGS pair with its cascodes at forced currents, the PMOS mirror with its
+copies' drains held at the levels that the model predicts, the R, kR and Rb
+strings, the trim tree and the buffer. It solves the core loop itself, so no
+voltage or current of the running circuit enters it. It predicts VREF against
+temperature and trim code, sums the output noise, and runs the one-point trim
+at 27 C over many mismatch samples, which gives the spread of the
+temperature coefficient. Its VREF against temperature is compared with the
+transistors at every corner.
 
 The table below gives the model's figures beside the transistors' at each
-corner, all from the ``model`` bench in the CI run (model, and extracted for
-the transistor figures). The error is the largest difference in VREF from
--40 to 125 C at the code that the transistors chose at 27 C and 3.3 V. The
-95th-percentile coefficient is taken over 1000 model samples with a fixed
-seed, each trimmed at 27 C. The sigma is the untrimmed spread at code 8,
-over the model's 1000 samples and over the 30 transistor samples of the
-``trim`` bench at typical and the ``trim_search`` bench at slow_cold and
-fast_hot.
+corner, from the ``model`` bench in the CI run (model, and extracted core for
+the transistor figures) and, for the transistors' noise and sigma, from the
+``noise``, ``trim`` and ``trim_search`` benches of the same run. The error is
+the largest difference in VREF from -40 to 125 C at the code that the
+transistors chose at 27 C and 3.3 V. The coefficients over mismatch are
+taken over 1000 model samples with a fixed seed, each trimmed at 27 C. The
+sigma is the untrimmed spread at code 8.
 
 .. list-table::
    :header-rows: 1
@@ -507,39 +527,53 @@ fast_hot.
      - fast_hot
      - fast_cold
    * - VREF error, model against transistors (limit 2 mV)
-     - 0.022 mV
+     - 0.026 mV
+     - 0.023 mV
      - 0.024 mV
-     - 0.020 mV
-     - 0.029 mV
+     - 0.022 mV
+   * - trimmed coefficient, mean and sigma over the model's samples
+     - 11.2, 3.7 ppm/C
+     - 11.2, 3.5 ppm/C
+     - 11.3, 3.7 ppm/C
+     - 11.2, 3.6 ppm/C
    * - trimmed coefficient, 95th percentile (stretch limit 80 ppm/C)
-     - 21.7 ppm/C
-     - 18.1 ppm/C
-     - 21.1 ppm/C
-     - 20.5 ppm/C
+     - 18.4 ppm/C
+     - 17.8 ppm/C
+     - 18.3 ppm/C
+     - 17.7 ppm/C
+   * - trimmed coefficient, largest of the model's samples
+     - 27.5 ppm/C
+     - 30.0 ppm/C
+     - 27.2 ppm/C
+     - 30.5 ppm/C
    * - box coefficient at the chosen code, model and transistors
-     - 8.26, 8.25 ppm/C
-     - 10.51, 10.53 ppm/C
-     - 8.18, 8.16 ppm/C
-     - 11.58, 11.59 ppm/C
+     - 7.18, 7.23 ppm/C
+     - 10.14, 10.18 ppm/C
+     - 7.13, 7.18 ppm/C
+     - 10.22, 10.25 ppm/C
    * - output noise, 10 Hz to 100 kHz, model and transistors
-     - 65.4, 66.8 uVrms
-     - 59.5, 61.0 uVrms
-     - 73.6, 74.9 uVrms
-     - 59.0, 60.8 uVrms
+     - 70.7, 66.8 uVrms
+     - 61.4, 61.2 uVrms
+     - 75.1, 76.6 uVrms
+     - 61.2, 61.1 uVrms
    * - untrimmed sigma, model and transistors
-     - 6.24, 6.42 mV
-     - 6.24, 6.41 mV
-     - 6.24, 6.41 mV
-     - 6.25 mV, -
+     - 6.30, 5.76 mV
+     - 6.29, 5.77 mV
+     - 6.29, 5.75 mV
+     - 6.31 mV, -
    * - chosen code, model and transistors
      - 8, 8
      - 7, 7
      - 9, 9
      - 7, 7
 
-The model's noise reads 2 to 3% low at every corner: it adds the core's
-noise through the tap and through the buffer's bias in power, while both
-come from the same devices. No transistor sigma is run at fast_cold.
+On transistors, the 30 samples of ``make tc-mismatch`` at typical give a
+mean of 10.5 ppm/C, a sigma of 3.2 ppm/C, a 95th percentile of 16.1 ppm/C
+and a largest value of 19.7 ppm/C, beside the model's 11.2, 3.7, 18.4 and
+27.5 ppm/C. The model's noise reads 6% high at typical and within 2% at the
+other corners, and its untrimmed sigma 9% high. Neither cause was found, so
+the transistor figures are the ones judged. No transistor sigma is run at
+fast_cold.
 
 4. Typical performance curves
 =============================
@@ -706,9 +740,9 @@ for 10 pF).
      - Phase margin, fast_hot
      - Unity-gain frequency, typical
    * - 10 pF
-     - 76.8 deg
-     - 73.8 deg
-     - 499 kHz
+     - 76.5 deg
+     - 73.6 deg
+     - 510 kHz
    * - 22 pF
      - 65.3 deg
      - 62.2 deg
@@ -731,7 +765,7 @@ because the other figures of section 3 were not run with more.
 8.2 Supply and decoupling
 -------------------------
 
-The supply rejection is 50.2 dB or more at 10 kHz at every corner. It falls
+The supply rejection is 51.1 dB or more at 10 kHz at every corner. It falls
 above 10 kHz, to 33.1 to 40.9 dB at 100 kHz and 22.3 to 23.4 dB at 1 MHz
 over typical, slow_cold and fast_hot (plots, ``psrr``), so supply noise of
 the digital section above 100 kHz reaches VREF with little attenuation. VDD
@@ -742,7 +776,7 @@ lowers the buffer's phase margin (section 8.1).
 8.3 Power-up
 ------------
 
-VREF settles within 1% of its final value 11.8 to 22.0 us after a 10 us supply
+VREF settles within 1% of its final value 16.0 to 29.6 us after a 10 us supply
 ramp ends, and before a 1 ms ramp ends, at every corner (section 3.3). On the
 10 us ramp the output waits at 0.24 to 0.42 V (15 us after the start, plots,
 ``ramp``) while the start-up circuit brings the core out of its zero-current
@@ -752,12 +786,12 @@ through 0.5 V at a supply of 1.33 to 1.71 V and enters its 1% band at 2.18 to
 the settling time after its supply is up.
 
 A dip of the supply to 1.0 V for 20 us starves the core, and the output falls
-to 0.31 to 0.48 V (``brownout``). When the supply returns, the start-up
+to 0.31 to 0.46 V (``brownout``). When the supply returns, the start-up
 circuit restarts the core by itself, and VREF is back within 1% of its value
-before the dip 2.8 to 11.5 us after the supply's rising edge ends, without
-rising above 1.2085 V.
+before the dip 3.0 to 12.9 us after the supply's rising edge ends, without
+rising above 1.2237 V.
 
-The highest output on either ramp is 1.2066 V at typical, 7.6 mV above the
+The highest output on either ramp is 1.2226 V at typical, 23.0 mV above the
 final value, against the project's own limit of 1.26 V. A clamp on the gate
 of the buffer's second stage keeps that stage from being cut off while the
 bias arrives, which would otherwise drive the output up through the Miller

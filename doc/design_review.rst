@@ -236,7 +236,116 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
        33): 1712 s, then 1554 s.
      - the CI run of design notes, section 10
 
-4. Planted faults
+4. Review of the drawn core, the model and the datasheet
+========================================================
+
+The landing that drew the core, built the model and wrote the datasheet was
+reviewed by running ``.ci/run`` on a clean clone, by starting it as a new
+user would and by running benches at crossings and loads. The findings and
+their fixes are listed in the table below. Findings 3 and 4 concern the
+output stage and the trim pins, which are the next steps of the plan, so
+they stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``make`` on a fresh clone stopped with "there is no file
+       build/layout/pawref_core.pex.spice", because ``typical`` simulates
+       the core's extraction and only ``make pex`` wrote it.
+     - serious
+     - ``typical`` depends on ``netlist`` and ``pex``.
+     - ``make`` in a fresh clone with an empty HOME, which prints the
+       trimmed output, the code and the noise (README)
+   * - The model read its core terms back from the closed loop it is
+       compared with (the residual of the running core and the running
+       mirror ratio), so ``model_agreement`` could not fail, and the planted
+       buffer fault moved both sides alike.
+     - serious
+     - Every term comes from a block run alone at the corner and over
+       temperature (diode groups, the equal-VGS pair with forced currents,
+       the mirror with its copies' drains held at the predicted levels, the
+       R, kR and Rb strings, the trim tree, the buffer), and the model
+       solves the loop itself (design notes, section 11). It agrees within
+       0.019 to 0.024 mV at the four corners.
+     - ``model_agreement`` at every corner in ``signoff run``, and the
+       planted fault ``model_q3_density`` (section 5)
+   * - The second stage is class A and sources only what MLOAD gives less
+       the divider's 2 uA: 5 uA drawn from VREF moved it by -4.8 mV at
+       typical and to 0.71 V at slow_cold, and the loop keeps 47.9 degrees
+       only up to 47 pF.
+     - serious
+     - Open. A class-AB second stage, a load range with decoupling and a
+       bench with a switched converter input are the next step of the
+       plan. Until then the datasheet limits the load to 10 pF with no
+       current drawn.
+     - not built yet
+   * - With every TRIM pin at VDD/2 through 10 kOhm, VREF was 3.12 V and
+       the supply current 292 uA at typical, because the tree's stages are
+       half on and the buffer's input floats.
+     - serious
+     - Open. An input stage with hysteresis and a weak default on each pin
+       are the step after the output stage. Until then the datasheet asks
+       for every pin to be driven to a rail.
+     - not built yet
+   * - At ss MOS with bcs passives, 3.6 V and 125 C, a crossing never run
+       before, the supply rejection at 10 kHz was 44.4 dB, the lowest in
+       range. CN was suspected, but the rejection at DC was already
+       45.1 dB, because MN1 and MN2 sat 9 to 21 mV below their saturation
+       voltage there.
+     - serious
+     - The cascodes MN1C and MN2C went from 1920u to 3840u, which gives the
+       pair its headroom, and CN became two cmim units of 1.79 pF, sized on
+       the extracted core. A capacitor that tracks the MOS was tried on
+       paper and left out, because the best CN on the extracted core does
+       not follow the MOS corner (design notes, section 6 and failures 36
+       to 38). The core was redrawn (320.0 by 282.9 um).
+     - ``psrr`` at every corner in ``signoff run`` (48 dB or more at each),
+       and ``make crossings`` at that crossing and the others (design
+       notes, section 6)
+   * - The datasheet gave "at most 11.6 ppm/C" from the corners without
+       mismatch, while the model's 10,000 samples gave a 95th percentile of
+       22.6 ppm/C and a largest value of 43.4.
+     - serious
+     - ``tc`` on transistors over 30 fixed-seed samples at typical gives a
+       mean of 10.5 ppm/C, a sigma of 3.2, a 95th percentile of 16.1 and a
+       largest value of 19.7. The datasheet's largest coefficient now comes
+       from the spread, beside the model's own (design notes, section 5).
+     - ``make tc-mismatch`` (extracted core), named in the datasheet
+   * - No bench showed a restart after a brown-out.
+     - serious
+     - The ``brownout`` bench dips the supply with 1 us edges to 1.0 V for
+       20 us, where the core stops (about 0.5 uA of supply current), and
+       measures the settling after the supply returns and the highest
+       output.
+     - own rows ``brownout_settle`` (50 us or less) and ``brownout_peak``
+       (1.26 V or less) in ``signoff run``
+   * - Sample 22 of 30 at fs MOS with typical passives, and samples 93,
+       220 and 296 of 300 at typical, stopped in the transient operating
+       point with 'timestep too small', so ``trim_search`` gave them no
+       figures.
+     - serious
+     - The power-up stopped at its first time point in a Q2 unit. Steps of
+       0.07 us instead of 0.1 us let every one of them finish (design
+       notes, failure 34).
+     - TRIM_RECORDS
+   * - The buffer clamp MCL conducted in normal operation, and the
+       documents disagreed with the files (the operating point's power-up,
+       the runs named in this review, the core's area).
+     - minor
+     - MCL carried 63 to 90 nA (``make notes``), so its bias is halved and
+       it now carries about 13 nA (design notes, failure 35). The
+       documents give the 40 us power-up, the extracted core and 320.0 by
+       262.9 um (84,155 um2). The crossing runs are repeated on the
+       netlist that CI simulates.
+     - ``make notes`` (MCL current at four corners), ``power_up_peak`` in
+       ``signoff run``, ``make crossings``
+
+5. Planted faults
 =================
 
 Each planted fault is a patch that ``signoff run`` applies to a copy of the
