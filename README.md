@@ -57,43 +57,46 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| vref_typical | 1.196 to 1.204 V | 1.1990 V | - | - | - | `trim` |
-| vref_trimmed | 1.196 to 1.204 V, 30 samples | 1.1980 to 1.2019 V | - | - | - | `trim` |
-| trim_range | code 0 to 15, mean ± 3 sigma | 3.59 to 12.97 | - | - | - | `trim` |
+| vref_typical | 1.196 to 1.204 V | 1.1996 V | - | - | - | `trim` |
+| vref_trimmed | 1.196 to 1.204 V, 30 samples | 1.1980 to 1.2020 V | - | - | - | `trim` |
+| trim_range | code 0 to 15, mean ± 3 sigma | 4.15 to 12.57 | - | - | - | `trim` |
 | trim_step | 6 mV or less | 4.09 mV | 3.14 mV | 5.53 mV | 3.15 mV | `trim` |
-| vref_corners | 1.184 to 1.216 V | 1.1990 V | 1.1987 V | 1.1986 V | 1.1995 V | `ramp` |
-| tc_box | 60 ppm/C or less | 8.2 ppm/C | 10.5 ppm/C | 8.2 ppm/C | 11.6 ppm/C | `tc` |
-| noise | 100 uVrms or less | 66.8 uVrms | 61.0 uVrms | 74.9 uVrms | 60.8 uVrms | `noise` |
+| vref_corners | 1.184 to 1.216 V | 1.1996 V | 1.1995 V | 1.1987 V | 1.2004 V | `ramp` |
+| tc_box | 60 ppm/C or less | 7.2 ppm/C | 10.3 ppm/C | 7.2 ppm/C | 10.3 ppm/C | `tc` |
+| noise | 100 uVrms or less | 66.8 uVrms | 61.2 uVrms | 76.6 uVrms | 61.1 uVrms | `noise` |
 | noise_stretch (stretch) | 60 uVrms or less | 66.8 uVrms, missed | - | - | - | `noise` |
-| psrr | 40 dB or more at 10 kHz | 52.6 dB | 54.0 dB | 50.2 dB | 60.9 dB | `psrr` |
-| settle_10us | 50 us or less | 16.7 us | 22.0 us | 11.8 us | 11.8 us | `ramp` |
+| psrr | 40 dB or more at 10 kHz | 57.3 dB | 53.9 dB | 53.2 dB | 51.1 dB | `psrr` |
+| settle_10us | 50 us or less | 23.2 us | 29.6 us | 18.6 us | 16.0 us | `ramp` |
 | settle_1ms | 50 us or less | 0.0 us | 0.0 us | 0.0 us | 0.0 us | `ramp` |
-| startup | 12 uA or more | 24.4 uA | 17.2 uA | 35.8 uA | 17.2 uA | `startup` |
+| startup | 12 uA or more | 24.3 uA | 17.2 uA | 35.8 uA | 17.2 uA | `startup` |
 | startup_current | 0.5 uA or less | 0.222 uA | 0.208 uA | 0.216 uA | 0.395 uA | `startup` |
-| phase_margin | 50 degrees or more | 76.8 deg | 76.7 deg | 73.8 deg | 77.5 deg | `loop` |
-| supply_current | 90 uA or less | 45.0 uA | - | - | - | `supply` |
-| model_agreement | 2 mV or less | 0.022 mV | 0.024 mV | 0.020 mV | 0.029 mV | `model` |
-| tc_p95 (stretch) | 80 ppm/C or less | 21.7 ppm/C | 18.1 ppm/C | 21.1 ppm/C | 20.5 ppm/C | `model` |
-| vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1990 V | 1.2015 V | 1.1989 V | 1.2012 V | `trim` |
-| trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.04 to 11.27 | 4.55 to 14.01 | - | `trim_search` |
-| vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1981 to 1.2020 V | 1.1980 to 1.2021 V | - | `trim_search` |
-| power_up_peak (own row) | 1.26 V or less | 1.2066 V | 1.2055 V | 1.1987 V | 1.2043 V | `ramp` |
-| core_phase_margin (own row) | 45 degrees or more | 87.5 deg | 87.8 deg | 88.0 deg | 85.7 deg | `core_loop` |
-| core_tc_box (`signoff/pawref_core.toml`) | 60 ppm/C or less | 8.8 ppm/C | 11.3 ppm/C | 8.5 ppm/C | - | `core` |
+| phase_margin | 50 degrees or more | 76.5 deg | 76.4 deg | 73.6 deg | 77.2 deg | `loop` |
+| supply_current | 90 uA or less | 43.9 uA | - | - | - | `supply` |
+| model_agreement | 2 mV or less | 0.026 mV | 0.023 mV | 0.024 mV | 0.022 mV | `model` |
+| tc_p95 (stretch) | 80 ppm/C or less | 18.4 ppm/C | 17.8 ppm/C | 18.3 ppm/C | 17.7 ppm/C | `model` |
+| vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1996 V | 1.2019 V | 1.1996 V | 1.2019 V | `trim` |
+| trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.62 to 10.93 | 5.10 to 13.58 | - | `trim_search` |
+| vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1980 to 1.2020 V | 1.1980 to 1.2021 V | - | `trim_search` |
+| power_up_peak (own row) | 1.26 V or less | 1.2226 V | 1.2209 V | 1.1987 V | 1.2175 V | `ramp` |
+| brownout_settle (own row) | 50 us or less | 6.0 us | 12.9 us | 3.0 us | 9.9 us | `brownout` |
+| brownout_peak (own row) | 1.26 V or less | 1.2133 V | 1.2237 V | 1.1931 V | 1.2201 V | `brownout` |
+| core_phase_margin (own row) | 45 degrees or more | 97.4 deg | 97.3 deg | 98.0 deg | 94.7 deg | `core_loop` |
+| core_tc_box (`signoff/pawref_core.toml`) | 60 ppm/C or less | 7.5 ppm/C | 10.7 ppm/C | 7.5 ppm/C | - | `core` |
 
-Over the 30 fixed-seed mismatch samples, the untrimmed output (code 8) has the mean and sigma below, with the mean and sigma of the ideal code: typical 1.1990 V and 6.42 mV, ideal code 8.28 and 1.56 codes; slow_cold 1.2056 V and 6.41 mV, ideal code 6.66 and 1.54 codes; fast_hot 1.1948 V and 6.41 mV, ideal code 9.28 and 1.58 codes. Other figures of the benches are listed below, from the same run except the row that names `make notes`.
+Over the 30 fixed-seed mismatch samples, the untrimmed output (code 8) has the mean and sigma below, with the mean and sigma of the ideal code: typical 1.1986 V and 5.76 mV, ideal code 8.36 and 1.40 codes; slow_cold 1.2051 V and 5.77 mV, ideal code 6.78 and 1.39 codes; fast_hot 1.1946 V and 5.75 mV, ideal code 9.34 and 1.41 codes. Over the 30 samples of `make tc-mismatch` at typical, the box coefficient has a mean of 10.5 ppm/C, a 95th percentile of 16.1 ppm/C and a largest value of 19.7 ppm/C (extracted core). Other figures of the benches are listed below, from the same run except the row that names `make notes`.
 
 | Figure | typical | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|
 | chosen code at 27 C and 3.3 V | 8 | 7 | 9 | 7 |
-| noise density at 1 kHz | 356 nV/rtHz | 315 nV/rtHz | 417 nV/rtHz | 306 nV/rtHz |
-| supply rejection at DC | 55.4 dB | 54.4 dB | 53.6 dB | 60.5 dB |
-| buffer loop unity-gain frequency | 499 kHz | 419 kHz | 576 kHz | 427 kHz |
+| noise density at 1 kHz | 356 nV/rtHz | 316 nV/rtHz | 428 nV/rtHz | 308 nV/rtHz |
+| supply rejection at DC | 56.9 dB | 55.7 dB | 56.1 dB | 58.9 dB |
+| buffer loop unity-gain frequency | 510 kHz | 430 kHz | 585 kHz | 441 kHz |
 | buffer loop gain margin | 50.6 dB | 51.9 dB | 49.6 dB | 52.6 dB |
-| core loop unity-gain frequency | 1542 kHz | 1321 kHz | 1712 kHz | 1352 kHz |
-| core loop return ratio at DC | 1417 | 1496 | 929 | 2477 |
-| tc output range | 1.1974 to 1.1991 V | 1.1987 to 1.2008 V | 1.1978 to 1.1994 V | 1.1995 to 1.2018 V |
-| supply current, blocks summed (`make notes`, schematic) | 45.0 uA | 31.8 uA | 66.1 uA | - |
+| core loop unity-gain frequency | 843 kHz | 682 kHz | 984 kHz | 694 kHz |
+| core loop return ratio at DC | 2003 | 1927 | 1525 | 2689 |
+| tc output range | 1.1982 to 1.1996 V | 1.1995 to 1.2015 V | 1.1986 to 1.2000 V | 1.2004 to 1.2024 V |
+| brown-out: lowest output in the dip | 0.305 V | 0.345 V | 0.459 V | 0.384 V |
+| supply current, blocks summed (`make notes`, schematic) | 43.9 uA | 31.0 uA | 64.4 uA | - |
 
 The figures that are not met, and the parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints. The drawn core is shown
