@@ -396,29 +396,76 @@ signoff/pawref.toml`` of the CI run in section 10, on the extracted core.
      - typical
      - fast_hot
    * - untrimmed output at code 8, mean
-     - 1.2056 V
-     - 1.1990 V
-     - 1.1948 V
+     - 1.2051 V
+     - 1.1986 V
+     - 1.1946 V
    * - untrimmed output, sigma
-     - 6.41 mV
-     - 6.42 mV
-     - 6.41 mV
+     - 5.77 mV
+     - 5.76 mV
+     - 5.75 mV
    * - ideal code, mean
-     - 6.66
-     - 8.28
-     - 9.28
+     - 6.78
+     - 8.36
+     - 9.34
    * - ideal code, sigma
-     - 1.54 codes
-     - 1.56 codes
-     - 1.58 codes
+     - 1.39 codes
+     - 1.40 codes
+     - 1.41 codes
    * - ideal code, mean - 3 sigma to mean + 3 sigma
-     - 2.04 to 11.27
-     - 3.59 to 12.97
-     - 4.55 to 14.01
+     - 2.62 to 10.93
+     - 4.15 to 12.57
+     - 5.10 to 13.58
    * - trimmed output, lowest to highest sample
-     - 1.1981 to 1.2020 V
-     - 1.1980 to 1.2019 V
+     - 1.1980 to 1.2020 V
+     - 1.1980 to 1.2020 V
      - 1.1980 to 1.2021 V
+
+The untrimmed sigma was 6.42 mV before the cascodes were doubled (section
+6). Why it fell with them was not run down.
+
+Trim search records
+-------------------
+
+``make trim-records`` runs ``trim_search`` alone on more mismatch samples
+than CI: 30 at sf MOS and 30 at fs MOS with typical passives
+(``benches/samples.toml``, 27 C and 3.3 V), and 300 at typical. Every
+sample gives its figures, including the four that stopped before the
+power-up steps were shortened (failure 34). The figures below are from one
+run on the extracted core (TRIM_WALL).
+
+TRIM_TABLE
+
+Temperature coefficient over mismatch
+-------------------------------------
+
+``make tc-mismatch`` runs ``tc`` on the 30 fixed-seed samples at typical,
+each at its own code chosen at 27 C and 3.3 V, on the extracted core
+(1684 s of wall time on seven cores shared with other runs). The spread is
+set below beside the model's, over its 1000 samples in the ``model`` bench
+of the CI run (section 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Box coefficient, -40 to 125 C
+     - transistors, 30 samples
+     - model, 1000 samples
+   * - mean
+     - 10.5 ppm/C
+     - 11.2 ppm/C
+   * - sigma
+     - 3.2 ppm/C
+     - 3.7 ppm/C
+   * - 95th percentile
+     - 16.1 ppm/C
+     - 18.4 ppm/C
+   * - largest
+     - 19.7 ppm/C (sample 1)
+     - 27.5 ppm/C
+
+The nominal run without mismatch gives 7.2 ppm/C, so mismatch rather than
+the corner sets the coefficient of a part. The datasheet's largest
+coefficient is taken from this spread.
 
 6. Operating point and crossing runs
 ====================================
