@@ -1195,10 +1195,9 @@ width and length terms and the start-up are left out.
 11.2 Model against transistors
 ------------------------------
 
-The figures below come from ``signoff sim signoff/pawref.toml model
---corner CORNER --samples 0 -j 1 --out build/signoff/m_CORNER``, one run a
-corner on the extracted core with the start-up, trim tree and buffer as
-schematics, at commit "Model blocks: current factors 0.8 to 1.2". The error
+The figures below come from the ``model`` bench in the CI run of section 10,
+one run a corner on the extracted core with the start-up, trim tree and
+buffer as schematics. The error
 is the largest difference over the 12 temperatures at the code that the
 transistors' own search chose. The ``tc`` figures are the model's own, over
 its 1000 samples, each trimmed at 27 C and 3.3 V. The transistor noise is
@@ -1214,43 +1213,43 @@ deck.
      - fast_hot
      - fast_cold
    * - ``vref_error_mv``, limit 2 mV
-     - 0.024
-     - 0.019
+     - 0.026
      - 0.023
-     - 0.020
+     - 0.024
+     - 0.022
    * - ``tc_mean_ppm``
-     - 12.0
-     - 10.9
-     - 11.9
-     - 11.6
+     - 11.2
+     - 11.2
+     - 11.3
+     - 11.2
    * - ``tc_sigma_ppm``
-     - 5.2
-     - 4.2
-     - 5.0
-     - 5.1
+     - 3.7
+     - 3.5
+     - 3.7
+     - 3.6
    * - ``tc_p95_ppm``, stretch limit 80 ppm/C
-     - 22.7
-     - 18.9
-     - 22.2
-     - 21.7
+     - 18.4
+     - 17.8
+     - 18.3
+     - 17.7
    * - ``tc_max_ppm``
-     - 33.0
-     - 34.0
-     - 32.2
-     - 36.1
+     - 27.5
+     - 30.0
+     - 27.2
+     - 30.5
    * - box coefficient, model and transistors (ppm/C)
-     - 8.21, 8.27
-     - 10.45, 10.52
-     - 8.13, 8.19
-     - 11.55, 11.58
+     - 7.18, 7.23
+     - 10.14, 10.18
+     - 7.13, 7.18
+     - 10.22, 10.25
    * - noise, model and transistors (uVrms)
-     - 67.7, 66.1
-     - 61.4, 60.2
-     - 75.1, 74.2
-     - 60.5, 59.8
+     - 70.7, 66.0
+     - 61.4, 60.1
+     - 75.1, 74.1
+     - 61.2, 59.7
    * - untrimmed sigma at code 8, model (mV)
+     - 6.30
      - 6.29
-     - 6.28
      - 6.29
      - 6.31
    * - chosen code, model and transistors
@@ -1259,20 +1258,20 @@ deck.
      - 9, 9
      - 7, 7
    * - CPU time of the bench
-     - 125 s
-     - 140 s
-     - 128 s
-     - 124 s
+     - 145 s
+     - 149 s
+     - 150 s
+     - 164 s
 
 Before the strings block, with Rk taken as units times the output current,
 the model read 0.09 to 0.11 mV high at every corner and temperature,
 because the shunt along kR leaves Q3 with 366 ppm less than the output
 current at typical (``m_typical``, ``strings`` run). The model's noise reads
-1.2 to 2.6% above the transistors', and that difference has not been run
-down.
+1.3 to 7% above the transistors' from the same deck (1.2 to 2.6% before
+the cascodes were doubled), and that difference has not been run down.
 
-Of the CPU time, the blocks take 49 to 60 s (the core's noise power-up
-about 26 s and each pair run about 10 s) and the whole circuit 63 to 89 s.
+Of the CPU time, the blocks take 57 to 70 s (the core's noise power-up
+about 26 s and each pair run about 10 s) and the whole circuit 83 to 92 s.
 
 11.3 Records
 ------------
