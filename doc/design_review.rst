@@ -372,7 +372,8 @@ units below the output instead of three, so the gain is 23/19 instead of
 ``vref_typical``: the trim reaches no code below 1.2276 V. The buffer gain is
 a block term of the model, so the slip moves the model's figures with the
 transistors'. The ``model`` bench run by hand on the patched copy at typical
-(``signoff sim signoff/pawref.toml model --corner typical``) gave
+(``signoff sim signoff/pawref.toml model --corner typical``), with the model
+of section 3 before it was rebuilt from its blocks, gave
 ``model_vref_v`` 1.2276 V against 1.1990 V, ``model_code`` 0 against 8 and
 ``tc_p95_ppm`` 121.3 ppm/C against 21.7 ppm/C, with ``vref_error_mv``
 0.028 mV, so the model still follows the transistors.
