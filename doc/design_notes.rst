@@ -1025,7 +1025,9 @@ Each failure met so far is listed with its cause and fix.
 The CPU time of each bench at typical, one run with no mismatch, on the
 extracted core, is listed below (``signoff sim signoff/pawref.toml BENCH
 --corner typical --samples 0``, wall time of the command while other
-simulations shared the machine, so an upper bound).
+simulations shared the machine, so an upper bound). Apart from ``brownout``
+and ``model``, the times were taken before the cascodes were doubled and the
+operating point's steps shortened, which each add a few percent.
 
 .. list-table::
    :header-rows: 1
@@ -1052,6 +1054,8 @@ simulations shared the machine, so an upper bound).
      - 96 s
    * - ``supply``
      - 37 s
+   * - ``brownout``
+     - 26 s (24 to 27 s over the four corners run alone)
    * - ``core``
      - 235 s (``signoff/pawref_core.toml``)
    * - ``model``
