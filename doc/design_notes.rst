@@ -463,8 +463,10 @@ of the CI run (section 10).
      - 19.7 ppm/C (sample 1)
      - 27.5 ppm/C
 
-The nominal run without mismatch gives 7.2 ppm/C, so mismatch rather than
-the corner sets the coefficient of a part. The datasheet's largest
+The model's 10,000 samples of ``make model-trim`` give a 95th percentile of
+19.3 ppm/C and a largest value of 39.3 ppm/C at typical (section 11.3). The
+nominal run without mismatch gives 7.2 ppm/C, so mismatch rather than the
+corner sets the coefficient of a part. The datasheet's largest
 coefficient is taken from this spread.
 
 6. Operating point and crossing runs
@@ -1283,12 +1285,12 @@ about 26 s and each pair run about 10 s) and the whole circuit 83 to 92 s.
 ``make model-codes``, ``make model-trim`` and ``make model-noise`` run the
 model's block simulations at the four corners and write their data under
 ``build/model``. The figures below are from one run of each on the extracted
-core, at commit "Model equations header in the new terms".
+core, after the cascodes were doubled and the buffer clamp's bias halved
+(the circuit of the CI run in section 10).
 
 The box coefficient at each code is listed below for the codes around the
-chosen one (``model-codes``). The flattest code lies one below the chosen
-code at slow_cold and fast_cold, where the chosen code still stays within
-12 ppm/C.
+chosen one (``model-codes``). The chosen code is the flattest at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -1304,40 +1306,40 @@ code at slow_cold and fast_cold, where the chosen code still stays within
    * - typical
      - 8
      - 8
-     - 20.1
-     - 10.5
-     - 8.2
-     - 16.8
-     - 28.7
+     - 24.1
+     - 14.3
+     - 7.2
+     - 13.9
+     - 24.5
    * - slow_cold
      - 7
-     - 6
-     - 8.7
-     - 10.4
-     - 20.1
-     - 32.0
-     - 43.8
+     - 7
+     - 10.6
+     - 10.1
+     - 18.1
+     - 30.0
+     - 41.7
    * - fast_hot
      - 9
      - 9
-     - 32.3
-     - 20.6
-     - 11.0
-     - 8.1
-     - 16.3
+     - 36.2
+     - 24.4
+     - 14.5
+     - 7.1
+     - 13.8
    * - fast_cold
      - 7
-     - 6
-     - 7.0
-     - 11.5
-     - 22.3
-     - 34.2
-     - 46.0
+     - 7
+     - 10.2
+     - 10.2
+     - 18.5
+     - 30.3
+     - 42.1
 
 The trimmed coefficient over 10000 samples is listed below
 (``model-trim``), each sample at its own code from 27 C and 3.3 V. At
-fast_hot 7 of the 10000 samples choose code 15, the top of the range, and
-every trimmed output lies within 2.15 mV of 1.200 V.
+fast_hot 4 of the 10000 samples choose code 15, the top of the range, and
+every trimmed output lies within 2.13 mV of 1.200 V.
 
 .. list-table::
    :header-rows: 1
@@ -1351,35 +1353,35 @@ every trimmed output lies within 2.15 mV of 1.200 V.
      - codes used
      - untrimmed sigma
    * - typical
-     - 10.7 ppm/C
-     - 20.5 ppm/C
-     - 24.0 ppm/C
-     - 29.9 ppm/C
-     - 43.9 ppm/C
+     - 10.5 ppm/C
+     - 16.7 ppm/C
+     - 19.3 ppm/C
+     - 25.0 ppm/C
+     - 39.3 ppm/C
      - 2 to 14
      - 6.44 mV
    * - slow_cold
-     - 10.0 ppm/C
-     - 17.0 ppm/C
-     - 19.9 ppm/C
-     - 25.7 ppm/C
-     - 36.1 ppm/C
+     - 10.4 ppm/C
+     - 16.6 ppm/C
+     - 19.0 ppm/C
+     - 24.1 ppm/C
+     - 33.5 ppm/C
      - 1 to 12
-     - 6.43 mV
+     - 6.44 mV
    * - fast_hot
-     - 10.8 ppm/C
-     - 19.9 ppm/C
-     - 23.5 ppm/C
-     - 29.4 ppm/C
-     - 42.9 ppm/C
+     - 10.6 ppm/C
+     - 16.7 ppm/C
+     - 19.2 ppm/C
+     - 24.8 ppm/C
+     - 38.6 ppm/C
      - 3 to 15
-     - 6.43 mV
+     - 6.44 mV
    * - fast_cold
      - 10.4 ppm/C
-     - 19.3 ppm/C
-     - 22.7 ppm/C
-     - 29.4 ppm/C
-     - 39.3 ppm/C
+     - 16.5 ppm/C
+     - 19.1 ppm/C
+     - 24.5 ppm/C
+     - 34.0 ppm/C
      - 1 to 12
      - 6.46 mV
 
@@ -1396,28 +1398,27 @@ The core's 1/f noise leads below 10 kHz and the buffer adds 13 to 16 uVrms.
      - total
      - density at 1 kHz
    * - typical
-     - 66.2 uVrms
+     - 69.3 uVrms
      - 14.1 uVrms
-     - 67.7 uVrms
-     - 358 nV/rtHz
+     - 70.7 uVrms
+     - 376 nV/rtHz
    * - slow_cold
-     - 60.1 uVrms
+     - 60.0 uVrms
      - 12.9 uVrms
      - 61.4 uVrms
-     - 315 nV/rtHz
+     - 314 nV/rtHz
    * - fast_hot
-     - 73.5 uVrms
-     - 15.8 uVrms
+     - 73.4 uVrms
+     - 15.7 uVrms
      - 75.1 uVrms
-     - 415 nV/rtHz
+     - 416 nV/rtHz
    * - fast_cold
-     - 59.2 uVrms
+     - 59.8 uVrms
      - 12.8 uVrms
-     - 60.5 uVrms
-     - 302 nV/rtHz
+     - 61.2 uVrms
+     - 306 nV/rtHz
 
-At typical the densities are 3.79 uV/rtHz (core) and 0.37 uV/rtHz (buffer)
-at 10 Hz, 355 and 53 nV/rtHz at 1 kHz and 185 and 43 nV/rtHz at 100 kHz.
+The densities at 10 Hz, 1 kHz and 100 kHz were not taken from this run.
 
 11.4 Failures met
 -----------------
