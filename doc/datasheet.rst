@@ -570,7 +570,9 @@ sigma is the untrimmed spread at code 8.
 On transistors, the 30 samples of ``make tc-mismatch`` at typical give a
 mean of 10.5 ppm/C, a sigma of 3.2 ppm/C, a 95th percentile of 16.1 ppm/C
 and a largest value of 19.7 ppm/C, beside the model's 11.2, 3.7, 18.4 and
-27.5 ppm/C. The model's noise reads 6% high at typical and within 2% at the
+27.5 ppm/C. Over 10,000 model samples (``make model-trim``) the 95th
+percentile at typical is 19.3 ppm/C and the largest value 39.3 ppm/C. The
+model's noise reads 6% high at typical and within 2% at the
 other corners, and its untrimmed sigma 9% high. Neither cause was found, so
 the transistor figures are the ones judged. No transistor sigma is run at
 fast_cold.
