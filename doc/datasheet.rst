@@ -746,21 +746,21 @@ for 10 pF).
      - 73.6 deg
      - 510 kHz
    * - 22 pF
-     - 65.3 deg
-     - 62.2 deg
-     - 464 kHz
+     - 64.6 deg
+     - 61.6 deg
+     - 476 kHz
    * - 47 pF
-     - 51.0 deg
-     - 47.9 deg
-     - 395 kHz
+     - 49.5 deg
+     - 46.6 deg
+     - 406 kHz
    * - 100 pF
-     - 37.9 deg
-     - 34.9 deg
-     - 307 kHz
+     - 29.9 deg
+     - 32.8 deg
+     - 289 kHz
 
-With 22 pF the margin stays at 62.2 degrees at fast_hot, the corner with the
+With 22 pF the margin stays at 61.6 degrees at fast_hot, the corner with the
 least margin at 10 pF. With 47 pF it falls below the specification's 50
-degrees at fast_hot, and with 100 pF it is 34.9 to 37.9 degrees. VREF must
+degrees at both corners, and with 100 pF it is 29.9 to 32.8 degrees. VREF must
 therefore carry no decoupling capacitor. The specified load stays 10 pF,
 because the other figures of section 3 were not run with more.
 
