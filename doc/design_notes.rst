@@ -479,7 +479,7 @@ It agrees with an operating point a code within 1 uV. ``trim`` takes its
 state at the corner from the same sweep there. Every other operating point
 (the state at the corner, each temperature of ``tc`` and ``core``, and the
 operating points of ``.noise`` and ``.ac``) is ngspice's transient operating
-point, a 40 us power-up with 0.07 us steps and no Newton iteration first
+point, a 40 us power-up with 0.05 us steps and no Newton iteration first
 (failure 34). Nothing names an inner node of a cell, so the extracted core
 runs the same way as the schematic.
 
@@ -995,8 +995,11 @@ Each failure met so far is listed with its cause and fix.
     figures. A 1 us supply ramp in the power-up (the last argument of
     ``optran``) let the three typical samples finish but not the fs
     sample, while 0.05, 0.07 and 0.08 us steps let all four finish with the
-    same code and state. The steps are 0.07 us, and ``make trim-records``
-    runs the search on 360 samples (section 5).
+    same code and state. With 0.07 us steps the 360 samples of ``make
+    trim-records`` all finished (section 5), but ``tc`` at fs MOS with
+    typical passives stopped the same way at -40 C in ``make crossings``.
+    There 0.05 and 0.03 us finished with the same output (1.19812 V), and
+    0.07 us with a 1 or 3 us supply ramp did not. The steps are 0.05 us.
 35. **The buffer clamp loaded its own stage.** MCL carried 63 to 90 nA in
     normal operation (``make notes``), because the clamp held ``x`` only
     about 170 mV below its running level, and in weak inversion the
