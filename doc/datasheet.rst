@@ -768,7 +768,7 @@ because the other figures of section 3 were not run with more.
 -------------------------
 
 The supply rejection is 51.1 dB or more at 10 kHz at every corner. It falls
-above 10 kHz, to 33.1 to 40.9 dB at 100 kHz and 22.3 to 23.4 dB at 1 MHz
+above 10 kHz, to 35.5 to 40.3 dB at 100 kHz and 17.4 to 18.4 dB at 1 MHz
 over typical, slow_cold and fast_hot (plots, ``psrr``), so supply noise of
 the digital section above 100 kHz reaches VREF with little attenuation. VDD
 should be decoupled on die next to the reference, with the capacitor returned
@@ -780,11 +780,11 @@ lowers the buffer's phase margin (section 8.1).
 
 VREF settles within 1% of its final value 16.0 to 29.6 us after a 10 us supply
 ramp ends, and before a 1 ms ramp ends, at every corner (section 3.3). On the
-10 us ramp the output waits at 0.24 to 0.42 V (15 us after the start, plots,
+10 us ramp the output waits at 0.21 to 0.43 V (15 us after the start, plots,
 ``ramp``) while the start-up circuit brings the core out of its zero-current
 state, and then rises to its final value. On the 1 ms ramp the output rises
-through 0.5 V at a supply of 1.33 to 1.71 V and enters its 1% band at 2.18 to
-2.23 V. A converter that takes VREF as its reference must therefore wait for
+through 0.5 V at a supply of 1.45 to 1.80 V and enters its 1% band at 2.18 to
+2.21 V. A converter that takes VREF as its reference must therefore wait for
 the settling time after its supply is up.
 
 A dip of the supply to 1.0 V for 20 us starves the core, and the output falls

@@ -1083,10 +1083,10 @@ by about 15% with the machine alone.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
-``noise`` at typical and fast_hot, two benches at a time. It took 1058 s of
-wall time, and every figure that it printed and that the README records
-equals the CI run's at the same corner. ``make loads`` runs the buffer loop with 22, 47 and 100 pF at typical
-and fast_hot, one run at a time, in 592 s.
+``noise`` at typical and fast_hot, two benches at a time. On the present
+circuit, with 0.07 us operating point steps, it took 1749 s of wall time
+beside other record runs. ``make loads`` runs the buffer loop with 22, 47
+and 100 pF at typical and fast_hot, one run at a time.
 
 11. Model
 =========
