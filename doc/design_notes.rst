@@ -431,9 +431,36 @@ than CI: 30 at sf MOS and 30 at fs MOS with typical passives
 (``benches/samples.toml``, 27 C and 3.3 V), and 300 at typical. Every
 sample gives its figures, including the four that stopped before the
 power-up steps were shortened (failure 34). The figures below are from one
-run on the extracted core (TRIM_WALL).
+run on the extracted core with 0.07 us steps, before they became 0.05 us
+(4575 s of wall time on seven cores shared with other runs).
 
-TRIM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sf MOS, 30 samples
+     - fs MOS, 30 samples
+     - typical, 300 samples
+   * - samples with figures
+     - 30 of 30
+     - 30 of 30
+     - 300 of 300
+   * - trimmed output, lowest to highest
+     - 1.1979 to 1.2020 V
+     - 1.1980 to 1.2020 V
+     - 1.1980 to 1.2021 V
+   * - codes chosen
+     - 5 to 10
+     - 5 to 10
+     - 4 to 12
+   * - ideal code, mean and sigma
+     - 8.33, 1.40
+     - 8.37, 1.40
+     - 8.06, 1.47
+   * - untrimmed sigma at code 8
+     - 5.77 mV
+     - 5.75 mV
+     - 6.03 mV
 
 Temperature coefficient over mismatch
 -------------------------------------

@@ -330,9 +330,12 @@ they stay open here.
        figures.
      - serious
      - The power-up stopped at its first time point in a Q2 unit. Steps of
-       0.07 us instead of 0.1 us let every one of them finish (design
+       0.07 us let every one of them finish, but then stopped ``tc`` at
+       -40 C at fs MOS without mismatch, so the steps are 0.05 us (design
        notes, failure 34).
-     - TRIM_RECORDS
+     - ``make trim-records``: all 30 samples at sf MOS, 30 at fs MOS and
+       300 at typical give figures, trimmed within 1.1979 to 1.2021 V (with
+       0.07 us steps); ``make crossings`` at fs MOS
    * - The buffer clamp MCL conducted in normal operation, and the
        documents disagreed with the files (the operating point's power-up,
        the runs named in this review, the core's area).
