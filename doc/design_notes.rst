@@ -466,8 +466,9 @@ Temperature coefficient over mismatch
 -------------------------------------
 
 ``make tc-mismatch`` runs ``tc`` on the 30 fixed-seed samples at typical,
-each at its own code chosen at 27 C and 3.3 V, on the extracted core
-(1684 s of wall time on seven cores shared with other runs). The spread is
+each at its own code chosen at 27 C and 3.3 V, on the extracted core with
+0.07 us operating point steps, before they became 0.05 us (1684 s of wall
+time on seven cores shared with other runs). The spread is
 set below beside the model's, over its 1000 samples in the ``model`` bench
 of the CI run (section 10).
 
