@@ -511,109 +511,110 @@ point, a 40 us power-up with 0.05 us steps and no Newton iteration first
 (failure 34). Nothing names an inner node of a cell, so the extracted core
 runs the same way as the schematic.
 
-Each crossing that the specification's ranges allow was run once with a
-temporary corner added to a copy of the configuration (``signoff sim
-build/crossing.toml BENCH --corner NAME --samples 0``, extracted core). The
-figures are listed below.
+Each crossing of the specification's ranges is run by ``make crossings``
+(``benches/crossings.toml``, ``signoff sim`` with ``--samples 0`` on the
+extracted core, each crossing's benches in turn). The figures below are from
+one run on the present circuit, with the fs crossing run again alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing (MOS, passives)
-     - VREF at 27 C (V)
+     - VREF at the corner (V), code
+     - largest trim step (mV)
      - tc_box (ppm/C)
-     - PSRR at 10 kHz (dB)
+     - PSRR at 10 kHz, DC (dB)
      - noise (uVrms)
-     - buffer PM (deg)
-     - core loop PM (deg)
+     - buffer PM, core loop PM (deg)
      - settle after 10 us (us), peak (V)
      - core, start-up current (uA)
    * - ff MOS, bcs, 125 C, 3.0 V
-     - 1.1989
-     - 7.1386
-     - 48.158
-     - 75.225
-     - 73.609
-     - 89.366
-     - 16.513, 1.1973
-     - 35.758, 0.14735
-   * - ff MOS, wcs, -40 C, 3.6 V
-     - 1.2012
-     - 11.585
-     - 60.999
-     - 60.427
-     - 77.541
-     - 85.579
-     - 11.86, 1.2041
-     - 17.214, 0.39494
+     - 1.1996, 9
+     - 5.52
+     - 8.1
+     - 50.2, 54.9
+     - 74.6
+     - 73.4, 98.8
+     - 24.7, 1.1978
+     - 35.7, 0.147
+   * - ff MOS, wcs, -40 C, 3.6 V (``fast_cold``)
+     - 1.2019, 7
+     - 3.15
+     - 10.3
+     - 51.1, 58.9
+     - 61.1
+     - 77.2, 94.7
+     - 16.0, 1.2175
+     - 17.2, 0.395
    * - tt MOS, wcs, 27 C, 3.3 V
-     - 1.2013
-     - 12.108
-     - 55.633
-     - 68.689
-     - 80.993
-     - 85.974
-     - 17.36, 1.205
-     - 22.227, 0.22171
+     - 1.2019, 7
+     - 4.09
+     - 10.6
+     - 52.6, 56.8
+     - 70.3
+     - 80.8, 95.6
+     - 24.1, 1.2206
+     - 22.2, 0.222
    * - tt MOS, bcs, 27 C, 3.3 V
-     - 1.1990
-     - 8.4571
-     - 50.1
-     - 64.41
-     - 71.886
-     - 88.763
-     - 16.034, 1.2105
-     - 26.936, 0.2217
+     - 1.1996, 9
+     - 4.09
+     - 7.4
+     - 51.3, 55.7
+     - 70.0
+     - 71.5, 101.0
+     - 22.4, 1.2262
+     - 26.9, 0.222
    * - ss MOS, wcs, 125 C, 3.6 V
-     - 1.2015
-     - 21.473
-     - 45.933
-     - 80.043
-     - 82.472
-     - 86.112
-     - 17.317, 1.204
-     - 29.658, 0.17537
+     - 1.2019, 7
+     - 5.54
+     - 12.4
+     - 48.8, 50.7
+     - 81.3
+     - 82.3, 94.9
+     - 24.7, 1.2027
+     - 29.6, 0.175
+   * - ss MOS, bcs, 125 C, 3.6 V
+     - 1.1996, 9
+     - 5.54
+     - 8.8
+     - 48.9, 50.2
+     - 75.2
+     - 73.2, 98.4
+     - 24.1, 1.1997
+     - 35.8, 0.175
    * - sf MOS, typ, 27 C, 3.3 V
-     - 1.1992
-     - 9.2799
-     - 51.685
-     - 67.21
-     - 76.313
-     - 87.349
-     - 17.324, 1.2073
-     - 24.366, 0.21028
+     - 1.1997, 8
+     - 4.09
+     - 7.5
+     - 56.2, 55.8
+     - 67.4
+     - 76.0, 97.6
+     - 24.2, 1.2237
+     - 24.3, 0.210
    * - fs MOS, typ, 27 C, 3.3 V
-     - 1.1988
-     - 7.6157
-     - 53.172
-     - 66.884
-     - 77.21
-     - 87.815
-     - 15.952, 1.2053
-     - 24.349, 0.23529
+     - 1.1995, 8
+     - 4.09
+     - 7.2
+     - 57.9, 57.5
+     - 67.6
+     - 77.0, 98.2
+     - 22.2, 1.2213
+     - 24.3, 0.235
 
-The runs used the core's extraction before the shorted dummies were left
-out, which changes no node. ``tc`` at fs MOS stopped there at 65 C and 95 C
-in a dummy HBT and was rerun on the present extraction, as was ``tc`` at ss
-MOS. Every bench meets its row at every crossing. The supply rejection is lowest
-and the temperature coefficient highest at ss MOS, wcs passives, 125 C and
-3.6 V (45.9 dB against 40 dB, 21.5 ppm/C against 60 ppm/C). The
+Every bench meets its row at every crossing. The supply rejection at 10 kHz
+is lowest at the two ss crossings at 125 C and 3.6 V (48.8 dB with wcs and
+48.9 dB with bcs passives), above the 48 dB aimed at, and the coefficient
+and the noise are highest at ss MOS with wcs passives (12.4 ppm/C and
+81.3 uVrms). The fs line was run with the 0.05 us operating point steps
+that its ``tc`` needed at -40 C (failure 34), the others with 0.07 us. The
 crossing of ff MOS, wcs passives, -40 C and 3.6 V, where the start-up's
-current after release is highest and where the first circuit's sweep and
-power-up benches stopped, is kept as the corner ``fast_cold`` of
-``signoff/pawref.toml``.
-
-The figures of every row at every corner on the frozen schematic core were
-not recorded as a run of their own before the benches moved to the
-extracted core. The last schematic figures of the rows are therefore those
-of the first circuit in the README's history, and the present figures are
-all on the extracted core.
+current after release is highest, is the corner ``fast_cold`` of
+``signoff/pawref.toml``, and its line repeats the CI run's figures there.
 
 Supply rejection
 ----------------
 
-The crossing runs above predate the wider cascodes and the present CN. The
-supply rejection at 10 kHz is set by two paths. At DC, ``pc`` follows VDD
+The supply rejection at 10 kHz is set by two paths. At DC, ``pc`` follows VDD
 one for one, and MN2C passes a fraction of that to MN2's drain (``d2``),
 about 1/40 at ss MOS and 125 C. The pair's drains sit only 0.14 V above its
 sources there, below the 0.16 V saturation voltage of the PSP model, so
