@@ -19,7 +19,7 @@ set corner_vdd = "$&corner_vdd"
 
 * running state at the corner from a 40 us power-up, as in search.ngs, with
 * no Newton iteration, gmin or source stepping first
-optran 0 0 0 0.05u 40u 0
+optran 0 0 0 0.07u 40u 0
 
 * Dip with 1 us edges to 1.0 V for 20 us, from 5 us to 27 us (measure.py
 * holds these times). The steps are held to 0.1 us, because longer ones
