@@ -431,8 +431,8 @@ than CI: 30 at sf MOS and 30 at fs MOS with typical passives
 (``benches/samples.toml``, 27 C and 3.3 V), and 300 at typical. Every
 sample gives its figures, including the four that stopped before the
 power-up steps were shortened (failure 34). The figures below are from one
-run on the extracted core with 0.07 us steps, before they became 0.05 us
-(4575 s of wall time on seven cores shared with other runs).
+run on the extracted core with the present 0.07 us steps (4575 s of wall
+time on seven cores shared with other runs).
 
 .. list-table::
    :header-rows: 1
@@ -467,8 +467,8 @@ Temperature coefficient over mismatch
 
 ``make tc-mismatch`` runs ``tc`` on the 30 fixed-seed samples at typical,
 each at its own code chosen at 27 C and 3.3 V, on the extracted core with
-0.07 us operating point steps, before they became 0.05 us (1684 s of wall
-time on seven cores shared with other runs). The spread is
+the present 0.07 us operating point steps (1684 s of wall time on seven
+cores shared with other runs). The spread is
 set below beside the model's, over its 1000 samples in the ``model`` bench
 of the CI run (section 10).
 
@@ -507,7 +507,7 @@ It agrees with an operating point a code within 1 uV. ``trim`` takes its
 state at the corner from the same sweep there. Every other operating point
 (the state at the corner, each temperature of ``tc`` and ``core``, and the
 operating points of ``.noise`` and ``.ac``) is ngspice's transient operating
-point, a 40 us power-up with 0.05 us steps and no Newton iteration first
+point, a 40 us power-up with 0.07 us steps and no Newton iteration first
 (failure 34). Nothing names an inner node of a cell, so the extracted core
 runs the same way as the schematic.
 
@@ -605,8 +605,9 @@ Every bench meets its row at every crossing. The supply rejection at 10 kHz
 is lowest at the two ss crossings at 125 C and 3.6 V (48.8 dB with wcs and
 48.9 dB with bcs passives), above the 48 dB aimed at, and the coefficient
 and the noise are highest at ss MOS with wcs passives (12.4 ppm/C and
-81.3 uVrms). The fs line was run with the 0.05 us operating point steps
-that its ``tc`` needed at -40 C (failure 34), the others with 0.07 us. The
+81.3 uVrms). With the present 0.07 us operating point steps, ``tc`` at fs
+MOS stops at -40 C with 'timestep too small', so the fs line was run with
+0.05 us steps (failure 34). That stop is open. The
 crossing of ff MOS, wcs passives, -40 C and 3.6 V, where the start-up's
 current after release is highest, is the corner ``fast_cold`` of
 ``signoff/pawref.toml``, and its line repeats the CI run's figures there.
@@ -1028,7 +1029,14 @@ Each failure met so far is listed with its cause and fix.
     trim-records`` all finished (section 5), but ``tc`` at fs MOS with
     typical passives stopped the same way at -40 C in ``make crossings``.
     There 0.05 and 0.03 us finished with the same output (1.19812 V), and
-    0.07 us with a 1 or 3 us supply ramp did not. The steps are 0.05 us.
+    0.07 us with a 1 or 3 us supply ramp did not. With 0.05 us steps,
+    however, the CI run stopped 4 of the 60 ``trim_search`` samples at
+    slow_cold that 0.07 us passes, so the stop depends on the step in no
+    orderly way. The steps stay at 0.07 us, which passes CI and the 360
+    record samples, and the fs crossing's ``tc`` is open. A power-up
+    that cannot stop on its first time point (a gentler start than
+    optran's full supply step with every node at zero) is the fix still
+    to be found.
 35. **The buffer clamp loaded its own stage.** MCL carried 63 to 90 nA in
     normal operation (``make notes``), because the clamp held ``x`` only
     about 170 mV below its running level, and in weak inversion the

@@ -329,13 +329,15 @@ they stay open here.
        point with 'timestep too small', so ``trim_search`` gave them no
        figures.
      - serious
-     - The power-up stopped at its first time point in a Q2 unit. Steps of
-       0.07 us let every one of them finish, but then stopped ``tc`` at
-       -40 C at fs MOS without mismatch, so the steps are 0.05 us (design
-       notes, failure 34).
+     - Partly fixed. The power-up stopped at its first time point in a Q2
+       unit. Steps of 0.07 us let every one of them finish, but stop
+       ``tc`` at -40 C at fs MOS without mismatch, and 0.05 us, which
+       passes there, stopped 4 of 60 slow_cold samples of CI (design
+       notes, failure 34). The steps stay at 0.07 us, and the fs crossing
+       is open.
      - ``make trim-records``: all 30 samples at sf MOS, 30 at fs MOS and
-       300 at typical give figures, trimmed within 1.1979 to 1.2021 V (with
-       0.07 us steps); ``make crossings`` at fs MOS
+       300 at typical give figures, trimmed within 1.1979 to 1.2021 V;
+       ``make crossings`` (fs open)
    * - The buffer clamp MCL conducted in normal operation, and the
        documents disagreed with the files (the operating point's power-up,
        the runs named in this review, the core's area).
