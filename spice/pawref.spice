@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt pawref_blocks vdd_core vdd_start vdd_trim vdd_buffer VSS VREF
-+ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn ng ngate
++ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn ng ngate CEXT
 
 xcore vdd_core VSS pg pc ng ngate
 + tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
@@ -32,6 +32,6 @@ xwire_vtrim vtrim VSS cparasitic C=10f
 * Pawref
 * ----------------------------------------------------------------------------
 
-.subckt pawref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0]
-xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb ng ng pawref_blocks
+.subckt pawref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
+xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb ng ng CEXT pawref_blocks
 .ends
