@@ -24,6 +24,25 @@ DIP_LOW_END = 26e-6
 DIP_RETURN = 27e-6
 DIP_LOW_V = 1.0
 
+# Static loads of benches/load.sp, positive when VREF sources the current
+SOURCE_A = 1e-3
+SINK_A = -100e-6
+
+# shortest hold of a load before the output is read at its end
+LOAD_HOLD_S = 4e-6
+
+# benches/converter.sp: conversions that start this long after the first
+# are measured, and there must be at least this many of them
+SKIP_S = 40e-6
+CONVERSIONS = 3
+
+# The output is read this long before each phase edge's half level, ahead
+# of the 2 ns edge and the charge that the switch gates couple into VREF.
+EDGE_LEAD_S = 2e-9
+
+# end of the supply ramp of benches/notes/cext_powerup.sp
+CEXT_RAMP_END = 10e-6
+
 
 class MeasureError(Exception):
     pass
@@ -253,6 +272,64 @@ def worse(values, target):
 
 
 # ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
+
+def held_output(times, currents, vrefs, load, hold=LOAD_HOLD_S):
+    """Output at the end of the first stretch that carries the given load,
+    which must last at least hold."""
+    times = np.asarray(times, dtype=float)
+    carries = np.abs(np.asarray(currents, dtype=float) - load) <= max(1e-3 * abs(load), 1e-9)
+    near = np.nonzero(carries)[0]
+    if len(near) == 0:
+        raise MeasureError(f"run never carries {load * 1e6:.4g} uA")
+    first = near[0]
+    last = first
+    while last + 1 < len(times) and carries[last + 1]:
+        last += 1
+    if times[last] - times[first] < hold:
+        raise MeasureError(f"{load * 1e6:.4g} uA is held for {(times[last] - times[first]) * 1e6:.3g} us only")
+    return float(np.asarray(vrefs, dtype=float)[last])
+
+
+def crossings(times, values, level, rising):
+    """Interpolated times where values pass level upwards or downwards."""
+    times = np.asarray(times, dtype=float)
+    above = np.asarray(values, dtype=float) >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    values = np.asarray(values, dtype=float)
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def connect_errors(times, vref, phase, skip=SKIP_S):
+    """Output before the first conversion and its errors at the end of each
+    connect phase (V), over the conversions that start skip after the first.
+
+    phase is 1 while the converter's input is connected to VREF and 0
+    otherwise, and its edges are found at the half level.
+    """
+    times = np.asarray(times, dtype=float)
+    starts = crossings(times, phase, 0.5, rising=True)
+    ends = crossings(times, phase, 0.5, rising=False)
+    if len(starts) == 0:
+        raise MeasureError("run holds no conversion")
+    first = starts[0]
+    if first - EDGE_LEAD_S < times[0]:
+        raise MeasureError("run starts inside the first conversion")
+    unloaded = float(np.interp(first - EDGE_LEAD_S, times, vref))
+    errors = []
+    for start in starts[starts >= first + skip - 1e-9]:
+        later = ends[ends > start]
+        if len(later):
+            errors.append(float(np.interp(later[0] - EDGE_LEAD_S, times, vref)) - unloaded)
+    return unloaded, np.array(errors)
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -439,6 +516,49 @@ def bench_supply(folder):
     return {"idd_ua": window_mean(times, current, stop - 10e-6, stop) * 1e6}
 
 
+def bench_load(folder):
+    times, (vrefs, currents) = read_columns(os.path.join(folder, "load.txt"), 2)
+    noload = held_output(times, currents, vrefs, 0.0)
+    if abs(noload - TARGET_V) > RUNNING_BAND_V:
+        raise MeasureError(f"output without load is {noload:.4g} V, not the running state")
+    source = abs(held_output(times, currents, vrefs, SOURCE_A) - noload) * 1e3
+    sink = abs(held_output(times, currents, vrefs, SINK_A) - noload) * 1e3
+    return {
+        "source_mv": source,
+        "sink_mv": sink,
+        "regulation_mv": max(source, sink),
+        "noload_v": noload,
+    }
+
+
+def bench_converter(folder):
+    figures = {}
+    for run in ("bare", "decoupled"):
+        times, (vref, phase) = read_columns(os.path.join(folder, f"converter_{run}.txt"), 2)
+        unloaded, errors = connect_errors(times, vref, phase)
+        if abs(unloaded - TARGET_V) > RUNNING_BAND_V:
+            raise MeasureError(f"{run} output before the first conversion is {unloaded:.4g} V, not the running state")
+        if len(errors) < CONVERSIONS:
+            raise MeasureError(f"{run} run measures {len(errors)} conversions, not {CONVERSIONS}")
+        mean = float(np.mean(errors)) * 1e3
+        figures[f"{run}_error_mv"] = abs(mean)
+        figures[f"{run}_mean_mv"] = mean
+        figures[f"{run}_worst_mv"] = float(np.max(np.abs(errors))) * 1e3
+        figures[f"{run}_unloaded_v"] = unloaded
+    return figures
+
+
+def bench_cext_powerup(folder):
+    dc_value = read_state(os.path.join(folder, "dc.txt"))
+    times, (vref,) = read_columns(os.path.join(folder, "cext_powerup.txt"), 1)
+    return {
+        "settle_us": settle_us(times, vref, CEXT_RAMP_END, dc_value),
+        "peak_v": peak_v(times, vref),
+        "final_v": float(vref[-1]),
+        "dc_v": dc_value,
+    }
+
+
 BENCHES = {
     "trim": bench_trim,
     "trim_search": bench_trim_search,
@@ -452,6 +572,9 @@ BENCHES = {
     "brownout": bench_brownout,
     "startup": bench_startup,
     "supply": bench_supply,
+    "load": bench_load,
+    "converter": bench_converter,
+    "cext_powerup": bench_cext_powerup,
 }
 
 

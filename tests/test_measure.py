@@ -378,3 +378,88 @@ def test_brownout_overshoot():
 def test_brownout_refuses(case):
     code, figures = run("brownout", case)
     assert code != 0 and not figures
+
+
+# ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
+
+def test_load_source_worse():
+    # the output stays 0.2 mV low after the source load, so the sink move
+    # counts from the first no-load hold
+    code, figures = run("load", "load_source_worse")
+    assert code == 0
+    assert figures["source_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["sink_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["regulation_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["noload_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_load_sink_worse_and_moves_by_magnitude():
+    code, figures = run("load", "load_sink_worse")
+    assert code == 0
+    assert figures["source_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["sink_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["regulation_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["load_short", "load_wrong_sign", "load_dead", "load_garbled", "no_such_case"])
+def test_load_refuses(case):
+    code, figures = run("load", case)
+    assert code != 0 and not figures
+
+
+def test_converter_droop():
+    code, figures = run("converter", "converter_droop")
+    assert code == 0
+    assert figures["bare_error_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["bare_mean_mv"] == pytest.approx(-0.3, abs=1e-4)
+    assert figures["bare_worst_mv"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["bare_unloaded_v"] == pytest.approx(1.2, abs=1e-9)
+    assert figures["decoupled_error_mv"] == pytest.approx(0.025, abs=1e-4)
+    assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=1e-4)
+
+
+def test_converter_worst_in_either_order():
+    code, figures = run("converter", "converter_reversed")
+    assert code == 0
+    assert figures["bare_error_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["bare_worst_mv"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=1e-4)
+
+
+def test_converter_error_above_the_unloaded_output():
+    code, figures = run("converter", "converter_rising")
+    assert code == 0
+    assert figures["bare_error_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["bare_mean_mv"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["bare_worst_mv"] == pytest.approx(0.6, abs=1e-4)
+    assert figures["decoupled_mean_mv"] == pytest.approx(0.025, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["converter_short", "converter_dead", "converter_bare_only",
+                                  "converter_garbled", "no_such_case"])
+def test_converter_refuses(case):
+    code, figures = run("converter", case)
+    assert code != 0 and not figures
+
+
+def test_converter_needs_a_conversion():
+    times = np.linspace(0, 80e-6, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.connect_errors(times, np.full(801, 1.2), np.zeros(801))
+
+
+def test_cext_powerup_settles():
+    # 1.2 e^-t/200us falls to 0.012 at 200 ln 100 us
+    code, figures = run("cext_powerup", "cext_settles")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(200 * math.log(100), abs=1.0)
+    assert figures["dc_v"] == pytest.approx(1.2, abs=1e-9)
+    assert figures["final_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["cext_dead", "no_such_case"])
+def test_cext_powerup_refuses(case):
+    code, figures = run("cext_powerup", case)
+    assert code != 0 and not figures

@@ -287,6 +287,89 @@ for folder, values in spread_cases.items():
         handle.write("box_ppm = 8.2\n")
 
 # ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
+
+# Load steps as in benches/load.sp, each hold starting with a 5 mV swing
+# that dies out with tau 1 us. At the end of its hold the output is 2 mV
+# low at 1 mA sourced, sits 0.2 mV low after it and rises 1 mV from there
+# at 100 uA sunk; in the second case it rises 0.5 mV sourced and falls
+# 3 mV sunk.
+load_times = np.union1d(np.arange(0, 45e-6 + 1e-12, 0.1e-6), [5e-6, 7e-6, 25e-6, 27e-6, 29e-6, 45e-6])
+load = np.interp(load_times, [0, 5e-6, 7e-6, 25e-6, 27e-6, 29e-6, 45e-6], [0, 0, 1e-3, 1e-3, 0, -100e-6, -100e-6])
+swing = np.where(load_times > 7e-6, 5e-3 * np.exp(-(load_times - 7e-6) / 1e-6), 0.0)
+swing += np.where(load_times > 29e-6, 5e-3 * np.exp(-(load_times - 29e-6) / 1e-6), 0.0)
+after = np.where(load_times > 25e-6, -0.2e-3, 0.0)
+source_worse = 1.2 + after - np.where(load > 0, 2.0, 10.0) * load - swing
+sink_worse = 1.2 + np.where(load > 0, 0.5, 30.0) * load + swing
+write("load_source_worse", "load.txt", load_times, source_worse, load)
+write("load_sink_worse", "load.txt", load_times, sink_worse, load)
+short = load_times <= 8e-6
+write("load_short", "load.txt", load_times[short], source_worse[short], load[short])
+write("load_wrong_sign", "load.txt", load_times, source_worse, -load)
+write("load_dead", "load.txt", load_times, 0.02 - 10.0 * load, load)
+write("load_garbled", "load.txt", load_times, source_worse, load)
+with open(os.path.join(HERE, "load_garbled", "load.txt"), "a") as handle:
+    handle.write("4.51e-05 nan 4.51e-05 -1e-4\n")
+
+# Converter input as in benches/converter.sp: connect from 2 us every 8 us
+# with 2 ns edges, the output dipping by 0.3 V at each connection and
+# recovering with tau 0.2 us to its own error at the end of the phase. The
+# first five conversions are 20 mV low and must be left out.
+CONVERSION_START = 2e-6
+CONVERSION_PERIOD = 8e-6
+
+
+def connect_phase(times):
+    since = np.mod(times - CONVERSION_START, CONVERSION_PERIOD)
+    rise = np.clip(since / 2e-9, 0, 1)
+    fall = np.clip((since - 3.988e-6) / 2e-9, 0, 1)
+    return np.where(times < CONVERSION_START, 0.0, rise - fall)
+
+
+def converter_run(folder, name, errors_mv, stop=62.2e-6, unloaded=1.2):
+    edges = []
+    for start in np.arange(CONVERSION_START, stop, CONVERSION_PERIOD):
+        edges += [start, start + 2e-9, start + 3.988e-6, start + 3.990e-6]
+    times = np.union1d(np.arange(0, stop, 0.1e-6), [edge for edge in edges if edge < stop])
+    errors = np.concatenate([np.full(5, 20.0), errors_mv]) * 1e-3
+    index = np.floor((times - CONVERSION_START) / CONVERSION_PERIOD).astype(int)
+    since = times - CONVERSION_START - index * CONVERSION_PERIOD
+    dip = np.where(since >= 2e-9, 0.3 * np.exp(-np.maximum(since - 2e-9, 0) / 0.2e-6), 0.0)
+    error = np.where(since >= 2e-9, errors[np.clip(index, 0, len(errors) - 1)],
+                     errors[np.clip(index - 1, 0, len(errors) - 1)])
+    vref = np.where(times < CONVERSION_START + 2e-9, unloaded, unloaded - error - dip)
+    write(folder, name, times, vref, connect_phase(times))
+
+
+converter_cases = {
+    "converter_droop": ([0.6, 0.2, 0.1], [0.04, 0.01, 0.025]),
+    "converter_reversed": ([0.1, 0.2, 0.6], [0.025, 0.01, 0.04]),
+    "converter_rising": ([-0.6, -0.2, -0.1], [-0.04, -0.01, -0.025]),
+}
+for folder, (bare, decoupled) in converter_cases.items():
+    converter_run(folder, "converter_bare.txt", bare)
+    converter_run(folder, "converter_decoupled.txt", decoupled)
+converter_run("converter_short", "converter_bare.txt", [0.6, 0.2], stop=54.2e-6)
+converter_run("converter_short", "converter_decoupled.txt", [0.04, 0.01], stop=54.2e-6)
+converter_run("converter_dead", "converter_bare.txt", [0.6, 0.2, 0.1], unloaded=0.3)
+converter_run("converter_dead", "converter_decoupled.txt", [0.04, 0.01, 0.025])
+converter_run("converter_bare_only", "converter_bare.txt", [0.6, 0.2, 0.1])
+converter_run("converter_garbled", "converter_bare.txt", [0.6, 0.2, 0.1])
+converter_run("converter_garbled", "converter_decoupled.txt", [0.04, 0.01, 0.025])
+with open(os.path.join(HERE, "converter_garbled", "converter_bare.txt"), "a") as handle:
+    handle.write("6.23e-05 1.2 6.23e-05\n")
+
+# power-up into an external capacitor, first order with tau 200 us after
+# the 10 us ramp, and a dead DC state
+times = np.arange(0, 2.5e-3 + 1e-9, 5e-6)
+vref = np.where(times < 10e-6, 0.0, 1.2 * (1 - np.exp(-(times - 10e-6) / 200e-6)))
+for folder, state in (("cext_settles", 1.2), ("cext_dead", 0.02)):
+    write(folder, "cext_powerup.txt", times, vref)
+    with open(os.path.join(HERE, folder, "dc.txt"), "w") as handle:
+        handle.write(f"{state}\n")
+
+# ----------------------------------------------------------------------------
 # Model: an ideal PTAT and CTAT pair
 # ----------------------------------------------------------------------------
 #
