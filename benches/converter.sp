@@ -19,7 +19,8 @@ Rcext cext_src cext 10k
 * ----------------------------------------------------------------------------
 
 * 1 nH and 0.1 Ohm of bond wire, then 1 uF with 0.1 Ohm ESR, attached at
-* 0.52 us in the decoupled run and never in the bare one
+* 0.52 us in the decoupled run and never in the bare one. The attach
+* switch adds 0.01 Ohm.
 Lbond vref bond 1n
 Rbond bond wire 0.1
 Sattach wire board attach 0 bench_switch
@@ -56,8 +57,8 @@ Rconnect connect_src connect_gate 500
 Rconnect_n connect_n_src connect_n_gate 500
 Rempty empty_src empty_gate 500
 
-* Transmission gate of about 400 Ohm at 1.2 V and a discharge switch of
-* about 250 Ohm: with the 10 pF input they settle in tens of ns, far
+* Transmission gate of 570 Ohm near 1.2 V and a discharge switch of
+* 360 Ohm (typical): with the 10 pF input they settle in tens of ns, far
 * inside each 4 us phase, so the error left at the end is the buffer's.
 Xconnect_n vref connect_gate sample 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
