@@ -7,7 +7,7 @@ PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS      := pawref_core pawref_startup pawref_trim pawref_buffer
+CELLS      := pawref_core pawref_startup pawref_pins pawref_trim pawref_buffer
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home

@@ -8,7 +8,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt pawref_blocks vdd_core vdd_start vdd_trim vdd_buffer VSS VREF
-+ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn ng ngate
++ TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn ng ngate CEXT
 
 xcore vdd_core VSS pg pc ng ngate
 + tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
@@ -16,9 +16,16 @@ xcore vdd_core VSS pg pc ng ngate
 
 xstartup vdd_start VSS pg pawref_startup
 
+* SPICE folds case, so the select lines are named trim_sel to keep them
+* apart from the pins TRIM[3:0]. cext_sel waits for the buffer.
+xpins vdd_trim VSS TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
++ trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
++ cext_sel cext_sel_n pawref_pins
+
 xtrim vdd_trim VSS
 + tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
-+ TRIM[3] TRIM[2] TRIM[1] TRIM[0] vtrim pawref_trim
++ trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
++ vtrim pawref_trim
 
 xbuffer vdd_buffer VSS pg pc vtrim inn fb VREF pawref_buffer
 
@@ -32,6 +39,6 @@ xwire_vtrim vtrim VSS cparasitic C=10f
 * Pawref
 * ----------------------------------------------------------------------------
 
-.subckt pawref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0]
-xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb ng ng pawref_blocks
+.subckt pawref VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
+xblocks VDD VDD VDD VDD VSS VREF TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb fb ng ng CEXT pawref_blocks
 .ends

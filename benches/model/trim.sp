@@ -24,39 +24,39 @@ Vlevel13 level13 0 dc 1.0618
 Vlevel14 level14 0 dc 1.0654
 Vlevel15 level15 0 dc 1.0690
 
-* one tree a code, its pins at the code's levels
+* one tree a code, its select lines and their complements at the code's levels
 xtree0 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 0 0 0 select0 pawref_trim
++ 0 0 0 0 vdd vdd vdd vdd select0 pawref_trim
 xtree1 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 0 0 vdd select1 pawref_trim
++ 0 0 0 vdd vdd vdd vdd 0 select1 pawref_trim
 xtree2 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 0 vdd 0 select2 pawref_trim
++ 0 0 vdd 0 vdd vdd 0 vdd select2 pawref_trim
 xtree3 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 0 vdd vdd select3 pawref_trim
++ 0 0 vdd vdd vdd vdd 0 0 select3 pawref_trim
 xtree4 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 vdd 0 0 select4 pawref_trim
++ 0 vdd 0 0 vdd 0 vdd vdd select4 pawref_trim
 xtree5 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 vdd 0 vdd select5 pawref_trim
++ 0 vdd 0 vdd vdd 0 vdd 0 select5 pawref_trim
 xtree6 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 vdd vdd 0 select6 pawref_trim
++ 0 vdd vdd 0 vdd 0 0 vdd select6 pawref_trim
 xtree7 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ 0 vdd vdd vdd select7 pawref_trim
++ 0 vdd vdd vdd vdd 0 0 0 select7 pawref_trim
 xtree8 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd 0 0 0 select8 pawref_trim
++ vdd 0 0 0 0 vdd vdd vdd select8 pawref_trim
 xtree9 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd 0 0 vdd select9 pawref_trim
++ vdd 0 0 vdd 0 vdd vdd 0 select9 pawref_trim
 xtree10 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd 0 vdd 0 select10 pawref_trim
++ vdd 0 vdd 0 0 vdd 0 vdd select10 pawref_trim
 xtree11 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd 0 vdd vdd select11 pawref_trim
++ vdd 0 vdd vdd 0 vdd 0 0 select11 pawref_trim
 xtree12 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd vdd 0 0 select12 pawref_trim
++ vdd vdd 0 0 0 0 vdd vdd select12 pawref_trim
 xtree13 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd vdd 0 vdd select13 pawref_trim
++ vdd vdd 0 vdd 0 0 vdd 0 select13 pawref_trim
 xtree14 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd vdd vdd 0 select14 pawref_trim
++ vdd vdd vdd 0 0 0 0 vdd select14 pawref_trim
 xtree15 vdd 0 level15 level14 level13 level12 level11 level10 level9 level8 level7 level6 level5 level4 level3 level2 level1 level0
-+ vdd vdd vdd vdd select15 pawref_trim
++ vdd vdd vdd vdd 0 0 0 0 select15 pawref_trim
 
 .control
 set num_threads=1
