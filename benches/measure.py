@@ -24,6 +24,18 @@ DIP_LOW_END = 26e-6
 DIP_RETURN = 27e-6
 DIP_LOW_V = 1.0
 
+# Pins of benches/trim_open.sp: open until 40 us, then driven at code 8
+OPEN_AT = 39.9e-6
+DRIVEN_AT = 44.9e-6
+
+# Run of benches/trim_midlevel.sp: code 8 to 40 us, code 0 to 45 us, code 15
+# to 50 us, code 8 again, then the pins swept in turn from 55 us to 115 us
+STATIC_AT = 39.9e-6
+CODE0_AT = 44.9e-6
+CODE15_AT = 49.9e-6
+SWEEP_START = 55e-6
+SWEEP_END = 115e-6
+
 
 class MeasureError(Exception):
     pass
@@ -253,6 +265,54 @@ def worse(values, target):
 
 
 # ----------------------------------------------------------------------------
+# Trim pins
+# ----------------------------------------------------------------------------
+
+def open_pins(times, vrefs, joins):
+    """Output with the pins open and driven at code 8, and their difference in mV."""
+    times = np.asarray(times, dtype=float)
+    if times[0] > 0 or times[-1] < DRIVEN_AT:
+        raise MeasureError("run does not hold both the open and the driven pins")
+    if np.interp(OPEN_AT, times, joins) > 1e-6 or np.interp(DRIVEN_AT, times, joins) < 1 - 1e-6:
+        raise MeasureError("pins are not open first and driven after")
+    opened = float(np.interp(OPEN_AT, times, vrefs))
+    driven = float(np.interp(DRIVEN_AT, times, vrefs))
+    if abs(driven - TARGET_V) > RUNNING_BAND_V:
+        raise MeasureError(f"output with the pins driven is {driven:.4g} V, not the running state")
+    return abs(opened - driven) * 1e3, opened, driven
+
+
+def midlevel(times, vrefs, currents):
+    """Range margin (mV) and supply current step (uA) of the pin sweeps."""
+    times = np.asarray(times, dtype=float)
+    vrefs = np.asarray(vrefs, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(times) < 2 or times[0] > 0 or times[-1] < SWEEP_END * (1 - 1e-6):
+        raise MeasureError("run does not hold the codes and the whole pin sweep")
+    static = float(np.interp(STATIC_AT, times, vrefs))
+    static_current = float(np.interp(STATIC_AT, times, currents))
+    code0 = float(np.interp(CODE0_AT, times, vrefs))
+    code15 = float(np.interp(CODE15_AT, times, vrefs))
+    if abs(static - TARGET_V) > RUNNING_BAND_V or static_current < RUNNING_A:
+        raise MeasureError(f"code 8 gives {static:.4g} V and {static_current * 1e6:.3g} uA, not the running state")
+    if code15 <= code0:
+        raise MeasureError("code 15 does not lie above code 0")
+    swept = times >= SWEEP_START
+    steps = currents[swept] - static_current
+    worst = int(np.argmax(np.abs(steps)))
+    return {
+        "range_margin_mv": min(vrefs[swept].min() - code0, code15 - vrefs[swept].max()) * 1e3,
+        "idd_step_ua": abs(float(steps[worst])) * 1e6,
+        "vref_lowest_v": float(vrefs[swept].min()),
+        "vref_highest_v": float(vrefs[swept].max()),
+        "vref_code0_v": code0,
+        "vref_code15_v": code15,
+        "idd_static_ua": static_current * 1e6,
+        "idd_extreme_ua": float(currents[swept][worst]) * 1e6,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -439,6 +499,17 @@ def bench_supply(folder):
     return {"idd_ua": window_mean(times, current, stop - 10e-6, stop) * 1e6}
 
 
+def bench_trim_open(folder):
+    times, (vrefs, joins) = read_columns(os.path.join(folder, "open.txt"), 2)
+    error, opened, driven = open_pins(times, vrefs, joins)
+    return {"error_mv": error, "vref_open_v": opened, "vref_driven_v": driven}
+
+
+def bench_trim_midlevel(folder):
+    times, (vrefs, currents) = read_columns(os.path.join(folder, "midlevel.txt"), 2)
+    return midlevel(times, vrefs, currents)
+
+
 BENCHES = {
     "trim": bench_trim,
     "trim_search": bench_trim_search,
@@ -452,6 +523,8 @@ BENCHES = {
     "brownout": bench_brownout,
     "startup": bench_startup,
     "supply": bench_supply,
+    "trim_open": bench_trim_open,
+    "trim_midlevel": bench_trim_midlevel,
 }
 
 

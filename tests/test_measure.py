@@ -378,3 +378,58 @@ def test_brownout_overshoot():
 def test_brownout_refuses(case):
     code, figures = run("brownout", case)
     assert code != 0 and not figures
+
+
+# ----------------------------------------------------------------------------
+# Trim pins
+# ----------------------------------------------------------------------------
+
+def test_trim_open_error_either_side():
+    code, figures = run("trim_open", "open_above")
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["vref_open_v"] == pytest.approx(1.2003, abs=1e-9)
+    assert figures["vref_driven_v"] == pytest.approx(1.2, abs=1e-9)
+    code, figures = run("trim_open", "open_code0")
+    assert code == 0
+    assert figures["error_mv"] == pytest.approx(32.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["open_never_joined", "open_dead", "open_garbled", "no_such_case"])
+def test_trim_open_refuses(case):
+    code, figures = run("trim_open", case)
+    assert code != 0 and not figures
+
+
+def test_trim_midlevel_low_side_and_rising_current():
+    code, figures = run("trim_midlevel", "midlevel_low")
+    assert code == 0
+    assert figures["range_margin_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["idd_step_ua"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["vref_lowest_v"] == pytest.approx(1.1685, abs=1e-9)
+    assert figures["vref_highest_v"] == pytest.approx(1.2245, abs=1e-9)
+    assert figures["vref_code0_v"] == pytest.approx(1.168, abs=1e-9)
+    assert figures["vref_code15_v"] == pytest.approx(1.228, abs=1e-9)
+    assert figures["idd_static_ua"] == pytest.approx(44.0, abs=1e-6)
+    assert figures["idd_extreme_ua"] == pytest.approx(46.5, abs=1e-6)
+
+
+def test_trim_midlevel_high_side_and_falling_current():
+    code, figures = run("trim_midlevel", "midlevel_high")
+    assert code == 0
+    assert figures["range_margin_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["idd_step_ua"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["idd_extreme_ua"] == pytest.approx(41.0, abs=1e-6)
+
+
+def test_trim_midlevel_railed_output_is_negative():
+    code, figures = run("trim_midlevel", "midlevel_railed")
+    assert code == 0
+    assert figures["range_margin_mv"] == pytest.approx((1.228 - 3.1) * 1e3, abs=1e-6)
+    assert figures["idd_step_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["midlevel_short", "midlevel_dead", "midlevel_garbled", "no_such_case"])
+def test_trim_midlevel_refuses(case):
+    code, figures = run("trim_midlevel", case)
+    assert code != 0 and not figures

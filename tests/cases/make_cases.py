@@ -448,3 +448,53 @@ for folder, files in (("model_kit", kit_files),
     for name, text in files.items():
         with open(os.path.join(models, name), "w") as handle:
             handle.write(text)
+
+# ----------------------------------------------------------------------------
+# Trim pins
+# ----------------------------------------------------------------------------
+
+# pins open until 40 us and driven after; the output moves from the open
+# level to 1.2000 V, or stays dead, or the pins are never joined
+times = np.linspace(0, 45e-6, 451)
+joins = np.where(times < 40.005e-6, 0.0, 1.0)
+for folder, opened in (("open_above", 1.2003), ("open_code0", 1.1680)):
+    write(folder, "open.txt", times, np.where(times < 40e-6, opened, 1.2), joins)
+write("open_never_joined", "open.txt", times, np.full(451, 1.2), np.zeros(451))
+write("open_dead", "open.txt", times, np.where(times < 40e-6, 1.2, 0.01), joins)
+write("open_garbled", "open.txt", times, np.full(451, 1.2), joins)
+with open(os.path.join(HERE, "open_garbled", "open.txt"), "a") as handle:
+    handle.write("4.51e-05 nan 4.51e-05 1\n")
+
+# codes 0 and 15 at 1.168 V and 1.228 V, 44 uA at code 8, and the pins
+# swept from 55 us to 115 us
+midlevel_times = np.linspace(0, 115e-6, 1151)
+
+
+def midlevel_case(folder, extremes, static=1.2, stop=115e-6):
+    vrefs = np.where(midlevel_times < 40e-6, static, 1.2)
+    vrefs = np.where((midlevel_times >= 40e-6) & (midlevel_times < 45e-6), 1.168, vrefs)
+    vrefs = np.where((midlevel_times >= 45e-6) & (midlevel_times < 50e-6), 1.228, vrefs)
+    currents = np.full(len(midlevel_times), 44e-6)
+    for at, vref, current in extremes:
+        index = int(round(at / 0.1e-6))
+        vrefs[index] = vref if vref is not None else vrefs[index]
+        currents[index] = current if current is not None else currents[index]
+    kept = midlevel_times <= stop
+    write(folder, "midlevel.txt", midlevel_times[kept], vrefs[kept], currents[kept])
+
+
+# lowest 0.5 mV above code 0, highest 3.5 mV below code 15, 2.5 uA up
+midlevel_case("midlevel_low", [(60e-6, 1.1685, None), (80e-6, 1.2245, None), (100e-6, None, 46.5e-6)])
+
+# lowest 3.0 mV above code 0, highest 0.2 mV below code 15, 1 uA up and 3 uA down
+midlevel_case("midlevel_high", [(60e-6, 1.171, 45e-6), (90e-6, 1.2278, None), (110e-6, None, 41e-6)])
+
+# the output rails at 3.1 V with a pin half way; a spike before the sweep
+# counts for neither figure
+midlevel_case("midlevel_railed", [(52e-6, 1.3, 90e-6), (100e-6, 3.1, None)])
+
+midlevel_case("midlevel_short", [], stop=110e-6)
+midlevel_case("midlevel_dead", [], static=0.0)
+midlevel_case("midlevel_garbled", [])
+with open(os.path.join(HERE, "midlevel_garbled", "midlevel.txt"), "a") as handle:
+    handle.write("1.151e-04 x 1.151e-04 4.4e-05\n")
