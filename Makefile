@@ -100,9 +100,10 @@ doc/schematics/%.png: xschem/%.sch xschem/xschemrc xschem/plot_schematic.py
 
 # benches behind the design notes, on the schematic netlists because they
 # name devices; each bench keeps one run folder, so its corners run in turn
-NOTES                := margins blocks release shares
+NOTES                := margins blocks release shares pins
 NOTE_CORNERS         := typical slow_cold fast_hot
 NOTE_CORNERS_margins := typical slow_cold fast_hot fast_cold
+NOTE_CORNERS_pins    := typical slow_cold fast_hot fast_cold
 
 notes: $(NOTES:%=build/notes/%.txt)
 
