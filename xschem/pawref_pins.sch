@@ -13,11 +13,13 @@ T {One Schmitt trigger a pin, each followed by two inverters that drive the true
 complement lines rail to rail. Bits run TRIM[3], TRIM[2], TRIM[1], TRIM[0], CEXT.} -600 -840 0 0 0.3 0.3 {}
 T {stacks of 4 and 4 at 10 um
 hold the crowbar current
-under 2 uA near a threshold} -260 -480 0 0 0.25 0.25 {layer=4}
+under 3 uA near a threshold} -260 -480 0 0 0.25 0.25 {layer=4}
 T {feedback stacks of 4
 set the hysteresis} 360 -500 0 0 0.25 0.25 {layer=4}
-T {small, they see
-rail-to-rail inputs} 700 -260 0 0 0.25 0.25 {layer=4}
+T {two 10 um devices in series,
+so the snap draws little} 700 -260 0 0 0.25 0.25 {layer=4}
+T {20f wire loads; with none, the snap
+of a slow pin stopped the HBT model} 460 200 0 0 0.25 0.25 {layer=4}
 T {40 in series set
 the bias branch} -700 380 0 0 0.25 0.25 {layer=4}
 T {copies of the branch,
