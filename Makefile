@@ -7,7 +7,7 @@ PDK_ROOT   ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS      := pawref_core pawref_startup pawref_trim pawref_buffer
+CELLS      := pawref_core pawref_startup pawref_pins pawref_trim pawref_buffer
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
@@ -100,9 +100,10 @@ doc/schematics/%.png: xschem/%.sch xschem/xschemrc xschem/plot_schematic.py
 
 # benches behind the design notes, on the schematic netlists because they
 # name devices; each bench keeps one run folder, so its corners run in turn
-NOTES                := margins blocks release shares
+NOTES                := margins blocks release shares pins
 NOTE_CORNERS         := typical slow_cold fast_hot
 NOTE_CORNERS_margins := typical slow_cold fast_hot fast_cold
+NOTE_CORNERS_pins    := typical slow_cold fast_hot fast_cold
 
 notes: $(NOTES:%=build/notes/%.txt)
 

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .include build/xschem/pawref_startup.spice
+.include build/xschem/pawref_pins.spice
 .include build/xschem/pawref_trim.spice
 .include build/xschem/pawref_buffer.spice
 .include spice/pawref.spice

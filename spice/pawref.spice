@@ -16,9 +16,16 @@ xcore vdd_core VSS pg pc ng ngate
 
 xstartup vdd_start VSS pg pawref_startup
 
+* SPICE folds case, so the select lines are named trim_sel to keep them
+* apart from the pins TRIM[3:0]. cext_sel waits for the buffer.
+xpins vdd_trim VSS TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
++ trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
++ cext_sel cext_sel_n pawref_pins
+
 xtrim vdd_trim VSS
 + tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
-+ TRIM[3] TRIM[2] TRIM[1] TRIM[0] vtrim pawref_trim
++ trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
++ vtrim pawref_trim
 
 xbuffer vdd_buffer VSS pg pc vtrim inn fb VREF pawref_buffer
 
