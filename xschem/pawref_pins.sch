@@ -18,7 +18,7 @@ T {feedback stacks of 4
 set the hysteresis} 360 -500 0 0 0.25 0.25 {layer=4}
 T {two 10 um devices in series,
 so the snap draws little} 700 -260 0 0 0.25 0.25 {layer=4}
-T {20f wire loads; with none, the snap
+T {1f wire loads; with none, the snap
 of a slow pin stopped the HBT model} 460 200 0 0 0.25 0.25 {layer=4}
 T {40 in series set
 the bias branch} -700 380 0 0 0.25 0.25 {layer=4}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 1500 -40 0 0 {name=l48 sig_type=std_logic lab=cext}
 C {lab_pin.sym} 1300 230 0 1 {name=l49 sig_type=std_logic lab=trim_n[3:0],cext_n}
 C {lab_pin.sym} 1500 200 0 0 {name=l50 sig_type=std_logic lab=trim_n[3:0]}
 C {lab_pin.sym} 1500 260 0 0 {name=l51 sig_type=std_logic lab=cext_n}
-C {sg13g2_pr/cap_cpara.sym} 480 120 0 0 {name=C1[4..0] model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 480 120 0 0 {name=C1[4..0] model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 480 90 0 1 {name=l52 sig_type=std_logic lab=sw[4..0]}
 C {lab_pin.sym} 480 150 0 1 {name=l53 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 120 0 0 {name=C2[4..0] model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 560 120 0 0 {name=C2[4..0] model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 560 90 0 1 {name=l54 sig_type=std_logic lab=up[4..0]}
 C {lab_pin.sym} 560 150 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 120 0 0 {name=C3[4..0] model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 120 0 0 {name=C3[4..0] model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 640 90 0 1 {name=l56 sig_type=std_logic lab=dn[4..0]}
 C {lab_pin.sym} 640 150 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 300 0 0 {name=MBP l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
