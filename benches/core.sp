@@ -12,7 +12,7 @@
 * The core drives the start-up, the trim tree and the buffer, included here
 * from their schematics as its load, and the tap that the trim search
 * selects is followed
-Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 0 pawref
 Cload vref 0 10p
 
 .control

@@ -11,7 +11,7 @@
 * on ngate loads the break. The injections sit inside the wrapper, where ng
 * keeps its hierarchical name.
 .subckt pawref_core_open vdd vss vref trim3 trim2 trim1 trim0
-xblocks vdd vdd vdd vdd vss vref trim3 trim2 trim1 trim0 fb fb ng ngate pawref_blocks
+xblocks vdd vdd vdd vdd vss vref trim3 trim2 trim1 trim0 fb fb ng ngate vss pawref_blocks
 Vinject ngate ng dc 0 ac 1
 Iinject vss ng dc 0 ac 0
 .ends

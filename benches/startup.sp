@@ -7,7 +7,7 @@
 .include benches/stimulus.inc
 
 * own ammeters in the core and start-up supplies
-Xdut vdd_core vdd_start vdd vdd 0 vref trim3 trim2 trim1 trim0 fb fb ng ng pawref_blocks
+Xdut vdd_core vdd_start vdd vdd 0 vref trim3 trim2 trim1 trim0 fb fb ng ng 0 pawref_blocks
 Vcore vdd vdd_core 0
 Vstart vdd vdd_start 0
 Cload vref 0 10p

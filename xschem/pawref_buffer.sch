@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* pawref_buffer.sch  two-stage Miller buffer with gain 23/20
+* pawref_buffer.sch  two-stage class-AB buffer with gain 23/20
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -8,10 +8,37 @@ K {}
 V {}
 S {}
 E {}
+T {A PMOS pair with a mirror load drives x, the gate of M5. MABN and MABP pass a copy of the
+core current from xp, the gate of MPO, to x, with their gates held by the two diode stacks, so
+the gate-source voltages of M5 and MABN, and of MPO and MABP, add up to fixed sums. The output
+devices idle at a set current, and neither is cut off while the other drives the load.
+CC with the nulling resistor RZ compensates the loop with the output bare. xp follows x through
+the pair far above the unity-gain frequency, so it needs no Miller capacitor of its own, and at
+power-up MPO's gate follows VDD rather than the output. With CEXT high SWC opens, and the external
+capacitor sets the dominant pole. inn and fb are tied at the top level and kept apart here,
+so a testbench can break the loop between them.} -260 -740 0 0 0.3 0.3 {}
+T {output PMOS, 20u fingers,
+idles at 5 uA and sources 1 mA
+at slow_cold} 830 -460 0 0 0.25 0.25 {layer=4}
+T {one core finger, 2 uA} 420 -520 0 0 0.25 0.25 {layer=4}
+T {matched to MBN2} 380 -330 0 0 0.25 0.25 {layer=4}
+T {matched to MBP2} 660 -320 0 0 0.25 0.25 {layer=4}
+T {half of M3 on the mirror,
+takes MIB1's 2 uA} 400 -60 0 0 0.25 0.25 {layer=4}
+T {Cc in five parts under
+the 5625 um2 MIM limit} 380 40 0 0 0.25 0.25 {layer=4}
+T {opens with CEXT high} 630 150 0 0 0.25 0.25 {layer=4}
+T {idles at 3 uA,
+sinks 100 uA} 950 240 0 0 0.25 0.25 {layer=4}
+T {Class-AB bias} 1680 -630 0 0 0.4 0.4 {}
+T {half a core
+finger, 1 uA} 1580 -500 0 0 0.25 0.25 {layer=4}
+T {M5 at 1 uA:
+sets M5 to 3 uA} 1580 -190 0 0 0.25 0.25 {layer=4}
+T {MPO at 1 uA:
+sets MPO to 5 uA} 1880 -500 0 0 0.25 0.25 {layer=4}
+T {copy of MBN1, 1 uA} 1880 -250 0 0 0.25 0.25 {layer=4}
 T {Output buffer} -260 -750 0 0 0.6 0.6 {}
-T {A PMOS pair with a mirror load drives M5, and Cc with the nulling resistor RZ compensates the loop.
-The divider sets the gain to 23/20. inn and fb are tied at the top level and kept apart here,
-so a testbench can break the loop between them.} -260 -690 0 0 0.3 0.3 {}
 T {one core mirror
 unit, 8 uA} 330 -490 0 0 0.25 0.25 {layer=4}
 T {core cascode unit,
@@ -20,15 +47,6 @@ T {800 um2 in weak inversion at 4 uA,
 for 1/f noise and offset} 360 -300 0 0 0.25 0.25 {layer=4}
 T {long L keeps gm4
 far below gm1} 330 20 0 0 0.25 0.25 {layer=4}
-T {five of the core unit's
-8u fingers, 10 uA} 950 -490 0 0 0.25 0.25 {layer=4}
-T {five MPC fingers,
-own n-well} 950 -390 0 0 0.25 0.25 {layer=4}
-T {weak inversion at 8 uA,
-gm2 near 150 uS} 950 220 0 0 0.25 0.25 {layer=4}
-T {RZ near (1 + CL/Cc)/gm2} 450 -200 0 0 0.25 0.25 {layer=4}
-T {Cc in four parts under
-the 5625 um2 MIM limit} 580 130 0 0 0.25 0.25 {layer=4}
 T {cancels the pole
 at the M2 gate} 1080 -50 0 0 0.25 0.25 {layer=4}
 T {Clamp on x} 1140 -630 0 0 0.4 0.4 {}
@@ -55,8 +73,67 @@ T {route from core} 620 600 0 0 0.25 0.25 {layer=4}
 T {pair sources} 820 600 0 0 0.25 0.25 {layer=4}
 T {to M5 and Cc} 1020 600 0 0 0.25 0.25 {layer=4}
 T {M3, M4 gates} 1220 600 0 0 0.25 0.25 {layer=4}
+N 200 -560 580 -560 {lab=vdd}
+N 580 -560 800 -560 {lab=vdd}
+N 800 -560 800 -410 {lab=vdd}
+N 800 -380 810 -380 {lab=vdd}
+N 810 -410 810 -380 {lab=vdd}
+N 800 -410 810 -410 {lab=vdd}
+N 800 -350 800 -80 {lab=out}
+N 800 0 800 140 {lab=out}
+N 800 140 800 190 {lab=out}
+N 580 -560 580 -510 {lab=vdd}
+N 580 -480 590 -480 {lab=vdd}
+N 590 -510 590 -480 {lab=vdd}
+N 580 -510 590 -510 {lab=vdd}
+N 580 -450 580 -380 {lab=xp}
+N 580 -380 580 -290 {lab=xp}
+N 540 -290 580 -290 {lab=xp}
+N 580 -290 620 -290 {lab=xp}
+N 580 -380 760 -380 {lab=xp}
+N 540 -230 580 -230 {lab=x}
+N 580 -230 620 -230 {lab=x}
+N 580 -230 580 -150 {lab=x}
+N 420 -150 580 -150 {lab=x}
+N 540 -260 560 -260 {lab=vss}
+N 620 -260 600 -260 {lab=vdd}
+N 580 -120 590 -120 {lab=vss}
+N 590 -120 590 -90 {lab=vss}
+N 580 -90 590 -90 {lab=vss}
+N 540 60 540 80 {lab=sn}
+N 540 80 600 80 {lab=sn}
+N 600 140 800 140 {lab=out}
+N 600 110 620 110 {lab=vss}
+N 1720 -450 1720 -410 {lab=sbc}
+N 1720 -380 1730 -380 {lab=sbc}
+N 1730 -410 1730 -380 {lab=sbc}
+N 1720 -410 1730 -410 {lab=sbc}
+N 1720 -350 1720 -300 {lab=vbn}
+N 1720 -300 1720 -290 {lab=vbn}
+N 1680 -300 1720 -300 {lab=vbn}
+N 1680 -300 1680 -260 {lab=vbn}
+N 1720 -260 1740 -260 {lab=vss}
+N 1720 -230 1720 -210 {lab=vn1}
+N 1720 -210 1720 -200 {lab=vn1}
+N 1680 -210 1720 -210 {lab=vn1}
+N 1680 -210 1680 -170 {lab=vn1}
+N 1720 -170 1730 -170 {lab=vss}
+N 1730 -170 1730 -140 {lab=vss}
+N 1720 -140 1730 -140 {lab=vss}
+N 1820 -480 1830 -480 {lab=vdd}
+N 1830 -510 1830 -480 {lab=vdd}
+N 1820 -510 1830 -510 {lab=vdd}
+N 1820 -450 1820 -440 {lab=vp1}
+N 1780 -440 1820 -440 {lab=vp1}
+N 1780 -480 1780 -440 {lab=vp1}
+N 1820 -440 1820 -410 {lab=vp1}
+N 1820 -380 1840 -380 {lab=vdd}
+N 1820 -350 1820 -340 {lab=vbp}
+N 1780 -340 1820 -340 {lab=vbp}
+N 1780 -380 1780 -340 {lab=vbp}
+N 1820 -340 1820 -290 {lab=vbp}
+N 1820 -260 1840 -260 {lab=vss}
 N -260 -560 200 -560 {lab=vdd}
-N 200 -560 800 -560 {lab=vdd}
 N 800 -560 1200 -560 {lab=vdd}
 N 1200 -560 1540 -560 {lab=vdd}
 N -260 340 100 340 {lab=vss}
@@ -101,17 +178,7 @@ N 300 -30 310 -30 {lab=vss}
 N 90 -60 100 -60 {lab=vss}
 N 90 -60 90 -30 {lab=vss}
 N 90 -30 100 -30 {lab=vss}
-N 800 -560 800 -510 {lab=vdd}
-N 800 -480 810 -480 {lab=vdd}
-N 810 -510 810 -480 {lab=vdd}
-N 800 -510 810 -510 {lab=vdd}
-N 800 -450 800 -410 {lab=loadc}
-N 800 -380 810 -380 {lab=loadc}
-N 810 -410 810 -380 {lab=loadc}
-N 800 -410 810 -410 {lab=loadc}
-N 800 -350 800 -80 {lab=out}
 N 800 -80 800 0 {lab=out}
-N 800 0 800 190 {lab=out}
 N 800 250 800 340 {lab=vss}
 N 800 220 810 220 {lab=vss}
 N 810 220 810 250 {lab=vss}
@@ -122,10 +189,6 @@ N 420 -100 420 220 {lab=x}
 N 420 220 760 220 {lab=x}
 N 420 -100 540 -100 {lab=x}
 N 540 -40 540 0 {lab=zc}
-N 540 60 540 80 {lab=out}
-N 540 80 660 80 {lab=out}
-N 660 0 660 80 {lab=out}
-N 660 0 800 0 {lab=out}
 N 800 -80 960 -80 {lab=out}
 N 960 -80 1800 -80 {lab=out}
 N 960 -80 960 -50 {lab=out}
@@ -204,26 +267,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 120 -60 0 1 {name=M4 l=20u w=20u ng=2 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.8p as=6.8p pd=20.76u ps=41.36u}
 C {lab_wire.sym} 160 -150 0 0 {name=l17 sig_type=std_logic lab=mir}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -480 0 0 {name=MLOAD l=10u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=8.8p as=8.8p pd=50.2u ps=50.2u}
-C {lab_pin.sym} 760 -480 0 0 {name=l18 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -380 0 0 {name=MLOADC l=3u w=30u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=6.6p as=6.6p pd=38.2u ps=38.2u}
-C {lab_wire.sym} 800 -430 0 0 {name=l19 sig_type=std_logic lab=loadc}
-C {lab_pin.sym} 760 -380 0 0 {name=l20 sig_type=std_logic lab=pc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 220 0 0 {name=M5 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=15.2p as=18.2p pd=83.04u ps=103.6u}
 C {lab_wire.sym} 380 -150 0 0 {name=l21 sig_type=std_logic lab=x}
-C {sg13g2_pr/rppd.sym} 540 -70 0 0 {name=RZ w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12k}
-C {sg13g2_pr/cap_cmim.sym} 540 30 0 0 {name=CC[1..4] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 540 -70 0 0 {name=RZ w=1e-6 l=92e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=24k}
 C {lab_wire.sym} 540 -20 0 0 {name=l22 sig_type=std_logic lab=zc}
 C {sg13g2_pr/cap_cmim.sym} 960 -20 0 0 {name=CFF model=cap_cmim w=51e-6 l=51e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MCB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MCB l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 C {lab_pin.sym} 1160 -480 0 0 {name=l23 sig_type=std_logic lab=pg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 -360 0 0 {name=MCR2 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
@@ -270,3 +320,82 @@ C {lab_pin.sym} 1000 590 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 530 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 1 {name=l48 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 1200 590 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 220 0 0 {name=M5 l=2u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=7.2p as=7.2p pd=41.44u ps=41.44u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -380 0 0 {name=MPO l=1u w=300u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=60p as=60p pd=326u ps=326u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -480 0 0 {name=MIB1 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=2.72p as=2.72p pd=16.68u ps=16.68u}
+C {lab_pin.sym} 540 -480 0 0 {name=l101 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -260 0 0 {name=MABN l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.8p as=6.8p pd=20.76u ps=41.36u}
+C {lab_pin.sym} 500 -260 0 0 {name=l102 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 560 -260 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -260 0 1 {name=MABP l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=7.6p as=10.6p pd=41.52u ps=62.12u}
+C {lab_pin.sym} 660 -260 0 1 {name=l104 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 600 -260 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 580 -330 0 0 {name=l106 sig_type=std_logic lab=xp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -120 0 0 {name=MIB2 l=20u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {lab_pin.sym} 540 -120 0 0 {name=l107 sig_type=std_logic lab=mir}
+C {lab_pin.sym} 580 -90 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 540 30 0 0 {name=CC[1..5] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 570 80 0 0 {name=l109 sig_type=std_logic lab=sn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 110 0 0 {name=SWC l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 560 110 0 0 {name=l110 sig_type=std_logic lab=cext_n}
+C {lab_pin.sym} 620 110 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -480 0 0 {name=MSB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 1680 -480 0 0 {name=l112 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1720 -510 0 1 {name=l113 sig_type=std_logic lab=vdd}
+N 1720 -480 1730 -480 {lab=vdd}
+N 1730 -510 1730 -480 {lab=vdd}
+N 1720 -510 1730 -510 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -380 0 0 {name=MSBC l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+C {lab_pin.sym} 1680 -380 0 0 {name=l114 sig_type=std_logic lab=pc}
+C {lab_wire.sym} 1720 -325 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=MBN2 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.8p as=6.8p pd=20.76u ps=41.36u}
+C {lab_pin.sym} 1740 -260 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -170 0 0 {name=MBN1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {lab_pin.sym} 1720 -140 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1720 -220 0 0 {name=l118 sig_type=std_logic lab=vn1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -480 0 0 {name=MBP1 l=1u w=60u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=14.4p as=14.4p pd=81.44u ps=81.44u}
+C {lab_pin.sym} 1820 -510 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1820 -425 0 0 {name=l120 sig_type=std_logic lab=vp1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -380 0 0 {name=MBP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=7.6p as=10.6p pd=41.52u ps=62.12u}
+C {lab_pin.sym} 1840 -380 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1820 -315 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -260 0 0 {name=MSN l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+C {lab_pin.sym} 1780 -260 0 0 {name=l123 sig_type=std_logic lab=vn1}
+C {lab_pin.sym} 1820 -230 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 -260 0 1 {name=l125 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1720 -430 0 0 {name=l126 sig_type=std_logic lab=sbc}
+C {ipin.sym} -260 -100 0 0 {name=p9 lab=cext}
+C {ipin.sym} -260 -60 0 0 {name=p10 lab=cext_n}
+C {sg13g2_pr/cap_cpara.sym} 1400 530 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 500 0 1 {name=l127 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1400 560 0 1 {name=l128 sig_type=std_logic lab=vss}
+N 1400 470 1400 500 {lab=xp}
+N 1400 560 1400 590 {lab=vss}

@@ -8,8 +8,9 @@
 .include devices.inc
 .include benches/stimulus.inc
 
-* pg and pc below VDD as the mirror block gives them at the model's current
-xbuffer vdd 0 pg pc in fb fb out pawref_buffer
+* pg and pc below VDD as the mirror block gives them at the model's current,
+* compensation for the bare output (cext low, cext_n high)
+xbuffer vdd 0 pg pc in fb fb out 0 vdd pawref_buffer
 Cload out 0 10p
 Bpg vdd pg V = bias_pg(temper)
 Bpc vdd pc V = bias_pc(temper)

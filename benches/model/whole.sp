@@ -9,7 +9,7 @@
 .include benches/stimulus.inc
 .include nodesets.inc
 
-Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 0 pawref
 Cload vref 0 10p
 
 * the code that whole_state.sp chose

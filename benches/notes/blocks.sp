@@ -7,7 +7,7 @@
 .include benches/stimulus.inc
 
 Xdut vdd_core vdd_start vdd_trim vdd_buffer 0 vref trim3 trim2 trim1 trim0
-+ fb fb ng ng pawref_blocks
++ fb fb ng ng 0 pawref_blocks
 Vcore vdd vdd_core 0
 Vstart vdd vdd_start 0
 Vtrim vdd vdd_trim 0

@@ -10,7 +10,7 @@
 * voltage and a current injection because the input pair's gate capacitance
 * loads the divider tap near the unity-gain frequency
 .subckt pawref_open vdd vss vref trim3 trim2 trim1 trim0 fb inn
-xblocks vdd vdd vdd vdd vss vref trim3 trim2 trim1 trim0 fb inn ng ng pawref_blocks
+xblocks vdd vdd vdd vdd vss vref trim3 trim2 trim1 trim0 fb inn ng ng vss pawref_blocks
 .ends
 
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 fb inn pawref_open

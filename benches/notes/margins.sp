@@ -6,7 +6,7 @@
 .include spice/pawref.spice
 .include benches/stimulus.inc
 
-Xdut vdd 0 vref trim3 trim2 trim1 trim0 pawref
+Xdut vdd 0 vref trim3 trim2 trim1 trim0 0 pawref
 Cload vref 0 10p
 
 .control
