@@ -25,6 +25,12 @@ DIP_RETURN = 27e-6
 DIP_LOW_V = 1.0
 
 
+# Loads of benches/loop.sp after its 10 pF: on-chip loads with CEXT low, and
+# the external capacitor (farads) and its ESR (ohms) with CEXT high
+BARE_LOADS = ("47p", "100p")
+DECOUPLED_LOADS = ("470n_10m", "470n_1", "2u2_10m", "2u2_1")
+
+
 class MeasureError(Exception):
     pass
 
@@ -342,7 +348,25 @@ def bench_loop(folder):
     search(folder)
     freqs, loop = injected_loop(folder, "loop")
     margin, ugf, gain_margin = loop_margins(freqs, loop.real, loop.imag)
-    return {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
+    figures = {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
+
+    # larger loads on the bare output
+    for load in BARE_LOADS:
+        freqs, loop = injected_loop(folder, f"loop_{load}")
+        margin, ugf, _ = loop_margins(freqs, loop.real, loop.imag)
+        figures[f"pm_{load}_deg"] = margin
+        figures[f"ugf_{load}_hz"] = ugf
+
+    # external capacitor with CEXT high, the worst of its extremes
+    margins = []
+    for extreme in DECOUPLED_LOADS:
+        freqs, loop = injected_loop(folder, f"loop_ext_{extreme}")
+        margin, ugf, _ = loop_margins(freqs, loop.real, loop.imag)
+        figures[f"pm_ext_{extreme}_deg"] = margin
+        figures[f"ugf_ext_{extreme}_hz"] = ugf
+        margins.append(margin)
+    figures["pm_ext_deg"] = min(margins)
+    return figures
 
 
 def bench_core(folder):

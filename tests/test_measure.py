@@ -240,6 +240,39 @@ def test_loop_loaded_break():
     assert figures["pm_deg"] == pytest.approx(65.59, abs=0.3)
 
 
+def test_loop_load_range():
+    # second poles of 1 MHz and 500 kHz, and 200 kHz for the worst extreme
+    code, figures = run("loop", "loop_loads")
+    assert code == 0
+    assert figures["pm_deg"] == pytest.approx(65.59, abs=0.3)
+    assert figures["pm_47p_deg"] == pytest.approx(51.90, abs=0.3)
+    assert figures["pm_100p_deg"] == pytest.approx(38.76, abs=0.3)
+    assert figures["ugf_100p_hz"] == pytest.approx(0.6248e6, rel=0.01)
+    assert figures["pm_ext_470n_10m_deg"] == pytest.approx(35.03, abs=0.3)
+    assert figures["pm_ext_470n_1_deg"] == pytest.approx(28.14, abs=0.3)
+    assert figures["pm_ext_2u2_10m_deg"] == pytest.approx(30.66, abs=0.3)
+    assert figures["pm_ext_2u2_1_deg"] == pytest.approx(25.31, abs=0.3)
+    assert figures["pm_ext_deg"] == pytest.approx(25.31, abs=0.3)
+
+
+def test_loop_decoupled_worst_in_both_orders():
+    code, figures = run("loop", "loop_loads_swapped")
+    assert code == 0
+    assert figures["pm_ext_470n_10m_deg"] == pytest.approx(25.31, abs=0.3)
+    assert figures["pm_ext_2u2_1_deg"] == pytest.approx(35.03, abs=0.3)
+    assert figures["pm_ext_deg"] == pytest.approx(25.31, abs=0.3)
+
+
+def test_loop_decoupled_missing_fails():
+    code, figures = run("loop", "loop_ext_missing")
+    assert code != 0 and not figures
+
+
+def test_loop_decoupled_garbled_fails():
+    code, figures = run("loop", "loop_ext_garbled")
+    assert code != 0 and not figures
+
+
 def test_double_injection_ideal_break():
     loop = np.array([100.0 + 0j, -3 + 4j])
     forward = np.full(2, 1e-12 + 0j)
