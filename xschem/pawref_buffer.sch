@@ -12,10 +12,10 @@ T {A PMOS pair with a mirror load drives x, the gate of M5. MABN and MABP pass a
 core current from xp, the gate of MPO, to x, with their gates held by the two diode stacks, so
 the gate-source voltages of M5 and MABN, and of MPO and MABP, add up to fixed sums. The output
 devices idle at a set current, and neither is cut off while the other drives the load.
-CC with the nulling resistor RZ compensates the loop with the output bare. xp follows x through
-the pair far above the unity-gain frequency, so it needs no Miller capacitor of its own, and at
-power-up MPO's gate follows VDD rather than the output. With CEXT high SWC opens, and the external
-capacitor sets the dominant pole. inn and fb are tied at the top level and kept apart here,
+CC and CCP, each with a nulling resistor, compensate the loop with the output bare, one on
+each output gate, because the pair leaves xp a high impedance while MPO sources the load.
+With CEXT high SWC and SWP open, and the external capacitor sets the dominant pole.
+inn and fb are tied at the top level and kept apart here,
 so a testbench can break the loop between them.} -260 -740 0 0 0.3 0.3 {}
 T {output PMOS, 20u fingers,
 idles at 5 uA and sources 1 mA
@@ -25,9 +25,10 @@ T {matched to MBN2} 380 -330 0 0 0.25 0.25 {layer=4}
 T {matched to MBP2} 660 -320 0 0 0.25 0.25 {layer=4}
 T {half of M3 on the mirror,
 takes MIB1's 2 uA} 400 -60 0 0 0.25 0.25 {layer=4}
-T {Cc in five parts under
-the 5625 um2 MIM limit} 380 40 0 0 0.25 0.25 {layer=4}
+T {MIM units under the
+5625 um2 limit} 380 40 0 0 0.25 0.25 {layer=4}
 T {opens with CEXT high} 630 150 0 0 0.25 0.25 {layer=4}
+T {opens with CEXT high} 840 -200 0 0 0.25 0.25 {layer=4}
 T {idles at 3 uA,
 sinks 100 uA} 950 240 0 0 0.25 0.25 {layer=4}
 T {Class-AB bias} 1680 -630 0 0 0.4 0.4 {}
@@ -79,7 +80,8 @@ N 800 -560 800 -410 {lab=vdd}
 N 800 -380 810 -380 {lab=vdd}
 N 810 -410 810 -380 {lab=vdd}
 N 800 -410 810 -410 {lab=vdd}
-N 800 -350 800 -80 {lab=out}
+N 800 -350 800 -120 {lab=out}
+N 800 -120 800 -80 {lab=out}
 N 800 0 800 140 {lab=out}
 N 800 140 800 190 {lab=out}
 N 580 -560 580 -510 {lab=vdd}
@@ -90,7 +92,9 @@ N 580 -450 580 -380 {lab=xp}
 N 580 -380 580 -290 {lab=xp}
 N 540 -290 580 -290 {lab=xp}
 N 580 -290 620 -290 {lab=xp}
-N 580 -380 760 -380 {lab=xp}
+N 580 -380 720 -380 {lab=xp}
+N 720 -380 760 -380 {lab=xp}
+N 720 -380 720 -360 {lab=xp}
 N 540 -230 580 -230 {lab=x}
 N 580 -230 620 -230 {lab=x}
 N 580 -230 580 -150 {lab=x}
@@ -104,6 +108,11 @@ N 540 60 540 80 {lab=sn}
 N 540 80 600 80 {lab=sn}
 N 600 140 800 140 {lab=out}
 N 600 110 620 110 {lab=vss}
+N 720 -300 720 -270 {lab=zcp}
+N 720 -210 760 -210 {lab=sp}
+N 760 -210 760 -180 {lab=sp}
+N 760 -120 800 -120 {lab=out}
+N 760 -150 780 -150 {lab=vss}
 N 1720 -450 1720 -410 {lab=sbc}
 N 1720 -380 1730 -380 {lab=sbc}
 N 1730 -410 1730 -380 {lab=sbc}
@@ -346,56 +355,65 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
 C {lab_pin.sym} 540 -120 0 0 {name=l107 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 580 -90 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 540 30 0 0 {name=CC[1..5] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 540 30 0 0 {name=CC[1..3] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 570 80 0 0 {name=l109 sig_type=std_logic lab=sn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 110 0 0 {name=SWC l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 560 110 0 0 {name=l110 sig_type=std_logic lab=cext_n}
 C {lab_pin.sym} 620 110 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 720 -330 0 0 {name=RZP w=1e-6 l=92e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=24k}
+C {sg13g2_pr/cap_cmim.sym} 720 -240 0 0 {name=CCP[1..2] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_wire.sym} 720 -285 0 0 {name=l112 sig_type=std_logic lab=zcp}
+C {lab_wire.sym} 740 -210 0 0 {name=l113 sig_type=std_logic lab=sp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 -150 0 0 {name=SWP l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 720 -150 0 0 {name=l114 sig_type=std_logic lab=cext_n}
+C {lab_pin.sym} 780 -150 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -480 0 0 {name=MSB l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
-C {lab_pin.sym} 1680 -480 0 0 {name=l112 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1720 -510 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -480 0 0 {name=l116 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1720 -510 0 1 {name=l117 sig_type=std_logic lab=vdd}
 N 1720 -480 1730 -480 {lab=vdd}
 N 1730 -510 1730 -480 {lab=vdd}
 N 1720 -510 1730 -510 {lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -380 0 0 {name=MSBC l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=1.02p as=1.02p pd=6.68u ps=6.68u}
-C {lab_pin.sym} 1680 -380 0 0 {name=l114 sig_type=std_logic lab=pc}
-C {lab_wire.sym} 1720 -325 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1680 -380 0 0 {name=l118 sig_type=std_logic lab=pc}
+C {lab_wire.sym} 1720 -325 0 0 {name=l119 sig_type=std_logic lab=vbn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -260 0 0 {name=MBN2 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.8p as=6.8p pd=20.76u ps=41.36u}
-C {lab_pin.sym} 1740 -260 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1740 -260 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -170 0 0 {name=MBN1 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
-C {lab_pin.sym} 1720 -140 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1720 -220 0 0 {name=l118 sig_type=std_logic lab=vn1}
+C {lab_pin.sym} 1720 -140 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1720 -220 0 0 {name=l122 sig_type=std_logic lab=vn1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -480 0 0 {name=MBP1 l=1u w=60u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=14.4p as=14.4p pd=81.44u ps=81.44u}
-C {lab_pin.sym} 1820 -510 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1820 -425 0 0 {name=l120 sig_type=std_logic lab=vp1}
+C {lab_pin.sym} 1820 -510 0 1 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1820 -425 0 0 {name=l124 sig_type=std_logic lab=vp1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -380 0 0 {name=MBP2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=7.6p as=10.6p pd=41.52u ps=62.12u}
-C {lab_pin.sym} 1840 -380 0 1 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1820 -315 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1840 -380 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1820 -315 0 0 {name=l126 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -260 0 0 {name=MSN l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
-C {lab_pin.sym} 1780 -260 0 0 {name=l123 sig_type=std_logic lab=vn1}
-C {lab_pin.sym} 1820 -230 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1840 -260 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1720 -430 0 0 {name=l126 sig_type=std_logic lab=sbc}
+C {lab_pin.sym} 1780 -260 0 0 {name=l127 sig_type=std_logic lab=vn1}
+C {lab_pin.sym} 1820 -230 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 -260 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1720 -430 0 0 {name=l130 sig_type=std_logic lab=sbc}
 C {ipin.sym} -260 -100 0 0 {name=p9 lab=cext}
 C {ipin.sym} -260 -60 0 0 {name=p10 lab=cext_n}
 C {sg13g2_pr/cap_cpara.sym} 1400 530 0 0 {name=CW9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 500 0 1 {name=l127 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 1400 560 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 500 0 1 {name=l131 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1400 560 0 1 {name=l132 sig_type=std_logic lab=vss}
 N 1400 470 1400 500 {lab=xp}
 N 1400 560 1400 590 {lab=vss}
