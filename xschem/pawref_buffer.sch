@@ -277,7 +277,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=3.8p as=6.8p pd=20.76u ps=41.36u}
 C {lab_wire.sym} 160 -150 0 0 {name=l17 sig_type=std_logic lab=mir}
 C {lab_wire.sym} 380 -150 0 0 {name=l21 sig_type=std_logic lab=x}
-C {sg13g2_pr/rppd.sym} 540 -70 0 0 {name=RZ w=1e-6 l=92e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=24k}
+C {sg13g2_pr/rppd.sym} 540 -70 0 0 {name=RZ w=1e-6 l=138e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=36k}
 C {lab_wire.sym} 540 -20 0 0 {name=l22 sig_type=std_logic lab=zc}
 C {sg13g2_pr/cap_cmim.sym} 960 -20 0 0 {name=CFF model=cap_cmim w=51e-6 l=51e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -480 0 0 {name=MCB l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -362,7 +362,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd
 ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 560 110 0 0 {name=l110 sig_type=std_logic lab=cext_n}
 C {lab_pin.sym} 620 110 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 720 -330 0 0 {name=RZP w=1e-6 l=92e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=24k}
+C {sg13g2_pr/rppd.sym} 720 -330 0 0 {name=RZP w=1e-6 l=138e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=36k}
 C {sg13g2_pr/cap_cmim.sym} 720 -240 0 0 {name=CCP[1..2] model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_wire.sym} 720 -285 0 0 {name=l112 sig_type=std_logic lab=zcp}
 C {lab_wire.sym} 740 -210 0 0 {name=l113 sig_type=std_logic lab=sp}
