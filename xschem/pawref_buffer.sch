@@ -51,8 +51,8 @@ far below gm1} 330 20 0 0 0.25 0.25 {layer=4}
 T {cancels the pole
 at the M2 gate} 1080 -50 0 0 0.25 0.25 {layer=4}
 T {Clamp on x} 1140 -630 0 0 0.4 0.4 {}
-T {eighth of the
-core unit, 1 uA} 1330 -500 0 0 0.25 0.25 {layer=4}
+T {sixteenth of the
+core unit, 0.5 uA} 1330 -500 0 0 0.25 0.25 {layer=4}
 T {four times MCL} 1330 -360 0 0 0.25 0.25 {layer=4}
 T {M5 at an eighth of
 its current density} 1330 -250 0 0 0.25 0.25 {layer=4}
@@ -62,7 +62,8 @@ M5 off. When the output arrives, x climbs back a whole VGS and
 drags the output up through Cc, by up to 0.36 V at power-up. MCL
 holds x about 230 mV below its running level. Closer, MCL conducts
 in normal operation and loads x: at 2 uA of bias it drew 78 nA and
-cost 24 dB of loop gain, at 1 uA it draws about 13 nA.} 1330 -180 0 0 0.25 0.25 {}
+cost 24 dB of loop gain. At 0.5 uA it draws about 2 nA, which keeps
+x clear of the clamp while MPO sources 1 mA at slow_cold.} 1330 -180 0 0 0.25 0.25 {}
 T {Feedback divider} 1140 80 0 0 0.4 0.4 {}
 T {23 identical units, 2 uA in the string} 1140 290 0 0 0.25 0.25 {layer=4}
 T {Estimated wire loads} -260 400 0 0 0.4 0.4 {}
