@@ -54,7 +54,7 @@ T {Clamp on x} 1140 -630 0 0 0.4 0.4 {}
 T {sixteenth of the
 core unit, 0.5 uA} 1330 -500 0 0 0.25 0.25 {layer=4}
 T {four times MCL} 1330 -360 0 0 0.25 0.25 {layer=4}
-T {M5 at an eighth of
+T {M5 at a sixteenth of
 its current density} 1330 -250 0 0 0.25 0.25 {layer=4}
 T {follower on x} 1580 -360 0 0 0.25 0.25 {layer=4}
 T {The first stage pulls x to VSS while the output is low, which cuts
