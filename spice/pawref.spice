@@ -16,8 +16,8 @@ xcore vdd_core VSS pg pc ng ngate
 
 xstartup vdd_start VSS pg pawref_startup
 
-* SPICE folds case, so the select lines are named trim_sel to keep them
-* apart from the pins TRIM[3:0]. cext_sel waits for the buffer.
+* SPICE folds case, so the select lines are named trim_sel and cext_sel
+* to keep them apart from the pins TRIM[3:0] and CEXT.
 xpins vdd_trim VSS TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
 + trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
 + cext_sel cext_sel_n pawref_pins
@@ -27,7 +27,7 @@ xtrim vdd_trim VSS
 + trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
 + vtrim pawref_trim
 
-xbuffer vdd_buffer VSS pg pc vtrim inn fb VREF pawref_buffer
+xbuffer vdd_buffer VSS pg pc vtrim inn fb VREF cext_sel cext_sel_n pawref_buffer
 
 * routes from the core to the buffer and start-up, about 150 um each
 xwire_pg pg VSS cparasitic C=15f
