@@ -16,23 +16,20 @@ xblocks vdd vdd vdd vdd vss vref trim3 trim2 trim1 trim0 fb inn ng ng cext pawre
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 fb inn cext pawref_open
 Vinject inn fb dc 0 ac 1
 Iinject 0 fb dc 0 ac 0
+Ioutput 0 vref dc 0 ac 0
 Cload vref 0 10p
 
 * CEXT pin, low until the decoupled runs
 Bcext cext 0 V = v(vdd) * v(decoupled)
 Vdecoupled decoupled 0 dc 0
 
-* External capacitor through the pad and bond wire (0.1 Ohm, 1 nH). The bond
-* resistor is 1 TOhm until the decoupled runs, which leaves the capacitor
-* off the output without changing the netlist.
-Rbond vref pad 1e12
-Lbond pad ball 1n
-Resr ball plate 10m
-Cext plate hold 470n
-
-* Every operating point is the end of a power-up from a discharged circuit,
-* which cannot charge a microfarad. The far plate sits at the output's
-* running value, so the capacitor starts charged and the output starts there.
+* Carrier for the decoupled runs, off the output (1 TOhm) in the bare runs.
+* With CEXT high the loop needs a large capacitor to be stable, so its
+* operating point, the end of a power-up, needs one too. The far plate sits
+* at the output's running value, so the capacitor starts charged. The
+* external networks replace it afterwards through the output's response.
+Rcarrier vref carrier 1e12
+Ccarrier carrier hold 1u
 Vhold hold 0 dc 1.2
 
 .control
@@ -41,40 +38,18 @@ save v(vref) v(vdd) v(vdd_src) v(fb) v(inn) i(vinject)
 source benches/search.ngs
 alter vhold dc=$&state_vref
 
-* 10 pF
+* bare, 10 pF
 set sweep_start = 10
 set sweep_points = 20
 set name = loop
 source benches/loop_break.ngs
 
-* 47 pF and 100 pF, with 10 points a decade to keep the bench short
-set sweep_points = 10
-alter cload = 47p
-set name = loop_47p
-source benches/loop_break.ngs
-alter cload = 100p
-set name = loop_100p
-source benches/loop_break.ngs
-
-* CEXT high with the external capacitor at its four extremes. The sweep
-* starts at 0.1 Hz, because the output pole of a microfarad lies near 1 Hz.
-alter cload = 10p
+* CEXT high on the carrier. The sweep starts at 0.1 Hz, because the output
+* pole of a microfarad lies near 1 Hz.
 alter vdecoupled dc=1
-alter rbond = 0.1
+alter rcarrier = 1m
 set sweep_start = 0.1
-alter cext = 470n
-alter resr = 10m
-set name = loop_ext_470n_10m
-source benches/loop_break.ngs
-alter resr = 1
-set name = loop_ext_470n_1
-source benches/loop_break.ngs
-alter cext = 2.2u
-alter resr = 10m
-set name = loop_ext_2u2_10m
-source benches/loop_break.ngs
-alter resr = 1
-set name = loop_ext_2u2_1
+set name = loop_ext
 source benches/loop_break.ngs
 .endc
 .end

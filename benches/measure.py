@@ -58,8 +58,19 @@ SWEEP_END = 115e-6
 
 # Loads of benches/loop.sp after its 10 pF: on-chip loads with CEXT low, and
 # the external capacitor (farads) and its ESR (ohms) with CEXT high
-BARE_LOADS = ("47p", "100p")
-DECOUPLED_LOADS = ("470n_10m", "470n_1", "2u2_10m", "2u2_1")
+# Loads of benches/loop.sp: 10 pF in the deck, larger ones added afterwards
+CLOAD_F = 10e-12
+BARE_LOADS = (("47p", 47e-12), ("100p", 100e-12))
+
+# External capacitor with CEXT high, through 0.1 Ohm and 1 nH of pad and
+# bond wire, at the extremes of its range and ESR. In the deck a carrier of
+# 1 uF behind 1 mOhm holds the place of the external network.
+BOND_OHM = 0.1
+BOND_H = 1e-9
+DECOUPLED_LOADS = (("470n_10m", 470e-9, 10e-3), ("470n_1", 470e-9, 1.0),
+                   ("2u2_10m", 2.2e-6, 10e-3), ("2u2_1", 2.2e-6, 1.0))
+CARRIER_F = 1e-6
+CARRIER_OHM = 1e-3
 
 
 class MeasureError(Exception):
@@ -479,26 +490,84 @@ def injected_loop(folder, name):
     return freqs, double_injection(real + 1j * imag, current_real + 1j * current_imag)
 
 
+RESPONSES = ("fb", "inn", "break", "vref")
+
+
+def raw_responses(folder, name):
+    """Responses of fb, inn, the break's current and VREF to each injection."""
+    freqs = None
+    result = {}
+    for kind in ("voltage", "current", "output"):
+        kind_freqs, columns = read_columns(os.path.join(folder, f"{name}_raw_{kind}.txt"), 2 * len(RESPONSES))
+        if freqs is None:
+            freqs = kind_freqs
+        elif len(kind_freqs) != len(freqs) or not np.allclose(kind_freqs, freqs):
+            raise MeasureError(f"{name}: the injections were swept over different frequencies")
+        result[kind] = {key: columns[2 * index] + 1j * columns[2 * index + 1]
+                        for index, key in enumerate(RESPONSES)}
+    return freqs, result
+
+
+def loaded_loop(responses, admittance):
+    """Loop gain with an admittance added from VREF to ground.
+
+    The added load draws admittance v(vref), which is a current injected at
+    VREF, so each injection's responses gain the output injection's times
+    that current, solved for the loaded VREF.
+    """
+    output = responses["output"]
+
+    def load(response):
+        current = -admittance * response["vref"] / (1 + admittance * output["vref"])
+        return {key: response[key] + output[key] * current for key in RESPONSES}
+
+    voltage = load(responses["voltage"])
+    current = load(responses["current"])
+    return double_injection(-voltage["fb"] / voltage["inn"], -current["break"])
+
+
+def capacitor(freqs, farads):
+    return 2j * np.pi * np.asarray(freqs) * farads
+
+
+def external(freqs, farads, esr):
+    """Admittance of the external capacitor through its pad and bond wire."""
+    omega = 2 * np.pi * np.asarray(freqs)
+    return 1 / (BOND_OHM + 1j * omega * BOND_H + esr + 1 / (1j * omega * farads))
+
+
+def carrier(freqs):
+    omega = 2 * np.pi * np.asarray(freqs)
+    return 1 / (CARRIER_OHM + 1 / (1j * omega * CARRIER_F))
+
+
 def bench_loop(folder):
     search(folder)
     freqs, loop = injected_loop(folder, "loop")
     margin, ugf, gain_margin = loop_margins(freqs, loop.real, loop.imag)
     figures = {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
 
-    # larger loads on the bare output
-    for load in BARE_LOADS:
-        freqs, loop = injected_loop(folder, f"loop_{load}")
-        margin, ugf, _ = loop_margins(freqs, loop.real, loop.imag)
-        figures[f"pm_{load}_deg"] = margin
-        figures[f"ugf_{load}_hz"] = ugf
+    # the raw responses must give the same loop before a load is added
+    raw_freqs, raw = raw_responses(folder, "loop")
+    if len(raw_freqs) != len(freqs) or not np.allclose(loaded_loop(raw, 0.0), loop, rtol=1e-3, atol=1e-9):
+        raise MeasureError("raw responses disagree with the loop files")
 
-    # external capacitor with CEXT high, the worst of its extremes
+    # larger loads on the bare output
+    for name, farads in BARE_LOADS:
+        loop = loaded_loop(raw, capacitor(raw_freqs, farads - CLOAD_F))
+        margin, ugf, _ = loop_margins(raw_freqs, loop.real, loop.imag)
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"ugf_{name}_hz"] = ugf
+
+    # external capacitor with CEXT high, in place of the carrier
+    ext_freqs, ext = raw_responses(folder, "loop_ext")
     margins = []
-    for extreme in DECOUPLED_LOADS:
-        freqs, loop = injected_loop(folder, f"loop_ext_{extreme}")
-        margin, ugf, _ = loop_margins(freqs, loop.real, loop.imag)
-        figures[f"pm_ext_{extreme}_deg"] = margin
-        figures[f"ugf_ext_{extreme}_hz"] = ugf
+    for name, farads, esr in DECOUPLED_LOADS:
+        admittance = external(ext_freqs, farads, esr) - carrier(ext_freqs)
+        loop = loaded_loop(ext, admittance)
+        margin, ugf, _ = loop_margins(ext_freqs, loop.real, loop.imag)
+        figures[f"pm_ext_{name}_deg"] = margin
+        figures[f"ugf_ext_{name}_hz"] = ugf
         margins.append(margin)
     figures["pm_ext_deg"] = min(margins)
     return figures
