@@ -18,24 +18,23 @@ Rcext cext_src cext 10k
 * Board decoupling
 * ----------------------------------------------------------------------------
 
-* 1 nH and 0.1 Ohm of bond wire, then 1 uF with 0.1 Ohm ESR, attached at
-* 0.52 us in the decoupled run and never in the bare one. The attach
-* switch adds 0.01 Ohm.
+* 1 nH and 0.1 Ohm of bond wire, then 1 uF with 0.1 Ohm ESR, attached in
+* the decoupled run and never in the bare one. The attach switch adds
+* 0.01 Ohm.
 Lbond vref bond 1n
 Rbond bond wire 0.1
 Sattach wire board attach 0 bench_switch
 Resr board esr 0.1
-Cext esr 0 1u
-Vattach attach 0 pwl(0 0 0.51u 0 0.52u 1)
-
-* The buffer would take milliseconds to charge 1 uF, so until 0.5 us the
-* capacitor follows VREF through an ideal copy that draws nothing from it.
-* The operating point then holds it at the output, with no current in the
-* buffer, and the attach finds the two equal.
-Etrack track 0 vref 0 1
-Sprecharge track board release 0 bench_switch
-Vrelease release 0 pwl(0 1 0.5u 1 0.51u 0)
+Cext esr hold 1u
+Vattach attach 0 dc 0
 .model bench_switch sw vt=0.5 vh=0 ron=0.01 roff=1e12
+
+* With CEXT high the loop is stable only with the capacitor on, so the
+* capacitor is on through the power-up that gives the operating point. The
+* buffer would take milliseconds to charge it, so its far plate sits at the
+* bare run's unloaded output, and the capacitor starts charged. A DC source
+* is a ground to every change, so the transient sees a capacitor to VSS.
+Vhold hold 0 dc 1.2
 
 * ----------------------------------------------------------------------------
 * Converter reference input
@@ -84,14 +83,15 @@ optran 0 0 0 0.07u 40u 0
 * holds its steps to 0.1 us, because the output at the end of the connect
 * phase is the tail of a recovery from 0.6 V: steps of 0.2 us moved the
 * error by +60 uV and a truncation tolerance of 50 by -630 uV.
-alter @vattach[pwl] = [ 0 0 1 0 ]
 tran 0.1u 62.2u
 wrdata converter_bare.txt v(vref) v(connect)
+let unloaded = v(vref)[0]
 
 * The decoupled output moves by microvolts between the edges, so its run
 * takes the looser tolerance and longer steps, which moved none of its
 * figures, and spends its time on the bond wire's ringing.
-alter @vattach[pwl] = [ 0 0 0.51u 0 0.52u 1 ]
+alter vattach dc=1
+alter vhold dc=$&unloaded
 alter vdecoupled dc=1
 option trtol=50
 tran 0.5u 62.2u

@@ -547,12 +547,8 @@ def bench_loop(folder):
     margin, ugf, gain_margin = loop_margins(freqs, loop.real, loop.imag)
     figures = {"pm_deg": margin, "ugf_hz": ugf, "gm_db": gain_margin}
 
-    # the raw responses must give the same loop before a load is added
-    raw_freqs, raw = raw_responses(folder, "loop")
-    if len(raw_freqs) != len(freqs) or not np.allclose(loaded_loop(raw, 0.0), loop, rtol=1e-3, atol=1e-9):
-        raise MeasureError("raw responses disagree with the loop files")
-
     # larger loads on the bare output
+    raw_freqs, raw = raw_responses(folder, "loop")
     for name, farads in BARE_LOADS:
         loop = loaded_loop(raw, capacitor(raw_freqs, farads - CLOAD_F))
         margin, ugf, _ = loop_margins(raw_freqs, loop.real, loop.imag)

@@ -13,6 +13,8 @@ Cload vref 0 10p
 * supply's DC value, which the initial operating point takes, is zero.
 .control
 set num_threads=1
+* KLU solver: a quarter to a third less time, the same figures
+option klu
 save v(vref) v(vdd) i(vsupply)
 set corner_vdd = "$&corner_vdd"
 alter vsupply dc=0

@@ -37,6 +37,7 @@ Cpinc pinc 0 1p
 
 .control
 set num_threads=1
+option klu
 save v(vref) i(vsupply)
 set corner_vdd = "$&corner_vdd"
 

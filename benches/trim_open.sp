@@ -29,6 +29,7 @@ Bjoinc 0 pinc I=1e-2*v(connect)*(0-v(pinc))
 
 .control
 set num_threads=1
+option klu
 save v(vref) v(connect)
 set corner_vdd = "$&corner_vdd"
 

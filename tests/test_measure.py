@@ -12,8 +12,10 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "cases"))
 
 import measure  # noqa: E402
+import network  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 SCRIPT = os.path.join(HERE, "..", "benches", "measure.py")
@@ -240,36 +242,78 @@ def test_loop_loaded_break():
     assert figures["pm_deg"] == pytest.approx(65.59, abs=0.3)
 
 
+def network_loop(freqs, load, miller):
+    runs = network.injections(freqs, load, miller)
+    return measure.double_injection(-runs["voltage"]["fb"] / runs["voltage"]["inn"],
+                                    -runs["current"]["break"])
+
+
+def test_loaded_loop_matches_the_loaded_network():
+    # 100 pF added afterwards against the network simulated with 100 pF
+    freqs = np.logspace(1, 8, 141)
+    runs = network.injections(freqs, measure.capacitor(freqs, 10e-12), network.MILLER)
+    loaded = measure.loaded_loop(runs, measure.capacitor(freqs, 90e-12))
+    direct = network_loop(freqs, measure.capacitor(freqs, 100e-12), network.MILLER)
+    assert np.allclose(loaded, direct, rtol=1e-9)
+    bare_margin = measure.loop_margins(freqs, *split(network_loop(freqs, measure.capacitor(freqs, 10e-12), network.MILLER)))[0]
+    loaded_margin = measure.loop_margins(freqs, *split(loaded))[0]
+    assert bare_margin - loaded_margin > 10
+
+
+def test_loaded_loop_replaces_the_carrier():
+    # the external network through the bond wire in place of the carrier
+    freqs = np.logspace(-1, 8, 181)
+    carrier = measure.capacitor(freqs, 10e-12) + measure.carrier(freqs)
+    runs = network.injections(freqs, carrier, 0.0)
+    target = measure.capacitor(freqs, 10e-12) + measure.external(freqs, 2.2e-6, 1.0)
+    loaded = measure.loaded_loop(runs, target - carrier)
+    assert np.allclose(loaded, network_loop(freqs, target, 0.0), rtol=1e-9)
+
+
+def split(loop):
+    return loop.real, loop.imag
+
+
+def expected_margins():
+    bare = np.logspace(1, 8, 141)
+    ext = np.logspace(-1, 8, 181)
+    margins = {}
+    for name, farads in measure.BARE_LOADS:
+        loop = network_loop(bare, measure.capacitor(bare, farads), network.MILLER)
+        margins[f"pm_{name}_deg"] = measure.loop_margins(bare, *split(loop))[0]
+    for name, farads, esr in measure.DECOUPLED_LOADS:
+        load = measure.capacitor(ext, 10e-12) + measure.external(ext, farads, esr)
+        margins[f"pm_ext_{name}_deg"] = measure.loop_margins(ext, *split(network_loop(ext, load, 0.0)))[0]
+    return margins
+
+
 def test_loop_load_range():
-    # second poles of 1 MHz and 500 kHz, and 200 kHz for the worst extreme
-    code, figures = run("loop", "loop_loads")
+    code, figures = run("loop", "loop_network")
     assert code == 0
-    assert figures["pm_deg"] == pytest.approx(65.59, abs=0.3)
-    assert figures["pm_47p_deg"] == pytest.approx(51.90, abs=0.3)
-    assert figures["pm_100p_deg"] == pytest.approx(38.76, abs=0.3)
-    assert figures["ugf_100p_hz"] == pytest.approx(0.6248e6, rel=0.01)
-    assert figures["pm_ext_470n_10m_deg"] == pytest.approx(35.03, abs=0.3)
-    assert figures["pm_ext_470n_1_deg"] == pytest.approx(28.14, abs=0.3)
-    assert figures["pm_ext_2u2_10m_deg"] == pytest.approx(30.66, abs=0.3)
-    assert figures["pm_ext_2u2_1_deg"] == pytest.approx(25.31, abs=0.3)
-    assert figures["pm_ext_deg"] == pytest.approx(25.31, abs=0.3)
+    expected = expected_margins()
+    for name, margin in expected.items():
+        assert figures[name] == pytest.approx(margin, abs=0.05)
+    decoupled = [margin for name, margin in expected.items() if name.startswith("pm_ext_")]
+    assert max(decoupled) - min(decoupled) > 1
+    assert figures["pm_ext_deg"] == pytest.approx(min(decoupled), abs=0.05)
 
 
-def test_loop_decoupled_worst_in_both_orders():
-    code, figures = run("loop", "loop_loads_swapped")
-    assert code == 0
-    assert figures["pm_ext_470n_10m_deg"] == pytest.approx(25.31, abs=0.3)
-    assert figures["pm_ext_2u2_1_deg"] == pytest.approx(35.03, abs=0.3)
-    assert figures["pm_ext_deg"] == pytest.approx(25.31, abs=0.3)
+def test_loop_decoupled_worst_in_both_orders(monkeypatch):
+    folder = os.path.join(CASES, "loop_network")
+    forward = measure.bench_loop(folder)
+    monkeypatch.setattr(measure, "DECOUPLED_LOADS", tuple(reversed(measure.DECOUPLED_LOADS)))
+    backward = measure.bench_loop(folder)
+    margins = [forward[f"pm_ext_{name}_deg"] for name, _, _ in measure.DECOUPLED_LOADS]
+    assert forward["pm_ext_deg"] == backward["pm_ext_deg"] == min(margins)
 
 
-def test_loop_decoupled_missing_fails():
-    code, figures = run("loop", "loop_ext_missing")
+def test_loop_raw_missing_fails():
+    code, figures = run("loop", "loop_raw_missing")
     assert code != 0 and not figures
 
 
-def test_loop_decoupled_garbled_fails():
-    code, figures = run("loop", "loop_ext_garbled")
+def test_loop_raw_garbled_fails():
+    code, figures = run("loop", "loop_raw_garbled")
     assert code != 0 and not figures
 
 

@@ -8,6 +8,8 @@ import os
 
 import numpy as np
 
+import network
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
@@ -78,6 +80,24 @@ write("noise_flicker", "search.txt", codes, trim_27)
 write_code("noise_flicker", 7)
 write("noise_flicker", "noise.txt", freqs, 100e-9 * np.sqrt(1 + 100 / freqs))
 
+# Raw responses of benches/loop_break.ngs from the small-signal loop of
+# network.py: 10 pF with the Miller capacitor for the bare runs, and the
+# 1 uF carrier with the Miller capacitor switched out for CEXT high.
+def raw_files(folder):
+    bare_freqs = np.logspace(1, 8, 141)
+    ext_freqs = np.logspace(-1, 8, 181)
+    bare = network.injections(bare_freqs, 2j * np.pi * bare_freqs * 10e-12, network.MILLER)
+    omega = 2j * np.pi * ext_freqs
+    carrier = omega * 10e-12 + 1 / (1e-3 + 1 / (omega * 1e-6))
+    ext = network.injections(ext_freqs, carrier, 0.0)
+    for name, freqs, runs in (("loop", bare_freqs, bare), ("loop_ext", ext_freqs, ext)):
+        for kind, response in runs.items():
+            vectors = []
+            for key in ("fb", "inn", "break", "vref"):
+                vectors += [response[key].real, response[key].imag]
+            write(folder, f"{name}_raw_{kind}.txt", freqs, *vectors)
+
+
 # two-pole loop, 1000 at DC, poles at 1 kHz and 2 MHz, seen through a break
 # whose return side has Zo = 65 kOhm against a forward side of 1 nF; the
 # injections give T0 + a and (1 + T0)/a with a = Zo/Zi, and T = T0/(1 + a)
@@ -90,38 +110,25 @@ for folder, capacitance in (("loop_two_pole", 0.0), ("loop_loaded", 1e-9)):
     forward = 1 / (1 + (1 + loop) / np.where(ratio == 0, 1e-30, ratio))
     write(folder, "search.txt", codes, trim_27)
     write_code(folder, 7)
-    for name in ["loop", "loop_47p", "loop_100p", "loop_ext_470n_10m", "loop_ext_470n_1",
-                 "loop_ext_2u2_10m", "loop_ext_2u2_1"]:
-        write(folder, f"{name}_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
-        write(folder, f"{name}_current.txt", freqs, forward.real, forward.imag)
+    write(folder, "loop_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
+    write(folder, "loop_current.txt", freqs, forward.real, forward.imag)
+    raw_files(folder)
 
-# The same loaded break with a second pole for each load: 2 MHz with 10 pF,
-# 1 MHz with 47 pF and 500 kHz with 100 pF. The decoupled extremes take 400,
-# 250, 300 and 200 kHz, so the last is worst, and the swapped case puts the
-# worst first. A missing and a garbled decoupled file must fail.
-def break_files(folder, name, second_pole):
-    ratio = 65e3 * 2j * np.pi * freqs * 1e-9
-    loop = 1000 / ((1 + 1j * freqs / 1e3) * (1 + 1j * freqs / second_pole)) * (1 + ratio)
-    voltage_ratio = loop + ratio
-    forward = 1 / (1 + (1 + loop) / ratio)
-    write(folder, f"{name}_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
-    write(folder, f"{name}_current.txt", freqs, forward.real, forward.imag)
-
-
-decoupled_poles = {"470n_10m": 4e5, "470n_1": 2.5e5, "2u2_10m": 3e5, "2u2_1": 2e5}
-swapped_poles = {"470n_10m": 2e5, "470n_1": 2.5e5, "2u2_10m": 3e5, "2u2_1": 4e5}
-for folder, poles in (("loop_loads", decoupled_poles), ("loop_loads_swapped", swapped_poles),
-                      ("loop_ext_missing", decoupled_poles), ("loop_ext_garbled", decoupled_poles)):
+# the small-signal loop itself, and a missing and a garbled raw file
+for folder in ("loop_network", "loop_raw_missing", "loop_raw_garbled"):
+    freqs = np.logspace(1, 8, 141)
+    voltage = network.responses(freqs, 2j * np.pi * freqs * 10e-12, network.MILLER, vinject=1.0)
+    current = network.responses(freqs, 2j * np.pi * freqs * 10e-12, network.MILLER, iinject=1.0)
+    voltage_ratio = -voltage["fb"] / voltage["inn"]
+    forward = -current["break"]
     write(folder, "search.txt", codes, trim_27)
     write_code(folder, 7)
-    for name, pole in (("loop", 2e6), ("loop_47p", 1e6), ("loop_100p", 5e5)):
-        break_files(folder, name, pole)
-    for extreme, pole in poles.items():
-        if folder == "loop_ext_missing" and extreme == "2u2_10m":
-            continue
-        break_files(folder, f"loop_ext_{extreme}", pole)
-with open(os.path.join(HERE, "loop_ext_garbled", "loop_ext_470n_1_current.txt"), "a") as handle:
-    handle.write("1.0e+08 nan 1.0e+08 0\n")
+    write(folder, "loop_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
+    write(folder, "loop_current.txt", freqs, forward.real, forward.imag)
+    raw_files(folder)
+os.remove(os.path.join(HERE, "loop_raw_missing", "loop_ext_raw_output.txt"))
+with open(os.path.join(HERE, "loop_raw_garbled", "loop_ext_raw_current.txt"), "a") as handle:
+    handle.write(" ".join(["1.0e+08 nan"] * 8) + "\n")
 
 # first-order power-up to 1.2 V, tau 5 us, after ramps of 10 us and 1 ms
 for folder, late in (("ramp_settles", 0.0), ("ramp_never", 0.05)):

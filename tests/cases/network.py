@@ -5,11 +5,12 @@
 import numpy as np
 
 # Two-stage amplifier with a divider, broken between fb and inn as in
-# benches/loop.sp: gm1 into x, gm2 from x onto VREF, Miller capacitor
-# between them, gate capacitance on inn.
+# benches/loop.sp: gm1 into x, an inverting gm2 from x onto VREF, Miller
+# capacitor across it, gate capacitance on inn.
 GM1, R1, C1 = 100e-6, 10e6, 0.2e-12
 GM2, RO = 1e-3, 100e3
 RF, RG, CG = 75e3, 500e3, 1e-12
+MILLER = 5e-12
 
 
 def responses(freqs, load, miller, vinject=0.0, iinject=0.0, ioutput=0.0):
@@ -22,8 +23,8 @@ def responses(freqs, load, miller, vinject=0.0, iinject=0.0, ioutput=0.0):
         matrix = np.array([
             [s * CG, 0, 0, 0, 1],
             [0, 1 / RF + 1 / RG, 0, -1 / RF, -1],
-            [GM1, 0, 1 / R1 + s * C1 + s * miller, -s * miller, 0],
-            [0, -1 / RF, -s * miller - GM2, 1 / RO + y_load + 1 / RF + s * miller, 0],
+            [-GM1, 0, 1 / R1 + s * C1 + s * miller, -s * miller, 0],
+            [0, -1 / RF, -s * miller + GM2, 1 / RO + y_load + 1 / RF + s * miller, 0],
             [1, -1, 0, 0, 0],
         ], dtype=complex)
         source = np.array([0, iinject, 0, ioutput, vinject], dtype=complex)
