@@ -18,7 +18,7 @@ xstartup vdd_start VSS pg pawref_startup
 
 * SPICE folds case, so the select lines are named trim_sel to keep them
 * apart from the pins TRIM[3:0]. cext_sel waits for the buffer.
-xpins vdd_trim VSS TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
+xpins vdd_trim VSS pg TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
 + trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
 + cext_sel cext_sel_n pawref_pins
 

@@ -5,9 +5,15 @@
 
 * The input stages alone, each pin driven by an ideal source and held at its
 * default level (code 8 and bare use) unless swept
-Xdut vdd 0 pin3 pin2 pin1 pin0 pinc true3 true2 true1 true0 comp3 comp2 comp1 comp0 cext cext_n
+Xdut vdd 0 pg pin3 pin2 pin1 pin0 pinc true3 true2 true1 true0 comp3 comp2 comp1 comp0 cext cext_n
 + pawref_pins
 Vsupply vdd 0 dc 0
+
+* core unit at its typical 8 uA, on its own supply so that Vsupply carries
+* the stages alone
+Ebias vdd_bias 0 vdd 0 1
+XMC pg pg vdd_bias vdd_bias sg13_hv_pmos w=32u l=10u ng=4 m=1 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+Ibias pg 0 dc 8u
 Vpin3 pin3 0 dc 0
 Vpin2 pin2 0 dc 0
 Vpin1 pin1 0 dc 0
@@ -22,10 +28,10 @@ save v(pin0) v(true0) v(comp0) i(vsupply) i(vpin3) i(vpin0) i(vpinc)
 set high = "$&corner_vdd"
 let half_vdd = $high / 2
 
-* One transient from an unpowered start, because a DC sweep of the long
-* default stacks stops at the snap of a threshold. TRIM[0] ramps up from
-* 10 us and down from 60 us at 0.07 V/us, slow enough for every stage to
-* follow. From 120 us each pin is driven against its default.
+* One transient from an unpowered start, which gives each stage the state
+* that it powers up in. TRIM[0] ramps up from 10 us and down from 60 us at
+* 0.07 V/us, slow enough for every stage to follow. From 120 us each pin is
+* driven against its default.
 alter @vsupply[pwl] = [ 0 0 1u $high ]
 alter @vpin3[pwl] = [ 0 0 1u $high 120u $high 120.01u 0 ]
 alter @vpin0[pwl] = [ 0 0 10u 0 60u $high 110u 0 120u 0 120.01u $high ]
