@@ -418,3 +418,27 @@ C {lab_pin.sym} 1400 500 0 1 {name=l131 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1400 560 0 1 {name=l132 sig_type=std_logic lab=vss}
 N 1400 470 1400 500 {lab=xp}
 N 1400 560 1400 590 {lab=vss}
+T {Supply-edge pull-up} 2100 -630 0 0 0.4 0.4 {}
+T {xp rests on CCP, so a fast supply edge opens MPO until MIB1 slews xp,
+and the output ran up to 1.9 V. MXU pulls xp to VDD while VDD rises
+faster than RTR and CTR let vtrig follow. A 1 ms ramp or supply ripple
+leaves it off.} 2100 -250 0 0 0.25 0.25 {}
+T {0.8 MOhm and 4.5 pF, 3.7 us:
+opens MXU at 0.33 V/us} 1940 -470 0 0 0.25 0.25 {layer=4}
+T {4 um: a wider MXU stops
+the transient operating point} 2300 -470 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/rhigh.sym} 2140 -470 0 0 {name=RTR w=0.5e-6 l=300e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=816k}
+C {sg13g2_pr/cap_cmim.sym} 2140 -350 0 0 {name=CTR model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -410 0 0 {name=MXU l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"
+ad=1.36p as=1.36p pd=8.68u ps=8.68u}
+C {lab_pin.sym} 2140 -500 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 -320 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2280 -440 0 1 {name=l142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 -380 0 1 {name=l143 sig_type=std_logic lab=xp}
+C {lab_wire.sym} 2190 -410 0 0 {name=l144 sig_type=std_logic lab=vtrig}
+N 2140 -440 2140 -380 {lab=vtrig}
+N 2140 -410 2240 -410 {lab=vtrig}
+N 2280 -410 2290 -410 {lab=vdd}
+N 2290 -440 2290 -410 {lab=vdd}
+N 2280 -440 2290 -440 {lab=vdd}
