@@ -48,12 +48,12 @@ OPEN_AT = 39.9e-6
 DRIVEN_AT = 44.9e-6
 
 # Run of benches/trim_midlevel.sp: code 8 to 40 us, code 0 to 45 us, code 15
-# to 50 us, code 8 again, then the pins swept in turn from 55 us to 115 us
+# to 50 us, code 8 again, then the trim pins swept in turn from 55 us to 103 us
 STATIC_AT = 39.9e-6
 CODE0_AT = 44.9e-6
 CODE15_AT = 49.9e-6
 SWEEP_START = 55e-6
-SWEEP_END = 115e-6
+SWEEP_END = 103e-6
 
 
 # Loads of benches/loop.sp after its 10 pF: on-chip loads with CEXT low, and

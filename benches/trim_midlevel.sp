@@ -11,14 +11,15 @@ Cload vref 0 10p
 
 * Pin levels as shares of the supply, driven as in stimulus.inc (measure.py
 * holds the times). Power-up at code 8 to 40 us, code 0 to 45 us, code 15 to
-* 50 us and code 8 again. From 55 us TRIM[3], TRIM[2], TRIM[1], TRIM[0] and
-* CEXT in turn ramp from their code-8 level to the other rail in 6 us and
-* back in 6 us.
+* 50 us and code 8 again. From 55 us TRIM[3], TRIM[2], TRIM[1] and TRIM[0]
+* in turn ramp from their code-8 level to the other rail in 6 us and back in
+* 6 us. CEXT stays low: it selects the compensation for a board capacitor,
+* and the bare output is unstable with CEXT high, at any pin level.
 Vshare3 share3 0 pwl(0 1 40u 1 40.01u 0 45u 0 45.01u 1 55u 1 61u 0 67u 1)
 Vshare2 share2 0 pwl(0 0 45u 0 45.01u 1 50u 1 50.01u 0 67u 0 73u 1 79u 0)
 Vshare1 share1 0 pwl(0 0 45u 0 45.01u 1 50u 1 50.01u 0 79u 0 85u 1 91u 0)
 Vshare0 share0 0 pwl(0 0 45u 0 45.01u 1 50u 1 50.01u 0 91u 0 97u 1 103u 0)
-Vsharec sharec 0 pwl(0 0 103u 0 109u 1 115u 0)
+Vsharec sharec 0 dc 0
 Bpin3 pin3_src 0 V=v(vdd)*v(share3)
 Bpin2 pin2_src 0 V=v(vdd)*v(share2)
 Bpin1 pin1_src 0 V=v(vdd)*v(share1)
@@ -48,7 +49,7 @@ set corner_vdd = "$&corner_vdd"
 optran 1 1 1 0.1u 10u 0
 alter vsupply dc=0
 alter @vsupply[pwl] = [ 0 0 1u $corner_vdd ]
-tran 0.1u 115u 0 0.2u
+tran 0.1u 103u 0 0.2u
 let idd = -i(vsupply)
 wrdata midlevel.txt v(vref) idd
 .endc

@@ -1504,3 +1504,69 @@ its cause and fix.
 9. **A curve at one temperature.** The search's mirror run holds 27 C alone,
    and a spline through one point stopped the bench ('x must contain at
    least 2 elements'). Such a curve keeps its one base current.
+
+12. Output stage, loads and pins
+================================
+
+12.1 Loop gain with other loads
+-------------------------------
+
+The ``loop`` bench finds the buffer's loop gain with 10 pF by the voltage
+and current injections at the break between ``fb`` and ``inn``, as before. A
+third run injects a unit current into VREF. Any further load on VREF is a
+current ``-Y v(vref)`` into that node, so each injection's responses with the
+load are its responses without it plus the output run's responses times
+
+.. code-block:: text
+
+   i = -Y v(vref) / (1 + Y z),    z = v(vref) of the output run
+
+and the loop gain with the load follows from the corrected responses
+(``loaded_loop`` in ``benches/measure.py``). This holds exactly for the
+linear network at one operating point, and no load on VREF moves the
+operating point, so 47 pF and 100 pF cost no further simulation. With CEXT
+high the loop is stable only with a large capacitor, so its operating point
+(the end of a power-up) is taken with a carrier of 1 uF behind 1 mOhm whose
+far plate sits at the output's running value. The four external networks
+(0.47 and 2.2 uF, 10 mOhm and 1 Ohm of ESR, through 0.1 Ohm and 1 nH) then
+replace the carrier through the same correction. The tests compare the
+correction with a small-signal network solved with each load in place
+(``tests/cases/network.py``), which agree to 1e-9. At typical the
+correction gives 65.9 and 49.8 degrees with 47 and 100 pF, against 65.8 and
+49.9 degrees from runs with those loads in the deck (schematic buffer,
+extracted core).
+
+Attaching the external capacitor in the deck instead cost 90 s or more per
+run, because the power-up that gives the operating point rings in the bond
+wire with the on-chip 10 pF, and each of the four extremes needs its own
+operating point.
+
+12.2 Converter bench
+--------------------
+
+The ``converter`` bench switches a 10 pF input onto VREF through a
+transmission gate (NMOS 4u/0.45u with PMOS 8u/0.45u, 567 Ohm near 1.2 V) for
+4 us and empties it through an NMOS (4u/0.45u, 355 Ohm) for 4 us, at
+125 kS/s, with 2 ns edges, 10 ns between the phases and gate drivers of
+500 Ohm. The input settles in a few nanoseconds, so the error left at the
+end of a connect phase is the buffer's. VREF is read 2 ns before the
+connect gate's falling edge, because that edge couples about 0.4 mV into
+VREF. The errors of the conversions that start 40 us or more after the first
+are averaged, against VREF before the first conversion in the same run.
+The bare run keeps steps of 0.1 us, because the reading is the tail of a
+recovery from about 0.6 V and longer steps moved it by 30 to 630 uV. In the
+decoupled run the capacitor is on from the power-up, with its far plate at
+the bare run's unloaded output, because the loop with CEXT high is stable
+only with it.
+
+12.3 Solver
+-----------
+
+KLU takes a quarter to a third off the power-up operating points (``tc``
+306 s against 219 s at typical, with the same box coefficient to 0.1 ppb),
+so the operating-point and transient benches use it. It changes the
+low-frequency AC results: ``core_loop``'s DC return ratio was 2471 against
+1970 and ``psrr``'s DC rejection 59.3 against 56.4 dB at typical, with the
+same phase margin and 10 kHz rejection. The AC benches and ``noise`` (which
+KLU breaks) therefore keep the default solver, and so do ``trim`` and
+``trim_search``, whose mismatch samples were recorded with it.

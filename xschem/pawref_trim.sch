@@ -15,6 +15,9 @@ The select lines and their complements come rail to rail from the pin stages.} -
 T {4u/0.45u switches of 0.6 kOhm,
 under 3 kOhm along the path} -20 -460 0 0 0.25 0.25 {layer=4}
 T {route to the buffer} 1240 410 0 0 0.25 0.25 {layer=4}
+T {holds vtrim while a tree stage
+changes over, against the charge
+of the switches' gates, 5 pF} 1450 350 0 0 0.25 0.25 {layer=4}
 T {gate lines along
 eight switches} -540 150 0 0 0.25 0.25 {layer=4}
 N -560 -460 -480 -460 {lab=vdd}
@@ -52,6 +55,9 @@ N 1190 310 1220 310 {lab=vtrim}
 N 1220 310 1340 310 {lab=vtrim}
 N 1220 310 1220 340 {lab=vtrim}
 N 1220 400 1220 420 {lab=vss}
+N 1220 340 1420 340 {lab=vtrim}
+N 1420 400 1420 420 {lab=vss}
+N 1220 420 1420 420 {lab=vss}
 N -360 240 -360 270 {lab=trim_n[0]}
 N -360 330 -360 420 {lab=vss}
 N -480 240 -480 270 {lab=trim[0]}
@@ -119,6 +125,7 @@ C {lab_pin.sym} 1190 180 0 1 {name=l35 sig_type=std_logic lab=stage3_1}
 C {lab_pin.sym} 1150 240 0 0 {name=l36 sig_type=std_logic lab=trim[3]}
 C {lab_pin.sym} 1190 240 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1220 370 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 370 0 0 {name=CH model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -360 300 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} -360 240 0 1 {name=l38 sig_type=std_logic lab=trim_n[0]}
 C {sg13g2_pr/cap_cpara.sym} -480 300 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}

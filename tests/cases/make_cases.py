@@ -586,7 +586,7 @@ with open(os.path.join(HERE, "open_garbled", "open.txt"), "a") as handle:
     handle.write("4.51e-05 nan 4.51e-05 1\n")
 
 # codes 0 and 15 at 1.168 V and 1.228 V, 44 uA at code 8, and the pins
-# swept from 55 us to 115 us
+# swept from 55 us to 103 us
 midlevel_times = np.linspace(0, 115e-6, 1151)
 
 
@@ -607,13 +607,13 @@ def midlevel_case(folder, extremes, static=1.2, stop=115e-6):
 midlevel_case("midlevel_low", [(60e-6, 1.1685, None), (80e-6, 1.2245, None), (100e-6, None, 46.5e-6)])
 
 # lowest 3.0 mV above code 0, highest 0.2 mV below code 15, 1 uA up and 3 uA down
-midlevel_case("midlevel_high", [(60e-6, 1.171, 45e-6), (90e-6, 1.2278, None), (110e-6, None, 41e-6)])
+midlevel_case("midlevel_high", [(60e-6, 1.171, 45e-6), (90e-6, 1.2278, None), (101e-6, None, 41e-6)])
 
 # the output rails at 3.1 V with a pin half way; a spike before the sweep
 # counts for neither figure
 midlevel_case("midlevel_railed", [(52e-6, 1.3, 90e-6), (100e-6, 3.1, None)])
 
-midlevel_case("midlevel_short", [], stop=110e-6)
+midlevel_case("midlevel_short", [], stop=100e-6)
 midlevel_case("midlevel_dead", [], static=0.0)
 midlevel_case("midlevel_garbled", [])
 with open(os.path.join(HERE, "midlevel_garbled", "midlevel.txt"), "a") as handle:
