@@ -680,11 +680,22 @@ def bench_load(folder):
 
 def bench_converter(folder):
     figures = {}
+    reference = None
     for run in ("bare", "decoupled"):
         times, (vref, phase) = read_columns(os.path.join(folder, f"converter_{run}.txt"), 2)
         unloaded, errors = connect_errors(times, vref, phase)
         if abs(unloaded - TARGET_V) > RUNNING_BAND_V:
             raise MeasureError(f"{run} output before the first conversion is {unloaded:.4g} V, not the running state")
+
+        # The decoupled output starts a few millivolts off, because its loop
+        # takes about 60 us to settle after the power-up that gives its
+        # operating point. CEXT moves no DC level, so its errors are taken
+        # against the bare run's unloaded output.
+        if reference is None:
+            reference = unloaded
+        else:
+            errors = errors + unloaded - reference
+            unloaded = reference
         if len(errors) < CONVERSIONS:
             raise MeasureError(f"{run} run measures {len(errors)} conversions, not {CONVERSIONS}")
         mean = float(np.mean(errors)) * 1e3

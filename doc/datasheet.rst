@@ -29,7 +29,7 @@ tap voltage by 23/20.
     VCORE = VBE3 + m k NF ln(8) VT    (flat near 1.0435 V, m k about 6.9)
     VREF  = 23/20 VCORE
 
-The block diagram below shows the four leaf cells and the nets between them.
+The block diagram below shows the five leaf cells and the nets between them.
 
 ::
 
@@ -38,11 +38,16 @@ The block diagram below shows the four leaf cells and the nets between them.
      ┌─────┴─────┐   ┌─────┴───────────────┐  ┌─────┴──────┐       ┌──────┴─────┐
      │ startup   │pg │ core                │  │ trim       │ vtrim │ buffer     │
      │ 1/4 copy  ├──►│ MN1 MN2 + cascodes  ├─►│ 16:1 tree  ├──────►│ 2-stage    ├──► VREF
-     │ vs. sink, │◄──┤ PMOS mirror, Rb     │  │ 4 inverters│       │ Miller, Cc │   10 pF
+     │ vs. sink, │◄──┤ PMOS mirror, Rb     │  │ 5 pF hold  │       │ class AB   │
      │ pulls pg  │   │ Q1 Q2 R, Q3 kR      │  └─────▲──────┘       │ gain 23/20 │
-     └───────────┘   └──┬──────────┬───────┘        │TRIM[3:0]     └──────▲─────┘
-                        │ pg pc    └── tap[15:0] ───┘                     │ pg pc
-                        └─────────────────────────────────────────────────┘
+     └───────────┘   └──┬──────────┬───────┘        │ trim_sel     └──▲───▲─────┘
+                        │ pg pc    └── tap[15:0] ───┘                 │   │ cext_sel
+                        │                     ┌────────────┐          │   │
+                        │                     │ pins       ├──────────┼───┘
+                        │                     │ hysteresis,│◄── TRIM[3:0], CEXT
+                        │                     │ defaults   │          │
+                        │                     └─────▲──────┘          │
+                        └─────────── pg ────────────┴─────────────────┘
 
 The leaf cells are listed in the table below.
 
@@ -59,12 +64,18 @@ The leaf cells are listed in the table below.
    * - ``pawref_startup``
      - PMOS copy of a quarter of a core unit against an always-on sink, an
        inverter and an NMOS that pulls ``pg`` down until the core runs
+   * - ``pawref_pins``
+     - one input stage with hysteresis for each of TRIM[3:0] and CEXT,
+       driving a true and a complement line rail to rail, and weak defaults
+       copied from the core current
    * - ``pawref_trim``
-     - binary tree of NMOS pass devices and one inverter for each trim bit
+     - binary tree of NMOS pass devices, and a 5 pF capacitor that holds
+       its output while a stage changes over
    * - ``pawref_buffer``
-     - PMOS input pair, NMOS mirror load, NMOS second stage, Miller
-       capacitor with nulling resistor, power-up clamp on the second stage
-       and a divider of 20 and 3 matched rppd units
+     - PMOS input pair, NMOS mirror load, class-AB second stage (NMOS and
+       PMOS outputs with a floating control), split Miller capacitor with
+       nulling resistors that CEXT switches out, power-up clamp and
+       supply-edge pull-up, and a divider of 20 and 3 matched rppd units
 
 2. Pins
 =======
@@ -86,17 +97,62 @@ The pins are listed in the table below.
      - substrate ground
    * - VREF
      - output
-     - 1.200 V after trim, load up to 10 pF
+     - 1.200 V after trim, 10 to 100 pF bare, or 0.47 to 2.2 uF through a
+       pad with CEXT high
    * - TRIM[3:0]
      - input
-     - static trim code, binary, TRIM[3] is the most significant bit
+     - static trim code, binary, TRIM[3] is the most significant bit; open
+       pins select code 8
+   * - CEXT
+     - input
+     - static compensation select: low or open for a bare output, high for
+       an external capacitor
 
-The TRIM pins take VDD-domain CMOS levels. They must be driven by a static
-digital domain on the same 3.0 to 3.6 V supply, so a high level is VDD and a
-low level is VSS. Each pin drives only the gates of an hv inverter and of the
-pass devices of the tree, so it draws no DC current, and a level between the
-rails leaves both branches of a tree stage partly on. The testbenches drive
-every pin from a full-swing source through 10 kOhm with 1 pF to VSS.
+The TRIM and CEXT pins take VDD-domain levels from a static digital domain
+on the same 3.0 to 3.6 V supply. Each pin drives an input stage with
+hysteresis, which drives its tree stage (or the buffer's compensation
+switches) with a true and a complement line rail to rail, so no level
+between the rails leaves a stage half on. A weak default pulls TRIM[3] high
+and TRIM[2:0] and CEXT low, so open pins select code 8 and a bare output.
+The inputs are characterised below (``make notes``, the ``pins`` bench with
+the bias from an ideal core unit, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Rising threshold
+     - 1.51 V
+     - 1.55 V
+     - 1.62 V
+   * - Falling threshold
+     - 0.92 V
+     - 1.10 V
+     - 1.25 V
+   * - Hysteresis
+     - 0.37 V
+     - 0.45 V
+     - 0.59 V
+   * - Default current, pin driven against it
+     - 0.145 uA
+     - 0.171 uA
+     - 0.180 uA
+   * - Supply current step while a pin passes its threshold
+     - 2.0 uA
+     - 2.4 uA
+     - 3.8 uA
+   * - Input current, pin at its default level
+     -
+     - under 1 nA
+     -
+
+With every trim pin driven against its default the four draw 0.63 to
+0.68 uA together. The testbenches drive each pin from a full-swing source
+through 10 kOhm with 1 pF to VSS, and ``trim_open`` leaves all five open
+with 1 pF each.
 
 Code 0 (TRIM[3:0] = 0000) gives the lowest output and code 15 (1111) the
 highest. The output at both ends is listed below at 27 C and 3.3 V for the
@@ -142,12 +198,22 @@ The characteristics hold over the operating conditions below.
      - -40 C
      - 27 C
      - 125 C
-   * - Load capacitance on VREF
+   * - Load capacitance on VREF, CEXT low or open
      -
      - 10 pF
-     - 10 pF
+     - 100 pF
+   * - Load capacitance on VREF, CEXT high, through a pad
+     - 0.47 uF
+     -
+     - 2.2 uF
+   * - Load current from VREF (positive when sourced)
+     - -100 uA
+     - 0
+     - 1 mA
 
-Every figure is taken at one of the corners below. The corner fast_cold is
+The figures of section 3.3 are taken with 10 pF on VREF, no load current and
+CEXT low, unless their conditions say otherwise. Every figure is taken at one
+of the corners below. The corner fast_cold is
 the project's own, because the start-up circuit draws the most there.
 
 .. list-table::
@@ -186,7 +252,7 @@ Each figure names the run that gave it, from the table below. Figures marked
 extracted simulate Magic's extraction of the drawn core with the start-up,
 trim tree and buffer as schematic netlists with estimated wire loads, which
 is how every bench of the whole reference runs. Figures marked schematic
-simulate all four cells as schematics. Only the figures of section 3.4 come
+simulate all five cells as schematics. Only the figures of section 3.4 come
 from the model.
 
 .. list-table::
@@ -468,6 +534,54 @@ project's own where marked.
      - 52.6 dB
      -
      - CI (``loop``)
+   * - Buffer phase margin
+     - 47 pF, CEXT low
+     - @@pm_47p_deg@@
+     - 45 deg min (own)
+     - CI (``loop``)
+   * - Buffer phase margin
+     - 100 pF, CEXT low
+     - @@pm_100p_deg@@
+     - 45 deg min (own)
+     - CI (``loop``)
+   * - Buffer phase margin
+     - CEXT high, 0.47 to 2.2 uF with 10 mOhm to 1 Ohm ESR through 0.1 Ohm
+       and 1 nH, the least of the four
+     - @@pm_ext_deg@@
+     - 45 deg min (own)
+     - CI (``loop``)
+   * - Load regulation
+     - no load to 1 mA sourced and to 100 uA sunk, code 8, the larger move
+     - @@regulation_mv@@
+     - 1 mV max (own)
+     - CI (``load``)
+   * - Converter error, bare
+     - mean error at the end of the connect phase, 10 pF input at
+       125 kS/s, 10 pF on VREF
+     - @@bare_error_mv@@
+     - 0.3 mV max (own)
+     - CI (``converter``)
+   * - Converter error, decoupled
+     - as above, CEXT high, 1 uF with 0.1 Ohm ESR through 0.1 Ohm and 1 nH
+     - @@decoupled_error_mv@@
+     -
+     - CI (``converter``)
+   * - Output with the pins open
+     - TRIM[3:0] and CEXT open with 1 pF each, against code 8 driven
+     - @@error_mv@@
+     - 0.1 mV max (own)
+     - CI (``trim_open``)
+   * - Output with a trim pin between the rails
+     - least distance inside the outputs of codes 0 and 15, each trim pin
+       swept from VSS to VDD and back in 12 us
+     - @@range_margin_mv@@
+     - 0 mV min (own, missed)
+     - CI (``trim_midlevel``)
+   * - Supply current step with a trim pin between the rails
+     - as above, largest change from the static current
+     - @@idd_step_ua@@
+     - 5 uA max (own)
+     - CI (``trim_midlevel``)
    * - Core loop phase margin
      - broken between ``ng`` and ``ngate``
      - 94.7 deg
@@ -660,7 +774,7 @@ their schematic netlists with estimated wire loads.
 6. Schematics
 =============
 
-The schematics of the four leaf cells are drawn in xschem (``xschem/``). The
+The schematics of the five leaf cells are drawn in xschem (``xschem/``). The
 core is shown below.
 
 .. image:: schematics/pawref_core.png
@@ -725,44 +839,49 @@ description of the technique, which states a unity-gain buffer and m k near 8.
 8.1 Load
 --------
 
-VREF is specified with 10 pF, the converter reference input, and every
-figure of section 3 includes it. The output stage is an NMOS sink against a
-PMOS current source copied from the core, so the current that VREF can source
-is set by that bias, and VREF must drive a capacitive or high-impedance load.
-
-More capacitance moves the buffer's output pole down and costs phase margin.
-The margin with larger loads is listed below (loads, ``loop_load``, and CI
-for 10 pF).
+The output stage is class AB: an NMOS output driven by the first stage and a
+PMOS output driven through a floating control, so VREF sources 1 mA and sinks
+100 uA while the buffer idles at about 18.7 uA (design notes, section 12.4).
+Both moves stay within @@REG@@ of the unloaded output at every corner (CI,
+``load``). Every figure of section 3 is taken with 10 pF on VREF and no
+current drawn. The table below gives the phase margin with larger loads on
+a bare output (CEXT low or open) and with an external capacitor (CEXT high),
+from the ``loop`` bench, which adds each load to the 10 pF run through the
+output's response (design notes, section 12.1).
 
 .. list-table::
    :header-rows: 1
 
    * - Load on VREF
-     - Phase margin, typical
-     - Phase margin, fast_hot
-     - Unity-gain frequency, typical
+     - CEXT
+     - Phase margin, least over the corners
+     - Limit
    * - 10 pF
-     - 76.5 deg
-     - 73.6 deg
-     - 510 kHz
-   * - 22 pF
-     - 64.6 deg
-     - 61.6 deg
-     - 476 kHz
+     - low
+     - @@PM10@@
+     - 50 deg
    * - 47 pF
-     - 49.5 deg
-     - 46.6 deg
-     - 406 kHz
+     - low
+     - @@PM47@@
+     - 45 deg (own)
    * - 100 pF
-     - 29.9 deg
-     - 32.8 deg
-     - 289 kHz
+     - low
+     - @@PM100@@
+     - 45 deg (own)
+   * - 0.47 to 2.2 uF, 10 mOhm to 1 Ohm ESR, through 0.1 Ohm and 1 nH
+     - high
+     - @@PMEXT@@
+     - 45 deg (own)
 
-With 22 pF the margin stays at 61.6 degrees at fast_hot, the corner with the
-least margin at 10 pF. With 47 pF it falls below the specification's 50
-degrees at both corners, and with 100 pF it is 29.9 to 32.8 degrees. VREF must
-therefore carry no decoupling capacitor. The specified load stays 10 pF,
-because the other figures of section 3 were not run with more.
+A bare output takes up to 100 pF of routing and converter input. Beyond
+that, VREF is decoupled: a capacitor of 0.47 to 2.2 uF with an ESR of
+10 mOhm to 1 Ohm is placed next to the package pin and returned to the
+reference's VSS, and CEXT is tied high, which switches the Miller
+capacitors out so that the external capacitor sets the dominant pole. CEXT
+high with no capacitor leaves the output unstable. With CEXT high the
+buffer charges the capacitor at power-up from its output current, and VREF
+enters its 1% band @@CEXTPOWERUP@@ after a 10 us supply ramp
+(``make cext-powerup``).
 
 8.2 Supply and decoupling
 -------------------------
@@ -817,3 +936,15 @@ typical and ``trim_search`` at slow_cold and fast_hot).
 The code must be applied before or with the supply, as a static domain on the
 same VDD does, because the start-up and the settling figures of section 3
 hold with the code present from the start of the ramp.
+
+8.5 Converter reference input
+-----------------------------
+
+A converter's reference input draws a charge packet at each conversion. The
+``converter`` bench connects a 10 pF input to VREF through a transmission
+gate for 4 us and empties it to VSS for 4 us at 125 kS/s, with 2 ns edges.
+The switches belong to the converter and sit at its input, next to its
+sampling capacitor. Bare, the mean error of VREF at the end of the connect
+phase against the unloaded output is @@CONVBARE@@ over the corners against
+the project's 0.3 mV (CI, ``converter``), which is a gain error of the
+converter. Decoupled with 1 uF it is @@CONVDEC@@.

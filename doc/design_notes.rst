@@ -1060,6 +1060,57 @@ Each failure met so far is listed with its cause and fix.
     extraction needs about 17% more CN than the schematic, and the first
     1.60 pF left 46.4 dB at the crossing. CN is now 1.79 pF, and the kit's
     cmim is at most 30 um a side, so it is two units.
+39. **1 mA from a class-AB output at slow_cold.** With MPO at 100u/1u, VREF
+    fell 224 mV and rang between 0.9 and 1.43 V, because MPO was too weak at
+    ss and -40 C and drove ``x`` into the clamp. MPO is 300u/1u, MABN
+    20u/4u, and the clamp bias MCB 0.5 uA.
+40. **The loop rang at 1 mA with a Miller capacitor on ``x`` only.**
+    ``xp`` is a high impedance while MABN carries MIB1's current, so it
+    formed a second slow integrator. CCP with RZP on ``xp`` splits the
+    poles. Moving CCP to ``x`` restored 56.8 dB of supply rejection but rang
+    at 14 MHz while sourcing 1 mA, so it stays on ``xp``.
+41. **35.8 degrees with 100 pF.** The split Miller capacitor with 24 kOhm
+    nulling resistors gave too little margin. Both resistors are 36 kOhm,
+    which gives 45.4 degrees at fast_hot.
+42. **Overshoot to 1.91 V at power-up and 1.89 V after a brown-out.** CCP
+    holds ``xp`` to the output, and MIB1's 2 uA slews it at about 0.13 V/us
+    against 0.33 V/us on the 10 us ramp, so MPO opened as VDD rose. The
+    RC-triggered pull-up MXU holds ``xp`` at VDD while VDD rises fast. A
+    20 um MXU stopped the power-up operating point at its first step, so it
+    is 4 um with a 3.7 us time constant.
+43. **Supply rejection of 42.5 dB at 10 kHz with the class-AB stage.** CCP
+    couples supply ripple on ``xp`` into the output, against 51 to 57 dB
+    with the class-A stage. A capacitor from ``xp`` to VDD changed nothing.
+    The row's 40 dB holds, and the 48 dB aimed at is open.
+44. **A DC load stopped the power-up operating point.** Starting the
+    power-up with 100 uA drawn from VREF stopped in Q1. The ``load`` bench
+    steps its load in a transient after the power-up, and a DC sweep of the
+    load stopped the same way.
+45. **The decoupled runs lost their operating point.** With CEXT high the
+    bare 10 pF loop oscillates during the power-up that gives the operating
+    point, so the ``converter`` bench read a decoupled output 1.6 mV away
+    from the bare one. The capacitor is on from the power-up with its far
+    plate at the running output, and the ``loop`` bench uses a carrier in
+    the same way (section 12.1).
+46. **Case folding joined the pins to the select lines.** ``TRIM[3]`` and
+    ``trim[3]`` are one net in SPICE, so the cell's inputs are
+    ``pad_trim[3:0]`` and ``pad_cext`` and the select lines at the top are
+    ``trim_sel`` and ``cext_sel``.
+47. **The pin stages made every bench slow.** Stacks of four 10 um devices
+    with 1 fF wire loads and a default bias of 40 devices in series took
+    ``trim_search`` from 73 to 190 CPU-s. Single long devices biased from
+    ``pg`` bring it to 90 CPU-s.
+48. **Shoot-through while a pin snapped.** Unlimited output inverters drew
+    188 uA, and after the first fix the supply current still stepped by 4.8
+    to 6.7 uA. Both inverters run from current-limited rails, about 2 uA for
+    the true line and 0.5 uA for the complement, which keeps the step at
+    2.1 to 3.3 uA. Limiting both to 1 uA left a tree stage half on.
+49. **The output dipped below code 0 as TRIM[3] switched.** The charge of
+    the switches' gates moved ``vtrim`` by up to 1 mV. The 5 pF hold
+    capacitor CH cuts the dip to 0.04 to 0.2 mV, which still misses the
+    row (``doc/attempts.rst``).
+50. **KLU changed the low-frequency AC figures** (section 12.3), so only
+    the operating-point and transient benches use it.
 
 10. CPU time
 ============
@@ -1104,19 +1155,22 @@ operating point's steps shortened, which each add a few percent.
      - 125 s (124 to 140 s over the four corners run alone, section 11.2;
        262 to 295 s before the model was built from blocks alone)
 
-The whole ``.ci/run`` on a clean clone of the last commit that changed a
-source took 1554 s (25.9 minutes) of wall time on 8 cores from ``make
-clean`` to the end of both ``signoff run`` commands, with 195 minutes of CPU
-time, within the 30 minutes that CI aims at (the run before it, on the same
-sources but for a test and the recipe's wording, took 1712 s with 210 CPU
-minutes). Both configurations ended in SIGNOFF PASS: ``signoff/pawref.toml``
-took 1471 s for its rows and 56 s for its faults, and
-``signoff/pawref_core.toml`` ran beside it and was done after about 7
-minutes. Every figure of ``spec/values.csv`` equals that of
-the run before the change below (failure 33). The same work had taken 1901 s
-with 218 CPU minutes before failure 28, and 2234 s with 251 CPU minutes on
-a slower day of the same machine before failure 33, so the wall time moves
-by about 15% with the machine alone.
+The trim search, which every bench that needs the trimmed code repeats,
+took most of CI: a transient through all 16 codes, 5 us each after a 40 us
+power-up, cost 90 to 114 s a run with the pin stages and the class-AB
+buffer, and CI ran it about 150 times. The search now powers up for 50 us at
+code 8, reads the 16 taps there, and steps to code 0 for 10 us. The tree
+carries no DC current, so the output at code c is VREF(8) + G (tap c - tap
+8), with G from the outputs at codes 8 and 0 (``benches/sweep.ngs``). At
+typical and slow_cold the two methods agree within 3 to 17 uV at the codes
+that change one bit, while at codes 4, 8 and 12, where three or four bits
+change, the transient sweep read 20 to 47 uV low. The operating point at
+code 8 gives 1.19974 V at typical, which the new search gives and the
+transient sweep, 5 us after the step from code 7, missed by 49 uV. The
+search takes 50.6 s in place of about 90 s (``trim_search`` at typical,
+``--samples 0``, alone on the machine).
+
+RESULT_OF_CI
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
@@ -1570,3 +1624,124 @@ low-frequency AC results: ``core_loop``'s DC return ratio was 2471 against
 same phase margin and 10 kHz rejection. The AC benches and ``noise`` (which
 KLU breaks) therefore keep the default solver, and so do ``trim`` and
 ``trim_search``, whose mismatch samples were recorded with it.
+
+12.4 Class-AB output stage
+--------------------------
+
+The second stage is class AB with Monticelli's floating control. The first
+stage (M1 and M2 with the M3 and M4 mirror) is unchanged and drives ``x``,
+the gate of the NMOS output M5. MABN and MABP carry a 2 uA copy of the core
+current (MIB1, from ``pg``) from ``xp``, the gate of the PMOS output MPO, to
+``x``, and MIB2, a half-size device on the M3 and M4 mirror, takes the same
+2 uA back off ``x``, so the first stage sees no systematic offset. Two diode
+stacks fix VGS(M5) + VGS(MABN) and VSG(MPO) + VSG(MABP), so the idle
+currents of M5 and MPO follow device ratios over the corners. While MPO
+sources, MABN works as a cascode, and 1 mA moves ``x`` by tens of
+millivolts. The devices are listed below (currents at typical, schematic
+buffer, extracted core, scratch operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current
+   * - MTAIL, MTAILC
+     - 32u/10u, 24u/3u
+     - 8.1 uA
+   * - M1, M2
+     - 400u/2u
+     - 4.05 uA each
+   * - M3, M4
+     - 20u/20u
+     - 4.06 uA
+   * - MIB1, MIB2
+     - 8u/10u, 10u/20u
+     - 2.03 uA
+   * - M5 (sinks)
+     - 90u/2u
+     - 3.6 uA idle, 100 uA sunk
+   * - MPO (sources)
+     - 300u/1u
+     - about 5.7 uA idle, 1 mA sourced
+   * - MABN, MABP
+     - 20u/4u, 40u/2u
+     - about 1 uA each
+   * - replica stacks MBN1/MBN2 and MBP1/MBP2
+     - 10u/2u under 20u/4u, 60u/1u under 40u/2u
+     - 1.0 and 1.1 uA
+   * - MCB (clamp bias)
+     - 2u/10u
+     - 0.5 uA
+   * - MXU (supply-edge pull-up) with RTR and CTR
+     - 4u/1u, 816 kOhm, 4.5 pF
+     - none at DC
+
+The buffer then draws about 18.7 uA at typical against its 20 uA budget.
+The Miller capacitor is split: CC (three 60 um MIM units) with a 36 kOhm
+nulling resistor on ``x`` and CCP (two units) with 36 kOhm on ``xp``, because
+``xp`` is a high impedance while MPO carries a load and oscillated at 1 mA
+with a capacitor on ``x`` alone. With CEXT high the switches SWC and SWP
+open both, and the external capacitor sets the dominant pole. MXU holds
+``xp`` at VDD while VDD rises faster than RTR and CTR follow (a time
+constant of 3.7 us), so a fast supply edge no longer opens MPO.
+
+12.5 Pin input stages
+---------------------
+
+Each of TRIM[3:0] and CEXT drives an inverter of single long devices
+(0.3u/10u) with feedback devices on its output whose current is limited by
+copies of the core current, which gives 0.37 to 0.59 V of hysteresis. Two
+inverters of 0.3u/10u devices make the true and complement lines rail to
+rail, and they run from current-limited rails shared by the five stages,
+because only one pin moves at a time and an unlimited inverter drew 188 uA
+while the trigger switched slowly. The defaults come from a 1/64 copy of a
+core unit: MU pulls TRIM[3] high and an NMOS mirror pulls TRIM[2:0] and CEXT
+low. The figures below come from ``benches/notes/pins.sp`` with ``pg`` from
+an ideal 8 uA core unit (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising threshold
+     - Falling threshold
+     - Hysteresis
+     - Crowbar, rising and falling
+     - Default, TRIM[3] and others
+   * - typical
+     - 1.55 V
+     - 1.10 V
+     - 0.45 V
+     - 2.43 and 2.22 uA
+     - 0.171 and 0.153 uA
+   * - slow_cold
+     - 1.51 V
+     - 0.92 V
+     - 0.59 V
+     - 2.10 and 2.00 uA
+     - 0.180 and 0.161 uA
+   * - fast_hot
+     - 1.59 V
+     - 1.17 V
+     - 0.42 V
+     - 2.57 and 2.34 uA
+     - 0.162 and 0.145 uA
+   * - fast_cold
+     - 1.62 V
+     - 1.25 V
+     - 0.37 V
+     - 3.84 and 3.68 uA
+     - 0.180 and 0.166 uA
+
+The four trim defaults draw 0.63 to 0.68 uA together when every pin is
+driven against its default. A 5 pF MIM (CH) holds ``vtrim`` while a tree
+stage changes over. The cell adds about 22% to ``trim_search`` (89.6 against
+73.4 CPU-s with ideal pin levels, run side by side), from the extra time
+steps of its slow edges. The first cell, of stacked devices with 1 fF wire
+loads, took 190 CPU-s.
+
+CEXT is a board option and must be tied (low or open for bare use, high with
+the external capacitor). The ``trim_midlevel`` bench therefore sweeps only
+the four trim pins: with CEXT high and no external capacitor the bare output
+oscillates, and a sweep of CEXT drove VREF between 0.99 and 1.69 V.

@@ -242,9 +242,7 @@ runs named there are ``signoff run`` on ``signoff/pawref.toml`` and
 The landing that drew the core, built the model and wrote the datasheet was
 reviewed by running ``.ci/run`` on a clean clone, by starting it as a new
 user would and by running benches at crossings and loads. The findings and
-their fixes are listed in the table below. Findings 3 and 4 concern the
-output stage and the trim pins, which are the next steps of the plan, so
-they stay open here.
+their fixes are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -279,19 +277,28 @@ they stay open here.
        typical and to 0.71 V at slow_cold, and the loop keeps 47.9 degrees
        only up to 47 pF.
      - serious
-     - Open. A class-AB second stage, a load range with decoupling and a
-       bench with a switched converter input are the next step of the
-       plan. Until then the datasheet limits the load to 10 pF with no
-       current drawn.
-     - not built yet
+     - Class-AB second stage with a floating control that sources 1 mA and
+       sinks 100 uA, a split Miller capacitor that the CEXT pin switches
+       out for an external 0.47 to 2.2 uF, and a supply-edge pull-up on the
+       PMOS output's gate (design notes, section 12.4). Its supply
+       rejection at 10 kHz fell to about 42.5 dB (failure 43).
+     - own rows ``load_regulation``, ``load_range_pm_47p``,
+       ``load_range_pm_100p``, ``decoupled_pm`` and ``converter_error`` at
+       every corner, and the planted fault
+       ``buffer_output_pmos_fixed_bias`` (section 5)
    * - With every TRIM pin at VDD/2 through 10 kOhm, VREF was 3.12 V and
        the supply current 292 uA at typical, because the tree's stages are
        half on and the buffer's input floats.
      - serious
-     - Open. An input stage with hysteresis and a weak default on each pin
-       are the step after the output stage. Until then the datasheet asks
-       for every pin to be driven to a rail.
-     - not built yet
+     - An input stage with hysteresis on each of TRIM[3:0] and CEXT drives
+       true and complement lines rail to rail, and weak defaults select
+       code 8 and a bare output when the pins are open (design notes,
+       section 12.5). A pin swept between the rails still lets the output
+       dip 0.04 to 0.2 mV below code 0's output, so ``trim_midlevel``
+       stays in ``signoff/pending``.
+     - own rows ``trim_open``, ``trim_midlevel`` and
+       ``trim_midlevel_current`` at every corner, and the planted fault
+       ``pins_trim3_no_pullup`` (section 5)
    * - At ss MOS with bcs passives, 3.6 V and 125 C, a crossing never run
        before, the supply rejection at 10 kHz was 44.4 dB, the lowest in
        range. CN was suspected, but the rejection at DC was already
@@ -304,9 +311,10 @@ they stay open here.
        paper and left out, because the best CN on the extracted core does
        not follow the MOS corner (design notes, section 6 and failures 36
        to 38). The core was redrawn (320.0 by 282.9 um).
-     - ``psrr`` at every corner in ``signoff run`` (48 dB or more at each),
-       and ``make crossings`` at that crossing and the others (design
-       notes, section 6)
+     - ``psrr`` at every corner in ``signoff run``, and ``make crossings``
+       at that crossing and the others (design notes, section 6). With the
+       class-AB output stage that came after, the rejection at 10 kHz is
+       about 42.5 dB at the corners, and the crossings were not rerun.
    * - The datasheet gave "at most 11.6 ppm/C" from the corners without
        mismatch, while the model's 10,000 samples gave a 95th percentile of
        22.6 ppm/C and a largest value of 43.4.
@@ -394,3 +402,15 @@ the patched copy at typical (``signoff sim signoff/pawref.toml model
 against 8 and ``tc_p95_ppm`` 127.4 ppm/C. The clean model gives 0.024 mV
 at typical (design notes, section 11.2). The fault reruns the ``model``
 bench at the four corners, about 125 s of CPU time each.
+
+The fault ``buffer_output_pmos_fixed_bias`` labels the gate of the output
+PMOS MPO ``vp1``, the gate of its replica, instead of ``xp``, which the
+class-AB control drives. MPO then idles as a fixed mirror of about 5 uA, so
+every no-load row holds and only a sourced load shows the slip. It is a
+patch to ``xschem/pawref_buffer.sch`` and must fail ``load_regulation`` on
+the short ``load`` bench.
+
+The fault ``pins_trim3_no_pullup`` leaves out the default pull-up MU on
+TRIM[3], so an open TRIM[3] selects code 0 instead of code 8, about 33 mV
+low. It is a patch to ``xschem/pawref_pins.sch`` and must fail
+``trim_open``.

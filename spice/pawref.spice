@@ -11,7 +11,7 @@
 + TRIM[3] TRIM[2] TRIM[1] TRIM[0] fb inn ng ngate CEXT
 
 xcore vdd_core VSS pg pc ng ngate
-+ tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
++ tap_15 tap_14 tap_13 tap_12 tap_11 tap_10 tap_9 tap_8 tap_7 tap_6 tap_5 tap_4 tap_3 tap_2 tap_1 tap_0 
 + pawref_core
 
 xstartup vdd_start VSS pg pawref_startup
@@ -23,7 +23,7 @@ xpins vdd_trim VSS pg TRIM[3] TRIM[2] TRIM[1] TRIM[0] CEXT
 + cext_sel cext_sel_n pawref_pins
 
 xtrim vdd_trim VSS
-+ tap[15] tap[14] tap[13] tap[12] tap[11] tap[10] tap[9] tap[8] tap[7] tap[6] tap[5] tap[4] tap[3] tap[2] tap[1] tap[0] 
++ tap_15 tap_14 tap_13 tap_12 tap_11 tap_10 tap_9 tap_8 tap_7 tap_6 tap_5 tap_4 tap_3 tap_2 tap_1 tap_0 
 + trim_sel[3] trim_sel[2] trim_sel[1] trim_sel[0] trim_sel_n[3] trim_sel_n[2] trim_sel_n[1] trim_sel_n[0]
 + vtrim pawref_trim
 

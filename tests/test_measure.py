@@ -497,6 +497,15 @@ def test_converter_droop():
     assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=1e-4)
 
 
+def test_converter_decoupled_against_the_bare_output():
+    # errors of 0.04, 0.01 and 0.025 mV once taken against the bare output
+    code, figures = run("converter", "converter_offset")
+    assert code == 0
+    assert figures["decoupled_mean_mv"] == pytest.approx(-0.025, abs=0.002)
+    assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=0.002)
+    assert figures["decoupled_unloaded_v"] == pytest.approx(1.2, abs=1e-6)
+
+
 def test_converter_worst_in_either_order():
     code, figures = run("converter", "converter_reversed")
     assert code == 0

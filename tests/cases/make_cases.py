@@ -387,6 +387,9 @@ converter_cases = {
 for folder, (bare, decoupled) in converter_cases.items():
     converter_run(folder, "converter_bare.txt", bare)
     converter_run(folder, "converter_decoupled.txt", decoupled)
+# the decoupled run starts 3 mV above the bare one and settles to it
+converter_run("converter_offset", "converter_bare.txt", [0.6, 0.2, 0.1])
+converter_run("converter_offset", "converter_decoupled.txt", [3.04, 3.01, 3.025], unloaded=1.203)
 converter_run("converter_short", "converter_bare.txt", [0.6, 0.2], stop=54.2e-6)
 converter_run("converter_short", "converter_decoupled.txt", [0.04, 0.01], stop=54.2e-6)
 converter_run("converter_dead", "converter_bare.txt", [0.6, 0.2, 0.1], unloaded=0.3)

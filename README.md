@@ -3,8 +3,8 @@
 Pawref is a low-noise 1.2 V bandgap reference IP on IHP SG13G2 for the data
 converters and amplifiers of a mixed-signal ASIC. It is an equal-VGS
 three-diode bandgap with npn13G2 diodes and sg13_hv MOS on a 3.0 to 3.6 V
-supply, with four static trim pins and a two-stage buffer that drives a 10 pF
-converter reference input. Its main figure is output noise of 100 uVrms or
+supply, with four static trim pins and a two-stage class-AB buffer that
+drives a converter's reference input bare or decoupled. Its main figure is output noise of 100 uVrms or
 less from 10 Hz to 100 kHz at every corner.
 
 An NMOS pair with equal gate-source voltages forces the difference of two
@@ -17,7 +17,7 @@ current is NF VT ln 8 / R. A cascoded PMOS mirror copies it into kR above Q3
 
 ## 1. Block diagram
 
-The figure shows the four leaf cells and the nets between them.
+The figure shows the five leaf cells and the nets between them.
 
 ```
  VDD ──┬───────────────┬────────────────────────┬─────────────────────┐
@@ -25,11 +25,16 @@ The figure shows the four leaf cells and the nets between them.
  ┌─────┴─────┐   ┌─────┴───────────────┐  ┌─────┴──────┐       ┌──────┴─────┐
  │ startup   │pg │ core                │  │ trim       │ vtrim │ buffer     │
  │ 1/4 copy  ├──►│ MN1 MN2 + cascodes  ├─►│ 16:1 tree  ├──────►│ 2-stage    ├──► VREF
- │ vs. sink, │◄──┤ PMOS mirror, Rb     │  │ 4 inverters│       │ Miller, Cc │   10 pF
+ │ vs. sink, │◄──┤ PMOS mirror, Rb     │  │ 5 pF hold  │       │ class AB   │
  │ pulls pg  │   │ Q1 Q2 R, Q3 kR      │  └─────▲──────┘       │ gain 23/20 │
- └───────────┘   └──┬──────────┬───────┘        │TRIM[3:0]     └──────▲─────┘
-                    │ pg pc    └── tap[15:0] ───┘                     │ pg pc
-                    └─────────────────────────────────────────────────┘
+ └───────────┘   └──┬──────────┬───────┘        │ trim_sel     └──▲───▲─────┘
+                    │ pg pc    └── tap[15:0] ───┘                 │   │ cext_sel
+                    │                     ┌────────────┐          │   │
+                    │                     │ pins       ├──────────┼───┘
+                    │                     │ hysteresis,│◄── TRIM[3:0], CEXT
+                    │                     │ defaults   │          │
+                    │                     └─────▲──────┘          │
+                    └─────────── pg ────────────┴─────────────────┘
 ```
 
 The pins are listed below.
@@ -38,8 +43,9 @@ The pins are listed below.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | substrate ground |
-| VREF | output | 1.200 V after trim, load up to 10 pF |
-| TRIM[3:0] | input | static trim code in the VDD domain, binary, 0 gives the lowest output |
+| VREF | output | 1.200 V after trim; 10 to 100 pF bare, or 0.47 to 2.2 uF through a pad with CEXT high; sources 1 mA and sinks 100 uA |
+| TRIM[3:0] | input | static trim code in the VDD domain, binary, 0 gives the lowest output, open pins give code 8 |
+| CEXT | input | static compensation select in the VDD domain, low or open for a bare output, high with an external capacitor |
 
 ## 2. Results
 
@@ -118,7 +124,9 @@ Circuit Design course (section 2.1), with the changes below.
 | kR as a tapped string selected by a switch tree | trim with no switch in the current path |
 | buffer ports `inn` and `fb` tied at the top level | the `loop` bench breaks the buffer loop between them |
 | core ports `ng` and `ngate` tied at the top level | the `core_loop` bench breaks the self-biased core loop between them |
-| clamp on the gate of the buffer's second stage | the output overshot to 1.56 V at power-up while that stage was cut off |
+| clamp on the gate of the buffer's NMOS output | the output overshot to 1.56 V at power-up while that stage was cut off |
+| class-AB second stage with a CEXT pin | a converter's reference input draws a charge packet at every conversion and may be decoupled off chip |
+| input stages with hysteresis and weak defaults on the pins | a trim pin between the rails drove the output to 3.1 V |
 | start-up copy of a quarter of the core current against an always-on sink | the kit's 10 um limit on hv MOS length rules out a 1/32 copy against a weak sink |
 
 ## 4. Use
