@@ -8,12 +8,15 @@ Pawref 1.2 V low-noise bandgap reference
 Pawref is a trimmed 1.2 V bandgap reference on IHP SG13G2 for the data
 converters and amplifiers of a mixed-signal ASIC. It runs from a single 3.0 to
 3.6 V supply shared with a large digital section, uses sg13_hv MOS throughout
-and drives a 10 pF converter reference input. Its output noise from 10 Hz to
-100 kHz is 66.8 uVrms at typical and at most 76.6 uVrms over the corners. Its
-box temperature coefficient from -40 to 125 C after a one-point trim at 27 C
-is 10.5 ppm/C on average over mismatch at typical and at most 19.7 ppm/C over
-30 samples on transistors, while the model puts 95% of its 1000 samples
-below 18.4 ppm/C and the largest at 27.5 ppm/C (section 3.4).
+and drives a converter's reference input bare (10 to 100 pF) or decoupled by
+an external 0.47 to 2.2 uF, sourcing 1 mA and sinking 100 uA. Its output
+noise from 10 Hz to 100 kHz is 67.7 uVrms at typical and at most
+74.9 uVrms over the corners. Its box temperature coefficient from -40 to
+125 C after a one-point trim at 27 C was 10.5 ppm/C on average over mismatch
+at typical and at most 19.7 ppm/C over 30 samples on transistors of the
+earlier circuit, while the model puts 95% of its 1000 samples below
+@@TCP95@@ (section 3.4). Open trim pins select code 8, and a trim pin
+held between the rails leaves the output within 0.2 mV of the trim range.
 
 The core is an equal-VGS three-diode bandgap. An NMOS pair with equal
 gate-source voltages forces the difference of two diode-connected npn13G2
@@ -284,9 +287,10 @@ from the model.
        with 22, 47 and 100 pF at typical and fast_hot (section 8.1)
      - extracted
 
-Every figure that the plots runs print and that section 3.3 lists equals
-the figure of the CI run at the same corner, because both run the same
-deterministic benches with no mismatch.
+The plots, notes, loads and ``make tc-mismatch`` runs were made on the
+earlier circuit, with the class-A buffer and without the pin stages, and
+have not been repeated. Their figures are marked where they appear. The
+pin table of section 2 comes from ``make notes`` on the present pin cell.
 
 3.3 Characteristics
 -------------------
@@ -310,50 +314,50 @@ project's own where marked.
    * - Output voltage after trim
      - 27 C, 3.3 V, code nearest 1.200 V
      -
-     - 1.1996 V
+     - 1.1997 V
      -
      - 1.196 to 1.204 V
      - CI (``trim``)
    * - Output voltage after trim
      - as above, 30 samples at typical
-     - 1.1980 V
+     - 1.1981 V
      -
      - 1.2020 V
      - 1.196 to 1.204 V
      - CI (``trim``)
    * - Output voltage after trim
      - as above, 30 samples at the slow_cold and fast_hot processes
-     - 1.1980 V
+     - 1.1979 V
      -
-     - 1.2021 V
+     - 1.2019 V
      - 1.196 to 1.204 V (own)
      - CI (``trim_search``)
    * - Output voltage after trim
      - as above, process of each corner
-     - 1.1996 V
-     - 1.1996 V
-     - 1.2019 V
+     - 1.1980 V
+     - 1.1997 V
+     - 1.1998 V
      - 1.196 to 1.204 V (own)
      - CI (``trim``)
    * - Output voltage at the corner
      - code chosen at 27 C and 3.3 V, after both power-up ramps, the worse
-     - 1.1987 V
-     - 1.1996 V
-     - 1.2004 V
+     - 1.1965 V
+     - 1.1997 V
+     - 1.1997 V
      - 1.184 to 1.216 V
      - CI (``ramp``)
    * - Output voltage over temperature
      - -40 to 125 C, code chosen at 27 C and 3.3 V
-     - 1.1982 V
+     - 1.1955 V
      -
-     - 1.2024 V
+     - 1.2002 V
      -
      - CI (``tc``)
    * - Temperature coefficient
      - box method, -40 to 125 C
      - 7.2 ppm/C
-     - 7.2 ppm/C
-     - 10.3 ppm/C
+     - 7.3 ppm/C
+     - 10.0 ppm/C
      - 60 ppm/C max
      - CI (``tc``)
    * - Temperature coefficient over mismatch
@@ -364,7 +368,7 @@ project's own where marked.
      - 10.5 ppm/C
      - 19.7 ppm/C
      -
-     - ``make tc-mismatch``, extracted
+     - ``make tc-mismatch``, extracted, earlier circuit
    * - Temperature coefficient over mismatch
      - as above, 1000 model samples at typical (mean and largest; 95th
        percentile 18.4 ppm/C)
@@ -382,16 +386,16 @@ project's own where marked.
      - core CI (``core``)
    * - Untrimmed output, mean
      - code 8, 27 C, 3.3 V, 30 samples at typical, slow_cold and fast_hot
-     - 1.1946 V
-     - 1.1986 V
-     - 1.2051 V
+     - 1.1949 V
+     - 1.1989 V
+     - 1.2054 V
      -
      - CI (``trim``, ``trim_search``)
    * - Untrimmed output, sigma
      - as above
-     - 5.75 mV
-     - 5.76 mV
-     - 5.77 mV
+     - 5.71 mV
+     - 5.73 mV
+     - 5.73 mV
      -
      - CI (``trim``, ``trim_search``)
    * - Trim step
@@ -403,57 +407,57 @@ project's own where marked.
      - CI (``trim``)
    * - Trim range
      - code giving 1.200 V, mean ± 3 sigma, 30 samples at typical
-     - 4.15
+     - 4.10
      -
-     - 12.57
+     - 12.46
      - 0 to 15
      - CI (``trim``)
    * - Trim range
      - as above, 30 samples at slow_cold and fast_hot
-     - 2.62
+     - 2.58
      -
-     - 13.58
+     - 13.47
      - 0 to 15 (own)
      - CI (``trim_search``)
    * - Chosen code
      - 27 C, 3.3 V, no mismatch
-     - 7
+     - 6
      - 8
      - 9
      -
      - CI (``trim``)
    * - Output noise
      - 10 Hz to 100 kHz, 10 pF
-     - 61.1 uVrms
-     - 66.8 uVrms
-     - 76.6 uVrms
+     - 60.0 uVrms
+     - 67.7 uVrms
+     - 74.9 uVrms
      - 100 uVrms max, 60 uVrms stretch (missed)
      - CI (``noise``)
    * - Output noise density
      - 1 kHz
-     - 308 nV/rtHz
-     - 356 nV/rtHz
-     - 428 nV/rtHz
+     - 311 nV/rtHz
+     - 363 nV/rtHz
+     - 418 nV/rtHz
      -
      - CI (``noise``)
    * - Supply rejection
      - 10 kHz, 10 pF
-     - 51.1 dB
-     - 57.3 dB
-     - 57.3 dB
+     - 42.3 dB
+     - 42.5 dB
+     - 45.0 dB
      - 40 dB min
      - CI (``psrr``)
    * - Supply rejection
      - 1 Hz
-     - 55.7 dB
-     - 56.9 dB
-     - 58.9 dB
+     - 55.5 dB
+     - 56.3 dB
+     - 58.1 dB
      -
      - CI (``psrr``)
    * - Supply current
      - 27 C, 3.3 V
      -
-     - 43.9 uA
+     - 43.2 uA
      -
      - 90 uA max
      - CI (``supply``)
@@ -463,7 +467,7 @@ project's own where marked.
      - 43.9 uA
      - 64.4 uA
      -
-     - notes (``blocks``), schematic
+     - notes (``blocks``), schematic, earlier circuit
    * - Core supply current after power-up
      - 10 us and 1 ms ramps, the smaller
      - 17.2 uA
@@ -480,9 +484,9 @@ project's own where marked.
      - CI (``startup``)
    * - Settling time
      - to 1% after a 10 us supply ramp ends
-     - 16.0 us
-     - 23.2 us
-     - 29.6 us
+     - 18.2 us
+     - 23.1 us
+     - 29.1 us
      - 50 us max
      - CI (``ramp``)
    * - Settling time
@@ -494,113 +498,131 @@ project's own where marked.
      - CI (``ramp``)
    * - Power-up peak
      - highest output on the 10 us and 1 ms ramps
-     - 1.1987 V
-     - 1.2226 V
-     - 1.2226 V
+     - 1.1968 V
+     - 1.2001 V
+     - 1.2001 V
      - 1.26 V max (own)
      - CI (``ramp``)
    * - Brown-out settling
      - to 1% after a 20 us dip to 1.0 V with 1 us edges
-     - 3.0 us
-     - 6.0 us
-     - 12.9 us
+     - 4.6 us
+     - 8.9 us
+     - 15.9 us
      - 50 us max (own)
      - CI (``brownout``)
    * - Brown-out peak
      - highest output in and after that dip
-     - 1.1931 V
-     - 1.2133 V
-     - 1.2237 V
+     - 1.1949 V
+     - 1.2000 V
+     - 1.2039 V
      - 1.26 V max (own)
      - CI (``brownout``)
    * - Buffer phase margin
      - 10 pF
-     - 73.6 deg
-     - 76.5 deg
-     - 77.2 deg
+     - 96.0 deg
+     - 100.8 deg
+     - 105.2 deg
      - 50 deg min
      - CI (``loop``)
    * - Buffer unity-gain frequency
      - 10 pF
-     - 430 kHz
-     - 510 kHz
-     - 585 kHz
+     - 555 kHz
+     - 640 kHz
+     - 693 kHz
      -
      - CI (``loop``)
    * - Buffer gain margin
      - 10 pF
-     - 49.6 dB
-     - 50.6 dB
-     - 52.6 dB
+     - 67.1 dB
+     - 69.0 dB
+     - 72.0 dB
      -
      - CI (``loop``)
    * - Buffer phase margin
      - 47 pF, CEXT low
-     - @@pm_47p_deg@@
+     - 65.3 deg
+     - 70.3 deg
+     - 76.0 deg
      - 45 deg min (own)
      - CI (``loop``)
    * - Buffer phase margin
      - 100 pF, CEXT low
-     - @@pm_100p_deg@@
+     - 48.2 deg
+     - 52.6 deg
+     - 58.0 deg
      - 45 deg min (own)
      - CI (``loop``)
    * - Buffer phase margin
      - CEXT high, 0.47 to 2.2 uF with 10 mOhm to 1 Ohm ESR through 0.1 Ohm
        and 1 nH, the least of the four
-     - @@pm_ext_deg@@
+     - 90.0 deg
+     - 90.3 deg
+     - 90.3 deg
      - 45 deg min (own)
      - CI (``loop``)
    * - Load regulation
      - no load to 1 mA sourced and to 100 uA sunk, code 8, the larger move
-     - @@regulation_mv@@
+     - 0.23 mV
+     - 0.29 mV
+     - 0.76 mV
      - 1 mV max (own)
      - CI (``load``)
    * - Converter error, bare
      - mean error at the end of the connect phase, 10 pF input at
        125 kS/s, 10 pF on VREF
-     - @@bare_error_mv@@
+     - 0.007 mV
+     - 0.030 mV
+     - 0.095 mV
      - 0.3 mV max (own)
      - CI (``converter``)
    * - Converter error, decoupled
      - as above, CEXT high, 1 uF with 0.1 Ohm ESR through 0.1 Ohm and 1 nH
-     - @@decoupled_error_mv@@
+     - 0.018 mV
+     - 0.160 mV
+     - 0.272 mV
      -
      - CI (``converter``)
    * - Output with the pins open
      - TRIM[3:0] and CEXT open with 1 pF each, against code 8 driven
-     - @@error_mv@@
+     - 0.000 mV
+     - 0.058 mV
+     - 0.066 mV
      - 0.1 mV max (own)
      - CI (``trim_open``)
    * - Output with a trim pin between the rails
      - least distance inside the outputs of codes 0 and 15, each trim pin
        swept from VSS to VDD and back in 12 us
-     - @@range_margin_mv@@
+     - -0.199 mV
+     - -0.085 mV
+     - -0.036 mV
      - 0 mV min (own, missed)
      - CI (``trim_midlevel``)
    * - Supply current step with a trim pin between the rails
      - as above, largest change from the static current
-     - @@idd_step_ua@@
+     - 2.05 uA
+     - 2.63 uA
+     - 3.26 uA
      - 5 uA max (own)
      - CI (``trim_midlevel``)
    * - Core loop phase margin
      - broken between ``ng`` and ``ngate``
-     - 94.7 deg
-     - 97.4 deg
-     - 98.0 deg
+     - 95.7 deg
+     - 100.1 deg
+     - 100.8 deg
      - 45 deg min (own)
      - CI (``core_loop``)
    * - Core loop unity-gain frequency
      - as above
-     - 682 kHz
-     - 843 kHz
-     - 984 kHz
+     - 605 kHz
+     - 748 kHz
+     - 899 kHz
      -
      - CI (``core_loop``)
    * - Core loop return ratio
      - as above, at DC
-     - 1525
-     - 2003
-     - 2689
+     - 1552
+     - 1987
+     - 2671
      -
      - CI (``core_loop``)
 
@@ -700,6 +722,14 @@ CORNER --samples 0`` on the extracted core and draws the data files that the
 deck writes. Every curve is at the code chosen at 27 C and 3.3 V for the
 corner's process, with 10 pF on VREF. The run took 1058 s of wall time on
 8 cores shared with other simulations, two benches at a time.
+
+The curves were drawn before the class-AB output stage, the pin input
+stages and the search from the taps, and have not been drawn again since.
+They show the earlier class-A buffer: the loop gain curve (section 4, loop)
+and the supply rejection curve differ from the present circuit, whose
+figures are those of section 3.3. The output against temperature and code
+and the noise density moved by less than the figures' last digit to 1.5
+uVrms (noise at typical, 66.8 against 67.7 uVrms).
 
 The output against temperature is shown below (``tc``). The legend gives
 the box temperature coefficient of each corner.
@@ -842,7 +872,7 @@ description of the technique, which states a unity-gain buffer and m k near 8.
 The output stage is class AB: an NMOS output driven by the first stage and a
 PMOS output driven through a floating control, so VREF sources 1 mA and sinks
 100 uA while the buffer idles at about 18.7 uA (design notes, section 12.4).
-Both moves stay within @@REG@@ of the unloaded output at every corner (CI,
+Both moves stay within 0.76 mV of the unloaded output at every corner (CI,
 ``load``). Every figure of section 3 is taken with 10 pF on VREF and no
 current drawn. The table below gives the phase margin with larger loads on
 a bare output (CEXT low or open) and with an external capacitor (CEXT high),
@@ -858,19 +888,19 @@ output's response (design notes, section 12.1).
      - Limit
    * - 10 pF
      - low
-     - @@PM10@@
+     - 96.0 deg
      - 50 deg
    * - 47 pF
      - low
-     - @@PM47@@
+     - 65.3 deg
      - 45 deg (own)
    * - 100 pF
      - low
-     - @@PM100@@
+     - 48.2 deg
      - 45 deg (own)
    * - 0.47 to 2.2 uF, 10 mOhm to 1 Ohm ESR, through 0.1 Ohm and 1 nH
      - high
-     - @@PMEXT@@
+     - 90.0 deg
      - 45 deg (own)
 
 A bare output takes up to 100 pF of routing and converter input. Beyond
@@ -886,37 +916,31 @@ enters its 1% band @@CEXTPOWERUP@@ after a 10 us supply ramp
 8.2 Supply and decoupling
 -------------------------
 
-The supply rejection is 51.1 dB or more at 10 kHz at every corner. It falls
-above 10 kHz, to 35.5 to 40.3 dB at 100 kHz and 17.4 to 18.4 dB at 1 MHz
-over typical, slow_cold and fast_hot (plots, ``psrr``), so supply noise of
-the digital section above 100 kHz reaches VREF with little attenuation. VDD
-should be decoupled on die next to the reference, with the capacitor returned
-to the reference's own VSS. Capacitance on VREF is no substitute, because it
-lowers the buffer's phase margin (section 8.1).
+The supply rejection at 10 kHz is 42.3 to 45.0 dB over the corners (CI,
+``psrr``), against 51.1 to 57.3 dB with the earlier class-A output stage,
+because the Miller capacitor on the PMOS output's gate couples supply ripple
+into the output (design notes, failure 43). VDD should be decoupled on die
+next to the reference, with the capacitor returned to the reference's own
+VSS. An external capacitor on VREF with CEXT high filters the output above
+the buffer's unity-gain frequency of about 0.6 to 2.8 kHz.
 
 8.3 Power-up
 ------------
 
-VREF settles within 1% of its final value 16.0 to 29.6 us after a 10 us supply
-ramp ends, and before a 1 ms ramp ends, at every corner (section 3.3). On the
-10 us ramp the output waits at 0.21 to 0.43 V (15 us after the start, plots,
-``ramp``) while the start-up circuit brings the core out of its zero-current
-state, and then rises to its final value. On the 1 ms ramp the output rises
-through 0.5 V at a supply of 1.45 to 1.80 V and enters its 1% band at 2.18 to
-2.21 V. A converter that takes VREF as its reference must therefore wait for
-the settling time after its supply is up.
+VREF settles within 1% of its final value 18.2 to 29.1 us after a 10 us
+supply ramp ends, and before a 1 ms ramp ends, at every corner, with a bare
+output (section 3.3). The highest output on either ramp is 1.2001 V, because
+a pull-up on the PMOS output's gate keeps that device off while the supply
+rises faster than about 0.1 V/us, and a clamp on the NMOS output's gate
+keeps that stage from being cut off while the bias arrives. A converter that
+takes VREF as its reference must wait for the settling time after its supply
+is up.
 
 A dip of the supply to 1.0 V for 20 us starves the core, and the output falls
-to 0.31 to 0.46 V (``brownout``). When the supply returns, the start-up
+to 0.02 to 0.31 V (``brownout``). When the supply returns, the start-up
 circuit restarts the core by itself, and VREF is back within 1% of its value
-before the dip 3.0 to 12.9 us after the supply's rising edge ends, without
-rising above 1.2237 V.
-
-The highest output on either ramp is 1.2226 V at typical, 23.0 mV above the
-final value, against the project's own limit of 1.26 V. A clamp on the gate
-of the buffer's second stage keeps that stage from being cut off while the
-bias arrives, which would otherwise drive the output up through the Miller
-capacitor (section 7).
+before the dip 4.6 to 15.9 us after the supply's rising edge ends, without
+rising above 1.2039 V.
 
 8.4 Trimming
 ------------
@@ -945,6 +969,6 @@ A converter's reference input draws a charge packet at each conversion. The
 gate for 4 us and empties it to VSS for 4 us at 125 kS/s, with 2 ns edges.
 The switches belong to the converter and sit at its input, next to its
 sampling capacitor. Bare, the mean error of VREF at the end of the connect
-phase against the unloaded output is @@CONVBARE@@ over the corners against
+phase against the unloaded output is 0.007 to 0.095 mV over the corners against
 the project's 0.3 mV (CI, ``converter``), which is a gain error of the
-converter. Decoupled with 1 uF it is @@CONVDEC@@.
+converter. Decoupled with 1 uF it is 0.018 to 0.272 mV.

@@ -1686,6 +1686,15 @@ open both, and the external capacitor sets the dominant pole. MXU holds
 ``xp`` at VDD while VDD rises faster than RTR and CTR follow (a time
 constant of 3.7 us), so a fast supply edge no longer opens MPO.
 
+Three points are open. The supply rejection at 10 kHz is 42.3 to 45.0 dB
+(failure 43). The decoupled loop is measured at no load only: with CEXT
+high the output's transconductance rises about 40 times at 1 mA sourced,
+which moves its unity-gain frequency up towards the first stage's pole, and
+no bench covers it yet. The decoupled loop settles in about 60 us, so the
+``converter`` bench's decoupled run starts a few millivolts off after its
+40 us power-up, and its errors are taken against the bare run's unloaded
+output (section 12.2).
+
 12.5 Pin input stages
 ---------------------
 
