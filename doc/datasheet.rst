@@ -15,7 +15,7 @@ noise from 10 Hz to 100 kHz is 67.7 uVrms at typical and at most
 125 C after a one-point trim at 27 C was 10.5 ppm/C on average over mismatch
 at typical and at most 19.7 ppm/C over 30 samples on transistors of the
 earlier circuit, while the model puts 95% of its 1000 samples below
-@@TCP95@@ (section 3.4). Open trim pins select code 8, and a trim pin
+18.8 ppm/C (section 3.4). Open trim pins select code 8, and a trim pin
 held between the rails leaves the output within 0.2 mV of the trim range.
 
 The core is an equal-VGS three-diode bandgap. An NMOS pair with equal
@@ -371,10 +371,10 @@ project's own where marked.
      - ``make tc-mismatch``, extracted, earlier circuit
    * - Temperature coefficient over mismatch
      - as above, 1000 model samples at typical (mean and largest; 95th
-       percentile 18.4 ppm/C)
+       percentile 18.8 ppm/C)
      -
-     - 11.2 ppm/C
-     - 27.5 ppm/C
+     - 11.0 ppm/C
+     - 28.3 ppm/C
      - 80 ppm/C stretch on the 95th percentile
      - CI (``model``), model
    * - Temperature coefficient of the core tap
@@ -663,55 +663,59 @@ sigma is the untrimmed spread at code 8.
      - fast_hot
      - fast_cold
    * - VREF error, model against transistors (limit 2 mV)
-     - 0.026 mV
-     - 0.023 mV
-     - 0.024 mV
-     - 0.022 mV
+     - 0.020 mV
+     - 7.623 mV
+     - 0.021 mV
+     - 0.025 mV
    * - trimmed coefficient, mean and sigma over the model's samples
-     - 11.2, 3.7 ppm/C
-     - 11.2, 3.5 ppm/C
-     - 11.3, 3.7 ppm/C
-     - 11.2, 3.6 ppm/C
+     - 11.0, 3.9 ppm/C
+     - 11.1, 3.5 ppm/C
+     - 10.6, 4.1 ppm/C
+     - 10.7, 3.8 ppm/C
    * - trimmed coefficient, 95th percentile (stretch limit 80 ppm/C)
-     - 18.4 ppm/C
-     - 17.8 ppm/C
-     - 18.3 ppm/C
+     - 18.8 ppm/C
      - 17.7 ppm/C
+     - 19.5 ppm/C
+     - 18.3 ppm/C
    * - trimmed coefficient, largest of the model's samples
-     - 27.5 ppm/C
-     - 30.0 ppm/C
-     - 27.2 ppm/C
+     - 28.3 ppm/C
      - 30.5 ppm/C
+     - 29.5 ppm/C
+     - 31.9 ppm/C
    * - box coefficient at the chosen code, model and transistors
-     - 7.18, 7.23 ppm/C
-     - 10.14, 10.18 ppm/C
-     - 7.13, 7.18 ppm/C
-     - 10.22, 10.25 ppm/C
+     - 7.26, 7.29 ppm/C
+     - 10.27, 9.97 ppm/C
+     - 7.23, 7.25 ppm/C
+     - 8.88, 8.84 ppm/C
    * - output noise, 10 Hz to 100 kHz, model and transistors
-     - 70.7, 66.8 uVrms
-     - 61.4, 61.2 uVrms
-     - 75.1, 76.6 uVrms
-     - 61.2, 61.1 uVrms
+     - 66.5, 67.7 uVrms
+     - 60.1, 60.0 uVrms
+     - 75.0, 74.9 uVrms
+     - 60.1, 61.3 uVrms
    * - untrimmed sigma, model and transistors
-     - 6.30, 5.76 mV
-     - 6.29, 5.77 mV
-     - 6.29, 5.75 mV
+     - 6.30, 5.73 mV
+     - 6.29, 5.73 mV
+     - 6.29, 5.61 mV
      - 6.31 mV, -
    * - chosen code, model and transistors
      - 8, 8
-     - 7, 7
+     - 6, 6
      - 9, 9
-     - 7, 7
+     - 6, 6
 
 On transistors, the 30 samples of ``make tc-mismatch`` at typical give a
 mean of 10.5 ppm/C, a sigma of 3.2 ppm/C, a 95th percentile of 16.1 ppm/C
-and a largest value of 19.7 ppm/C, beside the model's 11.2, 3.7, 18.4 and
-27.5 ppm/C. Over 10,000 model samples (``make model-trim``) the 95th
+and a largest value of 19.7 ppm/C on the earlier circuit, beside the
+model's present 11.0, 3.9, 18.8 and 28.3 ppm/C. Over 10,000 model samples (``make model-trim``) the 95th
 percentile at typical is 19.3 ppm/C and the largest value 39.3 ppm/C. The
-model's noise reads 6% high at typical and within 2% at the
-other corners, and its untrimmed sigma 9% high. Neither cause was found, so
-the transistor figures are the ones judged. No transistor sigma is run at
-fast_cold.
+model's noise reads within 2% of the transistors' at every corner, and its
+untrimmed sigma about 9% high, whose cause was not found, so the transistor
+figures are the ones judged. No transistor sigma is run at fast_cold. At
+slow_cold the model's comparison misses its 2 mV (7.62 mV), because the
+model bench's DC temperature sweep of the whole circuit lost its state at
+-32.5 C and came back two codes low; the model itself agrees with the
+``tc`` bench there (10.27 against 10.0 ppm/C). This is open in
+``signoff/pending``.
 
 4. Typical performance curves
 =============================
@@ -909,9 +913,14 @@ that, VREF is decoupled: a capacitor of 0.47 to 2.2 uF with an ESR of
 reference's VSS, and CEXT is tied high, which switches the Miller
 capacitors out so that the external capacitor sets the dominant pole. CEXT
 high with no capacitor leaves the output unstable. With CEXT high the
-buffer charges the capacitor at power-up from its output current, and VREF
-enters its 1% band @@CEXTPOWERUP@@ after a 10 us supply ramp
-(``make cext-powerup``).
+buffer charges the capacitor at power-up from its output current. The
+power-up time with the capacitor is not yet measured on the present
+circuit: ``make cext-powerup`` prints it, and its run at typical with
+0.47 uF had not finished after 12 minutes, because the bond wire rings with
+the on-chip capacitance through a run of milliseconds. At 1 mA the charge
+alone takes 0.56 ms for 0.47 uF and 2.6 ms for 2.2 uF (an estimate, not a
+simulation), so a converter on a decoupled VREF must wait a few
+milliseconds after power-up.
 
 8.2 Supply and decoupling
 -------------------------
@@ -922,7 +931,7 @@ because the Miller capacitor on the PMOS output's gate couples supply ripple
 into the output (design notes, failure 43). VDD should be decoupled on die
 next to the reference, with the capacitor returned to the reference's own
 VSS. An external capacitor on VREF with CEXT high filters the output above
-the buffer's unity-gain frequency of about 0.6 to 2.8 kHz.
+the buffer's unity-gain frequency of 0.3 to 3.7 kHz.
 
 8.3 Power-up
 ------------

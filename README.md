@@ -63,46 +63,54 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 
 | Row | Limit | typical | slow_cold | fast_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|
-| vref_typical | 1.196 to 1.204 V | 1.1996 V | - | - | - | `trim` |
-| vref_trimmed | 1.196 to 1.204 V, 30 samples | 1.1980 to 1.2020 V | - | - | - | `trim` |
-| trim_range | code 0 to 15, mean ± 3 sigma | 4.15 to 12.57 | - | - | - | `trim` |
+| vref_typical | 1.196 to 1.204 V | 1.1997 V | - | - | - | `trim` |
+| vref_trimmed | 1.196 to 1.204 V, 30 samples | 1.1981 to 1.2020 V | - | - | - | `trim` |
+| trim_range | code 0 to 15, mean ± 3 sigma | 4.10 to 12.46 | - | - | - | `trim` |
 | trim_step | 6 mV or less | 4.09 mV | 3.14 mV | 5.53 mV | 3.15 mV | `trim` |
-| vref_corners | 1.184 to 1.216 V | 1.1996 V | 1.1995 V | 1.1987 V | 1.2004 V | `ramp` |
-| tc_box | 60 ppm/C or less | 7.2 ppm/C | 10.3 ppm/C | 7.2 ppm/C | 10.3 ppm/C | `tc` |
-| noise | 100 uVrms or less | 66.8 uVrms | 61.2 uVrms | 76.6 uVrms | 61.1 uVrms | `noise` |
-| noise_stretch (stretch) | 60 uVrms or less | 66.8 uVrms, missed | - | - | - | `noise` |
-| psrr | 40 dB or more at 10 kHz | 57.3 dB | 53.9 dB | 53.2 dB | 51.1 dB | `psrr` |
-| settle_10us | 50 us or less | 23.2 us | 29.6 us | 18.6 us | 16.0 us | `ramp` |
+| vref_corners | 1.184 to 1.216 V | 1.1997 V | 1.1965 V | 1.1993 V | 1.1974 V | `ramp` |
+| tc_box | 60 ppm/C or less | 7.3 ppm/C | 10.0 ppm/C | 7.2 ppm/C | 8.8 ppm/C | `tc` |
+| noise | 100 uVrms or less | 67.7 uVrms | 60.0 uVrms | 74.9 uVrms | 61.3 uVrms | `noise` |
+| noise_stretch (stretch) | 60 uVrms or less | 67.7 uVrms, missed | - | - | - | `noise` |
+| psrr | 40 dB or more at 10 kHz | 42.5 dB | 42.8 dB | 42.3 dB | 45.0 dB | `psrr` |
+| settle_10us | 50 us or less | 23.1 us | 29.1 us | 18.3 us | 18.2 us | `ramp` |
 | settle_1ms | 50 us or less | 0.0 us | 0.0 us | 0.0 us | 0.0 us | `ramp` |
 | startup | 12 uA or more | 24.3 uA | 17.2 uA | 35.8 uA | 17.2 uA | `startup` |
 | startup_current | 0.5 uA or less | 0.222 uA | 0.208 uA | 0.216 uA | 0.395 uA | `startup` |
-| phase_margin | 50 degrees or more | 76.5 deg | 76.4 deg | 73.6 deg | 77.2 deg | `loop` |
-| supply_current | 90 uA or less | 43.9 uA | - | - | - | `supply` |
-| model_agreement | 2 mV or less | 0.026 mV | 0.023 mV | 0.024 mV | 0.022 mV | `model` |
-| tc_p95 (stretch) | 80 ppm/C or less | 18.4 ppm/C | 17.8 ppm/C | 18.3 ppm/C | 17.7 ppm/C | `model` |
-| vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1996 V | 1.2019 V | 1.1996 V | 1.2019 V | `trim` |
-| trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.62 to 10.93 | 5.10 to 13.58 | - | `trim_search` |
-| vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1980 to 1.2020 V | 1.1980 to 1.2021 V | - | `trim_search` |
-| power_up_peak (own row) | 1.26 V or less | 1.2226 V | 1.2209 V | 1.1987 V | 1.2175 V | `ramp` |
-| brownout_settle (own row) | 50 us or less | 6.0 us | 12.9 us | 3.0 us | 9.9 us | `brownout` |
-| brownout_peak (own row) | 1.26 V or less | 1.2133 V | 1.2237 V | 1.1931 V | 1.2201 V | `brownout` |
-| core_phase_margin (own row) | 45 degrees or more | 97.4 deg | 97.3 deg | 98.0 deg | 94.7 deg | `core_loop` |
-| core_tc_box (`signoff/pawref_core.toml`) | 60 ppm/C or less | 7.5 ppm/C | 10.7 ppm/C | 7.5 ppm/C | - | `core` |
-
-Over the 30 fixed-seed mismatch samples, the untrimmed output (code 8) has the mean and sigma below, with the mean and sigma of the ideal code: typical 1.1986 V and 5.76 mV, ideal code 8.36 and 1.40 codes; slow_cold 1.2051 V and 5.77 mV, ideal code 6.78 and 1.39 codes; fast_hot 1.1946 V and 5.75 mV, ideal code 9.34 and 1.41 codes. Over the 30 samples of `make tc-mismatch` at typical, the box coefficient has a mean of 10.5 ppm/C, a 95th percentile of 16.1 ppm/C and a largest value of 19.7 ppm/C (extracted core). Other figures of the benches are listed below, from the same run except the row that names `make notes`.
+| phase_margin | 50 degrees or more | 100.8 deg | 103.0 deg | 96.0 deg | 105.2 deg | `loop` |
+| supply_current | 90 uA or less | 43.2 uA | - | - | - | `supply` |
+| model_agreement | 2 mV or less | 0.020 mV | 7.62 mV, missed | 0.021 mV | 0.025 mV | `model` |
+| tc_p95 (stretch) | 80 ppm/C or less | 18.8 ppm/C | 17.7 ppm/C | 19.5 ppm/C | 18.3 ppm/C | `model` |
+| vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1997 V | 1.1980 V | 1.1998 V | 1.1980 V | `trim` |
+| trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.58 to 10.83 | 5.05 to 13.47 | - | `trim_search` |
+| vref_trimmed_process (own row) | 1.196 to 1.204 V, 30 samples | - | 1.1980 to 1.2019 V | 1.1979 to 1.2018 V | - | `trim_search` |
+| power_up_peak (own row) | 1.26 V or less | 1.2001 V | 1.1968 V | 1.1997 V | 1.1978 V | `ramp` |
+| brownout_settle (own row) | 50 us or less | 8.9 us | 15.9 us | 4.6 us | 14.8 us | `brownout` |
+| brownout_peak (own row) | 1.26 V or less | 1.2000 V | 1.2028 V | 1.1949 V | 1.2039 V | `brownout` |
+| core_phase_margin (own row) | 45 degrees or more | 100.1 deg | 98.0 deg | 100.8 deg | 95.7 deg | `core_loop` |
+| load_regulation (own row) | 1 mV or less | 0.29 mV | 0.23 mV | 0.76 mV | 0.23 mV | `load` |
+| load_range_pm_47p (own row) | 45 degrees or more | 70.3 deg | 73.3 deg | 65.3 deg | 76.0 deg | `loop` |
+| load_range_pm_100p (own row) | 45 degrees or more | 52.6 deg | 55.3 deg | 48.2 deg | 58.0 deg | `loop` |
+| decoupled_pm (own row) | 45 degrees or more | 90.3 deg | 90.2 deg | 90.0 deg | 90.1 deg | `loop` |
+| converter_error (own row) | 0.3 mV or less | 0.030 mV | 0.095 mV | 0.007 mV | 0.088 mV | `converter` |
+| trim_open (own row) | 0.1 mV or less | 0.058 mV | 0.066 mV | 0.000 mV | 0.061 mV | `trim_open` |
+| trim_midlevel (own row, missed) | 0 mV or more | -0.085 mV | -0.038 mV | -0.199 mV | -0.036 mV | `trim_midlevel` |
+| trim_midlevel_current (own row) | 5 uA or less | 2.63 uA | 2.05 uA | 2.99 uA | 3.26 uA | `trim_midlevel` |
+| core_tc_box (`signoff/pawref_core.toml`) | 60 ppm/C or less | 7.5 ppm/C | 9.8 ppm/C | 7.5 ppm/C | - | `core` |
 
 | Figure | typical | slow_cold | fast_hot | fast_cold |
 |---|---|---|---|---|
-| chosen code at 27 C and 3.3 V | 8 | 7 | 9 | 7 |
-| noise density at 1 kHz | 356 nV/rtHz | 316 nV/rtHz | 428 nV/rtHz | 308 nV/rtHz |
-| supply rejection at DC | 56.9 dB | 55.7 dB | 56.1 dB | 58.9 dB |
-| buffer loop unity-gain frequency | 510 kHz | 430 kHz | 585 kHz | 441 kHz |
-| buffer loop gain margin | 50.6 dB | 51.9 dB | 49.6 dB | 52.6 dB |
-| core loop unity-gain frequency | 843 kHz | 682 kHz | 984 kHz | 694 kHz |
-| core loop return ratio at DC | 2003 | 1927 | 1525 | 2689 |
-| tc output range | 1.1982 to 1.1996 V | 1.1995 to 1.2015 V | 1.1986 to 1.2000 V | 1.2004 to 1.2024 V |
-| brown-out: lowest output in the dip | 0.305 V | 0.345 V | 0.459 V | 0.384 V |
-| supply current, blocks summed (`make notes`, schematic) | 43.9 uA | 31.0 uA | 64.4 uA | - |
+| chosen code at 27 C and 3.3 V | 8 | 6 | 9 | 6 |
+| noise density at 1 kHz | 363 nV/rtHz | 312 nV/rtHz | 418 nV/rtHz | 311 nV/rtHz |
+| supply rejection at DC | 56.3 dB | 55.5 dB | 55.8 dB | 58.1 dB |
+| buffer loop unity-gain frequency | 640 kHz | 555 kHz | 693 kHz | 597 kHz |
+| buffer loop gain margin | 69.0 dB | 72.0 dB | 67.1 dB | 70.6 dB |
+| decoupled loop unity-gain frequency, 0.47 and 2.2 uF | 1.46 and 0.31 kHz | 1.96 and 0.42 kHz | 3.05 and 0.65 kHz | 3.74 and 0.80 kHz |
+| load regulation, 1 mA sourced and 100 uA sunk | 0.13 and 0.29 mV | 0.09 and 0.23 mV | 0.69 and 0.76 mV | 0.11 and 0.23 mV |
+| converter error, decoupled with 1 uF | 0.160 mV | 0.272 mV | 0.126 mV | 0.018 mV |
+| core loop unity-gain frequency | 748 kHz | 605 kHz | 899 kHz | 608 kHz |
+| core loop return ratio at DC | 1987 | 1934 | 1552 | 2671 |
+| tc output range | 1.1983 to 1.1998 V | 1.1955 to 1.1974 V | 1.1988 to 1.2002 V | 1.1966 to 1.1984 V |
+| brown-out: lowest output in the dip | 0.197 V | 0.186 V | 0.308 V | 0.023 V |
 
 The figures that are not met, and the parts not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints. The drawn core is shown
