@@ -1170,7 +1170,26 @@ transient sweep, 5 us after the step from code 7, missed by 49 uV. The
 search takes 50.6 s in place of about 90 s (``trim_search`` at typical,
 ``--samples 0``, alone on the machine).
 
-RESULT_OF_CI
+The whole ``.ci/run`` on a clean clone of the circuit before the output
+stage and pins (the drawn core, the model from blocks) ended in SIGNOFF
+PASS on both configurations after 2604 s of wall time with 280 CPU minutes,
+while three design runs shared the machine from its 31st minute, so it does
+not show the 30 minutes and 200 CPU minutes that CI aims at. With the pin
+stages and the class-AB buffer and the old search, the spec phase alone ran
+for about 45 minutes and the trim search averaged 114 s a run. With the
+search from the taps, the spec phase of ``signoff/pawref.toml`` took about
+26.5 minutes on a clean clone (stopped in its faults, because the model's
+whole-circuit deck lost its vectors to the search's save, since mended), and
+the trim search averaged 47 s a run. The next clean clone (the present
+sources but for documents and ``signoff/pending``) took 2067 s of wall time
+with 191 CPU minutes, of which the spec phase took 1486 s, while one stray
+design run shared the machine. It ended in SIGNOFF PASS for
+``signoff/pawref_core.toml`` and SIGNOFF FAIL for ``signoff/pawref.toml``:
+``model_agreement`` missed at slow_cold (7.62 mV), which also left the fault
+``model_q3_density`` nothing to catch, and the fault
+``buffer_output_pmos_fixed_bias`` gave no value at slow_cold. All three
+are listed in ``signoff/pending``, so the present sources are expected to
+end in SIGNOFF OPEN, which no run has yet shown.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
