@@ -666,14 +666,17 @@ def bench_supply(folder):
 def bench_load(folder):
     times, (vrefs, currents) = read_columns(os.path.join(folder, "load.txt"), 2)
     noload = held_output(times, currents, vrefs, 0.0)
-    if abs(noload - TARGET_V) > RUNNING_BAND_V:
-        raise MeasureError(f"output without load is {noload:.4g} V, not the running state")
     source = abs(held_output(times, currents, vrefs, SOURCE_A) - noload) * 1e3
     sink = abs(held_output(times, currents, vrefs, SINK_A) - noload) * 1e3
+    regulation = max(source, sink)
+    # An output that is not running even without load would move little
+    # under it, so its regulation is at least its distance from 1.200 V.
+    if abs(noload - TARGET_V) > RUNNING_BAND_V:
+        regulation = max(regulation, abs(noload - TARGET_V) * 1e3)
     return {
         "source_mv": source,
         "sink_mv": sink,
-        "regulation_mv": max(source, sink),
+        "regulation_mv": regulation,
         "noload_v": noload,
     }
 

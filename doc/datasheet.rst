@@ -663,10 +663,10 @@ sigma is the untrimmed spread at code 8.
      - fast_hot
      - fast_cold
    * - VREF error, model against transistors (limit 2 mV)
-     - 0.020 mV
-     - 7.623 mV
      - 0.021 mV
-     - 0.025 mV
+     - 0.021 mV
+     - 0.023 mV
+     - 0.027 mV
    * - trimmed coefficient, mean and sigma over the model's samples
      - 11.0, 3.9 ppm/C
      - 11.1, 3.5 ppm/C
@@ -710,12 +710,10 @@ model's present 11.0, 3.9, 18.8 and 28.3 ppm/C. Over 10,000 model samples (``mak
 percentile at typical is 19.3 ppm/C and the largest value 39.3 ppm/C. The
 model's noise reads within 2% of the transistors' at every corner, and its
 untrimmed sigma about 9% high, whose cause was not found, so the transistor
-figures are the ones judged. No transistor sigma is run at fast_cold. At
-slow_cold the model's comparison misses its 2 mV (7.62 mV), because the
-model bench's DC temperature sweep of the whole circuit lost its state at
--32.5 C and came back two codes low; the model itself agrees with the
-``tc`` bench there (10.27 against 10.0 ppm/C). This is open in
-``signoff/pending``.
+figures are the ones judged. No transistor sigma is run at fast_cold. The
+model's output agrees with the transistors' within 0.021 to 0.027 mV over
+temperature at the four corners (``signoff sim signoff/pawref.toml model``,
+extracted core, each temperature from its own power-up).
 
 4. Typical performance curves
 =============================

@@ -1111,6 +1111,16 @@ Each failure met so far is listed with its cause and fix.
     row (``doc/attempts.rst``).
 50. **KLU changed the low-frequency AC figures** (section 12.3), so only
     the operating-point and transient benches use it.
+51. **The model's whole-circuit sweep lost its state.** With the pin stages
+    and the class-AB buffer, the DC temperature sweep of ``whole.sp`` fell
+    to 0.14 V at -32.5 C at slow_cold (ngspice restarts a DC sweep point
+    from junction values once Newton from the last point fails) and came
+    back two trim codes low, so ``model_agreement`` read 7.62 mV. Operating
+    points from the nodesets of the nearest temperature fell to the
+    unpowered state at 95 C and above. Each of the 12 temperatures is now
+    the end of its own 40 us power-up, as in ``tc``: 0.021 to 0.027 mV at
+    the four corners (``signoff sim signoff/pawref.toml model``, extracted
+    core). Power-up steps of 0.2 us stopped one temperature at typical.
 
 10. CPU time
 ============
@@ -1273,8 +1283,9 @@ device lines into ``devices.inc``. The table lists the blocks.
        powered up as the benches do
      - core and switch noise at the tree's output
    * - ``whole_state``, ``whole``
-     - the whole circuit with 10 pF, the 16-code search of the benches, then
-       .noise and DC temperature sweeps from nodesets of its own state
+     - the whole circuit with 10 pF, the trim search of the benches, .noise
+       from nodesets of its own state, then the output at the 12
+       temperatures of ``tc``, each from its own power-up
      - nothing (the comparison)
 
 The first current comes from the diodes and units alone (ideal pair and
@@ -1314,9 +1325,9 @@ width and length terms and the start-up are left out.
 11.2 Model against transistors
 ------------------------------
 
-The figures below come from the ``model`` bench in the CI run of section 10,
-one run a corner on the extracted core with the start-up, trim tree and
-buffer as schematics. The error
+The figures below come from ``signoff sim signoff/pawref.toml model`` on the
+present circuit, one run a corner on the extracted core with the start-up,
+pins, trim tree and buffer as schematics. The error
 is the largest difference over the 12 temperatures at the code that the
 transistors' own search chose. The ``tc`` figures are the model's own, over
 its 1000 samples, each trimmed at 27 C and 3.3 V. The transistor noise is
@@ -1332,40 +1343,40 @@ deck.
      - fast_hot
      - fast_cold
    * - ``vref_error_mv``, limit 2 mV
-     - 0.026
+     - 0.021
+     - 0.021
      - 0.023
-     - 0.024
-     - 0.022
+     - 0.027
    * - ``tc_mean_ppm``
-     - 11.2
-     - 11.2
-     - 11.3
-     - 11.2
+     - 11.0
+     - 11.1
+     - 10.6
+     - 10.7
    * - ``tc_sigma_ppm``
-     - 3.7
+     - 3.9
      - 3.5
-     - 3.7
-     - 3.6
+     - 4.1
+     - 3.8
    * - ``tc_p95_ppm``, stretch limit 80 ppm/C
-     - 18.4
-     - 17.8
-     - 18.3
+     - 18.8
      - 17.7
+     - 19.5
+     - 18.3
    * - ``tc_max_ppm``
-     - 27.5
-     - 30.0
-     - 27.2
+     - 28.3
      - 30.5
+     - 29.5
+     - 31.9
    * - box coefficient, model and transistors (ppm/C)
-     - 7.18, 7.23
-     - 10.14, 10.18
-     - 7.13, 7.18
-     - 10.22, 10.25
+     - 7.26, 7.28
+     - 10.27, 10.21
+     - 7.23, 7.25
+     - 8.88, 8.84
    * - noise, model and transistors (uVrms)
-     - 70.7, 66.0
-     - 61.4, 60.1
-     - 75.1, 74.1
-     - 61.2, 59.7
+     - 66.5, 65.8
+     - 60.1, 59.3
+     - 75.0, 74.2
+     - 60.1, 58.8
    * - untrimmed sigma at code 8, model (mV)
      - 6.30
      - 6.29
@@ -1373,24 +1384,25 @@ deck.
      - 6.31
    * - chosen code, model and transistors
      - 8, 8
-     - 7, 7
+     - 6, 6
      - 9, 9
-     - 7, 7
+     - 6, 6
    * - CPU time of the bench
-     - 145 s
-     - 149 s
-     - 150 s
-     - 164 s
+     - 272 s
+     - 259 s
+     - 280 s
+     - 282 s
 
 Before the strings block, with Rk taken as units times the output current,
 the model read 0.09 to 0.11 mV high at every corner and temperature,
 because the shunt along kR leaves Q3 with 366 ppm less than the output
 current at typical (``m_typical``, ``strings`` run). The model's noise reads
-1.3 to 7% above the transistors' from the same deck (1.2 to 2.6% before
-the cascodes were doubled), and that difference has not been run down.
+1.0 to 2.3% above the transistors' from the same deck (1.3 to 7% on the
+earlier circuit), and that difference has not been run down.
 
-Of the CPU time, the blocks take 57 to 70 s (the core's noise power-up
-about 26 s and each pair run about 10 s) and the whole circuit 83 to 92 s.
+Of the CPU time, the blocks take 49 to 54 s (the core's noise power-up
+about 26 s and each pair run about 10 s) and the whole circuit 205 to 229 s,
+most of it the 12 power-ups of failure 51 in section 9.
 
 11.3 Records
 ------------
@@ -1641,8 +1653,14 @@ so the operating-point and transient benches use it. It changes the
 low-frequency AC results: ``core_loop``'s DC return ratio was 2471 against
 1970 and ``psrr``'s DC rejection 59.3 against 56.4 dB at typical, with the
 same phase margin and 10 kHz rejection. The AC benches and ``noise`` (which
-KLU breaks) therefore keep the default solver, and so do ``trim`` and
-``trim_search``, whose mismatch samples were recorded with it.
+KLU breaks) therefore keep the default solver. ``trim`` and
+``trim_search`` use KLU too: their figures moved by at most 14 uV over all
+their runs and samples (``signoff sim signoff/pawref.toml trim
+trim_search``, against the CI run of the class-AB circuit), and a
+``trim_search`` run took 30 s against 45 s. The model's whole circuit takes
+KLU after its noise analysis; its search keeps the default solver, because
+KLU's gmin stepping at the search's first operating point prints a singular
+matrix warning, which the model's run treats as a failure.
 
 12.4 Class-AB output stage
 --------------------------

@@ -401,14 +401,17 @@ the patched copy at typical (``signoff sim signoff/pawref.toml model
 ``vref_error_mv`` 90.6 mV against the limit of 2 mV, ``model_code`` 0
 against 8 and ``tc_p95_ppm`` 127.4 ppm/C. The clean model gives 0.024 mV
 at typical (design notes, section 11.2). The fault reruns the ``model``
-bench at the four corners, about 125 s of CPU time each.
+bench at the four corners, about 270 s of CPU time each.
 
 The fault ``buffer_output_pmos_fixed_bias`` labels the gate of the output
 PMOS MPO ``vp1``, the gate of its replica, instead of ``xp``, which the
 class-AB control drives. MPO then idles as a fixed mirror of about 5 uA, so
-every no-load row holds and only a sourced load shows the slip. It is a
-patch to ``xschem/pawref_buffer.sch`` and must fail ``load_regulation`` on
-the short ``load`` bench.
+the no-load rows hold at typical and only a sourced load shows the slip. It
+is a patch to ``xschem/pawref_buffer.sch`` and must fail ``load_regulation``
+on the short ``load`` bench. At slow_cold the faulted output sits at 1.0 V
+even without load; ``load`` then reports a regulation of at least the
+output's distance from 1.200 V (1852 mV there), where it first refused to
+measure and so gave no value.
 
 The fault ``pins_trim3_no_pullup`` leaves out the default pull-up MU on
 TRIM[3], so an open TRIM[3] selects code 0 instead of code 8, about 33 mV

@@ -362,14 +362,9 @@ def read_code(folder):
 
 
 def read_whole(folder):
-    """The whole circuit at the 12 temperatures, from one or two sweeps."""
-    table = {}
-    for name in ("sweep_down", "sweep_up"):
-        path = os.path.join(folder, name)
-        if os.path.isfile(path):
-            temperatures, (vrefs,) = read_table(path, 1)
-            for temperature, vref in zip(temperatures, vrefs):
-                table[round(float(temperature), 3)] = vref
+    """The whole circuit at the 12 temperatures, each from its own power-up."""
+    temperatures, (vrefs,) = read_table(os.path.join(folder, "temperatures.txt"), 1)
+    table = {round(float(temperature), 3): vref for temperature, vref in zip(temperatures, vrefs)}
     missing = [celsius for celsius in TEMPERATURES if float(celsius) not in table]
     if missing:
         raise SimulationError(f"{folder}: no whole-circuit output at {missing} C")

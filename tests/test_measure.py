@@ -480,7 +480,16 @@ def test_load_sink_worse_and_moves_by_magnitude():
     assert figures["regulation_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("case", ["load_short", "load_wrong_sign", "load_dead", "load_garbled", "no_such_case"])
+def test_load_dead_fails_by_its_distance_from_the_target():
+    # the output sits at 0.02 V and falls 10 mV under the 1 mA source load
+    code, figures = run("load", "load_dead")
+    assert code == 0
+    assert figures["noload_v"] == pytest.approx(0.02, abs=1e-9)
+    assert figures["source_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["regulation_mv"] == pytest.approx(1180.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["load_short", "load_wrong_sign", "load_garbled", "no_such_case"])
 def test_load_refuses(case):
     code, figures = run("load", case)
     assert code != 0 and not figures

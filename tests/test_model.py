@@ -364,7 +364,7 @@ def test_negative_noise_fails(tmp_path):
 
 def test_whole_circuit_needs_12_temperatures(tmp_path):
     folder = str(tmp_path)
-    np.savetxt(os.path.join(folder, "sweep_up"), np.column_stack([TEMPERATURES[:11], np.full(11, 1.2)]))
+    np.savetxt(os.path.join(folder, "temperatures.txt"), np.column_stack([TEMPERATURES[:11], np.full(11, 1.2)]))
     freqs = np.logspace(1, 5, 81)
     np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
     open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")
@@ -372,12 +372,11 @@ def test_whole_circuit_needs_12_temperatures(tmp_path):
         blocks.read_whole(folder)
 
 
-def test_whole_circuit_from_two_sweeps(tmp_path):
+def test_whole_circuit_in_the_order_of_the_temperatures(tmp_path):
+    # written from hot to cold, read back on the rising temperature grid
     folder = str(tmp_path)
-    grid = np.arange(-40, 125.1, 7.5)
-    down, up = grid[grid <= 20][::-1], grid[grid > 20]
-    np.savetxt(os.path.join(folder, "sweep_down"), np.column_stack([down, 1.2 + 1e-5 * down]))
-    np.savetxt(os.path.join(folder, "sweep_up"), np.column_stack([up, 1.2 + 1e-5 * up]))
+    down = TEMPERATURES[::-1]
+    np.savetxt(os.path.join(folder, "temperatures.txt"), np.column_stack([down, 1.2 + 1e-5 * down]))
     freqs = np.logspace(1, 5, 81)
     np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
     open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")

@@ -17,7 +17,6 @@ Cload vref 0 10p
 
 .control
 set num_threads=1
-set corner_temp = $temp
 alter vcode dc=$&code
 
 * The noise analysis comes first, because it fails after another analysis
@@ -29,26 +28,17 @@ setplot previous
 wrdata noise.txt onoise_spectrum
 alter vsupply ac=0
 
-* DC temperature sweeps outward from the corner on a 7.5 C grid, which holds
-* the 15 C grid of benches/temperature.ngs. Each starts within 7.5 C of the
-* nodesets, because larger steps fall back on gmin stepping at the cold end.
-let start_down = -40 + 7.5 * floor(($corner_temp + 40) / 7.5 + 1e-9)
-let start_up = start_down + 7.5
-set start_down = "$&start_down"
-set start_up = "$&start_up"
-if $start_down lt -39.99
-  dc temp -40 125 7.5
-  wrdata sweep_up v(vref)
-else
-  if $start_up gt 124.99
-    dc temp 125 -40 -7.5
-    wrdata sweep_down v(vref)
-  else
-    dc temp $start_down -40 -7.5
-    wrdata sweep_down v(vref)
-    dc temp $start_up 125 7.5
-    wrdata sweep_up v(vref)
-  end
-end
+* The output at the 12 temperatures of benches/temperature.ngs, each the end
+* of its own 40 us power-up as in benches/search.ngs. A DC temperature sweep
+* from the nodesets lost the running state at slow_cold near -32 C with the
+* pin stages and the class-AB buffer, and came back two trim codes low, and
+* an operating point from the nodesets of the nearest temperature fell to the
+* unpowered state at 95 C and above. KLU, as in benches/tc.sp, comes after
+* the noise analysis, which it breaks.
+option klu
+optran 0 0 0 0.07u 40u 0
+set probe = "v(vref)"
+set temperature_file = temperatures.txt
+source benches/temperature.ngs
 .endc
 .end

@@ -78,7 +78,7 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | startup_current | 0.5 uA or less | 0.222 uA | 0.208 uA | 0.216 uA | 0.395 uA | `startup` |
 | phase_margin | 50 degrees or more | 100.8 deg | 103.0 deg | 96.0 deg | 105.2 deg | `loop` |
 | supply_current | 90 uA or less | 43.2 uA | - | - | - | `supply` |
-| model_agreement | 2 mV or less | 0.020 mV | 7.62 mV, missed | 0.021 mV | 0.025 mV | `model` |
+| model_agreement | 2 mV or less | 0.021 mV | 0.021 mV | 0.023 mV | 0.027 mV | `model` |
 | tc_p95 (stretch) | 80 ppm/C or less | 18.8 ppm/C | 17.7 ppm/C | 19.5 ppm/C | 18.3 ppm/C | `model` |
 | vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1997 V | 1.1980 V | 1.1998 V | 1.1980 V | `trim` |
 | trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.58 to 10.83 | 5.05 to 13.47 | - | `trim_search` |
