@@ -431,8 +431,9 @@ than CI: 30 at sf MOS and 30 at fs MOS with typical passives
 (``benches/samples.toml``, 27 C and 3.3 V), and 300 at typical. Every
 sample gives its figures, including the four that stopped before the
 power-up steps were shortened (failure 34). The figures below are from one
-run on the extracted core with the present 0.07 us steps (4575 s of wall
-time on seven cores shared with other runs).
+run on the present circuit, extracted core, with the search from the taps
+and KLU (``make trim-records RECORD_JOBS=8``, 2151 s of wall time and 238
+CPU minutes beside two other simulations).
 
 .. list-table::
    :header-rows: 1
@@ -446,20 +447,20 @@ time on seven cores shared with other runs).
      - 30 of 30
      - 300 of 300
    * - trimmed output, lowest to highest
-     - 1.1979 to 1.2020 V
-     - 1.1980 to 1.2020 V
      - 1.1980 to 1.2021 V
+     - 1.1981 to 1.2020 V
+     - 1.1979 to 1.2021 V
    * - codes chosen
      - 5 to 10
      - 5 to 10
      - 4 to 12
    * - ideal code, mean and sigma
-     - 8.33, 1.40
-     - 8.37, 1.40
-     - 8.06, 1.47
+     - 8.26, 1.39
+     - 8.30, 1.39
+     - 8.03, 1.47
    * - untrimmed sigma at code 8
-     - 5.77 mV
-     - 5.75 mV
+     - 5.73 mV
+     - 5.72 mV
      - 6.03 mV
 
 Temperature coefficient over mismatch
@@ -1162,8 +1163,9 @@ operating point's steps shortened, which each add a few percent.
    * - ``core``
      - 235 s (``signoff/pawref_core.toml``)
    * - ``model``
-     - 125 s (124 to 140 s over the four corners run alone, section 11.2;
-       262 to 295 s before the model was built from blocks alone)
+     - 272 s (259 to 282 s over the four corners, four runs at a time,
+       section 11.2; 125 s with the DC temperature sweep that failure 51
+       replaced)
 
 The trim search, which every bench that needs the trimmed code repeats,
 took most of CI: a transient through all 16 codes, 5 us each after a 40 us
@@ -1178,7 +1180,10 @@ change, the transient sweep read 20 to 47 uV low. The operating point at
 code 8 gives 1.19974 V at typical, which the new search gives and the
 transient sweep, 5 us after the step from code 7, missed by 49 uV. The
 search takes 50.6 s in place of about 90 s (``trim_search`` at typical,
-``--samples 0``, alone on the machine).
+``--samples 0``, alone on the machine). With KLU (section 12.3) a
+``trim_search`` run took 30 s and a ``trim`` run 15 s on average over all
+their CI runs, eight at a time (``signoff sim signoff/pawref.toml trim
+trim_search -j 8``), which pays for the model's power-ups.
 
 The whole ``.ci/run`` on a clean clone of the circuit before the output
 stage and pins (the drawn core, the model from blocks) ended in SIGNOFF
