@@ -911,14 +911,38 @@ that, VREF is decoupled: a capacitor of 0.47 to 2.2 uF with an ESR of
 reference's VSS, and CEXT is tied high, which switches the Miller
 capacitors out so that the external capacitor sets the dominant pole. CEXT
 high with no capacitor leaves the output unstable. With CEXT high the
-buffer charges the capacitor at power-up from its output current. The
-power-up time with the capacitor is not yet measured on the present
-circuit: ``make cext-powerup`` prints it, and its run at typical with
-0.47 uF had not finished after 12 minutes, because the bond wire rings with
-the on-chip capacitance through a run of milliseconds. At 1 mA the charge
-alone takes 0.56 ms for 0.47 uF and 2.6 ms for 2.2 uF (an estimate, not a
-simulation), so a converter on a decoupled VREF must wait a few
-milliseconds after power-up.
+buffer charges the capacitor at power-up from its output current. After a
+10 us supply ramp, VREF stays within 1% of its DC value from 46 to 55 us
+with 0.47 uF, 65 to 99 us with 1 uF and 106 to 198 us with 2.2 uF over the
+four corners, and peaks at 1.206 to 1.258 V, the highest with 0.47 uF at
+fast_cold (``make cext-powerup``, extracted core, code 8, with 0.1 Ohm of
+wire and 0.1 Ohm of ESR; the wire's 1 nH is left out of this run, design
+notes failure 52). A converter on a decoupled VREF should therefore wait
+about 0.2 ms after the supply is up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - External capacitor
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - 0.47 uF, settling to 1% / peak
+     - 50 us / 1.231 V
+     - 54 us / 1.226 V
+     - 55 us / 1.231 V
+     - 46 us / 1.258 V
+   * - 1 uF, settling to 1% / peak
+     - 81 us / 1.218 V
+     - 99 us / 1.217 V
+     - 79 us / 1.216 V
+     - 65 us / 1.232 V
+   * - 2.2 uF, settling to 1% / peak
+     - 144 us / 1.210 V
+     - 198 us / 1.211 V
+     - 122 us / 1.207 V
+     - 106 us / 1.219 V
 
 8.2 Supply and decoupling
 -------------------------

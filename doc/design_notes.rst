@@ -1122,6 +1122,18 @@ Each failure met so far is listed with its cause and fix.
     the end of its own 40 us power-up, as in ``tc``: 0.021 to 0.027 mV at
     the four corners (``signoff sim signoff/pawref.toml model``, extracted
     core). Power-up steps of 0.2 us stopped one temperature at typical.
+52. **The power-up into the external capacitor never finished.** The
+    bond wire's 1 nH rang with the 10 pF on VREF at 1.6 GHz with a Q of
+    100, which held the steps of a run of milliseconds to fractions of a
+    nanosecond (over 12 minutes at typical with 0.47 uF). Its DC reference,
+    an operating point with CEXT high and the wire open, came out at 1.02 V,
+    because the loop with CEXT high is unstable without the capacitor, and
+    1 us steps stopped the HBT model 1.2 us into the supply ramp. The bench
+    (``benches/notes/cext_powerup.sp``) now leaves the inductance out, takes
+    its DC reference with CEXT open, and holds the steps to 0.1 us. ``make
+    cext-powerup RECORD_JOBS=8`` then ran its 12 runs in 874 s of wall time
+    (77 CPU minutes): VREF settles within 1% in 46 to 198 us after the
+    supply ramp, and peaks at 1.206 to 1.258 V (datasheet, section 8.1).
 
 10. CPU time
 ============
@@ -1200,11 +1212,29 @@ sources but for documents and ``signoff/pending``) took 2067 s of wall time
 with 191 CPU minutes, of which the spec phase took 1486 s, while one stray
 design run shared the machine. It ended in SIGNOFF PASS for
 ``signoff/pawref_core.toml`` and SIGNOFF FAIL for ``signoff/pawref.toml``:
-``model_agreement`` missed at slow_cold (7.62 mV), which also left the fault
-``model_q3_density`` nothing to catch, and the fault
-``buffer_output_pmos_fixed_bias`` gave no value at slow_cold. All three
-are listed in ``signoff/pending``, so the present sources are expected to
-end in SIGNOFF OPEN, which no run has yet shown.
+``model_agreement`` missed at slow_cold (7.62 mV, failure 51), which also
+left the fault ``model_q3_density`` nothing to catch, and the fault
+``buffer_output_pmos_fixed_bias`` gave no value at slow_cold.
+
+With those mended, ``.ci/run`` on a clean clone, alone on the machine,
+ended in SIGNOFF OPEN for ``signoff/pawref.toml`` (spec 29 of 30, with
+``trim_midlevel`` pending; faults 5 of 5) and SIGNOFF PASS for
+``signoff/pawref_core.toml``, after 3438 s of wall time with 249 CPU
+minutes. It misses both of CI's aims, 30 minutes and 200 CPU minutes, and
+that is open in ``signoff/pending`` (``ci_time``). The spec phase took
+1595 s and is bound by CPU: its runs add up to about 220 minutes on eight
+cores, led by ``trim_search`` (60 runs, 45 s each), ``ramp`` (463 s a
+run), ``model`` (427 s a run), ``tc`` (389 s a run) and ``core`` (406 s a
+run). The fault phase took 1802 s, because signoff runs the four corners
+of the fault ``model_q3_density`` one after another, each a whole
+``model`` run of about 6.7 minutes, whose 12 whole-circuit power-ups
+(failure 51) take three quarters. In this run a ``model`` run took 406 to
+446 CPU-s against 259 to 282 CPU-s with four runs at a time, and the
+other benches stretch alike with eight runs at a time. The ways open are
+a whole-circuit comparison that needs fewer power-ups (at slow_cold,
+operating points from the nodesets of the state at -40 C came within 2 uV
+of their own power-ups up to 95 C and fell to the unpowered state at 110
+and 125 C), and shorter ``ramp`` and ``tc`` runs.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
@@ -1332,7 +1362,8 @@ width and length terms and the start-up are left out.
 
 The figures below come from ``signoff sim signoff/pawref.toml model`` on the
 present circuit, one run a corner on the extracted core with the start-up,
-pins, trim tree and buffer as schematics. The error
+pins, trim tree and buffer as schematics, four runs at a time; the CI run
+of section 10 gave the same figures, with 406 to 446 CPU-s a run. The error
 is the largest difference over the 12 temperatures at the code that the
 transistors' own search chose. The ``tc`` figures are the model's own, over
 its 1000 samples, each trimmed at 27 C and 3.3 V. The transistor noise is
