@@ -1231,10 +1231,17 @@ of the fault ``model_q3_density`` one after another, each a whole
 (failure 51) take three quarters. In this run a ``model`` run took 406 to
 446 CPU-s against 259 to 282 CPU-s with four runs at a time, and the
 other benches stretch alike with eight runs at a time. The ways open are
-a whole-circuit comparison that needs fewer power-ups (at slow_cold,
-operating points from the nodesets of the state at -40 C came within 2 uV
-of their own power-ups up to 95 C and fell to the unpowered state at 110
-and 125 C), and shorter ``ramp`` and ``tc`` runs.
+a whole-circuit comparison that needs fewer power-ups, and shorter
+``ramp`` and ``tc`` runs. Operating points from the nodesets of the
+corner's state do not serve as they are: at the 12 temperatures, against
+each temperature's own power-up, they fell to the unpowered state at -40
+and -25 C at typical, at 110 and 125 C at slow_cold and at 110 C at
+fast_cold, came out 1.6 to 2.7 uV away at slow_cold and fast_cold but
+10.2 uV at fast_cold and 20 C, and 46 to 47 uV high at typical, 310 uV at
+110 C (``whole.sp`` from the CI run's folders, with the power-ups replaced
+by operating points; fast_hot fell to source stepping and was stopped).
+The even 46 uV at typical says that the DC state and the end of a 40 us
+power-up differ there, which is not yet understood.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
