@@ -1241,7 +1241,9 @@ fast_cold, came out 1.6 to 2.7 uV away at slow_cold and fast_cold but
 110 C (``whole.sp`` from the CI run's folders, with the power-ups replaced
 by operating points; fast_hot fell to source stepping and was stopped).
 The even 46 uV at typical says that the DC state and the end of a 40 us
-power-up differ there, which is not yet understood.
+power-up differ there. The power-up's state holds: at 27 C and code 8 a
+400 us power-up reads 1.199738 V at 40 us and 1.199734 V at 400 us. Which
+node holds the DC state off is not yet found.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
