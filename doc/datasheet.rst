@@ -12,10 +12,9 @@ and drives a converter's reference input bare (10 to 100 pF) or decoupled by
 an external 0.47 to 2.2 uF, sourcing 1 mA and sinking 100 uA. Its output
 noise from 10 Hz to 100 kHz is 67.7 uVrms at typical and at most
 74.9 uVrms over the corners. Its box temperature coefficient from -40 to
-125 C after a one-point trim at 27 C was 10.5 ppm/C on average over mismatch
-at typical and at most 19.7 ppm/C over 30 samples on transistors of the
-earlier circuit, while the model puts 95% of its 1000 samples below
-18.8 ppm/C (section 3.4). Open trim pins select code 8, and a trim pin
+125 C after a one-point trim at 27 C is 10.9 ppm/C on average over mismatch
+at typical and at most 20.4 ppm/C over 30 samples on transistors, while
+the model puts 95% of its 1000 samples below 18.8 ppm/C (section 3.4). Open trim pins select code 8, and a trim pin
 held between the rails leaves the output within 0.2 mV of the trim range.
 
 The core is an equal-VGS three-diode bandgap. An NMOS pair with equal
@@ -287,8 +286,8 @@ from the model.
        with 22, 47 and 100 pF at typical and fast_hot (section 8.1)
      - extracted
 
-The plots, notes, loads and ``make tc-mismatch`` runs were made on the
-earlier circuit, with the class-A buffer and without the pin stages, and
+The plots, notes and loads runs were made on the earlier circuit, with
+the class-A buffer and without the pin stages, and
 have not been repeated. Their figures are marked where they appear. The
 pin table of section 2 comes from ``make notes`` on the present pin cell.
 
@@ -363,12 +362,12 @@ project's own where marked.
    * - Temperature coefficient over mismatch
      - box method, -40 to 125 C, 30 samples at typical, each at its code
        chosen at 27 C and 3.3 V (mean and largest; 95th percentile
-       16.1 ppm/C)
+       18.1 ppm/C)
      -
-     - 10.5 ppm/C
-     - 19.7 ppm/C
+     - 10.9 ppm/C
+     - 20.4 ppm/C
      -
-     - ``make tc-mismatch``, extracted, earlier circuit
+     - ``make tc-mismatch``, extracted
    * - Temperature coefficient over mismatch
      - as above, 1000 model samples at typical (mean and largest; 95th
        percentile 18.8 ppm/C)
@@ -704,12 +703,12 @@ sigma is the untrimmed spread at code 8.
      - 6, 6
 
 On transistors, the 30 samples of ``make tc-mismatch`` at typical give a
-mean of 10.5 ppm/C, a sigma of 3.2 ppm/C, a 95th percentile of 16.1 ppm/C
-and a largest value of 19.7 ppm/C on the earlier circuit, beside the
-model's present 11.0, 3.9, 18.8 and 28.3 ppm/C. Over 10,000 model samples (``make model-trim``) the 95th
+mean of 10.9 ppm/C, a sigma of 3.7 ppm/C, a 95th percentile of 18.1 ppm/C
+and a largest value of 20.4 ppm/C, beside the model's 11.0, 3.9, 18.8 and
+28.3 ppm/C. Over 10,000 model samples (``make model-trim``) the 95th
 percentile at typical is 19.3 ppm/C and the largest value 39.3 ppm/C. The
-model's noise reads within 2% of the transistors' at every corner, and its
-untrimmed sigma about 9% high, whose cause was not found, so the transistor
+model's noise reads within 2.3% of the transistors' at every corner, and
+its untrimmed sigma about 10% high (6.30 against 5.73 mV at typical), whose cause was not found, so the transistor
 figures are the ones judged. No transistor sigma is run at fast_cold. The
 model's output agrees with the transistors' within 0.021 to 0.027 mV over
 temperature at the four corners (``signoff sim signoff/pawref.toml model``,

@@ -467,9 +467,9 @@ Temperature coefficient over mismatch
 -------------------------------------
 
 ``make tc-mismatch`` runs ``tc`` on the 30 fixed-seed samples at typical,
-each at its own code chosen at 27 C and 3.3 V, on the extracted core with
-the present 0.07 us operating point steps (1684 s of wall time on seven
-cores shared with other runs). The spread is
+each at its own code chosen at 27 C and 3.3 V, on the extracted core of
+the present circuit (``make tc-mismatch RECORD_JOBS=8``, 1261 s of wall
+time and 161 CPU minutes, alone on the machine). The spread is
 set below beside the model's, over its 1000 samples in the ``model`` bench
 of the CI run (section 10).
 
@@ -480,17 +480,17 @@ of the CI run (section 10).
      - transistors, 30 samples
      - model, 1000 samples
    * - mean
-     - 10.5 ppm/C
-     - 11.2 ppm/C
+     - 10.9 ppm/C
+     - 11.0 ppm/C
    * - sigma
-     - 3.2 ppm/C
      - 3.7 ppm/C
+     - 3.9 ppm/C
    * - 95th percentile
-     - 16.1 ppm/C
-     - 18.4 ppm/C
+     - 18.1 ppm/C
+     - 18.8 ppm/C
    * - largest
-     - 19.7 ppm/C (sample 1)
-     - 27.5 ppm/C
+     - 20.4 ppm/C (sample 1)
+     - 28.3 ppm/C
 
 The model's 10,000 samples of ``make model-trim`` give a 95th percentile of
 19.3 ppm/C and a largest value of 39.3 ppm/C at typical (section 11.3). The
