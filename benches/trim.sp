@@ -11,7 +11,7 @@ Cload vref 0 10p
 
 .control
 set num_threads=1
-* KLU solver: a quarter to a third less time, the same figures
+* KLU solver: a third less time, figures within 14 uV of the default solver
 option klu
 save v(vref) v(vdd) v(vdd_src)
 

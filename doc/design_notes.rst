@@ -1134,6 +1134,12 @@ Each failure met so far is listed with its cause and fix.
     cext-powerup RECORD_JOBS=8`` then ran its 12 runs in 874 s of wall time
     (77 CPU minutes): VREF settles within 1% in 46 to 198 us after the
     supply ramp, and peaks at 1.206 to 1.258 V (datasheet, section 8.1).
+53. **A faulted load run gave no value.** With the output PMOS on a fixed
+    bias, the output at slow_cold sat at 1.0 V even without load, and the
+    ``load`` measurement refused it as not running, so the planted fault
+    counted as not caught there. A dead output now fails regulation by at
+    least its distance from 1.200 V (1852 mV in that run), with a test case
+    (``load_dead``).
 
 10. CPU time
 ============

@@ -32,8 +32,8 @@ alter vsupply ac=0
 * of its own 40 us power-up as in benches/search.ngs. A DC temperature sweep
 * from the nodesets lost the running state at slow_cold near -32 C with the
 * pin stages and the class-AB buffer, and came back two trim codes low, and
-* an operating point from the nodesets of the nearest temperature fell to the
-* unpowered state at 95 C and above. KLU, as in benches/tc.sp, comes after
+* operating points from the nodesets of the corner's state fell to the
+* unpowered state at some temperatures at three of the four corners. KLU, as in benches/tc.sp, comes after
 * the noise analysis, which it breaks.
 option klu
 optran 0 0 0 0.07u 40u 0
