@@ -190,24 +190,23 @@ build/notes/tc_mismatch.txt: benches/tc.sp benches/measure.py benches/notes/tc_s
 	mv $@.part $@
 	@cat $@
 
-# The trim search on every mismatch sample: 30 at each skewed process with
-# typical passives (benches/samples.toml) and 300 at typical. Every sample
-# must give its figures.
+# The trim search on every mismatch sample, with the operating point after
+# it (trim_state of benches/samples.toml): 30 at each skewed process with
+# typical passives and 300 at typical. Every sample must give its figures.
 TRIM_RECORDS := sf_typical:30 fs_typical:30 typical:300
 
 trim-records: build/notes/trim_records.txt
 
-build/notes/trim_records.txt: benches/trim_search.sp benches/search.ngs benches/sweep.ngs benches/samples.toml \
+build/notes/trim_records.txt: benches/trim_state.sp benches/search.ngs benches/sweep.ngs benches/samples.toml \
                               benches/notes/trim_spread.py netlist pex
 	@mkdir -p $(@D)
 	@rm -f $@ $@.part
 	@start=$$(date +%s); status=0; \
 	for record in $(TRIM_RECORDS); do \
 	    corner=$${record%%:*}; samples=$${record#*:}; run=build/signoff/trim_records.$$corner; \
-	    config=$(CONFIG); [ $$corner = typical ] || config=benches/samples.toml; \
-	    signoff sim $$config trim_search --corner $$corner --samples $$samples -j $(RECORD_JOBS) \
+	    signoff sim benches/samples.toml trim_state --corner $$corner --samples $$samples -j $(RECORD_JOBS) \
 	        --out $$run > build/notes/trim_records.$$corner.log 2>&1 || status=1; \
-	    python3 benches/notes/trim_spread.py $$run/spec/trim_search $$corner $$samples >> $@.part || status=1; \
+	    python3 benches/notes/trim_spread.py $$run/spec/trim_state $$corner $$samples >> $@.part || status=1; \
 	done; \
 	echo "wall_s = $$(( $$(date +%s) - start ))" >> $@.part; \
 	[ $$status -eq 0 ] || { cat $@.part; exit 1; }; \

@@ -21,6 +21,10 @@ set num_threads=1
 * KLU solver: a quarter to a third less time, the same figures
 option klu
 save v(vref) v(vdd) v(vdd_src) v(xdut.xblocks.vtrim)
+
+* Each temperature is its own power-up, which the measurement checks for the
+* running state, so no state at the corner
+set search_only
 source benches/search.ngs
 
 * The selected tap reaches the buffer through the trim tree, which carries

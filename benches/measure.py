@@ -14,8 +14,11 @@ BAND = 0.01
 # Least supply current of a running reference, the startup row's core bound
 RUNNING_A = 12e-6
 
-# A running reference lies within this of 1.200 V at any code and corner
+# A running reference lies within this of 1.200 V at any code and corner,
+# and its tap within this of 1.200 V over the buffer's gain
 RUNNING_BAND_V = 0.1
+# the buffer's closed-loop gain of the specification, from the tap to VREF
+BUFFER_GAIN = 23 / 20
 
 # Supply dip of benches/brownout.sp: the falling edge starts at 5 us, the
 # supply sits at 1.0 V from 6 us to 26 us and is back at 27 us
@@ -425,19 +428,22 @@ def read_state(path):
     return value
 
 
-def search(folder):
+def search(folder, state=True):
+    """Code chosen from the search; with state, the corner's operating point
+    must be the running one too."""
     codes, (vrefs,) = read_columns(os.path.join(folder, "search.txt"), 1)
     check_codes(codes, vrefs)
     code = choose_code(vrefs)
     used = read_code(os.path.join(folder, "code.txt"))
     if used != code:
         raise MeasureError(f"deck used code {used}, the search gives {code}")
-    read_state(os.path.join(folder, "state.txt"))
+    if state:
+        read_state(os.path.join(folder, "state.txt"))
     return code, vrefs
 
 
-def bench_trim_search(folder):
-    code, vrefs = search(folder)
+def bench_trim_search(folder, state=False):
+    code, vrefs = search(folder, state)
     return {
         "vref_v": float(vrefs[code]),
         "code": code,
@@ -446,8 +452,12 @@ def bench_trim_search(folder):
     }
 
 
+def bench_trim_state(folder):
+    return bench_trim_search(folder, state=True)
+
+
 def bench_trim(folder):
-    figures = bench_trim_search(folder)
+    figures = bench_trim_search(folder, state=True)
     codes, (corner,) = read_columns(os.path.join(folder, "corner.txt"), 1)
     check_codes(codes, corner)
     step_max, step_min = steps_mv(corner)
@@ -457,8 +467,12 @@ def bench_trim(folder):
 
 
 def bench_tc(folder):
-    search(folder)
+    search(folder, state=False)
     temps, (vrefs,) = read_columns(os.path.join(folder, "tc.txt"), 1)
+    dead = np.abs(np.asarray(vrefs) - TARGET_V) > RUNNING_BAND_V
+    if np.any(dead):
+        raise MeasureError(f"power-up at {temps[np.argmax(dead)]:g} C gives {vrefs[np.argmax(dead)]:.4g} V, "
+                           "not the running state")
     return {
         "box_ppm": box_ppm(temps, vrefs),
         "vref_min_v": float(np.min(vrefs)),
@@ -570,8 +584,12 @@ def bench_loop(folder):
 
 
 def bench_core(folder):
-    code, _ = search(folder)
+    code, _ = search(folder, state=False)
     temps, (tap,) = read_columns(os.path.join(folder, "core.txt"), 1)
+    dead = np.abs(np.asarray(tap) - TARGET_V / BUFFER_GAIN) > RUNNING_BAND_V
+    if np.any(dead):
+        raise MeasureError(f"power-up at {temps[np.argmax(dead)]:g} C gives a tap of {tap[np.argmax(dead)]:.4g} V, "
+                           "not the running state")
     return {
         "box_ppm": box_ppm(temps, tap),
         "vcore_min_v": float(np.min(tap)),
@@ -733,6 +751,7 @@ def bench_trim_midlevel(folder):
 BENCHES = {
     "trim": bench_trim,
     "trim_search": bench_trim_search,
+    "trim_state": bench_trim_state,
     "tc": bench_tc,
     "core": bench_core,
     "noise": bench_noise,

@@ -29,6 +29,14 @@ alter @vsupply[pwl] = [ 0 0 10u $corner_vdd ]
 tran 0.1u 110u 0 0.1u
 wrdata ramp_10us.txt v(vref)
 
+* On the 1 ms ramp a relative tolerance of 1e-3 instead of the 1e-4 of
+* benches/stimulus.inc. At fast_cold and code 6 the input stage of the low
+* TRIM[3] pin chatters by about 0.3 mV at VDD through the last 0.4 ms, and
+* at 1e-4 Newton took 16 iterations a time point: the run took 764 s,
+* against 119 s with code 8 and 403 s at 1e-3. The figures of this ramp,
+* its peak, its settling into a 1% band and its final output, moved by at
+* most 0.1 uV at every corner.
+option reltol=1e-3
 alter @vsupply[pwl] = [ 0 0 1m $corner_vdd ]
 tran 1u 1.1m 0 0.5u
 wrdata ramp_1ms.txt v(vref)

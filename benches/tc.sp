@@ -14,6 +14,10 @@ set num_threads=1
 * KLU solver: a quarter to a third less time, the same figures
 option klu
 save v(vref) v(vdd) v(vdd_src)
+
+* Each temperature is its own power-up, which the measurement checks for the
+* running state, so no state at the corner
+set search_only
 source benches/search.ngs
 
 set probe = "v(vref)"

@@ -426,14 +426,18 @@ The untrimmed sigma was 6.42 mV before the cascodes were doubled (section
 Trim search records
 -------------------
 
-``make trim-records`` runs ``trim_search`` alone on more mismatch samples
+``make trim-records`` runs the trim search alone on more mismatch samples
 than CI: 30 at sf MOS and 30 at fs MOS with typical passives
-(``benches/samples.toml``, 27 C and 3.3 V), and 300 at typical. Every
-sample gives its figures, including the four that stopped before the
-power-up steps were shortened (failure 34). The figures below are from one
-run on the present circuit, extracted core, with the search from the taps
-and KLU (``make trim-records RECORD_JOBS=8``, 2151 s of wall time and 238
-CPU minutes beside two other simulations).
+(``benches/samples.toml``, 27 C and 3.3 V), and 300 at typical, each with
+the transient operating point after the search (``trim_state``, the
+search of ``trim_search`` with the state at the corner, which
+``trim_search`` no longer takes; section 10). Every sample gives its
+figures, including the four that stopped before the power-up steps were
+shortened (failure 34). The figures below are from one run on the present
+circuit, extracted core, with the search from the taps and KLU (``make
+trim-records RECORD_JOBS=8``, 2151 s of wall time and 238 CPU minutes
+beside two other simulations), when ``trim_search`` still took that state
+itself; ``trim_state`` runs the same deck lines.
 
 .. list-table::
    :header-rows: 1
@@ -506,10 +510,13 @@ from the unpowered operating point with a 1 us supply edge, 40 us to reach
 the running state, then each code for 5 us, sampled at the end of each code.
 It agrees with an operating point a code within 1 uV. ``trim`` takes its
 state at the corner from the same sweep there. Every other operating point
-(the state at the corner, each temperature of ``tc`` and ``core``, and the
-operating points of ``.noise`` and ``.ac``) is ngspice's transient operating
-point, a 40 us power-up with 0.07 us steps and no Newton iteration first
-(failure 34). Nothing names an inner node of a cell, so the extracted core
+(the state at the corner, each temperature of ``tc``, ``core`` and the
+model's whole circuit, and the operating points of ``.noise`` and ``.ac``)
+is ngspice's transient operating point, a 40 us power-up with 0.07 us steps
+and no Newton iteration first (failure 34). ``trim_search``, ``tc`` and
+``core`` take no state at the corner (section 10): the first's figures are
+the search's own, and each temperature of the others is its own power-up,
+which their measurements check for the running state. Nothing names an inner node of a cell, so the extracted core
 runs the same way as the schematic.
 
 Each crossing of the specification's ranges is run by ``make crossings``
@@ -1251,6 +1258,46 @@ power-up differ there. The power-up's state holds: at 27 C and code 8 a
 400 us power-up reads 1.199738 V at 40 us and 1.199734 V at 400 us. Which
 node holds the DC state off is not yet found.
 
+Five changes then cut the work, each checked against the CI run above with
+``signoff sim`` on the same figures (extracted core):
+
+- ``trim_search`` takes no state at the corner. Its two rows are figures of
+  the search at 27 C and 3.3 V and now say so (``at = {temp = 27, vdd =
+  3.3}``), which signoff needs of a deck that runs at 27 C alone. A run
+  took 23 s against about 45 s, with the same figures (slow_cold samples 1
+  and 2). The operating point after the search on every mismatch sample
+  stays in ``make trim-records`` (``trim_state``, section 5).
+- ``tc`` and ``core`` take no state at the corner either, because each of
+  their temperatures is its own power-up; their measurements now fail a
+  power-up that is not in the running state (test cases ``tc_dead_point``
+  and ``core_dead_point``). Their figures are the same at every corner.
+- ``model`` runs the whole circuit beside its block runs, which it does not
+  need, and its 12 power-ups in three decks at once, with the same figures
+  at the four corners. ``signoff sim signoff/pawref.toml tc model`` took
+  6 min 23 s of wall time and 42.7 CPU minutes for both benches at the
+  four corners; one corner's ``model`` alone took about 2.5 minutes.
+- The planted model fault reruns ``model_agreement_typical``, a copy of the
+  locked ``model_agreement`` at typical with its limit, so that its run is
+  one corner's ``model`` (90.6 mV at typical, caught) and not four in turn.
+- The 1 ms ramp of ``ramp`` runs with a relative tolerance of 1e-3. At
+  fast_cold and code 6 the input stage of the low TRIM[3] pin
+  (``xpins.sw4``) chatters by about 0.3 mV at VDD over the last 0.4 ms,
+  while the output is smooth to 0.5 uV, and at 1e-4 Newton took 16
+  iterations a time point: the run took 764 s, against 119 s with code 8.
+  An absolute tolerance of 1e-11 stopped the HBT model on the 10 us ramp,
+  and a gmin of 1e-11 did not help. At 1e-3 the four corners' figures moved
+  by at most 0.1 uV, and the fast_cold run took 424 s (``signoff sim
+  signoff/pawref.toml ramp``, 7 min 11 s of wall time and 13.7 CPU minutes
+  for the four corners). Whether the chatter is the kit's PSP model at
+  nearly zero drain voltage or the stage itself is not found.
+
+The extraction also holds 264 nets with capacitance alone, one at the
+centre of each slot of the resistor array (about 2.7 fF to the substrate
+and 0.15 to 0.43 fF to the unit's ends), which the extraction ties to
+ground through 1e15 Ohm and the shunt of section 7 discharges with a time
+constant of about 0.3 ms. Tying them through 1 GOhm instead did not speed
+the fast_cold ramp.
+
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
 ``noise`` at typical and fast_hot, two benches at a time. On the present
@@ -1335,7 +1382,9 @@ device lines into ``devices.inc``. The table lists the blocks.
    * - ``whole_state``, ``whole``
      - the whole circuit with 10 pF, the trim search of the benches, .noise
        from nodesets of its own state, then the output at the 12
-       temperatures of ``tc``, each from its own power-up
+       temperatures of ``tc``, each from its own power-up, in three
+       ``whole`` decks at once, each on every third temperature, beside
+       the block runs
      - nothing (the comparison)
 
 The first current comes from the diodes and units alone (ideal pair and

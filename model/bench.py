@@ -4,7 +4,9 @@
 
 import os
 import resource
+import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -152,14 +154,27 @@ def build_model(corner):
     return model
 
 
+def run_whole_part(corner, state_folder, part, code):
+    """One deck of the whole circuit: every WHOLE_PARTS-th temperature."""
+    folder = os.path.join(state_folder, f"part_{part}")
+    os.makedirs(folder, exist_ok=True)
+    shutil.copy(os.path.join(state_folder, "nodesets.inc"), folder)
+    blocks.write_part(folder, blocks.TEMPERATURES[part::blocks.WHOLE_PARTS], noise=part == 0)
+    blocks.run_block(folder, "whole", corner, {"code": code})
+    return folder
+
+
 def run_whole(corner):
-    """The whole circuit's own search, then its noise and temperature sweep."""
+    """The whole circuit's own search, then its noise and temperature sweep,
+    the power-ups shared among WHOLE_PARTS decks that run at once."""
     folder = block_folder(corner, "whole")
     blocks.run_block(folder, "whole_state", corner)
     code = blocks.read_code(folder)
     blocks.write_nodesets(folder, ["xdut.xblocks.xcore.q1", "xdut.xblocks.pg", "vref"])
-    blocks.run_block(folder, "whole", corner, {"code": code})
-    return code, blocks.read_whole(folder)
+    with ThreadPoolExecutor(blocks.WHOLE_PARTS) as pool:
+        parts = [pool.submit(run_whole_part, corner, folder, part, code) for part in range(blocks.WHOLE_PARTS)]
+        folders = [part.result() for part in parts]
+    return code, blocks.read_whole(folders)
 
 
 # ----------------------------------------------------------------------------
@@ -229,21 +244,22 @@ def cpu_seconds():
 
 
 def main():
+    """The whole circuit runs beside the blocks, which it does not need."""
     try:
         corner = Corner(os.environ)
         sigmas = kit.kit_sigmas(corner.pdk_root)
-        start = cpu_seconds()
-        model = build_model(corner)
-        blocks_cpu = cpu_seconds() - start
-        code, whole = run_whole(corner)
-        whole_cpu = cpu_seconds() - start - blocks_cpu
+        with ThreadPoolExecutor(1) as pool:
+            whole_run = pool.submit(run_whole, corner)
+            model = build_model(corner)
+            code, whole = whole_run.result()
         results = figures(model, code, whole, sigmas)
         write_comparison(corner.folder, model, code, whole)
     except (blocks.SimulationError, kit.KitError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    results["blocks_cpu_s"] = blocks_cpu
-    results["whole_cpu_s"] = whole_cpu
+    whole_decks = ("whole_state", "whole")
+    results["blocks_cpu_s"] = sum(cpu for name, cpu in blocks.CPU_SECONDS.items() if name not in whole_decks)
+    results["whole_cpu_s"] = sum(cpu for name, cpu in blocks.CPU_SECONDS.items() if name in whole_decks)
     results["cpu_s"] = cpu_seconds()
     for name, value in results.items():
         print(f"{name} = {value:.8g}")

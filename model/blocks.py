@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 
 import numpy as np
 
@@ -34,6 +35,11 @@ DRAIN_LOW_V = 1.0
 DRAIN_HIGH_V = 2.4
 DRAIN_SPAN_V = 0.1
 
+# The whole circuit's 12 power-ups run in this many decks at once, each on
+# every third temperature, so that the whole circuit of a corner takes
+# about as long as the model's block runs beside it.
+WHOLE_PARTS = 3
+
 # ngspice reports these when an analysis or a measurement failed
 FAILURES = re.compile(r"^\s*(Error|doAnalyses:|ERROR)|Timestep too small|singular matrix|"
                       r"could not be simulated|no such vector", re.I | re.M)
@@ -56,6 +62,11 @@ def write_spiceinit(folder, pdk_root):
         handle.write("\n".join(lines) + "\n")
 
 
+# CPU seconds of the ngspice runs so far, by deck name
+CPU_SECONDS = {}
+_CPU_LOCK = threading.Lock()
+
+
 def run_deck(folder, name, text, pdk_root):
     """Run one deck text in its own folder; any ngspice error fails the run."""
     os.makedirs(folder, exist_ok=True)
@@ -65,12 +76,16 @@ def run_deck(folder, name, text, pdk_root):
         handle.write(text)
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with _CPU_LOCK:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     with open(log, errors="replace") as handle:
         output = handle.read()
-    if result.returncode != 0:
-        raise SimulationError(f"{log}: ngspice exited with {result.returncode}")
+    if process.returncode != 0:
+        raise SimulationError(f"{log}: ngspice exited with {process.returncode}")
     failure = FAILURES.search(output)
     if failure:
         line = output[failure.start():].splitlines()[0]
@@ -361,15 +376,33 @@ def read_code(folder):
     return int(code)
 
 
-def read_whole(folder):
-    """The whole circuit at the 12 temperatures, each from its own power-up."""
-    temperatures, (vrefs,) = read_table(os.path.join(folder, "temperatures.txt"), 1)
-    table = {round(float(temperature), 3): vref for temperature, vref in zip(temperatures, vrefs)}
+def write_part(folder, temperatures, noise):
+    """part.ngs: the temperatures of one whole-circuit deck, and its noise."""
+    os.makedirs(folder, exist_ok=True)
+    lines = ["*ng_script", "* part.ngs  This run's share of the whole circuit's temperatures",
+             "set temperature_list = ( " + " ".join(f"{celsius:g}" for celsius in temperatures) + " )"]
+    if noise:
+        lines.append("set whole_noise")
+    with open(os.path.join(folder, "part.ngs"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_whole(folders):
+    """The whole circuit at the 12 temperatures, each from its own power-up,
+    from the parts' folders; the first also holds the noise."""
+    table = {}
+    for folder in folders:
+        temperatures, (vrefs,) = read_table(os.path.join(folder, "temperatures.txt"), 1)
+        for temperature, vref in zip(temperatures, vrefs):
+            key = round(float(temperature), 3)
+            if key in table:
+                raise SimulationError(f"{folder}: a second whole-circuit output at {key:g} C")
+            table[key] = vref
     missing = [celsius for celsius in TEMPERATURES if float(celsius) not in table]
     if missing:
-        raise SimulationError(f"{folder}: no whole-circuit output at {missing} C")
-    freqs, (density,) = read_density(os.path.join(folder, "noise.txt"))
-    total = read_values(os.path.join(folder, "noise_total.txt"), ["onoise_total"])["onoise_total"]
+        raise SimulationError(f"{folders[0]}: no whole-circuit output at {missing} C")
+    freqs, (density,) = read_density(os.path.join(folders[0], "noise.txt"))
+    total = read_values(os.path.join(folders[0], "noise_total.txt"), ["onoise_total"])["onoise_total"]
     return {"temperatures": np.array(TEMPERATURES, dtype=float),
             "vref": np.array([table[float(celsius)] for celsius in TEMPERATURES]),
             "noise_freqs": freqs, "noise_density": density, "noise_total": total}

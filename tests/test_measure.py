@@ -78,6 +78,25 @@ def test_trim_search_needs_no_corner_sweep():
     assert code != 0 and not figures
 
 
+def test_trim_search_takes_no_corner_state():
+    # the search's figures stand without the corner's operating point, which
+    # the trim bench still needs
+    code, figures = run("trim_search", "trim_search_no_state")
+    assert code == 0
+    assert figures["code"] == 7 and figures["vref_v"] == pytest.approx(1.199, abs=1e-6)
+    code, figures = run("trim", "trim_search_no_state")
+    assert code != 0 and not figures
+    code, figures = run("trim_state", "trim_search_no_state")
+    assert code != 0 and not figures
+
+
+def test_trim_state_figures():
+    code, figures = run("trim_state", "trim_good")
+    assert code == 0
+    assert figures == pytest.approx({"code": 7, "vref_v": 1.199, "code_ideal": 7.25,
+                                     "vref_untrimmed_v": 1.203}, abs=1e-6)
+
+
 def test_trim_search_garbled_and_missing_fail():
     for case in ("trim_garbled", "trim_wrong_code", "no_such_case"):
         code, figures = run("trim_search", case)
@@ -121,6 +140,18 @@ def test_core_tap_figures():
     assert figures["vcore_min_v"] == pytest.approx(1.038, abs=1e-6)
 
 
+def test_core_takes_no_corner_state():
+    code, figures = run("core", "core_no_state")
+    assert code == 0
+    assert figures["tap"] == 7
+
+
+def test_core_dead_power_up_fails():
+    # the last temperature's power-up stopped short of the running tap
+    code, figures = run("core", "core_dead_point")
+    assert code != 0 and not figures
+
+
 def test_core_missing_fails():
     code, figures = run("core", "tc_parabola")
     assert code != 0 and not figures
@@ -140,6 +171,18 @@ def test_tc_box():
     assert figures["vref_min_v"] == pytest.approx(bottom, abs=1e-7)
     expected = (top - bottom) / ((top + bottom) / 2 * 165) * 1e6
     assert figures["box_ppm"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_tc_takes_no_corner_state():
+    code, figures = run("tc", "tc_no_state")
+    assert code == 0
+    assert figures["vref_max_v"] == pytest.approx(1.2 - 6.25e-6, abs=1e-7)
+
+
+def test_tc_dead_power_up_fails():
+    # one temperature's power-up left in the unpowered state at -15 C
+    code, figures = run("tc", "tc_dead_point")
+    assert code != 0 and not figures
 
 
 def test_tc_needs_the_full_range():

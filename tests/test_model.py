@@ -369,7 +369,45 @@ def test_whole_circuit_needs_12_temperatures(tmp_path):
     np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
     open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")
     with pytest.raises(blocks.SimulationError):
-        blocks.read_whole(folder)
+        blocks.read_whole([folder])
+
+
+def write_whole_part(folder, temperatures, noise=True):
+    os.makedirs(folder, exist_ok=True)
+    temperatures = np.asarray(temperatures, dtype=float)
+    np.savetxt(os.path.join(folder, "temperatures.txt"), np.column_stack([temperatures, 1.2 + 1e-5 * temperatures]))
+    if noise:
+        freqs = np.logspace(1, 5, 81)
+        np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
+        open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")
+
+
+def test_whole_circuit_parts_merge(tmp_path):
+    # the parts as the bench shares them, read back in temperature order
+    folders = [str(tmp_path / f"part_{part}") for part in range(4)]
+    for part, folder in enumerate(folders):
+        write_whole_part(folder, TEMPERATURES[part::4], noise=part == 0)
+    whole = blocks.read_whole(folders)
+    assert whole["vref"] == pytest.approx(1.2 + 1e-5 * TEMPERATURES, abs=1e-12)
+    assert whole["noise_total"] == pytest.approx(3e-5)
+
+
+def test_whole_circuit_part_twice_fails(tmp_path):
+    folders = [str(tmp_path / "part_0"), str(tmp_path / "part_1")]
+    write_whole_part(folders[0], TEMPERATURES)
+    write_whole_part(folders[1], TEMPERATURES[:1], noise=False)
+    with pytest.raises(blocks.SimulationError):
+        blocks.read_whole(folders)
+
+
+def test_whole_circuit_part_file(tmp_path):
+    blocks.write_part(str(tmp_path), [-40, 20, 80], noise=True)
+    lines = open(tmp_path / "part.ngs").read().splitlines()
+    assert lines[0] == "*ng_script"
+    assert "set temperature_list = ( -40 20 80 )" in lines
+    assert "set whole_noise" in lines
+    blocks.write_part(str(tmp_path), [5], noise=False)
+    assert "set whole_noise" not in open(tmp_path / "part.ngs").read()
 
 
 def test_whole_circuit_in_the_order_of_the_temperatures(tmp_path):
@@ -380,7 +418,7 @@ def test_whole_circuit_in_the_order_of_the_temperatures(tmp_path):
     freqs = np.logspace(1, 5, 81)
     np.savetxt(os.path.join(folder, "noise.txt"), np.column_stack([freqs, np.full(81, 1e-7)]))
     open(os.path.join(folder, "noise_total.txt"), "w").write("onoise_total = 3e-05\n")
-    whole = blocks.read_whole(folder)
+    whole = blocks.read_whole([folder])
     assert whole["vref"] == pytest.approx(1.2 + 1e-5 * TEMPERATURES, abs=1e-12)
 
 
@@ -446,6 +484,7 @@ def test_clean_run_passes(tmp_path, monkeypatch):
     pdk = fake_ngspice(tmp_path, monkeypatch, "Note: Simulation executed from .control section", 0)
     output = blocks.run_deck(str(tmp_path / "run"), "deck", "* deck\n.end\n", pdk)
     assert "Simulation executed" in output
+    assert blocks.CPU_SECONDS["deck"] >= 0
 
 
 def test_bench_without_environment_fails(monkeypatch, capsys):

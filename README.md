@@ -53,11 +53,12 @@ Every figure below is from `signoff run signoff/pawref.toml` and `signoff run
 signoff/pawref_core.toml` in the CI run recorded in `doc/design_notes.rst`
 (section 10), on the extracted core: the core is Magic's extraction of
 `layout/pawref_core.tcl` (`make pex`), and the start-up, trim tree and buffer
-are their schematic netlists with estimated wire loads. The two model rows
+are their schematic netlists with estimated wire loads. The model rows
 come from the `model` bench in the same run, and section 11 of the design
 notes sets them beside the model's other figures. `tc_p95` is the model's
 own figure over its mismatch samples, and `model_agreement` compares the
-model with the extracted core. The table lists every row with its limit and its figure at
+model with the extracted core; `model_agreement_typical` is its copy at
+typical, which the planted model fault reruns. The table lists every row with its limit and its figure at
 each corner; a dash is a corner where the row is not specified. The corner
 fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 
@@ -79,6 +80,7 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | phase_margin | 50 degrees or more | 100.8 deg | 103.0 deg | 96.0 deg | 105.2 deg | `loop` |
 | supply_current | 90 uA or less | 43.2 uA | - | - | - | `supply` |
 | model_agreement | 2 mV or less | 0.021 mV | 0.021 mV | 0.023 mV | 0.027 mV | `model` |
+| model_agreement_typical (own row) | 2 mV or less | 0.021 mV | - | - | - | `model` |
 | tc_p95 (stretch) | 80 ppm/C or less | 18.8 ppm/C | 17.7 ppm/C | 19.5 ppm/C | 18.3 ppm/C | `model` |
 | vref_trimmed_corners (own row) | 1.196 to 1.204 V | 1.1997 V | 1.1980 V | 1.1998 V | 1.1980 V | `trim` |
 | trim_range_corners (own row) | code 0 to 15, mean ± 3 sigma, 30 samples | - | 2.58 to 10.83 | 5.05 to 13.47 | - | `trim_search` |
@@ -162,10 +164,11 @@ model bench at typical, and `make model-codes`, `make model-trim` and `make
 model-noise` write the model's longer records at every corner under
 `build/model`. The record runs of the design notes are make targets too:
 `make tc-mismatch` (the box coefficient over 30 mismatch samples at
-typical), `make trim-records` (the trim search over 30 samples at each
-skewed process and 300 at typical) and `make crossings` (every bench at the
-crossings of the specification's ranges). They use two cores unless told
-otherwise (`make RECORD_JOBS=8 trim-records`). The project needs the IHP SG13G2 kit under `PDK_ROOT` (default
+typical), `make trim-records` (the trim search and the operating point
+after it over 30 samples at each skewed process and 300 at typical) and
+`make crossings` (every bench at the crossings of the specification's
+ranges). They use two cores unless told otherwise (`make RECORD_JOBS=8
+trim-records`). The project needs the IHP SG13G2 kit under `PDK_ROOT` (default
 `/opt/pdk`), xschem, ngspice, Magic, Python 3 with numpy, scipy, pytest,
 matplotlib and the klayout module, and `signoff`, the project's sign-off
 command. The schematic pictures also need ImageMagick. The last line of
