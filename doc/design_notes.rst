@@ -1233,8 +1233,8 @@ With those mended, ``.ci/run`` on a clean clone, alone on the machine,
 ended in SIGNOFF OPEN for ``signoff/pawref.toml`` (spec 29 of 30, with
 ``trim_midlevel`` pending; faults 5 of 5) and SIGNOFF PASS for
 ``signoff/pawref_core.toml``, after 3438 s of wall time with 249 CPU
-minutes. It misses both of CI's aims, 30 minutes and 200 CPU minutes, and
-that is open in ``signoff/pending`` (``ci_time``). The spec phase took
+minutes. It missed both of CI's aims, 30 minutes and 200 CPU minutes,
+which stood open in ``signoff/pending`` until the changes below. The spec phase took
 1595 s and is bound by CPU: its runs add up to about 220 minutes on eight
 cores, led by ``trim_search`` (60 runs, 45 s each), ``ramp`` (463 s a
 run), ``model`` (427 s a run), ``tc`` (389 s a run) and ``core`` (406 s a
@@ -1297,6 +1297,17 @@ and 0.15 to 0.43 fF to the unit's ends), which the extraction ties to
 ground through 1e15 Ohm and the shunt of section 7 discharges with a time
 constant of about 0.3 ms. Tying them through 1 GOhm instead did not speed
 the fast_cold ramp.
+
+With these changes ``.ci/run`` on a clean clone of the present sources, alone
+on the machine, ended in SIGNOFF OPEN for ``signoff/pawref.toml`` (spec 30 of
+31, with ``trim_midlevel`` pending; faults 5 of 5) and SIGNOFF PASS for
+``signoff/pawref_core.toml``, after 1386 s of wall time with 160 CPU minutes,
+within both of CI's aims. The spec phase took 1120 s and the fault phase
+235 s, led by ``startup_gate_before_inverter`` (233 s); the fault
+``model_q3_density`` took 132 s and read 90.6 mV at typical. Every figure
+is the one of the run before, but for ``ramp``'s at fast_cold, 0.1 uV
+apart. A ``model`` run took 348 to 376 CPU-s, and the longest run was
+``ramp`` at fast_cold (633 s beside the others).
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
@@ -1426,8 +1437,8 @@ width and length terms and the start-up are left out.
 
 The figures below come from ``signoff sim signoff/pawref.toml model`` on the
 present circuit, one run a corner on the extracted core with the start-up,
-pins, trim tree and buffer as schematics, four runs at a time; the CI run
-of section 10 gave the same figures, with 406 to 446 CPU-s a run. The error
+pins, trim tree and buffer as schematics, four runs at a time; the CI runs
+of section 10 gave the same figures, the last with 348 to 376 CPU-s a run. The error
 is the largest difference over the 12 temperatures at the code that the
 transistors' own search chose. The ``tc`` figures are the model's own, over
 its 1000 samples, each trimmed at 27 C and 3.3 V. The transistor noise is
