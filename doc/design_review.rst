@@ -271,7 +271,8 @@ their fixes are listed in the table below.
        solves the loop itself (design notes, section 11). It agrees within
        0.019 to 0.024 mV at the four corners.
      - ``model_agreement`` at every corner in ``signoff run``, and the
-       planted fault ``model_q3_density`` (section 5)
+       planted fault ``model_q3_density`` on its copy at typical,
+       ``model_agreement_typical`` (section 5)
    * - The second stage is class A and sources only what MLOAD gives less
        the divider's 2 uA: 5 uA drawn from VREF moved it by -4.8 mV at
        typical and to 0.71 V at slow_cold, and the loop keeps 47.9 degrees
@@ -394,14 +395,18 @@ of section 3 before it was rebuilt from its blocks, gave
 The fault ``model_q3_density`` is a slip in the model alone: VBE3 is taken
 at the whole output current in one device, without the Q3 group's count of
 9. It is a patch to ``model/equations.py`` and must fail
-``model_agreement``. The transistors do not move, so the model's output
+``model_agreement``, and in CI it fails that row's copy at typical,
+``model_agreement_typical``, with the same figure and limit. The transistors do not move, so the model's output
 parts from theirs by about 1.15 VT ln 9. One run of the ``model`` bench on
 the patched copy at typical (``signoff sim signoff/pawref.toml model
 --corner typical --samples 0 -j 1``, on the extracted core) gave
 ``vref_error_mv`` 90.6 mV against the limit of 2 mV, ``model_code`` 0
 against 8 and ``tc_p95_ppm`` 127.4 ppm/C. The clean model gives 0.024 mV
 at typical (design notes, section 11.2). The fault reruns the ``model``
-bench at the four corners, about 270 s of CPU time each.
+bench at typical alone: in the CI run of the design notes (section 10) it
+took 132 s and read 90.6 mV. Run at the four corners one after another, as
+a fault of ``model_agreement`` itself, it took 30 minutes of CI's wall
+time.
 
 The fault ``buffer_output_pmos_fixed_bias`` labels the gate of the output
 PMOS MPO ``vp1``, the gate of its replica, instead of ``xp``, which the
