@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.equations import integrate_noise  # noqa: E402
+
 TARGET_V = 1.200
 BAND = 0.01
 
@@ -480,10 +483,36 @@ def bench_tc(folder):
     }
 
 
+# The low-frequency band of the datasheet, and the factor that turns its rms
+# into an estimate of the peak-to-peak (a Gaussian lies outside 6.6 sigma
+# about 0.1% of the time)
+LOW_BAND_HZ = (0.1, 10.0)
+PEAK_TO_PEAK_PER_RMS = 6.6
+
+
+def low_band_noise(freqs, density):
+    """RMS over 0.1 to 10 Hz of a density swept across that band."""
+    freqs = np.asarray(freqs, dtype=float)
+    low, high = LOW_BAND_HZ
+    if freqs.min() > low * (1 + 1e-6) or freqs.max() < high * (1 - 1e-6):
+        raise MeasureError(f"the low-frequency sweep does not cover {low:g} to {high:g} Hz")
+    inside = (freqs >= low * (1 - 1e-6)) & (freqs <= high * (1 + 1e-6))
+    try:
+        return integrate_noise(freqs[inside], np.asarray(density, dtype=float)[inside])
+    except ValueError as error:
+        raise MeasureError(f"low-frequency noise: {error}")
+
+
 def bench_noise(folder):
     search(folder)
     freqs, (density,) = read_columns(os.path.join(folder, "noise.txt"), 1)
-    return {"vn_1k_nv": log_interp(freqs, density, 1e3) * 1e9}
+    low_freqs, (low_density,) = read_columns(os.path.join(folder, "noise_low.txt"), 1)
+    rms = low_band_noise(low_freqs, low_density)
+    return {
+        "vn_1k_nv": log_interp(freqs, density, 1e3) * 1e9,
+        "vn_low_uvrms": rms * 1e6,
+        "vn_low_pp_uv": PEAK_TO_PEAK_PER_RMS * rms * 1e6,
+    }
 
 
 def bench_psrr(folder):

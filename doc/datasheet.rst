@@ -439,6 +439,20 @@ project's own where marked.
      - 418 nV/rtHz
      -
      - CI (``noise``)
+   * - Output noise, low frequency
+     - 0.1 to 10 Hz, 10 pF
+     - 24.6 uVrms
+     - 30.2 uVrms
+     - 36.7 uVrms
+     -
+     - CI (``noise``)
+   * - Output noise, low frequency, peak-to-peak
+     - 0.1 to 10 Hz, estimated as 6.6 times the rms from .noise
+     - 162 uV
+     - 199 uV
+     - 242 uV
+     -
+     - CI (``noise``)
    * - Supply rejection
      - 10 kHz, 10 pF
      - 42.3 dB
@@ -745,7 +759,10 @@ adjacent codes at each corner's own temperature and supply, are shown below
 
 The output noise density is shown below (``noise``). At typical it falls
 from 3786 nV/rtHz at 10 Hz to 356 nV/rtHz at 1 kHz and 184 nV/rtHz at
-100 kHz.
+100 kHz. Below 10 Hz the core's flicker noise rises further: ``noise``
+integrates a second .noise run from 0.1 to 10 Hz to 30.2 uVrms at typical
+(24.6 to 36.7 uVrms over the corners). Its peak-to-peak figure is an
+estimate, 6.6 times the rms, and not a time-domain measurement.
 
 .. image:: plots/noise_density.png
 

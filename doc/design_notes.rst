@@ -306,6 +306,14 @@ reaches the output through the core's imbalance and again through the
 output copy. The 60 uVrms stretch
 row is missed. The one attempt at it is recorded in ``doc/attempts.rst``.
 
+Below the band the core's flicker noise rises on. ``noise`` runs a second
+.noise from 0.1 to 10 Hz, so that the band's own total stays ngspice's, and
+integrates it to 30.2 uVrms at typical, 24.9 at slow_cold, 36.7 at fast_hot
+and 24.6 at fast_cold (``signoff sim signoff/pawref.toml noise``, extracted
+core). It prints 6.6 times the rms as an estimate of the peak-to-peak (199 uV
+at typical), which no time-domain run has checked. The second run adds about
+25 s of CPU time a corner.
+
 4. Start-up release
 ===================
 

@@ -203,6 +203,26 @@ def test_noise_spot():
     assert figures["vn_1k_nv"] == pytest.approx(100 * math.sqrt(1.1), rel=1e-3)
 
 
+def test_noise_low_band_flicker():
+    # 1 uV/rtHz at 1 Hz falling as 1/sqrt(f): 1 uV times sqrt(ln 100)
+    code, figures = run("noise", "noise_flicker")
+    assert code == 0
+    assert figures["vn_low_uvrms"] == pytest.approx(math.sqrt(math.log(100)), rel=1e-6)
+    assert figures["vn_low_pp_uv"] == pytest.approx(6.6 * math.sqrt(math.log(100)), rel=1e-6)
+
+
+def test_noise_low_band_white_and_wider_sweep():
+    # flat 1 uV/rtHz: 1 uV times sqrt(9.9); points outside the band are left out
+    freqs = np.logspace(-2, 2, 81)
+    assert measure.low_band_noise(freqs, np.full(81, 1e-6)) == pytest.approx(1e-6 * math.sqrt(9.9), rel=1e-9)
+
+
+def test_noise_low_band_short_or_missing_fails():
+    for case in ("noise_low_short", "noise_low_missing"):
+        code, figures = run("noise", case)
+        assert code != 0 and not figures
+
+
 def test_loop_two_pole():
     code, figures = run("loop", "loop_two_pole")
     assert code == 0

@@ -103,6 +103,7 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 |---|---|---|---|---|
 | chosen code at 27 C and 3.3 V | 8 | 6 | 9 | 6 |
 | noise density at 1 kHz | 363 nV/rtHz | 312 nV/rtHz | 418 nV/rtHz | 311 nV/rtHz |
+| noise from 0.1 to 10 Hz, rms and estimated peak-to-peak (6.6 times the rms) | 30.2 uVrms, 199 uV | 24.9 uVrms, 164 uV | 36.7 uVrms, 242 uV | 24.6 uVrms, 162 uV |
 | supply rejection at DC | 56.3 dB | 55.5 dB | 55.8 dB | 58.1 dB |
 | buffer loop unity-gain frequency | 640 kHz | 555 kHz | 693 kHz | 597 kHz |
 | buffer loop gain margin | 69.0 dB | 72.0 dB | 67.1 dB | 70.6 dB |
