@@ -1317,6 +1317,13 @@ is the one of the run before, but for ``ramp``'s at fast_cold, 0.1 uV
 apart. A ``model`` run took 348 to 376 CPU-s, and the longest run was
 ``ramp`` at fast_cold (633 s beside the others).
 
+The second .noise run of ``noise`` (0.1 to 10 Hz, section 3) then added
+about 25 s of CPU time a corner. ``.ci/run`` on a clean clone of the sources
+with it, alone on the machine, ended in the same verdicts (spec 30 of 31 and
+faults 5 of 5 for ``signoff/pawref.toml``, SIGNOFF PASS for
+``signoff/pawref_core.toml``) with the same figures, after 1466 s of wall
+time with 165 CPU minutes.
+
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
 ``noise`` at typical and fast_hot, two benches at a time. On the present
