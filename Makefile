@@ -13,7 +13,7 @@ CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
 .PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean \
-        notes loads cext-powerup crossings plots model model-codes model-trim model-noise tc-mismatch trim-records
+        notes loads cext-powerup crossings plots model model-codes model-trim model-noise filter-sizing tc-mismatch trim-records
 
 all: netlist typical
 
@@ -302,3 +302,9 @@ model-codes model-trim model-noise: model-%: netlist $(PEX)
 	    signoff sim benches/notes.toml model_$* --corner $$corner | tee -a build/model/$*/figures.txt; \
 	    test $${PIPESTATUS[0]} -eq 0 || exit 1; \
 	done
+
+# The output noise with an RC low-pass between the trim tree and the buffer,
+# over its corner and capacitor, from the model's noise records
+filter-sizing: model-noise
+	python3 benches/notes/filter_sizing.py build/model/noise | tee build/model/filter_sizing.txt; \
+	    test $${PIPESTATUS[0]} -eq 0

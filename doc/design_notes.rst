@@ -1917,3 +1917,68 @@ CEXT is a board option and must be tied (low or open for bare use, high with
 the external capacitor). The ``trim_midlevel`` bench therefore sweeps only
 the four trim pins: with CEXT high and no external capacitor the bare output
 oscillates, and a sweep of CEXT drove VREF between 0.99 and 1.69 V.
+
+13. Low-noise filter
+====================
+
+13.1 Sizing from the model
+--------------------------
+
+An RC low-pass between the trim tree and the buffer filters the core's
+noise and the tree's, and adds its resistor's noise through the same
+transfer, while the buffer's own noise passes. ``make filter-sizing`` takes
+the model's noise records (``make model-noise``: the core with its tree and
+the buffer, each at the output, at the code chosen at each corner) and
+integrates the output noise from 10 Hz to 100 kHz for each corner frequency
+and capacitor, with the kit's rhigh (1360 Ohm a square) and a MIM capacitor
+(1.5 fF/um2). The filter is not built yet; the figures below are the
+model's, on its blocks from the extracted core.
+
+Unfiltered, the model gives 66.5 uVrms at typical (60.1 to 75.0 over the
+corners), of which the buffer's own part is 14.3 uVrms (12.9 to 16.0), the
+floor that the filter leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner frequency, capacitor
+     - Resistor
+     - rhigh squares
+     - MIM area
+     - typical
+     - worst corner (fast_hot)
+   * - 100 Hz, 100 pF
+     - 15.9 MOhm
+     - 11,703
+     - 66,667 um2
+     - 23.3 uVrms
+     - 27.4 uVrms
+   * - 200 Hz, 50 pF
+     - 15.9 MOhm
+     - 11,703
+     - 33,333 um2
+     - 26.0 uVrms
+     - 30.7 uVrms
+   * - 300 Hz, 30 pF
+     - 17.7 MOhm
+     - 13,003
+     - 20,000 um2
+     - 28.2 uVrms
+     - 33.2 uVrms
+   * - 30 Hz, 100 pF
+     - 53.1 MOhm
+     - 39,009
+     - 66,667 um2
+     - 19.9 uVrms
+     - 23.2 uVrms
+
+A corner of 30 Hz gains 3.4 uVrms at typical over 100 Hz with the same
+capacitor, for 3.3 times the resistor, because the buffer's part and kT/C
+remain. At a given resistor the capacitor sets the area: 100 pF of MIM is
+about three quarters of the drawn core (90,556 um2), which is the case for
+an hv MOS capacitor, or for a smaller capacitor with a higher corner. Every
+line reads under 30 uVrms at typical, and the worst corner, fast_hot, reads
+27.4 uVrms with 100 Hz and 100 pF. The filter's leakage bounds the resistor
+from above: through 15.9 MOhm, 10.9 pA at the filter's node moves VREF by
+the 0.2 mV that the filter's offset may take (0.174 mV before the buffer's
+gain of 23/20).

@@ -163,7 +163,8 @@ drawn in xschem (`xschem/*.sch`), and `make schematic-plots` regenerates their
 pictures in `doc/schematics/` from xschem's SVG export. `make model` runs the
 model bench at typical, and `make model-codes`, `make model-trim` and `make
 model-noise` write the model's longer records at every corner under
-`build/model`. The record runs of the design notes are make targets too:
+`build/model`; `make filter-sizing` takes the noise records to predict the
+output noise with an RC low-pass between the trim tree and the buffer. The record runs of the design notes are make targets too:
 `make tc-mismatch` (the box coefficient over 30 mismatch samples at
 typical), `make trim-records` (the trim search and the operating point
 after it over 30 samples at each skewed process and 300 at typical) and
