@@ -484,8 +484,8 @@ def bench_tc(folder):
 
 
 # The low-frequency band of the datasheet, and the factor that turns its rms
-# into an estimate of the peak-to-peak (a Gaussian lies outside 6.6 sigma
-# about 0.1% of the time)
+# into an estimate of the peak-to-peak (a Gaussian lies outside plus or
+# minus 3.3 sigma, 6.6 sigma from peak to peak, about 0.1% of the time)
 LOW_BAND_HZ = (0.1, 10.0)
 PEAK_TO_PEAK_PER_RMS = 6.6
 
