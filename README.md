@@ -148,8 +148,8 @@ Two commands set up and run everything:
     make test    # own tests, then signoff run on every configuration in signoff/
 
 `make` on a fresh clone prints the trimmed output, the chosen code and the
-noise at typical (`vref_v`, `code`, `vn_uvrms`) after about 1.5 minutes (94 s
-of wall time with an empty HOME, beside one other simulation).
+noise at typical (`vref_v`, `code`, `vn_uvrms`) after about 2 minutes (108 s
+of wall time with an empty HOME, alone on the machine).
 
 `make test` runs the configurations at once and prints each one's whole
 output, ending in its verdict, when that run ends (logs in `build/logs/`).
