@@ -100,10 +100,11 @@ doc/schematics/%.png: xschem/%.sch xschem/xschemrc xschem/plot_schematic.py
 
 # benches behind the design notes, on the schematic netlists because they
 # name devices; each bench keeps one run folder, so its corners run in turn
-NOTES                := margins blocks release shares pins
+NOTES                := margins blocks release shares pins mos_cap
 NOTE_CORNERS         := typical slow_cold fast_hot
 NOTE_CORNERS_margins := typical slow_cold fast_hot fast_cold
 NOTE_CORNERS_pins    := typical slow_cold fast_hot fast_cold
+NOTE_CORNERS_mos_cap := typical slow_cold fast_hot fast_cold
 
 notes: $(NOTES:%=build/notes/%.txt)
 

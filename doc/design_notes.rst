@@ -1983,3 +1983,61 @@ line reads under 30 uVrms at typical, and the worst corner, fast_hot, reads
 from above: through 15.9 MOhm, 10.9 pA at the filter's node moves VREF by
 the 0.2 mV that the filter's offset may take (0.174 mV before the buffer's
 gain of 23/20).
+
+13.2 Capacitor
+--------------
+
+The ``mos_cap`` bench (``make notes``, ``benches/notes/mos_cap.sp``) drives
+the gate of one 10 by 10 um sg13_hv_nmos with drain, source and body on VSS
+and reads its capacitance at 1 kHz from 0 to 1.6 V of gate voltage. At the
+trim tap's 1.0 V it gives 4.12 fF/um2 at typical and 3.99 to 4.36 fF/um2
+over the four corners, against 1.5 fF/um2 for the MIM, so 100 pF takes
+about 24,000 um2 of gate against 66,667 um2 of MIM. The capacitance still
+rises by 11 to 15% a volt at 1.05 V (slow_cold the most), because the tap
+lies 0.2 to 0.3 V above the device's threshold: the taps of codes 0 to 15
+(about 1.01 to 1.07 V) then move the filter's corner by about 1%, and the
+microvolts of noise on the node see a linear capacitor. Of the capacitor,
+the filter's node sees only the gate's tunnelling current, which this bench
+does not show, and no junction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.5 V
+     - 0.8 V
+     - 1.0 V
+     - 1.2 V
+     - 1.5 V
+     - change at 1.05 V
+   * - typical
+     - 1.93
+     - 3.91
+     - 4.12
+     - 4.22
+     - 4.30
+     - 13.7 %/V
+   * - slow_cold
+     - 1.18
+     - 3.70
+     - 3.99
+     - 4.10
+     - 4.17
+     - 15.5 %/V
+   * - fast_hot
+     - 3.32
+     - 4.09
+     - 4.25
+     - 4.34
+     - 4.43
+     - 12.0 %/V
+   * - fast_cold
+     - 1.74
+     - 4.17
+     - 4.36
+     - 4.44
+     - 4.51
+     - 11.1 %/V
+
+The figures are fF/um2 of gate (``make build/notes/mos_cap.txt``, one
+device, no layout).
