@@ -1322,8 +1322,9 @@ about 25 s of CPU time a corner. ``.ci/run`` on a clean clone of the sources
 with it, alone on the machine, ended in the same verdicts (spec 30 of 31 and
 faults 5 of 5 for ``signoff/pawref.toml``, SIGNOFF PASS for
 ``signoff/pawref_core.toml``) with the same figures, after 1466 s of wall
-time with 165 CPU minutes, and once more with the filter sizing of section
-13 and its tests, after 1491 s with 170 CPU minutes.
+time with 165 CPU minutes, once more with the filter sizing of section 13
+and its tests, after 1491 s with 170 CPU minutes, and with the ``mos_cap``
+notes bench of section 13.2, after 1429 s with 161 CPU minutes.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
