@@ -431,6 +431,15 @@ def read_state(path):
     return value
 
 
+def check_power_ups(temps, values, target, what):
+    """Each temperature's own power-up must end in the running state."""
+    dead = np.abs(np.asarray(values) - target) > RUNNING_BAND_V
+    if np.any(dead):
+        first = int(np.argmax(dead))
+        raise MeasureError(f"power-up at {temps[first]:g} C gives {what} of {values[first]:.4g} V, "
+                           "not the running state")
+
+
 def search(folder, state=True):
     """Code chosen from the search; with state, the corner's operating point
     must be the running one too."""
@@ -472,10 +481,7 @@ def bench_trim(folder):
 def bench_tc(folder):
     search(folder, state=False)
     temps, (vrefs,) = read_columns(os.path.join(folder, "tc.txt"), 1)
-    dead = np.abs(np.asarray(vrefs) - TARGET_V) > RUNNING_BAND_V
-    if np.any(dead):
-        raise MeasureError(f"power-up at {temps[np.argmax(dead)]:g} C gives {vrefs[np.argmax(dead)]:.4g} V, "
-                           "not the running state")
+    check_power_ups(temps, vrefs, TARGET_V, "an output")
     return {
         "box_ppm": box_ppm(temps, vrefs),
         "vref_min_v": float(np.min(vrefs)),
@@ -615,10 +621,7 @@ def bench_loop(folder):
 def bench_core(folder):
     code, _ = search(folder, state=False)
     temps, (tap,) = read_columns(os.path.join(folder, "core.txt"), 1)
-    dead = np.abs(np.asarray(tap) - TARGET_V / BUFFER_GAIN) > RUNNING_BAND_V
-    if np.any(dead):
-        raise MeasureError(f"power-up at {temps[np.argmax(dead)]:g} C gives a tap of {tap[np.argmax(dead)]:.4g} V, "
-                           "not the running state")
+    check_power_ups(temps, tap, TARGET_V / BUFFER_GAIN, "a tap")
     return {
         "box_ppm": box_ppm(temps, tap),
         "vcore_min_v": float(np.min(tap)),

@@ -761,7 +761,8 @@ The output noise density is shown below (``noise``). At typical it falls
 from 3786 nV/rtHz at 10 Hz to 356 nV/rtHz at 1 kHz and 184 nV/rtHz at
 100 kHz. Below 10 Hz the core's flicker noise rises further: ``noise``
 integrates a second .noise run from 0.1 to 10 Hz to 30.2 uVrms at typical
-(24.6 to 36.7 uVrms over the corners). Its peak-to-peak figure is an
+(24.6 to 36.7 uVrms over the corners; CI run of the design notes, section
+10, extracted core). Its peak-to-peak figure is an
 estimate, 6.6 times the rms, and not a time-domain measurement.
 
 .. image:: plots/noise_density.png

@@ -1155,6 +1155,16 @@ Each failure met so far is listed with its cause and fix.
     counted as not caught there. A dead output now fails regulation by at
     least its distance from 1.200 V (1852 mV in that run), with a test case
     (``load_dead``).
+54. **signoff refused the search without a state.** With the operating
+    point at the corner left out, ``trim_search`` ran only at 27 C, and
+    signoff refused it at slow_cold as a deck that sets its own
+    temperature. Its two rows now name 27 C and 3.3 V (``at``), the
+    conditions of the search that they judge (section 10).
+55. **The 1 ms ramp crawled at fast_cold.** With code 6, the input stage of
+    the low TRIM[3] pin chatters by about 0.3 mV at VDD late in the ramp,
+    and Newton took 16 iterations a time point at a relative tolerance of
+    1e-4 (764 s against 119 s at code 8). The cause is not found; the ramp
+    runs at 1e-3, where its figures move by at most 0.1 uV (section 10).
 
 10. CPU time
 ============

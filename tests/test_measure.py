@@ -62,8 +62,9 @@ def test_trim_missing_fails():
     assert code != 0 and not figures
 
 
-def test_trim_search_figures():
-    code, figures = run("trim_search", "trim_good")
+@pytest.mark.parametrize("bench", ["trim_search", "trim_state"])
+def test_trim_search_figures(bench):
+    code, figures = run(bench, "trim_good")
     assert code == 0
     assert figures == pytest.approx({"code": 7, "vref_v": 1.199, "code_ideal": 7.25,
                                      "vref_untrimmed_v": 1.203}, abs=1e-6)
@@ -89,12 +90,6 @@ def test_trim_search_takes_no_corner_state():
     code, figures = run("trim_state", "trim_search_no_state")
     assert code != 0 and not figures
 
-
-def test_trim_state_figures():
-    code, figures = run("trim_state", "trim_good")
-    assert code == 0
-    assert figures == pytest.approx({"code": 7, "vref_v": 1.199, "code_ideal": 7.25,
-                                     "vref_untrimmed_v": 1.203}, abs=1e-6)
 
 
 def test_trim_search_garbled_and_missing_fail():
