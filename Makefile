@@ -13,7 +13,7 @@ CONFIG     := signoff/pawref.toml
 XSCHEM_HOME = $(CURDIR)/build/home
 
 .PHONY: all netlist layout pex layout-margins layout-plot schematic-plots typical test clean \
-        notes loads cext-powerup crossings plots model model-codes model-trim model-noise filter-sizing tc-mismatch trim-records
+        notes loads crossings plots model model-codes model-trim model-noise filter-sizing tc-mismatch trim-records
 
 all: netlist typical
 
@@ -144,32 +144,6 @@ build/notes/loads.txt: benches/notes/loop_load.sp benches/notes.toml netlist pex
 
 # cores for the record runs below: make RECORD_JOBS=8 on an idle machine
 RECORD_JOBS ?= 2
-
-# Power-up into an external capacitor with CEXT high, for the datasheet.
-# Each capacitor and corner is its own run folder, RECORD_JOBS at a time,
-# and gives one line of build/notes/cext_powerup.txt.
-CEXT_VALUES  := 0.47u 1u 2.2u
-CEXT_CORNERS := typical slow_cold fast_hot fast_cold
-CEXT_RUNS    := $(foreach corner,$(CEXT_CORNERS),$(foreach cext,$(CEXT_VALUES),$(corner)-$(cext)))
-
-cext-powerup: netlist pex
-	@mkdir -p build/notes/cext_powerup
-	@rm -f build/notes/cext_powerup.txt build/notes/cext_powerup/*
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -j$(RECORD_JOBS) $(CEXT_RUNS:%=build/notes/cext_powerup/%.txt) || exit 1; \
-	cat $(CEXT_RUNS:%=build/notes/cext_powerup/%.txt) > build/notes/cext_powerup.txt; \
-	echo "cext-powerup: wall time $$(( $$(date +%s) - start )) s" >> build/notes/cext_powerup.txt
-	@cat build/notes/cext_powerup.txt
-
-build/notes/cext_powerup/%.txt: benches/notes/cext_powerup.sp benches/notes.toml benches/measure.py
-	@mkdir -p $(@D)
-	@run=$*; corner=$${run%%-*}; cext=$${run#*-}; \
-	signoff sim benches/notes.toml cext_powerup --corner $$corner --samples 0 --at cext=$$cext \
-	    --out build/signoff/cext_powerup.$* > $(@D)/$*.log 2>&1 || \
-	    { echo "cext-powerup: $* failed, see $(@D)/$*.log"; exit 1; }; \
-	figures=$$(grep -o '[ ,]\(settle_us\|peak_v\|final_v\)=[^ ,]*' $(@D)/$*.log | tr -d ' ,' | paste -sd ' '); \
-	[ $$(echo "$$figures" | wc -w) -eq 3 ] || { echo "cext-powerup: $* printed no settling time"; exit 1; }; \
-	echo "$$corner cext=$$cext $$figures" | tee $@
 
 # tc on transistors over the 30 fixed-seed mismatch samples at typical, for
 # the notes; the spread script fails on a sample without its figure

@@ -9,32 +9,8 @@
 Xdut vdd 0 vref trim3 trim2 trim1 trim0 cext pawref
 Cload vref 0 10p
 
-* compensation select, low for the bare run and high for the decoupled one
-Vdecoupled decoupled 0 dc 0
-Bcext cext_src 0 V=v(vdd)*v(decoupled)
-Rcext cext_src cext 10k
-
-* ----------------------------------------------------------------------------
-* Board decoupling
-* ----------------------------------------------------------------------------
-
-* 1 nH and 0.1 Ohm of bond wire, then 1 uF with 0.1 Ohm ESR, attached in
-* the decoupled run and never in the bare one. The attach switch adds
-* 0.01 Ohm.
-Lbond vref bond 1n
-Rbond bond wire 0.1
-Sattach wire board attach 0 bench_switch
-Resr board esr 0.1
-Cext esr hold 1u
-Vattach attach 0 dc 0
-.model bench_switch sw vt=0.5 vh=0 ron=0.01 roff=1e12
-
-* With CEXT high the loop is stable only with the capacitor on, so the
-* capacitor is on through the power-up that gives the operating point. The
-* buffer would take milliseconds to charge it, so its far plate sits at the
-* bare run's unloaded output, and the capacitor starts charged. A DC source
-* is a ground to every change, so the transient sees a capacitor to VSS.
-Vhold hold 0 dc 1.2
+* compensation for the bare output
+Vcext cext 0 dc 0
 
 * ----------------------------------------------------------------------------
 * Converter reference input
@@ -79,22 +55,11 @@ save v(vref) v(connect)
 optran 0 0 0 0.07u 40u 0
 
 * Eight conversions: the first five let the output reach its periodic
-* state, and measure.py takes the errors of the last three. The bare run
-* holds its steps to 0.1 us, because the output at the end of the connect
+* state, and measure.py takes the errors of the last three. The steps are
+* held to 0.1 us, because the output at the end of the connect
 * phase is the tail of a recovery from 0.6 V: steps of 0.2 us moved the
 * error by +60 uV and a truncation tolerance of 50 by -630 uV.
 tran 0.1u 62.2u
 wrdata converter_bare.txt v(vref) v(connect)
-let unloaded = v(vref)[0]
-
-* The decoupled output moves by microvolts between the edges, so its run
-* takes the looser tolerance and longer steps, which moved none of its
-* figures, and spends its time on the bond wire's ringing.
-alter vattach dc=1
-alter vhold dc=$&unloaded
-alter vdecoupled dc=1
-option trtol=50
-tran 0.5u 62.2u
-wrdata converter_decoupled.txt v(vref) v(connect)
 .endc
 .end

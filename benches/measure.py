@@ -46,9 +46,6 @@ CONVERSIONS = 3
 # of the 2 ns edge and the charge that the switch gates couple into VREF.
 EDGE_LEAD_S = 2e-9
 
-# end of the supply ramp of benches/notes/cext_powerup.sp
-CEXT_RAMP_END = 10e-6
-
 # Pins of benches/trim_open.sp: open until 40 us, then driven at code 8
 OPEN_AT = 39.9e-6
 DRIVEN_AT = 44.9e-6
@@ -62,21 +59,9 @@ SWEEP_START = 55e-6
 SWEEP_END = 103e-6
 
 
-# Loads of benches/loop.sp after its 10 pF: on-chip loads with CEXT low, and
-# the external capacitor (farads) and its ESR (ohms) with CEXT high
 # Loads of benches/loop.sp: 10 pF in the deck, larger ones added afterwards
 CLOAD_F = 10e-12
 BARE_LOADS = (("47p", 47e-12), ("100p", 100e-12))
-
-# External capacitor with CEXT high, through 0.1 Ohm and 1 nH of pad and
-# bond wire, at the extremes of its range and ESR. In the deck a carrier of
-# 1 uF behind 1 mOhm holds the place of the external network.
-BOND_OHM = 0.1
-BOND_H = 1e-9
-DECOUPLED_LOADS = (("470n_10m", 470e-9, 10e-3), ("470n_1", 470e-9, 1.0),
-                   ("2u2_10m", 2.2e-6, 10e-3), ("2u2_1", 2.2e-6, 1.0))
-CARRIER_F = 1e-6
-CARRIER_OHM = 1e-3
 
 
 class MeasureError(Exception):
@@ -579,17 +564,6 @@ def capacitor(freqs, farads):
     return 2j * np.pi * np.asarray(freqs) * farads
 
 
-def external(freqs, farads, esr):
-    """Admittance of the external capacitor through its pad and bond wire."""
-    omega = 2 * np.pi * np.asarray(freqs)
-    return 1 / (BOND_OHM + 1j * omega * BOND_H + esr + 1 / (1j * omega * farads))
-
-
-def carrier(freqs):
-    omega = 2 * np.pi * np.asarray(freqs)
-    return 1 / (CARRIER_OHM + 1 / (1j * omega * CARRIER_F))
-
-
 def bench_loop(folder):
     search(folder)
     freqs, loop = injected_loop(folder, "loop")
@@ -604,17 +578,6 @@ def bench_loop(folder):
         figures[f"pm_{name}_deg"] = margin
         figures[f"ugf_{name}_hz"] = ugf
 
-    # external capacitor with CEXT high, in place of the carrier
-    ext_freqs, ext = raw_responses(folder, "loop_ext")
-    margins = []
-    for name, farads, esr in DECOUPLED_LOADS:
-        admittance = external(ext_freqs, farads, esr) - carrier(ext_freqs)
-        loop = loaded_loop(ext, admittance)
-        margin, ugf, _ = loop_margins(ext_freqs, loop.real, loop.imag)
-        figures[f"pm_ext_{name}_deg"] = margin
-        figures[f"ugf_ext_{name}_hz"] = ugf
-        margins.append(margin)
-    figures["pm_ext_deg"] = min(margins)
     return figures
 
 
@@ -732,42 +695,20 @@ def bench_load(folder):
 
 
 def bench_converter(folder):
-    figures = {}
-    reference = None
-    for run in ("bare", "decoupled"):
-        times, (vref, phase) = read_columns(os.path.join(folder, f"converter_{run}.txt"), 2)
-        unloaded, errors = connect_errors(times, vref, phase)
-        if abs(unloaded - TARGET_V) > RUNNING_BAND_V:
-            raise MeasureError(f"{run} output before the first conversion is {unloaded:.4g} V, not the running state")
-
-        # The decoupled output starts a few millivolts off, because its loop
-        # takes about 60 us to settle after the power-up that gives its
-        # operating point. CEXT moves no DC level, so its errors are taken
-        # against the bare run's unloaded output.
-        if reference is None:
-            reference = unloaded
-        else:
-            errors = errors + unloaded - reference
-            unloaded = reference
-        if len(errors) < CONVERSIONS:
-            raise MeasureError(f"{run} run measures {len(errors)} conversions, not {CONVERSIONS}")
-        mean = float(np.mean(errors)) * 1e3
-        figures[f"{run}_error_mv"] = abs(mean)
-        figures[f"{run}_mean_mv"] = mean
-        figures[f"{run}_worst_mv"] = float(np.max(np.abs(errors))) * 1e3
-        figures[f"{run}_unloaded_v"] = unloaded
-    return figures
-
-
-def bench_cext_powerup(folder):
-    dc_value = read_state(os.path.join(folder, "dc.txt"))
-    times, (vref,) = read_columns(os.path.join(folder, "cext_powerup.txt"), 1)
+    times, (vref, phase) = read_columns(os.path.join(folder, "converter_bare.txt"), 2)
+    unloaded, errors = connect_errors(times, vref, phase)
+    if abs(unloaded - TARGET_V) > RUNNING_BAND_V:
+        raise MeasureError(f"output before the first conversion is {unloaded:.4g} V, not the running state")
+    if len(errors) < CONVERSIONS:
+        raise MeasureError(f"the run measures {len(errors)} conversions, not {CONVERSIONS}")
+    mean = float(np.mean(errors)) * 1e3
     return {
-        "settle_us": settle_us(times, vref, CEXT_RAMP_END, dc_value),
-        "peak_v": peak_v(times, vref),
-        "final_v": float(vref[-1]),
-        "dc_v": dc_value,
+        "bare_error_mv": abs(mean),
+        "bare_mean_mv": mean,
+        "bare_worst_mv": float(np.max(np.abs(errors))) * 1e3,
+        "bare_unloaded_v": unloaded,
     }
+
 
 def bench_trim_open(folder):
     times, (vrefs, joins) = read_columns(os.path.join(folder, "open.txt"), 2)
@@ -796,7 +737,6 @@ BENCHES = {
     "supply": bench_supply,
     "load": bench_load,
     "converter": bench_converter,
-    "cext_powerup": bench_cext_powerup,
 
     "trim_open": bench_trim_open,
     "trim_midlevel": bench_trim_midlevel,

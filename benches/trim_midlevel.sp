@@ -13,8 +13,8 @@ Cload vref 0 10p
 * holds the times). Power-up at code 8 to 40 us, code 0 to 45 us, code 15 to
 * 50 us and code 8 again. From 55 us TRIM[3], TRIM[2], TRIM[1] and TRIM[0]
 * in turn ramp from their code-8 level to the other rail in 6 us and back in
-* 6 us. CEXT stays low: it selects the compensation for a board capacitor,
-* and the bare output is unstable with CEXT high, at any pin level.
+* 6 us. CEXT stays low, because the output is unstable with CEXT high at
+* any pin level.
 Vshare3 share3 0 pwl(0 1 40u 1 40.01u 0 45u 0 45.01u 1 55u 1 61u 0 67u 1)
 Vshare2 share2 0 pwl(0 0 45u 0 45.01u 1 50u 1 50.01u 0 67u 0 73u 1 79u 0)
 Vshare1 share1 0 pwl(0 0 45u 0 45.01u 1 50u 1 50.01u 0 79u 0 85u 1 91u 0)

@@ -8,8 +8,8 @@ Pawref 1.2 V low-noise bandgap reference
 Pawref is a trimmed 1.2 V bandgap reference on IHP SG13G2 for the data
 converters and amplifiers of a mixed-signal ASIC. It runs from a single 3.0 to
 3.6 V supply shared with a large digital section, uses sg13_hv MOS throughout
-and drives a converter's reference input bare (10 to 100 pF) or decoupled by
-an external 0.47 to 2.2 uF, sourcing 1 mA and sinking 100 uA. Its output
+and drives a converter's reference input with 10 to 100 pF on VREF, sourcing
+1 mA and sinking 100 uA. Its output
 noise from 10 Hz to 100 kHz is 67.7 uVrms at typical and at most
 74.9 uVrms over the corners. Its box temperature coefficient from -40 to
 125 C after a one-point trim at 27 C is 10.9 ppm/C on average over mismatch
@@ -99,23 +99,24 @@ The pins are listed in the table below.
      - substrate ground
    * - VREF
      - output
-     - 1.200 V after trim, 10 to 100 pF bare, or 0.47 to 2.2 uF through a
-       pad with CEXT high
+     - 1.200 V after trim, 10 to 100 pF
    * - TRIM[3:0]
      - input
      - static trim code, binary, TRIM[3] is the most significant bit; open
        pins select code 8
    * - CEXT
      - input
-     - static compensation select: low or open for a bare output, high for
-       an external capacitor
+     - hold low or leave open. CEXT high switches out the buffer's
+       compensation, and the output is then not stable with an external
+       capacitor
 
 The TRIM and CEXT pins take VDD-domain levels from a static digital domain
 on the same 3.0 to 3.6 V supply. Each pin drives an input stage with
 hysteresis, which drives its tree stage (or the buffer's compensation
 switches) with a true and a complement line rail to rail, so no level
 between the rails leaves a stage half on. A weak default pulls TRIM[3] high
-and TRIM[2:0] and CEXT low, so open pins select code 8 and a bare output.
+and TRIM[2:0] and CEXT low, so open pins select code 8 and the buffer's
+compensation.
 The inputs are characterised below (``make notes``, the ``pins`` bench with
 the bias from an ideal core unit, schematic).
 
@@ -204,10 +205,6 @@ The characteristics hold over the operating conditions below.
      -
      - 10 pF
      - 100 pF
-   * - Load capacitance on VREF, CEXT high, through a pad
-     - 0.47 uF
-     -
-     - 2.2 uF
    * - Load current from VREF (positive when sourced)
      - -100 uA
      - 0
@@ -565,14 +562,6 @@ project's own where marked.
      - 58.0 deg
      - 45 deg min (own)
      - CI (``loop``)
-   * - Buffer phase margin
-     - CEXT high, 0.47 to 2.2 uF with 10 mOhm to 1 Ohm ESR through 0.1 Ohm
-       and 1 nH, the least of the four
-     - 90.0 deg
-     - 90.3 deg
-     - 90.3 deg
-     - 45 deg min (own)
-     - CI (``loop``)
    * - Load regulation
      - no load to 1 mA sourced and to 100 uA sunk, code 8, the larger move
      - 0.23 mV
@@ -580,20 +569,13 @@ project's own where marked.
      - 0.76 mV
      - 1 mV max (own)
      - CI (``load``)
-   * - Converter error, bare
+   * - Converter error
      - mean error at the end of the connect phase, 10 pF input at
        125 kS/s, 10 pF on VREF
      - 0.007 mV
      - 0.030 mV
      - 0.095 mV
      - 0.3 mV max (own)
-     - CI (``converter``)
-   * - Converter error, decoupled
-     - as above, CEXT high, 1 uF with 0.1 Ohm ESR through 0.1 Ohm and 1 nH
-     - 0.018 mV
-     - 0.160 mV
-     - 0.272 mV
-     -
      - CI (``converter``)
    * - Output with the pins open
      - TRIM[3:0] and CEXT open with 1 pF each, against code 8 driven
@@ -893,73 +875,30 @@ PMOS output driven through a floating control, so VREF sources 1 mA and sinks
 100 uA while the buffer idles at about 18.7 uA (design notes, section 12.4).
 Both moves stay within 0.76 mV of the unloaded output at every corner (CI,
 ``load``). Every figure of section 3 is taken with 10 pF on VREF and no
-current drawn. The table below gives the phase margin with larger loads on
-a bare output (CEXT low or open) and with an external capacitor (CEXT high),
-from the ``loop`` bench, which adds each load to the 10 pF run through the
-output's response (design notes, section 12.1).
+current drawn. The table below gives the phase margin with larger loads,
+CEXT low or open, from the ``loop`` bench, which adds each load to the
+10 pF run through the output's response (design notes, section 12.1).
 
 .. list-table::
    :header-rows: 1
 
    * - Load on VREF
-     - CEXT
      - Phase margin, least over the corners
      - Limit
    * - 10 pF
-     - low
      - 96.0 deg
      - 50 deg
    * - 47 pF
-     - low
      - 65.3 deg
      - 45 deg (own)
    * - 100 pF
-     - low
      - 48.2 deg
      - 45 deg (own)
-   * - 0.47 to 2.2 uF, 10 mOhm to 1 Ohm ESR, through 0.1 Ohm and 1 nH
-     - high
-     - 90.0 deg
-     - 45 deg (own)
 
-A bare output takes up to 100 pF of routing and converter input. Beyond
-that, VREF is decoupled: a capacitor of 0.47 to 2.2 uF with an ESR of
-10 mOhm to 1 Ohm is placed next to the package pin and returned to the
-reference's VSS, and CEXT is tied high, which switches the Miller
-capacitors out so that the external capacitor sets the dominant pole. CEXT
-high with no capacitor leaves the output unstable. With CEXT high the
-buffer charges the capacitor at power-up from its output current. After a
-10 us supply ramp, VREF stays within 1% of its DC value from 46 to 55 us
-with 0.47 uF, 65 to 99 us with 1 uF and 106 to 198 us with 2.2 uF over the
-four corners, and peaks at 1.206 to 1.258 V, the highest with 0.47 uF at
-fast_cold (``make cext-powerup``, extracted core, code 8, with 0.1 Ohm of
-wire and 0.1 Ohm of ESR; the wire's 1 nH is left out of this run, design
-notes failure 52). A converter on a decoupled VREF should therefore wait
-about 0.2 ms after the supply is up.
-
-.. list-table::
-   :header-rows: 1
-
-   * - External capacitor
-     - typical
-     - slow_cold
-     - fast_hot
-     - fast_cold
-   * - 0.47 uF, settling to 1% / peak
-     - 50 us / 1.231 V
-     - 54 us / 1.226 V
-     - 55 us / 1.231 V
-     - 46 us / 1.258 V
-   * - 1 uF, settling to 1% / peak
-     - 81 us / 1.218 V
-     - 99 us / 1.217 V
-     - 79 us / 1.216 V
-     - 65 us / 1.232 V
-   * - 2.2 uF, settling to 1% / peak
-     - 144 us / 1.210 V
-     - 198 us / 1.211 V
-     - 122 us / 1.207 V
-     - 106 us / 1.219 V
+The load covers the routing and the converter's reference input. VREF takes
+at most 100 pF, and CEXT must be held low or left open, because with CEXT
+high and an external capacitor of 0.47 to 2.2 uF the buffer loop is below
+45 degrees and oscillates while VREF sources load current.
 
 8.2 Supply and decoupling
 -------------------------
@@ -969,15 +908,14 @@ The supply rejection at 10 kHz is 42.3 to 45.0 dB over the corners (CI,
 because the Miller capacitor on the PMOS output's gate couples supply ripple
 into the output (design notes, failure 43). VDD should be decoupled on die
 next to the reference, with the capacitor returned to the reference's own
-VSS. An external capacitor on VREF with CEXT high filters the output above
-the buffer's unity-gain frequency of 0.3 to 3.7 kHz.
+VSS.
 
 8.3 Power-up
 ------------
 
 VREF settles within 1% of its final value 18.2 to 29.1 us after a 10 us
-supply ramp ends, and before a 1 ms ramp ends, at every corner, with a bare
-output (section 3.3). The highest output on either ramp is 1.2001 V, because
+supply ramp ends, and before a 1 ms ramp ends, at every corner, with 10 pF
+on VREF (section 3.3). The highest output on either ramp is 1.2001 V, because
 a pull-up on the PMOS output's gate keeps that device off while the supply
 rises faster than about 0.1 V/us, and a clamp on the NMOS output's gate
 keeps that stage from being cut off while the bias arrives. A converter that
@@ -1016,7 +954,7 @@ A converter's reference input draws a charge packet at each conversion. The
 ``converter`` bench connects a 10 pF input to VREF through a transmission
 gate for 4 us and empties it to VSS for 4 us at 125 kS/s, with 2 ns edges.
 The switches belong to the converter and sit at its input, next to its
-sampling capacitor. Bare, the mean error of VREF at the end of the connect
-phase against the unloaded output is 0.007 to 0.095 mV over the corners against
-the project's 0.3 mV (CI, ``converter``), which is a gain error of the
-converter. Decoupled with 1 uF it is 0.018 to 0.272 mV.
+sampling capacitor. With 10 pF on VREF, the mean error of VREF at the end of
+the connect phase against the unloaded output is 0.007 to 0.095 mV over the
+corners against the project's 0.3 mV (CI, ``converter``), which is a gain
+error of the converter.

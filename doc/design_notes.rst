@@ -1105,9 +1105,9 @@ Each failure met so far is listed with its cause and fix.
 45. **The decoupled runs lost their operating point.** With CEXT high the
     bare 10 pF loop oscillates during the power-up that gives the operating
     point, so the ``converter`` bench read a decoupled output 1.6 mV away
-    from the bare one. The capacitor is on from the power-up with its far
-    plate at the running output, and the ``loop`` bench uses a carrier in
-    the same way (section 12.1).
+    from the bare one. The capacitor was then put on from the power-up with
+    its far plate at the running output, and the ``loop`` bench used a carrier in
+    the same way. Both runs went with the mode (failure 56).
 46. **Case folding joined the pins to the select lines.** ``TRIM[3]`` and
     ``trim[3]`` are one net in SPICE, so the cell's inputs are
     ``pad_trim[3:0]`` and ``pad_cext`` and the select lines at the top are
@@ -1144,11 +1144,12 @@ Each failure met so far is listed with its cause and fix.
     an operating point with CEXT high and the wire open, came out at 1.02 V,
     because the loop with CEXT high is unstable without the capacitor, and
     1 us steps stopped the HBT model 1.2 us into the supply ramp. The bench
-    (``benches/notes/cext_powerup.sp``) now leaves the inductance out, takes
-    its DC reference with CEXT open, and holds the steps to 0.1 us. ``make
+    (``benches/notes/cext_powerup.sp``) then left the inductance out, took
+    its DC reference with CEXT open, and held the steps to 0.1 us. ``make
     cext-powerup RECORD_JOBS=8`` then ran its 12 runs in 874 s of wall time
-    (77 CPU minutes): VREF settles within 1% in 46 to 198 us after the
-    supply ramp, and peaks at 1.206 to 1.258 V (datasheet, section 8.1).
+    (77 CPU minutes): VREF settled within 1% in 46 to 198 us after the
+    supply ramp, and peaked at 1.206 to 1.258 V. The bench and its target
+    went with the mode (failure 56).
 53. **A faulted load run gave no value.** With the output PMOS on a fixed
     bias, the output at slow_cold sat at 1.0 V even without load, and the
     ``load`` measurement refused it as not running, so the planted fault
@@ -1165,6 +1166,18 @@ Each failure met so far is listed with its cause and fix.
     and Newton took 16 iterations a time point at a relative tolerance of
     1e-4 (764 s against 119 s at code 8). The cause is not found; the ramp
     runs at 1e-3, where its figures move by at most 0.1 uV (section 10).
+56. **The decoupled mode was not stable.** The ``loop`` bench linearised
+    CEXT high at the end of its 40 us power-up, where that loop had not
+    settled (a DC loop gain of about 230 against about 46,000 settled), and
+    ``decoupled_pm`` read 90.0 to 90.3 degrees. With a 400 us power-up the
+    same deck gave 37 degrees with 0.47 uF at typical and 35 at fast_cold,
+    and 20 uA to 1 mA sourced took the margin to between -6.8 and 13.5
+    degrees with 0.47 and 1 uF. A transient at typical with 0.47 uF
+    oscillated without end under load, 16.3 mV peak to peak at 1 mA. These
+    runs are not kept in the repository. The mode is withdrawn: CEXT
+    must be held low or left open, VREF takes at most 100 pF, and
+    ``decoupled_pm``, the CEXT high runs of ``loop`` and ``converter`` and
+    ``make cext-powerup`` are removed. The circuit is unchanged.
 
 10. CPU time
 ============
@@ -1747,22 +1760,12 @@ load are its responses without it plus the output run's responses times
 and the loop gain with the load follows from the corrected responses
 (``loaded_loop`` in ``benches/measure.py``). This holds exactly for the
 linear network at one operating point, and no load on VREF moves the
-operating point, so 47 pF and 100 pF cost no further simulation. With CEXT
-high the loop is stable only with a large capacitor, so its operating point
-(the end of a power-up) is taken with a carrier of 1 uF behind 1 mOhm whose
-far plate sits at the output's running value. The four external networks
-(0.47 and 2.2 uF, 10 mOhm and 1 Ohm of ESR, through 0.1 Ohm and 1 nH) then
-replace the carrier through the same correction. The tests compare the
-correction with a small-signal network solved with each load in place
-(``tests/cases/network.py``), which agree to 1e-9. At typical the
+operating point, so 47 pF and 100 pF cost no further simulation. The tests
+compare the correction with a small-signal network solved with each load in
+place (``tests/cases/network.py``), which agree to 1e-9. At typical the
 correction gives 65.9 and 49.8 degrees with 47 and 100 pF, against 65.8 and
 49.9 degrees from runs with those loads in the deck (schematic buffer,
 extracted core).
-
-Attaching the external capacitor in the deck instead cost 90 s or more per
-run, because the power-up that gives the operating point rings in the bond
-wire with the on-chip 10 pF, and each of the four extremes needs its own
-operating point.
 
 12.2 Converter bench
 --------------------
@@ -1776,11 +1779,8 @@ end of a connect phase is the buffer's. VREF is read 2 ns before the
 connect gate's falling edge, because that edge couples about 0.4 mV into
 VREF. The errors of the conversions that start 40 us or more after the first
 are averaged, against VREF before the first conversion in the same run.
-The bare run keeps steps of 0.1 us, because the reading is the tail of a
-recovery from about 0.6 V and longer steps moved it by 30 to 630 uV. In the
-decoupled run the capacitor is on from the power-up, with its far plate at
-the bare run's unloaded output, because the loop with CEXT high is stable
-only with it.
+The run keeps steps of 0.1 us, because the reading is the tail of a
+recovery from about 0.6 V and longer steps moved it by 30 to 630 uV.
 
 12.3 Solver
 -----------
@@ -1857,18 +1857,13 @@ The Miller capacitor is split: CC (three 60 um MIM units) with a 36 kOhm
 nulling resistor on ``x`` and CCP (two units) with 36 kOhm on ``xp``, because
 ``xp`` is a high impedance while MPO carries a load and oscillated at 1 mA
 with a capacitor on ``x`` alone. With CEXT high the switches SWC and SWP
-open both, and the external capacitor sets the dominant pole. MXU holds
+open both. That was meant for an external capacitor on VREF, but the loop is
+not stable with one (failure 56), so CEXT must be held low. MXU holds
 ``xp`` at VDD while VDD rises faster than RTR and CTR follow (a time
 constant of 3.7 us), so a fast supply edge no longer opens MPO.
 
-Three points are open. The supply rejection at 10 kHz is 42.3 to 45.0 dB
-(failure 43). The decoupled loop is measured at no load only: with CEXT
-high the output's transconductance rises about 40 times at 1 mA sourced,
-which moves its unity-gain frequency up towards the first stage's pole, and
-no bench covers it yet. The decoupled loop settles in about 60 us, so the
-``converter`` bench's decoupled run starts a few millivolts off after its
-40 us power-up, and its errors are taken against the bare run's unloaded
-output (section 12.2).
+The supply rejection at 10 kHz is 42.3 to 45.0 dB (failure 43), against
+the 48 dB aimed at.
 
 12.5 Pin input stages
 ---------------------
@@ -1925,9 +1920,8 @@ stage changes over. The cell adds about 22% to ``trim_search`` (89.6 against
 steps of its slow edges. The first cell, of stacked devices with 1 fF wire
 loads, took 190 CPU-s.
 
-CEXT is a board option and must be tied (low or open for bare use, high with
-the external capacitor). The ``trim_midlevel`` bench therefore sweeps only
-the four trim pins: with CEXT high and no external capacitor the bare output
+CEXT must be held low or left open. The ``trim_midlevel`` bench therefore
+sweeps only the four trim pins: with CEXT high and 10 pF on VREF the output
 oscillates, and a sweep of CEXT drove VREF between 0.99 and 1.69 V.
 
 13. Low-noise filter

@@ -279,13 +279,12 @@ their fixes are listed in the table below.
        only up to 47 pF.
      - serious
      - Class-AB second stage with a floating control that sources 1 mA and
-       sinks 100 uA, a split Miller capacitor that the CEXT pin switches
-       out for an external 0.47 to 2.2 uF, and a supply-edge pull-up on the
-       PMOS output's gate (design notes, section 12.4). Its supply
+       sinks 100 uA, a split Miller capacitor, and a supply-edge pull-up on
+       the PMOS output's gate (design notes, section 12.4). Its supply
        rejection at 10 kHz fell to about 42.5 dB (failure 43).
      - own rows ``load_regulation``, ``load_range_pm_47p``,
-       ``load_range_pm_100p``, ``decoupled_pm`` and ``converter_error`` at
-       every corner, and the planted fault
+       ``load_range_pm_100p`` and ``converter_error`` at every corner, and
+       the planted fault
        ``buffer_output_pmos_fixed_bias`` (section 5)
    * - With every TRIM pin at VDD/2 through 10 kOhm, VREF was 3.12 V and
        the supply current 292 uA at typical, because the tree's stages are
@@ -358,6 +357,11 @@ their fixes are listed in the table below.
        netlist that CI simulates.
      - ``make notes`` (MCL current at four corners), ``power_up_peak`` in
        ``signoff run``, ``make crossings``
+   * - With CEXT high and 0.47 uF on VREF the loop had 35 to 37 degrees and
+       oscillated under load, because ``loop`` read an unsettled state.
+     - serious
+     - Decoupled mode withdrawn, CEXT held low (design notes, failure 56).
+     - none
 
 5. Planted faults
 =================

@@ -318,30 +318,16 @@ def test_loaded_loop_matches_the_loaded_network():
     assert bare_margin - loaded_margin > 10
 
 
-def test_loaded_loop_replaces_the_carrier():
-    # the external network through the bond wire in place of the carrier
-    freqs = np.logspace(-1, 8, 181)
-    carrier = measure.capacitor(freqs, 10e-12) + measure.carrier(freqs)
-    runs = network.injections(freqs, carrier, 0.0)
-    target = measure.capacitor(freqs, 10e-12) + measure.external(freqs, 2.2e-6, 1.0)
-    loaded = measure.loaded_loop(runs, target - carrier)
-    assert np.allclose(loaded, network_loop(freqs, target, 0.0), rtol=1e-9)
-
-
 def split(loop):
     return loop.real, loop.imag
 
 
 def expected_margins():
-    bare = np.logspace(1, 8, 141)
-    ext = np.logspace(-1, 8, 181)
+    freqs = np.logspace(1, 8, 141)
     margins = {}
     for name, farads in measure.BARE_LOADS:
-        loop = network_loop(bare, measure.capacitor(bare, farads), network.MILLER)
-        margins[f"pm_{name}_deg"] = measure.loop_margins(bare, *split(loop))[0]
-    for name, farads, esr in measure.DECOUPLED_LOADS:
-        load = measure.capacitor(ext, 10e-12) + measure.external(ext, farads, esr)
-        margins[f"pm_ext_{name}_deg"] = measure.loop_margins(ext, *split(network_loop(ext, load, 0.0)))[0]
+        loop = network_loop(freqs, measure.capacitor(freqs, farads), network.MILLER)
+        margins[f"pm_{name}_deg"] = measure.loop_margins(freqs, *split(loop))[0]
     return margins
 
 
@@ -351,18 +337,7 @@ def test_loop_load_range():
     expected = expected_margins()
     for name, margin in expected.items():
         assert figures[name] == pytest.approx(margin, abs=0.05)
-    decoupled = [margin for name, margin in expected.items() if name.startswith("pm_ext_")]
-    assert max(decoupled) - min(decoupled) > 1
-    assert figures["pm_ext_deg"] == pytest.approx(min(decoupled), abs=0.05)
-
-
-def test_loop_decoupled_worst_in_both_orders(monkeypatch):
-    folder = os.path.join(CASES, "loop_network")
-    forward = measure.bench_loop(folder)
-    monkeypatch.setattr(measure, "DECOUPLED_LOADS", tuple(reversed(measure.DECOUPLED_LOADS)))
-    backward = measure.bench_loop(folder)
-    margins = [forward[f"pm_ext_{name}_deg"] for name, _, _ in measure.DECOUPLED_LOADS]
-    assert forward["pm_ext_deg"] == backward["pm_ext_deg"] == min(margins)
+    assert expected["pm_47p_deg"] - expected["pm_100p_deg"] > 5
 
 
 def test_loop_raw_missing_fails():
@@ -560,17 +535,6 @@ def test_converter_droop():
     assert figures["bare_mean_mv"] == pytest.approx(-0.3, abs=1e-4)
     assert figures["bare_worst_mv"] == pytest.approx(0.6, abs=1e-4)
     assert figures["bare_unloaded_v"] == pytest.approx(1.2, abs=1e-9)
-    assert figures["decoupled_error_mv"] == pytest.approx(0.025, abs=1e-4)
-    assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=1e-4)
-
-
-def test_converter_decoupled_against_the_bare_output():
-    # errors of 0.04, 0.01 and 0.025 mV once taken against the bare output
-    code, figures = run("converter", "converter_offset")
-    assert code == 0
-    assert figures["decoupled_mean_mv"] == pytest.approx(-0.025, abs=0.002)
-    assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=0.002)
-    assert figures["decoupled_unloaded_v"] == pytest.approx(1.2, abs=1e-6)
 
 
 def test_converter_worst_in_either_order():
@@ -578,7 +542,6 @@ def test_converter_worst_in_either_order():
     assert code == 0
     assert figures["bare_error_mv"] == pytest.approx(0.3, abs=1e-4)
     assert figures["bare_worst_mv"] == pytest.approx(0.6, abs=1e-4)
-    assert figures["decoupled_worst_mv"] == pytest.approx(0.04, abs=1e-4)
 
 
 def test_converter_error_above_the_unloaded_output():
@@ -587,11 +550,9 @@ def test_converter_error_above_the_unloaded_output():
     assert figures["bare_error_mv"] == pytest.approx(0.3, abs=1e-4)
     assert figures["bare_mean_mv"] == pytest.approx(0.3, abs=1e-4)
     assert figures["bare_worst_mv"] == pytest.approx(0.6, abs=1e-4)
-    assert figures["decoupled_mean_mv"] == pytest.approx(0.025, abs=1e-4)
 
 
-@pytest.mark.parametrize("case", ["converter_short", "converter_dead", "converter_bare_only",
-                                  "converter_garbled", "no_such_case"])
+@pytest.mark.parametrize("case", ["converter_short", "converter_dead", "converter_garbled", "no_such_case"])
 def test_converter_refuses(case):
     code, figures = run("converter", case)
     assert code != 0 and not figures
@@ -603,19 +564,7 @@ def test_converter_needs_a_conversion():
         measure.connect_errors(times, np.full(801, 1.2), np.zeros(801))
 
 
-def test_cext_powerup_settles():
-    # 1.2 e^-t/200us falls to 0.012 at 200 ln 100 us
-    code, figures = run("cext_powerup", "cext_settles")
-    assert code == 0
-    assert figures["settle_us"] == pytest.approx(200 * math.log(100), abs=1.0)
-    assert figures["dc_v"] == pytest.approx(1.2, abs=1e-9)
-    assert figures["final_v"] == pytest.approx(1.2, abs=1e-4)
-
-
-@pytest.mark.parametrize("case", ["cext_dead", "no_such_case"])
-def test_cext_powerup_refuses(case):
-    code, figures = run("cext_powerup", case)
-
+# ----------------------------------------------------------------------------
 # Trim pins
 # ----------------------------------------------------------------------------
 

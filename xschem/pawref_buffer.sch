@@ -14,7 +14,7 @@ the gate-source voltages of M5 and MABN, and of MPO and MABP, add up to fixed su
 devices idle at a set current, and neither is cut off while the other drives the load.
 CC and CCP, each with a nulling resistor, compensate the loop with the output bare, one on
 each output gate, because the pair leaves xp a high impedance while MPO sources the load.
-With CEXT high SWC and SWP open, and the external capacitor sets the dominant pole.
+With CEXT high SWC and SWP open, and the output is not stable with an external capacitor.
 inn and fb are tied at the top level and kept apart here,
 so a testbench can break the loop between them.} -260 -740 0 0 0.3 0.3 {}
 T {output PMOS, 20u fingers,

@@ -81,21 +81,15 @@ write_code("noise_flicker", 7)
 write("noise_flicker", "noise.txt", freqs, 100e-9 * np.sqrt(1 + 100 / freqs))
 
 # Raw responses of benches/loop_break.ngs from the small-signal loop of
-# network.py: 10 pF with the Miller capacitor for the bare runs, and the
-# 1 uF carrier with the Miller capacitor switched out for CEXT high.
+# network.py with 10 pF and the Miller capacitor
 def raw_files(folder):
-    bare_freqs = np.logspace(1, 8, 141)
-    ext_freqs = np.logspace(-1, 8, 181)
-    bare = network.injections(bare_freqs, 2j * np.pi * bare_freqs * 10e-12, network.MILLER)
-    omega = 2j * np.pi * ext_freqs
-    carrier = omega * 10e-12 + 1 / (1e-3 + 1 / (omega * 1e-6))
-    ext = network.injections(ext_freqs, carrier, 0.0)
-    for name, freqs, runs in (("loop", bare_freqs, bare), ("loop_ext", ext_freqs, ext)):
-        for kind, response in runs.items():
-            vectors = []
-            for key in ("fb", "inn", "break", "vref"):
-                vectors += [response[key].real, response[key].imag]
-            write(folder, f"{name}_raw_{kind}.txt", freqs, *vectors)
+    freqs = np.logspace(1, 8, 141)
+    runs = network.injections(freqs, 2j * np.pi * freqs * 10e-12, network.MILLER)
+    for kind, response in runs.items():
+        vectors = []
+        for key in ("fb", "inn", "break", "vref"):
+            vectors += [response[key].real, response[key].imag]
+        write(folder, f"loop_raw_{kind}.txt", freqs, *vectors)
 
 
 # two-pole loop, 1000 at DC, poles at 1 kHz and 2 MHz, seen through a break
@@ -126,8 +120,8 @@ for folder in ("loop_network", "loop_raw_missing", "loop_raw_garbled"):
     write(folder, "loop_voltage.txt", freqs, voltage_ratio.real, voltage_ratio.imag)
     write(folder, "loop_current.txt", freqs, forward.real, forward.imag)
     raw_files(folder)
-os.remove(os.path.join(HERE, "loop_raw_missing", "loop_ext_raw_output.txt"))
-with open(os.path.join(HERE, "loop_raw_garbled", "loop_ext_raw_current.txt"), "a") as handle:
+os.remove(os.path.join(HERE, "loop_raw_missing", "loop_raw_output.txt"))
+with open(os.path.join(HERE, "loop_raw_garbled", "loop_raw_current.txt"), "a") as handle:
     handle.write(" ".join(["1.0e+08 nan"] * 8) + "\n")
 
 # first-order power-up to 1.2 V, tau 5 us, after ramps of 10 us and 1 ms
@@ -379,35 +373,14 @@ def converter_run(folder, name, errors_mv, stop=62.2e-6, unloaded=1.2):
     write(folder, name, times, vref, connect_phase(times))
 
 
-converter_cases = {
-    "converter_droop": ([0.6, 0.2, 0.1], [0.04, 0.01, 0.025]),
-    "converter_reversed": ([0.1, 0.2, 0.6], [0.025, 0.01, 0.04]),
-    "converter_rising": ([-0.6, -0.2, -0.1], [-0.04, -0.01, -0.025]),
-}
-for folder, (bare, decoupled) in converter_cases.items():
-    converter_run(folder, "converter_bare.txt", bare)
-    converter_run(folder, "converter_decoupled.txt", decoupled)
-# the decoupled run starts 3 mV above the bare one and settles to it
-converter_run("converter_offset", "converter_bare.txt", [0.6, 0.2, 0.1])
-converter_run("converter_offset", "converter_decoupled.txt", [3.04, 3.01, 3.025], unloaded=1.203)
+converter_run("converter_droop", "converter_bare.txt", [0.6, 0.2, 0.1])
+converter_run("converter_reversed", "converter_bare.txt", [0.1, 0.2, 0.6])
+converter_run("converter_rising", "converter_bare.txt", [-0.6, -0.2, -0.1])
 converter_run("converter_short", "converter_bare.txt", [0.6, 0.2], stop=54.2e-6)
-converter_run("converter_short", "converter_decoupled.txt", [0.04, 0.01], stop=54.2e-6)
 converter_run("converter_dead", "converter_bare.txt", [0.6, 0.2, 0.1], unloaded=0.3)
-converter_run("converter_dead", "converter_decoupled.txt", [0.04, 0.01, 0.025])
-converter_run("converter_bare_only", "converter_bare.txt", [0.6, 0.2, 0.1])
 converter_run("converter_garbled", "converter_bare.txt", [0.6, 0.2, 0.1])
-converter_run("converter_garbled", "converter_decoupled.txt", [0.04, 0.01, 0.025])
 with open(os.path.join(HERE, "converter_garbled", "converter_bare.txt"), "a") as handle:
     handle.write("6.23e-05 1.2 6.23e-05\n")
-
-# power-up into an external capacitor, first order with tau 200 us after
-# the 10 us ramp, and a dead DC state
-times = np.arange(0, 2.5e-3 + 1e-9, 5e-6)
-vref = np.where(times < 10e-6, 0.0, 1.2 * (1 - np.exp(-(times - 10e-6) / 200e-6)))
-for folder, state in (("cext_settles", 1.2), ("cext_dead", 0.02)):
-    write(folder, "cext_powerup.txt", times, vref)
-    with open(os.path.join(HERE, folder, "dc.txt"), "w") as handle:
-        handle.write(f"{state}\n")
 
 # ----------------------------------------------------------------------------
 # Model: an ideal PTAT and CTAT pair

@@ -4,8 +4,8 @@ Pawref is a low-noise 1.2 V bandgap reference IP on IHP SG13G2 for the data
 converters and amplifiers of a mixed-signal ASIC. It is an equal-VGS
 three-diode bandgap with npn13G2 diodes and sg13_hv MOS on a 3.0 to 3.6 V
 supply, with four static trim pins and a two-stage class-AB buffer that
-drives a converter's reference input bare or decoupled. Its main figure is output noise of 100 uVrms or
-less from 10 Hz to 100 kHz at every corner.
+drives a converter's reference input. Its main figure is output noise of
+100 uVrms or less from 10 Hz to 100 kHz at every corner.
 
 An NMOS pair with equal gate-source voltages forces the difference of two
 diode-connected groups, Q1 (18 devices) and Q2 (144), across R, so the branch
@@ -43,9 +43,9 @@ The pins are listed below.
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V |
 | VSS | ground | substrate ground |
-| VREF | output | 1.200 V after trim; 10 to 100 pF bare, or 0.47 to 2.2 uF through a pad with CEXT high; sources 1 mA and sinks 100 uA |
+| VREF | output | 1.200 V after trim, 10 to 100 pF; sources 1 mA and sinks 100 uA |
 | TRIM[3:0] | input | static trim code in the VDD domain, binary, 0 gives the lowest output, open pins give code 8 |
-| CEXT | input | static compensation select in the VDD domain, low or open for a bare output, high with an external capacitor |
+| CEXT | input | hold low or leave open. CEXT high switches out the buffer's compensation, and the output is then not stable with an external capacitor |
 
 ## 2. Results
 
@@ -92,7 +92,6 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | load_regulation (own row) | 1 mV or less | 0.29 mV | 0.23 mV | 0.76 mV | 0.23 mV | `load` |
 | load_range_pm_47p (own row) | 45 degrees or more | 70.3 deg | 73.3 deg | 65.3 deg | 76.0 deg | `loop` |
 | load_range_pm_100p (own row) | 45 degrees or more | 52.6 deg | 55.3 deg | 48.2 deg | 58.0 deg | `loop` |
-| decoupled_pm (own row) | 45 degrees or more | 90.3 deg | 90.2 deg | 90.0 deg | 90.1 deg | `loop` |
 | converter_error (own row) | 0.3 mV or less | 0.030 mV | 0.095 mV | 0.007 mV | 0.088 mV | `converter` |
 | trim_open (own row) | 0.1 mV or less | 0.058 mV | 0.066 mV | 0.000 mV | 0.061 mV | `trim_open` |
 | trim_midlevel (own row, missed) | 0 mV or more | -0.085 mV | -0.038 mV | -0.199 mV | -0.036 mV | `trim_midlevel` |
@@ -107,9 +106,7 @@ fast_cold (ff MOS, wcs passives, -40 C, 3.6 V) is the project's own.
 | supply rejection at DC | 56.3 dB | 55.5 dB | 55.8 dB | 58.1 dB |
 | buffer loop unity-gain frequency | 640 kHz | 555 kHz | 693 kHz | 597 kHz |
 | buffer loop gain margin | 69.0 dB | 72.0 dB | 67.1 dB | 70.6 dB |
-| decoupled loop unity-gain frequency, 0.47 and 2.2 uF | 1.46 and 0.31 kHz | 1.96 and 0.42 kHz | 3.05 and 0.65 kHz | 3.74 and 0.80 kHz |
 | load regulation, 1 mA sourced and 100 uA sunk | 0.13 and 0.29 mV | 0.09 and 0.23 mV | 0.69 and 0.76 mV | 0.11 and 0.23 mV |
-| converter error, decoupled with 1 uF | 0.160 mV | 0.272 mV | 0.126 mV | 0.018 mV |
 | core loop unity-gain frequency | 748 kHz | 605 kHz | 899 kHz | 608 kHz |
 | core loop return ratio at DC | 1987 | 1934 | 1552 | 2671 |
 | tc output range | 1.1983 to 1.1998 V | 1.1955 to 1.1974 V | 1.1988 to 1.2002 V | 1.1966 to 1.1984 V |
@@ -136,7 +133,7 @@ Circuit Design course (section 2.1), with the changes below.
 | buffer ports `inn` and `fb` tied at the top level | the `loop` bench breaks the buffer loop between them |
 | core ports `ng` and `ngate` tied at the top level | the `core_loop` bench breaks the self-biased core loop between them |
 | clamp on the gate of the buffer's NMOS output | the output overshot to 1.56 V at power-up while that stage was cut off |
-| class-AB second stage with a CEXT pin | a converter's reference input draws a charge packet at every conversion and may be decoupled off chip |
+| class-AB second stage | a converter's reference input draws a charge packet at every conversion, so VREF sources 1 mA and sinks 100 uA |
 | input stages with hysteresis and weak defaults on the pins | a trim pin between the rails drove the output to 3.1 V |
 | start-up copy of a quarter of the core current against an always-on sink | the kit's 10 um limit on hv MOS length rules out a 1/32 copy against a weak sink |
 
