@@ -1347,7 +1347,11 @@ faults 5 of 5 for ``signoff/pawref.toml``, SIGNOFF PASS for
 ``signoff/pawref_core.toml``) with the same figures, after 1466 s of wall
 time with 165 CPU minutes, once more with the filter sizing of section 13
 and its tests, after 1491 s with 170 CPU minutes, and with the ``mos_cap``
-notes bench of section 13.2, after 1429 s with 161 CPU minutes.
+notes bench of section 13.2, after 1429 s with 161 CPU minutes. Without the
+decoupled mode (failure 56) it ended in SIGNOFF OPEN for
+``signoff/pawref.toml`` (spec 29 of 30, with ``trim_midlevel`` pending;
+faults 5 of 5) and SIGNOFF PASS for ``signoff/pawref_core.toml``, with the
+same figures, after 1448 s of wall time with 161 CPU minutes.
 
 The datasheet's curves come from ``make plots``, which runs ``tc``, ``trim``,
 ``psrr``, ``loop`` and ``ramp`` at typical, slow_cold and fast_hot and
