@@ -898,7 +898,8 @@ CEXT low or open, from the ``loop`` bench, which adds each load to the
 The load covers the routing and the converter's reference input. VREF takes
 at most 100 pF, and CEXT must be held low or left open, because with CEXT
 high and an external capacitor of 0.47 to 2.2 uF the buffer loop is below
-45 degrees and oscillates while VREF sources load current.
+45 degrees and oscillates while VREF sources load current (design notes,
+failure 56, loop and transient runs on a settled state that are not kept).
 
 8.2 Supply and decoupling
 -------------------------

@@ -1170,7 +1170,7 @@ Each failure met so far is listed with its cause and fix.
     CEXT high at the end of its 40 us power-up, where that loop had not
     settled (a DC loop gain of about 230 against about 46,000 settled), and
     ``decoupled_pm`` read 90.0 to 90.3 degrees. With a 400 us power-up the
-    same deck gave 37 degrees with 0.47 uF at typical and 35 at fast_cold,
+    same deck (schematic buffer, extracted core) gave 37 degrees with 0.47 uF at typical and 35 at fast_cold,
     and 20 uA to 1 mA sourced took the margin to between -6.8 and 13.5
     degrees with 0.47 and 1 uF. A transient at typical with 0.47 uF
     oscillated without end under load, 16.3 mV peak to peak at 1 mA. These
